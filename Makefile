@@ -1,0 +1,30 @@
+BLOCKS := ring_vco vco_vi rl_pulsegen ref_buf ring_buf presc45 swallow_cnt cml_dff \
+          cml2cmos cmos2cml level_up pfd cp lpf vctrl_mon bias out_buf
+SCHEMATICS := $(wildcard $(BLOCKS:%=design/%.sch))
+NETLISTS := $(SCHEMATICS:design/%.sch=build/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists loop test check signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/%.spice: design/%.sch tools/netlist.sh
+	tools/netlist.sh $< build
+
+# LOCKED LOOP, TYPICAL CORNER
+loop: netlists
+	$(PYTHON) -m bench.loop --corner tt --dir runs/loop/tt --plot doc/lock_transient.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# EVERY TEST AND THE WHOLE SIGN-OFF RUN
+check: netlists test signoff
+
+signoff: netlists
+	signoff run signoff/apprel.toml
+
+clean:
+	rm -rf build runs

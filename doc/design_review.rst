@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of the plan added five cases
+(R17 to R21). Each row gives the failing case, its severity, the fix, and the run that covers it. A row
+whose cover is "none yet" has its part listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reference-path flop is clocked once per reference cycle, so its output can only toggle and
+       the detector would see 50 MHz.
+     - serious
+     - ``cml_dff`` has a clear. The replica has D high, is clocked by ctr and is cleared by clr after the
+       reference's falling edge. The feedback copies tie their clears off.
+     - ``cml_dff`` replica bench (one ref_pfd edge per cycle); loop bench at typical
+   * - R2
+     - The feedback retimer is clocked through ``ring_buf`` and the pulse centre sits one AND delay after
+       ctr, while the replica took ctr directly, so the detector null sits 25 to 50 ps from the
+       realignment null.
+     - serious
+     - The reference path copies the feedback path from the null on: a dummy AND and a ``ring_buf``
+       loaded like the retimer clock in the ctr path.
+     - loop bench (phase error at lock); the skew bench is not built yet
+   * - R3
+     - A pump on 1.2 V leaves its cascodes in triode at the slow corner, and 1 % mismatch times a long
+       on-time costs 5 to 7 ps of static offset.
+     - serious
+     - Pump and filter on VCC with sg13_hv devices, replica feedback for up/dn matching, on-time at
+       most 300 ps typical.
+     - ``cp`` bench (currents and mismatch over the window); loop bench spur at typical
+   * - R4
+     - Three stacked levels in a stage leave no headroom for the tail at 2.375 V and -40 C, and a
+       realignment pair beside the steering pair makes the correction one-sided.
+     - serious
+     - Separate signal and cross-coupled tails, so every stage switches on one level, and realignment
+       pairs on both tails of stage 0, driven through emitter followers.
+     - ring bench prints the least Vce at typical; the crossing run at 2.375 V and -40 C is not run yet
+   * - R5
+     - After calibration at one temperature end the band can sit a whole step off centre, so the drift
+       no longer fits and loss of lock fires at the window edge.
+     - serious
+     - SAR read of VCTRL, the neighbour nearer the centre is chosen, only the centre window is
+       accepted, loss-of-lock limits lie outside the tuning window.
+     - none yet (logic and model not built)
+   * - R6
+     - The pump path alone crossed over at about 2 MHz, pushing the combined bandwidth over 6 MHz,
+       and a trim by band alone cannot hold 4 to 6 MHz for every N.
+     - serious
+     - Pump path cut to about 0.8 MHz (20 uA, 12 kOhm, 60 pF), strength centred on beta = 0.23, trim
+       law in band and N.
+     - none yet (model not built)
+   * - R7
+     - A lost reference leaves lock asserted while the ring drifts.
+     - serious
+     - A monitor on the feedback clock clears lock and sets ref_lost.
+     - none yet (logic not built)
+   * - R8
+     - Sixteen bands 5 % apart do not span the RC spread plus the extraction slow-down.
+     - serious
+     - 32 bands at most 4 % apart with a span of at least 2.6 on the schematic.
+     - ring tuning curves at typical; the ring rows at every corner are not built yet
+   * - R9
+     - The power tally left out converters, replicas and the dummy path and reached 45 to 52 mW.
+     - serious
+     - Every VCC instance is counted, replicas and converters run at reduced current, 10 % reserve.
+     - loop bench power at typical
+   * - R10
+     - A VCTRL preset a few mV off makes realignment hold a large offset and the slow loop mode takes
+       20 to 40 minutes of simulation to settle.
+     - serious
+     - C1 and C2 are preset from the loop's own ring frequency, measured with the pump off, to within
+       20 ppm (about 0.5 mV), and the CPU time of the closed run is logged.
+     - loop bench log
+   * - R11
+     - A 32-cycle preset equals R1 C1, so C1 keeps a third of its error.
+     - minor
+     - Switches preset C1 and VCTRL directly, for 64 cycles.
+     - ``cp`` bench preset transient
+   * - R12
+     - The MC path was budgeted against the whole prescaler period, while a 4/5 prescaler samples MC
+       three input periods after its output edge.
+     - minor
+     - The counter is clocked on the edge that opens the window, the path is at most 0.6 ns at slow,
+       MC is retimed in CML if needed.
+     - divider bench at typical
+   * - R13
+     - Register fields allowed N = 33 to 35, P = 0 and P below S.
+     - minor
+     - The register holds N, values outside 24 to 32 set cfg_error, P is coded as P - 6.
+     - none yet (logic not built)
+   * - R14
+     - The ramp needs tuning curves at both temperature ends at every corner.
+     - minor
+     - The model bench runs the ring, ``vco_vi`` and pulse generator at -40, 27 and 125 C.
+     - none yet (model not built)
+   * - R15
+     - The skew budget left no room for the standard error of a 30-sample 3 sigma.
+     - minor
+     - Skew budgeted at 8 ps (1.5 ps systematic, 2.1 ps sigma).
+     - none yet (skew bench not built)
+   * - R16
+     - The sampled skew row runs at typical only, while the systematic part moves with corner.
+     - minor
+     - A nominal skew row at every corner.
+     - none yet (skew bench not built)
+   * - R17
+     - With realignment on, C1 takes a detector offset up with a time constant of about 400 reference
+       cycles. A run of 40 cycles from a preset at N x fref looks settled while the ring still sits far
+       from its final offset, so the spur reads several dB too good.
+     - serious
+     - See the loop bench entry in ``signoff/pending``.
+     - still open
+   * - R18
+     - With N = 24, 28 or 32 the prescaler never divides by 5, so crossed swallow bits or a late MC pass
+       every run.
+     - serious
+     - The loop bench fails lock on any reference cycle whose ring count differs from N, and the divider
+       bench counts N = 24, 28, 31 and 32.
+     - divider bench at typical; loop bench count test
+   * - R19
+     - Coverage judged at the ends of the VCTRL window hides a band that calibration rejects because
+       its centre window misses N x fref.
+     - serious
+     - The ring bench measures fmin and fmax within the VCTRL window that calibration accepts.
+     - none yet (ring bench not built)
+   * - R20
+     - A reversed or dead pump passes 40 cycles of a preset loop, because realignment alone removes the
+       step.
+     - serious
+     - See the loop bench entry in ``signoff/pending``.
+     - still open
+   * - R21
+     - Start-up reads N once, 20 us after reset, and nothing can restart it.
+     - serious
+     - A start bit, clear after reset, latches N and the trim coefficients and runs the whole sequence.
+       Clearing it returns to idle from any state. N is ignored while running.
+     - none yet (logic not built)
