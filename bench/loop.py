@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import resource
 import sys
 
@@ -24,7 +25,10 @@ LOAD_FARADS = 150e-15
 STEP_ERROR = 100e-12
 SETTLE_WINDOW = 10
 SPUR_CYCLES = 16
-OPEN_STOP = 34e-9
+POWER_UP = 10e-9
+OPEN_REFERENCE = 12e-9
+OPEN_STOP = 13e-9
+PRESET_PPM = 20
 SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn"]
 
 
@@ -37,6 +41,19 @@ def divider_code(ratio):
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
+
+
+def restart_state(state, vctrl):
+    """The power-up snapshot as .ic lines, with the loop filter moved to the preset VCTRL."""
+    nodes = {}
+    for name, value in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", state):
+        nodes[name] = float(value)
+    if "x_top.vctrl" not in nodes or "x_top.c1" not in nodes:
+        raise spice.SimulationError("the power-up snapshot has no loop filter nodes")
+    filter_nodes = [name for name in nodes if name.startswith("x_top.x_lpf.")]
+    for name in filter_nodes + ["x_top.vctrl", "x_top.c1"]:
+        nodes[name] = vctrl
+    return "\n".join(f".ic v({name})={value:.9g}" for name, value in nodes.items())
 
 
 def deck(corner, settings):
@@ -57,9 +74,20 @@ def deck(corner, settings):
     ports += ["mon_en", "cmp", "pe_big", "VCC", "VDD", "0"]
     nodes = [static.get(port, port) for port in ports]
 
-    delay = settings["delay"]
     high = PERIOD / 2 - EDGE
-    if settings["pump_on"] is None:
+    state = settings.get("state")
+    reference = f"vref ref_src 0 PULSE(0 {vdd} {settings.get('delay', 0):.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})"
+    if state is None:
+        # Power-up from zero: every supply ramps in 1 ns and the pump stays off. On its own, one reference
+        # pulse clears the replica flop.
+        supplies = [f"vvcc vcc_pin 0 PWL(0 0 1n {vcc})", f"vvdd vdd_pin 0 PWL(0 0 1n {vdd})"]
+        if settings.get("powering"):
+            reference = f"vref ref_src 0 PWL(0 0 3n 0 {3e-9 + EDGE:.4e} {vdd} 8n {vdd} {8e-9 + EDGE:.4e} 0)"
+        start = ".ic " + " ".join(f"v(x_top.{node})={settings['vctrl']:.6f}" for node in ("vctrl", "c1"))
+    else:
+        supplies = [f"vvcc vcc_pin 0 {vcc}", f"vvdd vdd_pin 0 {vdd}"]
+        start = restart_state(state, settings["vctrl"])
+    if settings.get("pump_on") is None:
         pump = "vcpen cp_en 0 0"
     else:
         pump = f"vcpen cp_en 0 PWL(0 0 {settings['pump_on']:.6e} 0 {settings['pump_on'] + 50e-12:.6e} {vdd})"
@@ -67,28 +95,31 @@ def deck(corner, settings):
     lines = [
         "Apprel closed loop",
         spice.header(corner),
-        spice.cells(BLOCKS),
+        spice.cells(BLOCKS, settings.get("cells")),
         TOP.read_text(),
         "* SUPPLIES THROUGH PACKAGE RESISTANCE",
-        f"vvcc vcc_pin 0 {vcc}",
+        supplies[0],
         f"rvcc vcc_pin VCC {SUPPLY_OHMS}",
-        f"vvdd vdd_pin 0 {vdd}",
+        supplies[1],
         f"rvdd vdd_pin VDD {SUPPLY_OHMS}",
         "* REFERENCE",
-        f"vref ref_src 0 PULSE(0 {vdd} {delay:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})",
+        reference,
         f"rref ref_src ref_in {SOURCE_OHMS}",
         pump,
         "x_top " + " ".join(nodes) + " pll_top",
         "* SERIALIZER CLOCK INPUT",
         f"cload_p clk_out_p 0 {LOAD_FARADS}",
         f"cload_n clk_out_n 0 {LOAD_FARADS}",
-        f".ic v(x_top.vctrl)={settings['vctrl']:.6f} v(x_top.c1)={settings['vctrl']:.6f}",
-        f".tran 2p {settings['stop']:.6e} 0 {settings['max_step']:.3e}",
+        start,
+        # KLU is faster on the transistor loop, and runs out of memory on the behavioural delay lines
+        ".option klu" if settings.get("cells") is None else "",
+        f".tran 2p {settings['stop']:.6e} 0 {settings['max_step']:.3e} uic",
         ".control",
         "set num_threads=1",
         f"save {saved} v(clk_out_p) v(clk_out_n) i(vvcc) i(vvdd) v(ref_in)",
         "run",
         f"wrdata loop.dat {saved} v(clk_out_p) v(clk_out_n) i(vvcc) i(vvdd) v(ref_in)",
+        "wrnodev state.ic",
         ".endc",
         ".end",
     ]
@@ -112,25 +143,33 @@ def ring_edges(waves):
     return measure.crossings(waves["time"], waves["ph0p"] - waves["ph0n"])
 
 
-def open_run(corner, settings, folder):
-    """Pump off and realignment off: the ring's own frequency and the two detector paths' timing."""
+def power_up(corner, settings, folder):
+    """Supplies from zero with one reference cycle, so the replica flop has been cleared; returns the end state."""
     vdd, _, _ = spice.supplies(corner)
-    run = dict(settings, strength=0, pump_on=None, stop=OPEN_STOP, delay=2e-9)
+    run = dict(settings, state=None, powering=True, pump_on=None, stop=POWER_UP)
+    simulate(corner, run, folder)
+    return (pathlib.Path(folder) / "state.ic").read_text()
+
+
+def open_run(corner, settings, folder):
+    """Pump off and no reference edge until OPEN_REFERENCE: the ring's own frequency, its divider edges
+    and the reference path's delay from ref_in to the detector."""
+    vdd, _, _ = spice.supplies(corner)
+    run = dict(settings, pump_on=None, stop=OPEN_STOP, delay=OPEN_REFERENCE)
     waves, _ = simulate(corner, run, folder)
     ring = ring_edges(waves)
-    ring = ring[ring > 8e-9]
-    reference = edges(waves, "ref_pfd", vdd)
+    ring = ring[(ring > 0.5e-9) & (ring < OPEN_REFERENCE)]
     feedback = edges(waves, "fb_pfd", vdd)
-    inputs = run["delay"] + EDGE / 2 + PERIOD * np.arange(4)
-    later = reference[reference > inputs[1]]
-    if later.size == 0 or feedback.size < 2:
+    feedback = feedback[feedback < OPEN_REFERENCE]
+    reference = edges(waves, "ref_pfd", vdd)
+    reference = reference[reference > OPEN_REFERENCE]
+    if reference.size == 0 or feedback.size == 0:
         raise spice.SimulationError("no detector edges in the open-loop run")
-    path = later[0] - inputs[1]
-    return measure.frequency(ring), path, feedback
+    return measure.frequency(ring), reference[0] - (OPEN_REFERENCE + EDGE / 2), feedback[-1]
 
 
 def close(corner, settings, folder, log):
-    """Tune VCTRL on the whole loop with the pump off, then run the phase step with the loop closed."""
+    """Preset VCTRL from the loop's own ring with the pump off, then run the phase step with the loop closed."""
     import bench.ring as ring
 
     target = settings["ratio"] * REFERENCE_HZ
@@ -140,29 +179,35 @@ def close(corner, settings, folder, log):
     if settings.get("vctrl") is None:
         settings["vctrl"] = ring.find_vctrl(corner, settings["band"], target / 1e9, settings["strength"], scratch / "vctrl")
     log(f"# band {settings['band']}, ring-bench vctrl {settings['vctrl']:.4f} V")
+    # Delay lines of the behavioural stand-ins keep a history that a restart from node voltages loses,
+    # so they power up again in every run.
+    if settings.get("cells") is None:
+        settings["state"] = power_up(corner, settings, scratch / "power_up")
 
     # PRESET FROM THE LOOP'S OWN RING
-    slope = None
+    points = []
     for attempt in range(4):
         measured, path, feedback = open_run(corner, settings, scratch / f"open{attempt}")
-        error = measured - target
-        log(f"# open loop {attempt}: vctrl {settings['vctrl']:.5f} V, ring {measured / 1e9:.5f} GHz")
-        if abs(error) / target < 2e-5:
+        points.append((settings["vctrl"], measured))
+        log(f"# open loop {attempt}: vctrl {settings['vctrl']:.5f} V, ring {measured / 1e9:.6f} GHz")
+        if abs(measured / target - 1) < PRESET_PPM * 1e-6:
             break
-        if slope is None:
-            slope = 0.6e9
+        if len(points) == 1:
+            faster, slower = (ring.frequency(corner, settings["band"], settings["vctrl"] + side, settings["strength"],
+                                             scratch / f"gain{index}") for index, side in enumerate((0.01, -0.01)))
+            slope = (faster - slower) / 0.02 * 1e9
         else:
-            slope = max((measured - last_measured) / (settings["vctrl"] - last_vctrl), 0.05e9)
-        last_measured, last_vctrl = measured, settings["vctrl"]
-        settings["vctrl"] = last_vctrl - error / slope
+            (v1, f1), (v2, f2) = points[-2], points[-1]
+            slope = (f2 - f1) / (v2 - v1)
+        settings["vctrl"] += (target - measured) / slope
     else:
-        log("# preset did not reach 20 ppm of the target in four runs")
+        log(f"# preset not within {PRESET_PPM} ppm after four runs")
 
     # PHASE STEP
-    anchor = feedback[feedback > 12e-9][0]
-    delay = anchor - STEP_ERROR - path - EDGE / 2 - PERIOD
+    divided_period = settings["ratio"] / measured
+    delay = feedback - STEP_ERROR - path - EDGE / 2
     while delay < 2e-9:
-        delay += PERIOD
+        delay += divided_period
     first_detect = delay + EDGE / 2 + path
     closed = dict(settings, delay=delay, pump_on=first_detect + 1e-9,
                   stop=delay + (settings["cycles"] + 1) * PERIOD)
@@ -229,12 +274,14 @@ def main():
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--cycles", type=int, default=40)
     parser.add_argument("--plot")
+    parser.add_argument("--cells", help="folder of stand-in subcircuits, such as bench/behavioural")
     arguments = parser.parse_args()
 
     folder = pathlib.Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
     settings = {"ratio": arguments.ratio, "strength": arguments.strength, "band": arguments.band,
-                "vctrl": arguments.vctrl, "cycles": arguments.cycles, "max_step": 6e-12}
+                "vctrl": arguments.vctrl, "cycles": arguments.cycles, "max_step": 6e-12,
+                "cells": arguments.cells}
 
     def log(text):
         print(text, flush=True)

@@ -71,14 +71,14 @@ def supplies(name):
     return float(entry["vdd"]), float(entry["params"]["vcc"]), float(entry["temp"])
 
 
-def cells(names):
-    """Subcircuits of the named blocks: signoff's netlist when it runs the bench, else build/."""
+def cells(names, folder=None):
+    """Subcircuits of the named blocks: signoff's netlist when it runs the bench, else build/ or folder."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
+    if given and folder is None:
         return pathlib.Path(given).read_text()
     text = []
     for name in names:
-        path = BUILD / f"{name}.spice"
+        path = pathlib.Path(folder or BUILD) / f"{name}.spice"
         if not path.exists():
             raise SimulationError(f"{path} is missing; run make netlists")
         text.append(path.read_text())

@@ -21,7 +21,7 @@ x_lvl_cp preset cp_en GND GND GND GND GND GND GND GND
 x_ref_buf ref_in ib_ref ref_p ref_n VCC VDD GND ref_buf
 x_pulse ref_p ref_n ib_rlp rl_p rl_n ctr_p ctr_n clr_p clr_n VCC GND rl_pulsegen
 x_rb_rep ctr_p ctr_n ib_rb3 ctrb_p ctrb_n VCC GND ring_buf
-x_dff_rep VCC GND ctrb_p ctrb_n clr_p clr_n ib_dff2 refq_p refq_n VCC GND cml_dff
+x_dff_rep VCC clr_p ctrb_p ctrb_n clr_p clr_n ib_dff2 refq_p refq_n VCC GND cml_dff
 x_c2c_ref refq_p refq_n ib_c2c2 ref_pfd VCC VDD GND cml2cmos
 
 * OSCILLATOR
@@ -41,8 +41,8 @@ x_c2c_clk pout_p pout_n ib_c2c0 cntclk VCC VDD GND cml2cmos
 x_cnt cntclk p0 p1 s0 s1 mc tc VDD GND swallow_cnt
 x_m2c_mc mc ib_m2c0 mc_p mc_n VCC VDD GND cmos2cml
 x_m2c_tc tc ib_m2c1 tc_p tc_n VCC VDD GND cmos2cml
-x_dff_psc tc_p tc_n pout_p pout_n GND VCC ib_dff0 tcq_p tcq_n VCC GND cml_dff
-x_dff_ret tcq_p tcq_n retclk_p retclk_n GND VCC ib_dff1 fbq_p fbq_n VCC GND cml_dff
+x_dff_psc tc_p tc_n pout_p pout_n VCC VCC ib_dff0 tcq_p tcq_n VCC GND cml_dff
+x_dff_ret tcq_p tcq_n retclk_p retclk_n VCC VCC ib_dff1 fbq_p fbq_n VCC GND cml_dff
 x_c2c_fb fbq_p fbq_n ib_c2c1 fb_pfd VCC VDD GND cml2cmos
 
 * DETECTOR, PUMP, FILTER
