@@ -25,10 +25,16 @@ LOAD_FARADS = 150e-15
 STEP_ERROR = 100e-12
 SETTLE_WINDOW = 10
 SPUR_CYCLES = 16
-POWER_UP = 10e-9
+RAMP = 5e-9
+BIAS_SETTLE = 5e-6
+POWER_UP = 15e-9
+RING_START = 3e-9
+RING_NODES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n", "isig", "icc"]
 OPEN_REFERENCE = 12e-9
 OPEN_STOP = 13e-9
 PRESET_PPM = 20
+BIAS_LINES = ["ib_vco", "ib_rlp", "ib_ref", "ib_rb0", "ib_rb1", "ib_rb2", "ib_rb3", "ib_psc", "ib_dff0",
+              "ib_dff1", "ib_dff2", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_m2c0", "ib_m2c1", "ib_out", "iref_cp"]
 SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn"]
 
 
@@ -77,15 +83,17 @@ def deck(corner, settings):
     high = PERIOD / 2 - EDGE
     state = settings.get("state")
     reference = f"vref ref_src 0 PULSE(0 {vdd} {settings.get('delay', 0):.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})"
+    supplies = [f"vvcc vcc_pin 0 {vcc}", f"vvdd vdd_pin 0 {vdd}"]
+    uic = ""
+    if settings.get("powering"):
+        reference = f"vref ref_src 0 PWL(0 0 3n 0 {3e-9 + EDGE:.4e} {vdd} 8n {vdd} {8e-9 + EDGE:.4e} 0)"
     if state is None:
-        # Power-up from zero: every supply ramps in 1 ns and the pump stays off. On its own, one reference
-        # pulse clears the replica flop.
+        # The whole loop has no operating point that ngspice can find, so the supplies ramp from zero
         supplies = [f"vvcc vcc_pin 0 PWL(0 0 1n {vcc})", f"vvdd vdd_pin 0 PWL(0 0 1n {vdd})"]
-        if settings.get("powering"):
-            reference = f"vref ref_src 0 PWL(0 0 3n 0 {3e-9 + EDGE:.4e} {vdd} 8n {vdd} {8e-9 + EDGE:.4e} 0)"
+        uic = " uic"
         start = ".ic " + " ".join(f"v(x_top.{node})={settings['vctrl']:.6f}" for node in ("vctrl", "c1"))
     else:
-        supplies = [f"vvcc vcc_pin 0 {vcc}", f"vvdd vdd_pin 0 {vdd}"]
+        # A restart holds every node at the snapshot while the operating point finds the devices' own nodes
         start = restart_state(state, settings["vctrl"])
     if settings.get("pump_on") is None:
         pump = "vcpen cp_en 0 0"
@@ -113,7 +121,7 @@ def deck(corner, settings):
         start,
         # KLU is faster on the transistor loop, and runs out of memory on the behavioural delay lines
         ".option klu" if settings.get("cells") is None else "",
-        f".tran 2p {settings['stop']:.6e} 0 {settings['max_step']:.3e} uic",
+        f".tran 2p {settings['stop']:.6e} 0 {settings['max_step']:.3e}{uic}",
         ".control",
         "set num_threads=1",
         f"save {saved} v(clk_out_p) v(clk_out_n) i(vvcc) i(vvdd) v(ref_in)",
@@ -143,12 +151,59 @@ def ring_edges(waves):
     return measure.crossings(waves["time"], waves["ph0p"] - waves["ph0n"])
 
 
+def bias_state(corner, folder):
+    """Node voltages of the bias block settled on its own testbench, renamed into the loop."""
+    body = (ROOT / "bench" / "blocks" / "bias.sp").read_text().split(".control")[0]
+    _, _, circuit = body.partition("\n")
+    deck = (f"bias settling\n{spice.header(corner)}\n{spice.cells(['bias'])}\n{circuit}\n"
+            f".tran 5n {BIAS_SETTLE:.3e} 0 5n\n.control\nrun\nwrnodev state.ic\n.endc\n.end\n")
+    spice.run(deck, folder)
+    renamed = {}
+    for name, value in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", (pathlib.Path(folder) / "state.ic").read_text()):
+        if name.startswith("xbias."):
+            renamed["x_top.x_bias." + name[len("xbias."):]] = value
+        elif name in BIAS_LINES or name == "vbg":
+            renamed["x_top." + name] = value
+    return renamed
+
+
+def ring_state(corner, settings, folder):
+    """Node voltages of the free-running ring on its own testbench, renamed into the loop.
+
+    A loop that starts with its ring balanced waits on numerical noise to start it, so the ring is
+    handed over already running."""
+    import bench.ring as ring
+
+    text = ring.deck(corner, settings["band"], settings["vctrl"], settings["strength"], RING_START, 3e-12)
+    text = re.sub(r"(?m)^(tran .*)$", "\\1\nwrnodev state.ic", text, count=1)
+    spice.run(text, folder)
+    renamed = {}
+    for name, value in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", (pathlib.Path(folder) / "state.ic").read_text()):
+        for prefix, into in (("xring.", "x_top.x_ring."), ("xvi.", "x_top.x_vi.")):
+            if name.startswith(prefix):
+                renamed[into + name[len(prefix):]] = value
+        if name in RING_NODES:
+            renamed["x_top." + name] = value
+    return renamed
+
+
+def merge(state, nodes):
+    lines = [line for line in state.splitlines()
+             if not (line.startswith(".ic v(") and line[6:].split(")")[0] in nodes)]
+    return "\n".join(lines + [f".ic v({name}) = {value}" for name, value in nodes.items()]) + "\n"
+
+
 def power_up(corner, settings, folder):
-    """Supplies from zero with one reference cycle, so the replica flop has been cleared; returns the end state."""
-    vdd, _, _ = spice.supplies(corner)
-    run = dict(settings, state=None, powering=True, pump_on=None, stop=POWER_UP)
-    simulate(corner, run, folder)
-    return (pathlib.Path(folder) / "state.ic").read_text()
+    """Supplies ramp from zero, then the bandgap's settled state from its own testbench replaces its slow
+    start-up and the loop runs on with one reference pulse, which clears the replica flop."""
+    folder = pathlib.Path(folder)
+    ramp = dict(settings, state=None, pump_on=None, stop=RAMP, delay=1.0)
+    simulate(corner, ramp, folder / "ramp")
+    state = merge((folder / "ramp" / "state.ic").read_text(), bias_state(corner, folder / "bias"))
+    state = merge(state, ring_state(corner, settings, folder / "ring"))
+    run = dict(settings, state=state, powering=True, pump_on=None, stop=POWER_UP)
+    simulate(corner, run, folder / "settle")
+    return (folder / "settle" / "state.ic").read_text()
 
 
 def open_run(corner, settings, folder):
@@ -180,7 +235,7 @@ def close(corner, settings, folder, log):
         settings["vctrl"] = ring.find_vctrl(corner, settings["band"], target / 1e9, settings["strength"], scratch / "vctrl")
     log(f"# band {settings['band']}, ring-bench vctrl {settings['vctrl']:.4f} V")
     # Delay lines of the behavioural stand-ins keep a history that a restart from node voltages loses,
-    # so they power up again in every run.
+    # so they power up again in every run
     if settings.get("cells") is None:
         settings["state"] = power_up(corner, settings, scratch / "power_up")
 

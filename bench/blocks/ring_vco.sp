@@ -1,0 +1,79 @@
+ring_vco testbench, free-running ring with vco_vi and level_up at one band, VCTRL and strength
+.param band=16 vctrl=1.25 strength=0
+.param b0={floor(band/1)-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)}
+.param b3={floor(band/8)-2*floor(band/16)} b4={floor(band/16)-2*floor(band/32)}
+.param s0={floor(strength/1)-2*floor(strength/2)} s1={floor(strength/2)-2*floor(strength/4)}
+.param s2={floor(strength/4)-2*floor(strength/8)} s3={floor(strength/8)-2*floor(strength/16)}
+.option method=trap
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Vccb vccb 0 {vcc}
+
+* CONTROL
+Vctrl vctrl 0 {vctrl}
+Ib vcc ibias 50u
+Vb0 in0 0 {b0*vdd}
+Vb1 in1 0 {b1*vdd}
+Vb2 in2 0 {b2*vdd}
+Vb3 in3 0 {b3*vdd}
+Vb4 in4 0 {b4*vdd}
+Vs0 in5 0 {s0*vdd}
+Vs1 in6 0 {s1*vdd}
+Vs2 in7 0 {s2*vdd}
+Vs3 in8 0 {s3*vdd}
+Vp in9 0 0
+
+* REALIGNMENT IDLE, EMITTER-FOLLOWER LEVELS THROUGH 50 OHM
+Vrp rp 0 {vcc-1.15}
+Vrn rn 0 {vcc-0.85}
+Rrp rp rl_p 50
+Rrn rn rl_n 50
+
+* UNDER TEST
+Xshift in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 bh0 bh1 bh2 bh3 bh4 sh0 sh1 sh2 sh3 preset vcc vdd 0 level_up
+Xvi vctrl ibias isig icc vcc 0 vco_vi
+Xring isig icc bh0 bh1 bh2 bh3 bh4 rl_p rl_n sh0 sh1 sh2 sh3 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc 0 ring_vco
+
+* LOADS
+* ph0, ph1 and ph3 each drive a ring_buf, whose outputs carry an estimated 20 fF of next-stage input
+Ib0 vccb ib0 50u
+Ib1 vccb ib1 50u
+Ib3 vccb ib3 50u
+Xbuf0 ph0p ph0n ib0 o0p o0n vccb 0 ring_buf
+Xbuf1 ph1p ph1n ib1 o1p o1n vccb 0 ring_buf
+Xbuf3 ph3p ph3n ib3 o3p o3n vccb 0 ring_buf
+Co0p o0p 0 20f
+Co0n o0n 0 20f
+Co1p o1p 0 20f
+Co1n o1n 0 20f
+Co3p o3p 0 20f
+Co3n o3n 0 20f
+* ph2 is unused in the loop, so it gets an estimate of one ring_buf input instead
+C2p ph2p 0 6f
+C2n ph2n 0 6f
+
+* START-UP KICK
+Ikick ph0n 0 PULSE(0 0.3m 0.1n 20p 20p 60p 1)
+
+.control
+set num_threads=1
+tran 3p 12n
+meas tran ivcc_ma avg i(vcc) from=4n to=12n
+meas tran ivdd_ma avg i(vdd) from=4n to=12n
+let ivcc_ma = -ivcc_ma*1e3
+let ivdd_ma = -ivdd_ma*1e3
+meas tran t_first when v(ph0p)=v(ph0n) rise=4
+meas tran t_last when v(ph0p)=v(ph0n) rise=14
+let frequency_ghz = 10/(t_last - t_first)/1e9
+let power_mw = ivcc_ma*vcc + ivdd_ma*vdd
+meas tran swing_max max v(ph0p) from=4n to=12n
+meas tran swing_min min v(ph0p) from=4n to=12n
+let swing_mv = (swing_max - swing_min)*1e3
+echo "frequency_ghz = $&frequency_ghz"
+echo "ivcc_ma = $&ivcc_ma"
+echo "ivdd_ma = $&ivdd_ma"
+echo "power_mw = $&power_mw"
+echo "swing_mv = $&swing_mv"
+wrdata ring.dat v(ph0p) v(ph0n) v(isig) v(icc)
+.endc
+.end
