@@ -4,9 +4,14 @@ SCHEMATICS := $(wildcard $(BLOCKS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists loop test check signoff clean
+.PHONY: all setup netlists loop test check signoff clean
 
 all: netlists
+
+# PYTHON PACKAGES AND XSCHEM'S USER FOLDER
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $${HOME:-/root}/.xschem
 
 netlists: $(NETLISTS)
 
@@ -14,14 +19,14 @@ build/%.spice: design/%.sch tools/netlist.sh
 	tools/netlist.sh $< build
 
 # LOCKED LOOP, TYPICAL CORNER
-loop: netlists
+loop: setup netlists
 	$(PYTHON) -m bench.loop --corner tt --dir runs/loop/tt --plot doc/lock_transient.png
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # EVERY TEST AND THE WHOLE SIGN-OFF RUN
-check: netlists test signoff
+check: setup netlists test signoff
 
 signoff: netlists
 	signoff run signoff/apprel.toml

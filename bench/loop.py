@@ -25,6 +25,11 @@ LOAD_FARADS = 150e-15
 STEP_ERROR = 100e-12
 SETTLE_WINDOW = 10
 SPUR_CYCLES = 16
+STEPS_PER_CYCLE = 50
+C1 = 60e-12
+C2 = 1.5e-12
+PUMP_AMPS = 20e-6
+PUMP_CYCLES = 5
 RAMP = 5e-9
 BIAS_SETTLE = 5e-6
 POWER_UP = 15e-9
@@ -281,6 +286,17 @@ def judge(corner, waves, settings):
     counts = measure.counts_between(ring_edges(waves), markers)
     locked = measure.locked(errors, control, counts, settings["ratio"], window=SETTLE_WINDOW)
 
+    # Charge into the filter, from both capacitors just before each comparison, so that the
+    # redistribution through R1 drops out
+    before = reference - 100e-12
+    integrator = measure.cycle_samples(waves["time"], waves["c1"], before)
+    control_before = measure.cycle_samples(waves["time"], waves["vctrl"], before)
+    charge = np.diff(C1 * integrator + C2 * control_before)
+    first = slice(1, 1 + PUMP_CYCLES)
+    expected = PUMP_AMPS * np.sum(errors[first])
+    gain = float(np.sum(charge[first]) / expected) if expected else float("nan")
+    drift = float(np.mean(charge[-SETTLE_WINDOW:]) / PUMP_AMPS * 1e12)
+
     output = measure.crossings(waves["time"], waves["clk_out_p"] - waves["clk_out_n"])
     spur = measure.spur_dbc(output, REFERENCE_HZ, SPUR_CYCLES)
 
@@ -295,6 +311,8 @@ def judge(corner, waves, settings):
         "phase_error_ps": float(np.mean(errors[-SETTLE_WINDOW:]) * 1e12),
         "phase_error_first_ps": float(errors[0] * 1e12),
         "vctrl_drift_mv": float((control[-1] - control[-SETTLE_WINDOW]) * 1e3),
+        "pump_gain_ratio": gain,
+        "offset_drift_ps": drift,
         "ring_cycles_min": int(counts.min()),
         "ring_cycles_max": int(counts.max()),
         "cycles": int(errors.size),
@@ -335,7 +353,7 @@ def main():
     folder = pathlib.Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
     settings = {"ratio": arguments.ratio, "strength": arguments.strength, "band": arguments.band,
-                "vctrl": arguments.vctrl, "cycles": arguments.cycles, "max_step": 6e-12,
+                "vctrl": arguments.vctrl, "cycles": arguments.cycles, "max_step": 1 / (arguments.ratio * REFERENCE_HZ) / STEPS_PER_CYCLE,
                 "cells": arguments.cells}
 
     def log(text):
@@ -347,7 +365,7 @@ def main():
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    log(f"# closed transistor run: {seconds:.0f} s of CPU for {closed['cycles']} reference cycles")
+    log(f"# closed run: {seconds:.0f} s of CPU for {closed['cycles']} reference cycles")
     log(f"# band {closed['band']}, preset vctrl {closed['vctrl']:.5f} V, strength {closed['strength']}, N {closed['ratio']}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

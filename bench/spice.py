@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "apprel.limits.toml"
-BUILD = ROOT / "build"
+BUILD = pathlib.Path(os.environ.get("APPREL_NETLISTS", ROOT / "build"))
 
 LIBRARIES = {
     "mos": ("cornerMOSlv.lib", "cornerMOShv.lib"),

@@ -116,15 +116,19 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
        cycles. A run of 40 cycles from a preset at N x fref looks settled while the ring still sits far
        from its final offset, so the spur reads several dB too good.
      - serious
-     - See the loop bench entry in ``signoff/pending``.
-     - still open
+     - The loop bench prints the net charge into the filter over the last ten cycles as pump on-time, and
+       the row ``settled_charge`` holds it within 2 ps, so a spur read from an unsettled loop fails. The
+       behavioural loop showed the case (-19 ps of charge still flowing with VCTRL moving 0.03 mV in ten
+       cycles). The preset that gives zero net charge is not searched yet, and ctr is being moved onto the
+       ring's measured realignment null.
+     - ``settled_charge`` row (loop bench at typical); still open
    * - R18
      - With N = 24, 28 or 32 the prescaler never divides by 5, so crossed swallow bits or a late MC pass
        every run.
      - serious
      - The loop bench fails lock on any reference cycle whose ring count differs from N, and the divider
-       bench counts N = 24, 28, 31 and 32.
-     - divider bench at typical; loop bench count test
+       bench counts every N from 24 to 32 at every corner.
+     - ``divider_count`` row (divider bench, every corner); loop bench count test
    * - R19
      - Coverage judged at the ends of the VCTRL window hides a band that calibration rejects because
        its centre window misses N x fref.
@@ -135,8 +139,11 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - A reversed or dead pump passes 40 cycles of a preset loop, because realignment alone removes the
        step.
      - serious
-     - See the loop bench entry in ``signoff/pending``.
-     - still open
+     - The loop bench measures the charge into both filter capacitors over the first five pumped cycles
+       against the nominal pump charge for the measured phase errors. The row ``pump_response`` fails a
+       reversed pump (negative ratio) and a dead one (zero). The 20 % comparison with the model waits for
+       the model.
+     - ``pump_response`` row (loop bench at typical); the model comparison is not built
    * - R21
      - Start-up reads N once, 20 us after reset, and nothing can restart it.
      - serious

@@ -1,0 +1,39 @@
+import pytest
+
+from bench import divider
+
+
+def test_deck_sets_the_ratio():
+    text = divider.deck(31, 3.2e9)
+    assert ".param n_div=31" in text
+    assert ".param fin=3.2e+09" in text
+
+
+def test_deck_refuses_ratios_outside_the_range():
+    for ratio in (23, 33):
+        with pytest.raises(ValueError):
+            divider.deck(ratio, 3.2e9)
+
+
+def test_right_count_passes():
+    count, right = divider.judge(31, {"count_a": 31.0, "count_b": 31.01})
+    assert right
+    assert count == pytest.approx(31.01)
+
+
+def test_worst_count_is_kept_in_either_order():
+    for found in ({"count_a": 31.0, "count_b": 30.0}, {"count_a": 30.0, "count_b": 31.0}):
+        count, right = divider.judge(31, found)
+        assert count == 30.0
+        assert not right
+
+
+def test_swallow_error_of_one_cycle_fails():
+    assert not divider.judge(29, {"count_a": 30.0, "count_b": 30.0})[1]
+    assert not divider.judge(29, {"count_a": 28.0, "count_b": 28.0})[1]
+
+
+def test_missing_count_fails():
+    count, right = divider.judge(28, {"count_a": 28.0})
+    assert count is None
+    assert not right
