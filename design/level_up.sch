@@ -27,483 +27,243 @@ C {opin.sym} -200 -160 0 0 {name=p19 lab=out9}
 C {iopin.sym} -200 -120 0 0 {name=p20 lab=VCC}
 C {iopin.sym} -200 -80 0 0 {name=p21 lab=VDD}
 C {iopin.sym} -200 -40 0 0 {name=p22 lab=GND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MIP0 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 130 0 1 {name=l1 lab=inb0}
-C {lab_pin.sym} 180 100 0 0 {name=l2 lab=in0}
-C {lab_pin.sym} 220 70 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VDD}
-T {input inverter on VDD} 160 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=MIN0 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 70 0 1 {name=l5 lab=inb0}
-C {lab_pin.sym} 440 100 0 0 {name=l6 lab=in0}
-C {lab_pin.sym} 480 130 0 1 {name=l7 lab=GND}
-C {lab_pin.sym} 480 100 0 1 {name=l8 lab=GND}
-T {input inverter on VDD} 420 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 100 0 0 {name=MNA0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 70 0 1 {name=l9 lab=a0}
 C {lab_pin.sym} 700 100 0 0 {name=l10 lab=in0}
 C {lab_pin.sym} 740 130 0 1 {name=l11 lab=GND}
 C {lab_pin.sym} 740 100 0 1 {name=l12 lab=GND}
 T {pull-down, strong against the pmos} 680 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 100 0 0 {name=MNB0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 1 {name=l13 lab=c0}
-C {lab_pin.sym} 960 100 0 0 {name=l14 lab=inb0}
-C {lab_pin.sym} 1000 130 0 1 {name=l15 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 100 0 0 {name=MNB0 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 70 0 1 {name=l13 lab=out0}
+C {lab_pin.sym} 960 100 0 0 {name=l14 lab=VDD}
+C {lab_pin.sym} 1000 130 0 1 {name=l15 lab=in0}
 C {lab_pin.sym} 1000 100 0 1 {name=l16 lab=GND}
-T {pull-down, strong against the pmos} 940 145 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 100 0 0 {name=MPA0 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 130 0 1 {name=l17 lab=a0}
-C {lab_pin.sym} 1220 100 0 0 {name=l18 lab=c0}
+C {lab_pin.sym} 1220 100 0 0 {name=l18 lab=out0}
 C {lab_pin.sym} 1260 70 0 1 {name=l19 lab=VCC}
 C {lab_pin.sym} 1260 100 0 1 {name=l20 lab=VCC}
 T {weak latch pmos} 1200 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=MPB0 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 130 0 1 {name=l21 lab=c0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=MPB0 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 130 0 1 {name=l21 lab=out0}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 lab=a0}
 C {lab_pin.sym} 1520 70 0 1 {name=l23 lab=VCC}
 C {lab_pin.sym} 1520 100 0 1 {name=l24 lab=VCC}
-T {weak latch pmos} 1460 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 100 0 0 {name=MPO0 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 130 0 1 {name=l25 lab=out0}
-C {lab_pin.sym} 1740 100 0 0 {name=l26 lab=a0}
-C {lab_pin.sym} 1780 70 0 1 {name=l27 lab=VCC}
-C {lab_pin.sym} 1780 100 0 1 {name=l28 lab=VCC}
-T {output inverter on VCC} 1720 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 100 0 0 {name=MNO0 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 70 0 1 {name=l29 lab=out0}
-C {lab_pin.sym} 2000 100 0 0 {name=l30 lab=a0}
-C {lab_pin.sym} 2040 130 0 1 {name=l31 lab=GND}
-C {lab_pin.sym} 2040 100 0 1 {name=l32 lab=GND}
-T {output inverter on VCC} 1980 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MIP1 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 330 0 1 {name=l33 lab=inb1}
-C {lab_pin.sym} 180 300 0 0 {name=l34 lab=in1}
-C {lab_pin.sym} 220 270 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 220 300 0 1 {name=l36 lab=VDD}
-T {input inverter on VDD} 160 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=MIN1 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 270 0 1 {name=l37 lab=inb1}
-C {lab_pin.sym} 440 300 0 0 {name=l38 lab=in1}
-C {lab_pin.sym} 480 330 0 1 {name=l39 lab=GND}
-C {lab_pin.sym} 480 300 0 1 {name=l40 lab=GND}
-T {input inverter on VDD} 420 345 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 300 0 0 {name=MNA1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 270 0 1 {name=l41 lab=a1}
 C {lab_pin.sym} 700 300 0 0 {name=l42 lab=in1}
 C {lab_pin.sym} 740 330 0 1 {name=l43 lab=GND}
 C {lab_pin.sym} 740 300 0 1 {name=l44 lab=GND}
 T {pull-down, strong against the pmos} 680 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 300 0 0 {name=MNB1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 1 {name=l45 lab=c1}
-C {lab_pin.sym} 960 300 0 0 {name=l46 lab=inb1}
-C {lab_pin.sym} 1000 330 0 1 {name=l47 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 300 0 0 {name=MNB1 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 270 0 1 {name=l45 lab=out1}
+C {lab_pin.sym} 960 300 0 0 {name=l46 lab=VDD}
+C {lab_pin.sym} 1000 330 0 1 {name=l47 lab=in1}
 C {lab_pin.sym} 1000 300 0 1 {name=l48 lab=GND}
-T {pull-down, strong against the pmos} 940 345 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 300 0 0 {name=MPA1 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 330 0 1 {name=l49 lab=a1}
-C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=c1}
+C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=out1}
 C {lab_pin.sym} 1260 270 0 1 {name=l51 lab=VCC}
 C {lab_pin.sym} 1260 300 0 1 {name=l52 lab=VCC}
 T {weak latch pmos} 1200 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=MPB1 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 330 0 1 {name=l53 lab=c1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=MPB1 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 330 0 1 {name=l53 lab=out1}
 C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=a1}
 C {lab_pin.sym} 1520 270 0 1 {name=l55 lab=VCC}
 C {lab_pin.sym} 1520 300 0 1 {name=l56 lab=VCC}
-T {weak latch pmos} 1460 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 300 0 0 {name=MPO1 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 330 0 1 {name=l57 lab=out1}
-C {lab_pin.sym} 1740 300 0 0 {name=l58 lab=a1}
-C {lab_pin.sym} 1780 270 0 1 {name=l59 lab=VCC}
-C {lab_pin.sym} 1780 300 0 1 {name=l60 lab=VCC}
-T {output inverter on VCC} 1720 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 300 0 0 {name=MNO1 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 270 0 1 {name=l61 lab=out1}
-C {lab_pin.sym} 2000 300 0 0 {name=l62 lab=a1}
-C {lab_pin.sym} 2040 330 0 1 {name=l63 lab=GND}
-C {lab_pin.sym} 2040 300 0 1 {name=l64 lab=GND}
-T {output inverter on VCC} 1980 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MIP2 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 530 0 1 {name=l65 lab=inb2}
-C {lab_pin.sym} 180 500 0 0 {name=l66 lab=in2}
-C {lab_pin.sym} 220 470 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 220 500 0 1 {name=l68 lab=VDD}
-T {input inverter on VDD} 160 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 500 0 0 {name=MIN2 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 470 0 1 {name=l69 lab=inb2}
-C {lab_pin.sym} 440 500 0 0 {name=l70 lab=in2}
-C {lab_pin.sym} 480 530 0 1 {name=l71 lab=GND}
-C {lab_pin.sym} 480 500 0 1 {name=l72 lab=GND}
-T {input inverter on VDD} 420 545 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 500 0 0 {name=MNA2 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 470 0 1 {name=l73 lab=a2}
 C {lab_pin.sym} 700 500 0 0 {name=l74 lab=in2}
 C {lab_pin.sym} 740 530 0 1 {name=l75 lab=GND}
 C {lab_pin.sym} 740 500 0 1 {name=l76 lab=GND}
 T {pull-down, strong against the pmos} 680 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 500 0 0 {name=MNB2 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 1 {name=l77 lab=c2}
-C {lab_pin.sym} 960 500 0 0 {name=l78 lab=inb2}
-C {lab_pin.sym} 1000 530 0 1 {name=l79 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 500 0 0 {name=MNB2 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 1 {name=l77 lab=out2}
+C {lab_pin.sym} 960 500 0 0 {name=l78 lab=VDD}
+C {lab_pin.sym} 1000 530 0 1 {name=l79 lab=in2}
 C {lab_pin.sym} 1000 500 0 1 {name=l80 lab=GND}
-T {pull-down, strong against the pmos} 940 545 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 500 0 0 {name=MPA2 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 530 0 1 {name=l81 lab=a2}
-C {lab_pin.sym} 1220 500 0 0 {name=l82 lab=c2}
+C {lab_pin.sym} 1220 500 0 0 {name=l82 lab=out2}
 C {lab_pin.sym} 1260 470 0 1 {name=l83 lab=VCC}
 C {lab_pin.sym} 1260 500 0 1 {name=l84 lab=VCC}
 T {weak latch pmos} 1200 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MPB2 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 530 0 1 {name=l85 lab=c2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MPB2 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 530 0 1 {name=l85 lab=out2}
 C {lab_pin.sym} 1480 500 0 0 {name=l86 lab=a2}
 C {lab_pin.sym} 1520 470 0 1 {name=l87 lab=VCC}
 C {lab_pin.sym} 1520 500 0 1 {name=l88 lab=VCC}
-T {weak latch pmos} 1460 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 500 0 0 {name=MPO2 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 530 0 1 {name=l89 lab=out2}
-C {lab_pin.sym} 1740 500 0 0 {name=l90 lab=a2}
-C {lab_pin.sym} 1780 470 0 1 {name=l91 lab=VCC}
-C {lab_pin.sym} 1780 500 0 1 {name=l92 lab=VCC}
-T {output inverter on VCC} 1720 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 500 0 0 {name=MNO2 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 470 0 1 {name=l93 lab=out2}
-C {lab_pin.sym} 2000 500 0 0 {name=l94 lab=a2}
-C {lab_pin.sym} 2040 530 0 1 {name=l95 lab=GND}
-C {lab_pin.sym} 2040 500 0 1 {name=l96 lab=GND}
-T {output inverter on VCC} 1980 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=MIP3 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 730 0 1 {name=l97 lab=inb3}
-C {lab_pin.sym} 180 700 0 0 {name=l98 lab=in3}
-C {lab_pin.sym} 220 670 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 220 700 0 1 {name=l100 lab=VDD}
-T {input inverter on VDD} 160 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=MIN3 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 670 0 1 {name=l101 lab=inb3}
-C {lab_pin.sym} 440 700 0 0 {name=l102 lab=in3}
-C {lab_pin.sym} 480 730 0 1 {name=l103 lab=GND}
-C {lab_pin.sym} 480 700 0 1 {name=l104 lab=GND}
-T {input inverter on VDD} 420 745 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 700 0 0 {name=MNA3 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 670 0 1 {name=l105 lab=a3}
 C {lab_pin.sym} 700 700 0 0 {name=l106 lab=in3}
 C {lab_pin.sym} 740 730 0 1 {name=l107 lab=GND}
 C {lab_pin.sym} 740 700 0 1 {name=l108 lab=GND}
 T {pull-down, strong against the pmos} 680 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 700 0 0 {name=MNB3 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 670 0 1 {name=l109 lab=c3}
-C {lab_pin.sym} 960 700 0 0 {name=l110 lab=inb3}
-C {lab_pin.sym} 1000 730 0 1 {name=l111 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 700 0 0 {name=MNB3 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 670 0 1 {name=l109 lab=out3}
+C {lab_pin.sym} 960 700 0 0 {name=l110 lab=VDD}
+C {lab_pin.sym} 1000 730 0 1 {name=l111 lab=in3}
 C {lab_pin.sym} 1000 700 0 1 {name=l112 lab=GND}
-T {pull-down, strong against the pmos} 940 745 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 700 0 0 {name=MPA3 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 730 0 1 {name=l113 lab=a3}
-C {lab_pin.sym} 1220 700 0 0 {name=l114 lab=c3}
+C {lab_pin.sym} 1220 700 0 0 {name=l114 lab=out3}
 C {lab_pin.sym} 1260 670 0 1 {name=l115 lab=VCC}
 C {lab_pin.sym} 1260 700 0 1 {name=l116 lab=VCC}
 T {weak latch pmos} 1200 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 700 0 0 {name=MPB3 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 730 0 1 {name=l117 lab=c3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 700 0 0 {name=MPB3 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 730 0 1 {name=l117 lab=out3}
 C {lab_pin.sym} 1480 700 0 0 {name=l118 lab=a3}
 C {lab_pin.sym} 1520 670 0 1 {name=l119 lab=VCC}
 C {lab_pin.sym} 1520 700 0 1 {name=l120 lab=VCC}
-T {weak latch pmos} 1460 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 700 0 0 {name=MPO3 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 730 0 1 {name=l121 lab=out3}
-C {lab_pin.sym} 1740 700 0 0 {name=l122 lab=a3}
-C {lab_pin.sym} 1780 670 0 1 {name=l123 lab=VCC}
-C {lab_pin.sym} 1780 700 0 1 {name=l124 lab=VCC}
-T {output inverter on VCC} 1720 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 700 0 0 {name=MNO3 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 670 0 1 {name=l125 lab=out3}
-C {lab_pin.sym} 2000 700 0 0 {name=l126 lab=a3}
-C {lab_pin.sym} 2040 730 0 1 {name=l127 lab=GND}
-C {lab_pin.sym} 2040 700 0 1 {name=l128 lab=GND}
-T {output inverter on VCC} 1980 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MIP4 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 930 0 1 {name=l129 lab=inb4}
-C {lab_pin.sym} 180 900 0 0 {name=l130 lab=in4}
-C {lab_pin.sym} 220 870 0 1 {name=l131 lab=VDD}
-C {lab_pin.sym} 220 900 0 1 {name=l132 lab=VDD}
-T {input inverter on VDD} 160 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 900 0 0 {name=MIN4 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 870 0 1 {name=l133 lab=inb4}
-C {lab_pin.sym} 440 900 0 0 {name=l134 lab=in4}
-C {lab_pin.sym} 480 930 0 1 {name=l135 lab=GND}
-C {lab_pin.sym} 480 900 0 1 {name=l136 lab=GND}
-T {input inverter on VDD} 420 945 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=MNA4 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 870 0 1 {name=l137 lab=a4}
 C {lab_pin.sym} 700 900 0 0 {name=l138 lab=in4}
 C {lab_pin.sym} 740 930 0 1 {name=l139 lab=GND}
 C {lab_pin.sym} 740 900 0 1 {name=l140 lab=GND}
 T {pull-down, strong against the pmos} 680 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 900 0 0 {name=MNB4 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 1 {name=l141 lab=c4}
-C {lab_pin.sym} 960 900 0 0 {name=l142 lab=inb4}
-C {lab_pin.sym} 1000 930 0 1 {name=l143 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 900 0 0 {name=MNB4 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 1 {name=l141 lab=out4}
+C {lab_pin.sym} 960 900 0 0 {name=l142 lab=VDD}
+C {lab_pin.sym} 1000 930 0 1 {name=l143 lab=in4}
 C {lab_pin.sym} 1000 900 0 1 {name=l144 lab=GND}
-T {pull-down, strong against the pmos} 940 945 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 900 0 0 {name=MPA4 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 930 0 1 {name=l145 lab=a4}
-C {lab_pin.sym} 1220 900 0 0 {name=l146 lab=c4}
+C {lab_pin.sym} 1220 900 0 0 {name=l146 lab=out4}
 C {lab_pin.sym} 1260 870 0 1 {name=l147 lab=VCC}
 C {lab_pin.sym} 1260 900 0 1 {name=l148 lab=VCC}
 T {weak latch pmos} 1200 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MPB4 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 930 0 1 {name=l149 lab=c4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MPB4 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 1 {name=l149 lab=out4}
 C {lab_pin.sym} 1480 900 0 0 {name=l150 lab=a4}
 C {lab_pin.sym} 1520 870 0 1 {name=l151 lab=VCC}
 C {lab_pin.sym} 1520 900 0 1 {name=l152 lab=VCC}
-T {weak latch pmos} 1460 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 900 0 0 {name=MPO4 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 930 0 1 {name=l153 lab=out4}
-C {lab_pin.sym} 1740 900 0 0 {name=l154 lab=a4}
-C {lab_pin.sym} 1780 870 0 1 {name=l155 lab=VCC}
-C {lab_pin.sym} 1780 900 0 1 {name=l156 lab=VCC}
-T {output inverter on VCC} 1720 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 900 0 0 {name=MNO4 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 870 0 1 {name=l157 lab=out4}
-C {lab_pin.sym} 2000 900 0 0 {name=l158 lab=a4}
-C {lab_pin.sym} 2040 930 0 1 {name=l159 lab=GND}
-C {lab_pin.sym} 2040 900 0 1 {name=l160 lab=GND}
-T {output inverter on VCC} 1980 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1100 0 0 {name=MIP5 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1130 0 1 {name=l161 lab=inb5}
-C {lab_pin.sym} 180 1100 0 0 {name=l162 lab=in5}
-C {lab_pin.sym} 220 1070 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 220 1100 0 1 {name=l164 lab=VDD}
-T {input inverter on VDD} 160 1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1100 0 0 {name=MIN5 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1070 0 1 {name=l165 lab=inb5}
-C {lab_pin.sym} 440 1100 0 0 {name=l166 lab=in5}
-C {lab_pin.sym} 480 1130 0 1 {name=l167 lab=GND}
-C {lab_pin.sym} 480 1100 0 1 {name=l168 lab=GND}
-T {input inverter on VDD} 420 1145 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1100 0 0 {name=MNA5 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1070 0 1 {name=l169 lab=a5}
 C {lab_pin.sym} 700 1100 0 0 {name=l170 lab=in5}
 C {lab_pin.sym} 740 1130 0 1 {name=l171 lab=GND}
 C {lab_pin.sym} 740 1100 0 1 {name=l172 lab=GND}
 T {pull-down, strong against the pmos} 680 1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1100 0 0 {name=MNB5 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1070 0 1 {name=l173 lab=c5}
-C {lab_pin.sym} 960 1100 0 0 {name=l174 lab=inb5}
-C {lab_pin.sym} 1000 1130 0 1 {name=l175 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1100 0 0 {name=MNB5 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1070 0 1 {name=l173 lab=out5}
+C {lab_pin.sym} 960 1100 0 0 {name=l174 lab=VDD}
+C {lab_pin.sym} 1000 1130 0 1 {name=l175 lab=in5}
 C {lab_pin.sym} 1000 1100 0 1 {name=l176 lab=GND}
-T {pull-down, strong against the pmos} 940 1145 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1100 0 0 {name=MPA5 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1130 0 1 {name=l177 lab=a5}
-C {lab_pin.sym} 1220 1100 0 0 {name=l178 lab=c5}
+C {lab_pin.sym} 1220 1100 0 0 {name=l178 lab=out5}
 C {lab_pin.sym} 1260 1070 0 1 {name=l179 lab=VCC}
 C {lab_pin.sym} 1260 1100 0 1 {name=l180 lab=VCC}
 T {weak latch pmos} 1200 1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MPB5 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1130 0 1 {name=l181 lab=c5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MPB5 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1130 0 1 {name=l181 lab=out5}
 C {lab_pin.sym} 1480 1100 0 0 {name=l182 lab=a5}
 C {lab_pin.sym} 1520 1070 0 1 {name=l183 lab=VCC}
 C {lab_pin.sym} 1520 1100 0 1 {name=l184 lab=VCC}
-T {weak latch pmos} 1460 1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1100 0 0 {name=MPO5 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1130 0 1 {name=l185 lab=out5}
-C {lab_pin.sym} 1740 1100 0 0 {name=l186 lab=a5}
-C {lab_pin.sym} 1780 1070 0 1 {name=l187 lab=VCC}
-C {lab_pin.sym} 1780 1100 0 1 {name=l188 lab=VCC}
-T {output inverter on VCC} 1720 1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1100 0 0 {name=MNO5 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 1070 0 1 {name=l189 lab=out5}
-C {lab_pin.sym} 2000 1100 0 0 {name=l190 lab=a5}
-C {lab_pin.sym} 2040 1130 0 1 {name=l191 lab=GND}
-C {lab_pin.sym} 2040 1100 0 1 {name=l192 lab=GND}
-T {output inverter on VCC} 1980 1145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MIP6 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1330 0 1 {name=l193 lab=inb6}
-C {lab_pin.sym} 180 1300 0 0 {name=l194 lab=in6}
-C {lab_pin.sym} 220 1270 0 1 {name=l195 lab=VDD}
-C {lab_pin.sym} 220 1300 0 1 {name=l196 lab=VDD}
-T {input inverter on VDD} 160 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1300 0 0 {name=MIN6 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1270 0 1 {name=l197 lab=inb6}
-C {lab_pin.sym} 440 1300 0 0 {name=l198 lab=in6}
-C {lab_pin.sym} 480 1330 0 1 {name=l199 lab=GND}
-C {lab_pin.sym} 480 1300 0 1 {name=l200 lab=GND}
-T {input inverter on VDD} 420 1345 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1300 0 0 {name=MNA6 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 1 {name=l201 lab=a6}
 C {lab_pin.sym} 700 1300 0 0 {name=l202 lab=in6}
 C {lab_pin.sym} 740 1330 0 1 {name=l203 lab=GND}
 C {lab_pin.sym} 740 1300 0 1 {name=l204 lab=GND}
 T {pull-down, strong against the pmos} 680 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1300 0 0 {name=MNB6 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1270 0 1 {name=l205 lab=c6}
-C {lab_pin.sym} 960 1300 0 0 {name=l206 lab=inb6}
-C {lab_pin.sym} 1000 1330 0 1 {name=l207 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1300 0 0 {name=MNB6 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1270 0 1 {name=l205 lab=out6}
+C {lab_pin.sym} 960 1300 0 0 {name=l206 lab=VDD}
+C {lab_pin.sym} 1000 1330 0 1 {name=l207 lab=in6}
 C {lab_pin.sym} 1000 1300 0 1 {name=l208 lab=GND}
-T {pull-down, strong against the pmos} 940 1345 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1300 0 0 {name=MPA6 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1330 0 1 {name=l209 lab=a6}
-C {lab_pin.sym} 1220 1300 0 0 {name=l210 lab=c6}
+C {lab_pin.sym} 1220 1300 0 0 {name=l210 lab=out6}
 C {lab_pin.sym} 1260 1270 0 1 {name=l211 lab=VCC}
 C {lab_pin.sym} 1260 1300 0 1 {name=l212 lab=VCC}
 T {weak latch pmos} 1200 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1300 0 0 {name=MPB6 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1330 0 1 {name=l213 lab=c6}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1300 0 0 {name=MPB6 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1330 0 1 {name=l213 lab=out6}
 C {lab_pin.sym} 1480 1300 0 0 {name=l214 lab=a6}
 C {lab_pin.sym} 1520 1270 0 1 {name=l215 lab=VCC}
 C {lab_pin.sym} 1520 1300 0 1 {name=l216 lab=VCC}
-T {weak latch pmos} 1460 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1300 0 0 {name=MPO6 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1330 0 1 {name=l217 lab=out6}
-C {lab_pin.sym} 1740 1300 0 0 {name=l218 lab=a6}
-C {lab_pin.sym} 1780 1270 0 1 {name=l219 lab=VCC}
-C {lab_pin.sym} 1780 1300 0 1 {name=l220 lab=VCC}
-T {output inverter on VCC} 1720 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1300 0 0 {name=MNO6 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 1270 0 1 {name=l221 lab=out6}
-C {lab_pin.sym} 2000 1300 0 0 {name=l222 lab=a6}
-C {lab_pin.sym} 2040 1330 0 1 {name=l223 lab=GND}
-C {lab_pin.sym} 2040 1300 0 1 {name=l224 lab=GND}
-T {output inverter on VCC} 1980 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=MIP7 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1530 0 1 {name=l225 lab=inb7}
-C {lab_pin.sym} 180 1500 0 0 {name=l226 lab=in7}
-C {lab_pin.sym} 220 1470 0 1 {name=l227 lab=VDD}
-C {lab_pin.sym} 220 1500 0 1 {name=l228 lab=VDD}
-T {input inverter on VDD} 160 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1500 0 0 {name=MIN7 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1470 0 1 {name=l229 lab=inb7}
-C {lab_pin.sym} 440 1500 0 0 {name=l230 lab=in7}
-C {lab_pin.sym} 480 1530 0 1 {name=l231 lab=GND}
-C {lab_pin.sym} 480 1500 0 1 {name=l232 lab=GND}
-T {input inverter on VDD} 420 1545 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1500 0 0 {name=MNA7 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1470 0 1 {name=l233 lab=a7}
 C {lab_pin.sym} 700 1500 0 0 {name=l234 lab=in7}
 C {lab_pin.sym} 740 1530 0 1 {name=l235 lab=GND}
 C {lab_pin.sym} 740 1500 0 1 {name=l236 lab=GND}
 T {pull-down, strong against the pmos} 680 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1500 0 0 {name=MNB7 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1470 0 1 {name=l237 lab=c7}
-C {lab_pin.sym} 960 1500 0 0 {name=l238 lab=inb7}
-C {lab_pin.sym} 1000 1530 0 1 {name=l239 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1500 0 0 {name=MNB7 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1470 0 1 {name=l237 lab=out7}
+C {lab_pin.sym} 960 1500 0 0 {name=l238 lab=VDD}
+C {lab_pin.sym} 1000 1530 0 1 {name=l239 lab=in7}
 C {lab_pin.sym} 1000 1500 0 1 {name=l240 lab=GND}
-T {pull-down, strong against the pmos} 940 1545 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 1545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1500 0 0 {name=MPA7 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1530 0 1 {name=l241 lab=a7}
-C {lab_pin.sym} 1220 1500 0 0 {name=l242 lab=c7}
+C {lab_pin.sym} 1220 1500 0 0 {name=l242 lab=out7}
 C {lab_pin.sym} 1260 1470 0 1 {name=l243 lab=VCC}
 C {lab_pin.sym} 1260 1500 0 1 {name=l244 lab=VCC}
 T {weak latch pmos} 1200 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1500 0 0 {name=MPB7 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1530 0 1 {name=l245 lab=c7}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1500 0 0 {name=MPB7 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1530 0 1 {name=l245 lab=out7}
 C {lab_pin.sym} 1480 1500 0 0 {name=l246 lab=a7}
 C {lab_pin.sym} 1520 1470 0 1 {name=l247 lab=VCC}
 C {lab_pin.sym} 1520 1500 0 1 {name=l248 lab=VCC}
-T {weak latch pmos} 1460 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1500 0 0 {name=MPO7 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1530 0 1 {name=l249 lab=out7}
-C {lab_pin.sym} 1740 1500 0 0 {name=l250 lab=a7}
-C {lab_pin.sym} 1780 1470 0 1 {name=l251 lab=VCC}
-C {lab_pin.sym} 1780 1500 0 1 {name=l252 lab=VCC}
-T {output inverter on VCC} 1720 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1500 0 0 {name=MNO7 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 1470 0 1 {name=l253 lab=out7}
-C {lab_pin.sym} 2000 1500 0 0 {name=l254 lab=a7}
-C {lab_pin.sym} 2040 1530 0 1 {name=l255 lab=GND}
-C {lab_pin.sym} 2040 1500 0 1 {name=l256 lab=GND}
-T {output inverter on VCC} 1980 1545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MIP8 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1730 0 1 {name=l257 lab=inb8}
-C {lab_pin.sym} 180 1700 0 0 {name=l258 lab=in8}
-C {lab_pin.sym} 220 1670 0 1 {name=l259 lab=VDD}
-C {lab_pin.sym} 220 1700 0 1 {name=l260 lab=VDD}
-T {input inverter on VDD} 160 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1700 0 0 {name=MIN8 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1670 0 1 {name=l261 lab=inb8}
-C {lab_pin.sym} 440 1700 0 0 {name=l262 lab=in8}
-C {lab_pin.sym} 480 1730 0 1 {name=l263 lab=GND}
-C {lab_pin.sym} 480 1700 0 1 {name=l264 lab=GND}
-T {input inverter on VDD} 420 1745 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 1545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1700 0 0 {name=MNA8 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1670 0 1 {name=l265 lab=a8}
 C {lab_pin.sym} 700 1700 0 0 {name=l266 lab=in8}
 C {lab_pin.sym} 740 1730 0 1 {name=l267 lab=GND}
 C {lab_pin.sym} 740 1700 0 1 {name=l268 lab=GND}
 T {pull-down, strong against the pmos} 680 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1700 0 0 {name=MNB8 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1670 0 1 {name=l269 lab=c8}
-C {lab_pin.sym} 960 1700 0 0 {name=l270 lab=inb8}
-C {lab_pin.sym} 1000 1730 0 1 {name=l271 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1700 0 0 {name=MNB8 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1670 0 1 {name=l269 lab=out8}
+C {lab_pin.sym} 960 1700 0 0 {name=l270 lab=VDD}
+C {lab_pin.sym} 1000 1730 0 1 {name=l271 lab=in8}
 C {lab_pin.sym} 1000 1700 0 1 {name=l272 lab=GND}
-T {pull-down, strong against the pmos} 940 1745 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 1745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1700 0 0 {name=MPA8 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1730 0 1 {name=l273 lab=a8}
-C {lab_pin.sym} 1220 1700 0 0 {name=l274 lab=c8}
+C {lab_pin.sym} 1220 1700 0 0 {name=l274 lab=out8}
 C {lab_pin.sym} 1260 1670 0 1 {name=l275 lab=VCC}
 C {lab_pin.sym} 1260 1700 0 1 {name=l276 lab=VCC}
 T {weak latch pmos} 1200 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1700 0 0 {name=MPB8 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1730 0 1 {name=l277 lab=c8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1700 0 0 {name=MPB8 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1730 0 1 {name=l277 lab=out8}
 C {lab_pin.sym} 1480 1700 0 0 {name=l278 lab=a8}
 C {lab_pin.sym} 1520 1670 0 1 {name=l279 lab=VCC}
 C {lab_pin.sym} 1520 1700 0 1 {name=l280 lab=VCC}
-T {weak latch pmos} 1460 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1700 0 0 {name=MPO8 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1730 0 1 {name=l281 lab=out8}
-C {lab_pin.sym} 1740 1700 0 0 {name=l282 lab=a8}
-C {lab_pin.sym} 1780 1670 0 1 {name=l283 lab=VCC}
-C {lab_pin.sym} 1780 1700 0 1 {name=l284 lab=VCC}
-T {output inverter on VCC} 1720 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1700 0 0 {name=MNO8 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 1670 0 1 {name=l285 lab=out8}
-C {lab_pin.sym} 2000 1700 0 0 {name=l286 lab=a8}
-C {lab_pin.sym} 2040 1730 0 1 {name=l287 lab=GND}
-C {lab_pin.sym} 2040 1700 0 1 {name=l288 lab=GND}
-T {output inverter on VCC} 1980 1745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1900 0 0 {name=MIP9 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1930 0 1 {name=l289 lab=inb9}
-C {lab_pin.sym} 180 1900 0 0 {name=l290 lab=in9}
-C {lab_pin.sym} 220 1870 0 1 {name=l291 lab=VDD}
-C {lab_pin.sym} 220 1900 0 1 {name=l292 lab=VDD}
-T {input inverter on VDD} 160 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1900 0 0 {name=MIN9 l=0.13e-6 w=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1870 0 1 {name=l293 lab=inb9}
-C {lab_pin.sym} 440 1900 0 0 {name=l294 lab=in9}
-C {lab_pin.sym} 480 1930 0 1 {name=l295 lab=GND}
-C {lab_pin.sym} 480 1900 0 1 {name=l296 lab=GND}
-T {input inverter on VDD} 420 1945 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 1745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1900 0 0 {name=MNA9 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1870 0 1 {name=l297 lab=a9}
 C {lab_pin.sym} 700 1900 0 0 {name=l298 lab=in9}
 C {lab_pin.sym} 740 1930 0 1 {name=l299 lab=GND}
 C {lab_pin.sym} 740 1900 0 1 {name=l300 lab=GND}
 T {pull-down, strong against the pmos} 680 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 1900 0 0 {name=MNB9 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1870 0 1 {name=l301 lab=c9}
-C {lab_pin.sym} 960 1900 0 0 {name=l302 lab=inb9}
-C {lab_pin.sym} 1000 1930 0 1 {name=l303 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1900 0 0 {name=MNB9 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1870 0 1 {name=l301 lab=out9}
+C {lab_pin.sym} 960 1900 0 0 {name=l302 lab=VDD}
+C {lab_pin.sym} 1000 1930 0 1 {name=l303 lab=in9}
 C {lab_pin.sym} 1000 1900 0 1 {name=l304 lab=GND}
-T {pull-down, strong against the pmos} 940 1945 0 0 0.2 0.2 {}
+T {gate on VDD, source on the input, 4 um flips the output pmos at slow} 940 1945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1900 0 0 {name=MPA9 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1930 0 1 {name=l305 lab=a9}
-C {lab_pin.sym} 1220 1900 0 0 {name=l306 lab=c9}
+C {lab_pin.sym} 1220 1900 0 0 {name=l306 lab=out9}
 C {lab_pin.sym} 1260 1870 0 1 {name=l307 lab=VCC}
 C {lab_pin.sym} 1260 1900 0 1 {name=l308 lab=VCC}
 T {weak latch pmos} 1200 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1900 0 0 {name=MPB9 l=1e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1930 0 1 {name=l309 lab=c9}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1900 0 0 {name=MPB9 l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1930 0 1 {name=l309 lab=out9}
 C {lab_pin.sym} 1480 1900 0 0 {name=l310 lab=a9}
 C {lab_pin.sym} 1520 1870 0 1 {name=l311 lab=VCC}
 C {lab_pin.sym} 1520 1900 0 1 {name=l312 lab=VCC}
-T {weak latch pmos} 1460 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1900 0 0 {name=MPO9 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 1930 0 1 {name=l313 lab=out9}
-C {lab_pin.sym} 1740 1900 0 0 {name=l314 lab=a9}
-C {lab_pin.sym} 1780 1870 0 1 {name=l315 lab=VCC}
-C {lab_pin.sym} 1780 1900 0 1 {name=l316 lab=VCC}
-T {output inverter on VCC} 1720 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 1900 0 0 {name=MNO9 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 1870 0 1 {name=l317 lab=out9}
-C {lab_pin.sym} 2000 1900 0 0 {name=l318 lab=a9}
-C {lab_pin.sym} 2040 1930 0 1 {name=l319 lab=GND}
-C {lab_pin.sym} 2040 1900 0 1 {name=l320 lab=GND}
-T {output inverter on VCC} 1980 1945 0 0 0.2 0.2 {}
+T {latch pmos that also drives the output} 1460 1945 0 0 0.2 0.2 {}

@@ -62,12 +62,12 @@ C {lab_pin.sym} 700 300 0 0 {name=l32 lab=nf}
 C {lab_pin.sym} 740 330 0 1 {name=l33 lab=GND}
 C {lab_pin.sym} 740 300 0 1 {name=l34 lab=GND}
 T {follower current, falls as vctrl rises} 680 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 300 0 0 {name=MNF1 l=2e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 300 0 0 {name=MNF1 l=2e-6 w=2.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 1 {name=l35 lab=isig}
 C {lab_pin.sym} 960 300 0 0 {name=l36 lab=nf}
 C {lab_pin.sym} 1000 330 0 1 {name=l37 lab=GND}
 C {lab_pin.sym} 1000 300 0 1 {name=l38 lab=GND}
-T {takes the follower current from isig} 940 345 0 0 0.2 0.2 {}
+T {takes 1.1 times the follower current from isig, sets the fine range} 940 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 300 0 0 {name=MNF2 l=2e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 270 0 1 {name=l39 lab=pf}
 C {lab_pin.sym} 1220 300 0 0 {name=l40 lab=nf}
@@ -80,9 +80,9 @@ C {lab_pin.sym} 1480 300 0 0 {name=l44 lab=pf}
 C {lab_pin.sym} 1520 270 0 1 {name=l45 lab=VCC}
 C {lab_pin.sym} 1520 300 0 1 {name=l46 lab=VCC}
 T {turns the copy around} 1460 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 300 0 0 {name=MPF3 l=1e-6 w=8e-6 ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 300 0 0 {name=MPF3 l=1e-6 w=8.8e-6 ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 330 0 1 {name=l47 lab=icc}
 C {lab_pin.sym} 1740 300 0 0 {name=l48 lab=pf}
 C {lab_pin.sym} 1780 270 0 1 {name=l49 lab=VCC}
 C {lab_pin.sym} 1780 300 0 1 {name=l50 lab=VCC}
-T {adds the follower current to icc} 1720 345 0 0 0.2 0.2 {}
+T {adds 1.1 times the follower current to icc} 1720 345 0 0 0.2 0.2 {}

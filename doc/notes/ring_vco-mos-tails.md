@@ -13,5 +13,7 @@ The signal tails keep the 2 um unit (46 per tail) and the cross-coupled tails us
 |---|---|---|
 | Band 0 at VCTRL 0.80 / 1.70 V (GHz) | 4.410 / 5.096 | 4.393 / 5.101 |
 | Band 31 at VCTRL 0.80 / 1.70 V (GHz) | 1.653 / 2.049 | 1.620 / 2.027 |
-| beta at code 8 | 0.255 | 0.255 |
-| Null after pulse centre at code 8 (ps) | 52 | 55 |
+| beta at code 2 / 8 / 15 | 0.128 / 0.255 / 0.408 | 0.112 / 0.255 / 0.422 |
+| Null after pulse centre at code 2 / 8 / 15 (ps) | 61 / 52 / 48 | 66 / 55 / 53 |
+
+The null moved 3 to 5 ps later, so the detector alignment must use the new values. Code 2 gives 12 % less correction than before. Narrowing the switches on the realignment side (lighter erl_s node) did not change it.
