@@ -106,7 +106,7 @@ def choose_band(corner, frequency_ghz, folder="runs/ring/band"):
             low = middle
         else:
             high = middle
-    candidates = [band for band in (low - 1, low, high, high + 1) if 0 <= band <= 31]
+    candidates = [band for band in (low, high) if 0 <= band <= 31]
     best, best_distance = None, None
     for band in candidates:
         if not 0.75 < at_centre(band) / frequency_ghz < 1.25:

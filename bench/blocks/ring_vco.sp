@@ -48,9 +48,15 @@ Co1p o1p 0 20f
 Co1n o1n 0 20f
 Co3p o3p 0 20f
 Co3n o3n 0 20f
-* ph2 is unused in the loop, so it gets an estimate of one ring_buf input instead
-C2p ph2p 0 6f
-C2n ph2n 0 6f
+* The top level carries 8 fF of wiring on every phase net and ph2 drives nothing else
+Xw0p ph0p 0 cparasitic C=8f
+Xw0n ph0n 0 cparasitic C=8f
+Xw1p ph1p 0 cparasitic C=8f
+Xw1n ph1n 0 cparasitic C=8f
+Xw2p ph2p 0 cparasitic C=8f
+Xw2n ph2n 0 cparasitic C=8f
+Xw3p ph3p 0 cparasitic C=8f
+Xw3n ph3n 0 cparasitic C=8f
 
 * START-UP KICK
 Ikick ph0n 0 PULSE(0 0.3m 0.1n 20p 20p 60p 1)

@@ -18,7 +18,7 @@ The models use B sources, linear controlled sources, ideal lossless lines for de
 | ref_buf | 1.2 V CMOS in, CML out | 30 ps |
 | rl_pulsegen | Pulse from 20 to 80 ps after the ref_p crossing, ctr rising at 50 ps, clr high from 1.0 to 1.3 ns after the falling crossing | |
 | ring_buf, out_buf | CML buffers | 20 ps, 30 ps |
-| cml_dff | Rising-edge flop, clr_p high clears | 40 ps from clock to q |
+| cml_dff | Rising-edge flop, cleared while clr_p is 0.15 V above clr_n, as in the transistor flop | 40 ps from clock to q |
 | presc45 | Divides by 4, or by 5 when mc is high, with mc sampled once per output cycle | 40 ps from clock to out |
 | swallow_cnt | N = 4P + S with P = 6 + p code and S = s code. tc is high for one clk cycle of every P and mc for the first S | 100 ps from clk |
 | cml2cmos, cmos2cml | Level conversion | 50 ps |
@@ -29,34 +29,29 @@ The models use B sources, linear controlled sources, ideal lossless lines for de
 | bias | 50 uA outputs and a 20 uA iref_cp from VCC, vbg = 1.2 V, all off with en low | |
 | level_up | outN = VCC when inN is above VDD/2 | |
 
-## Loop deck
+## Closing the loop on the stand-ins
 
-loop.sp wires all 17 blocks as pll_top does, with the same instance and net names. It runs 40 reference cycles at band 16, strength code 8 and N = 28, with VCTRL preset to 1.25 V and the ring 100 ps late on the first reference edge.
+The loop bench takes a folder of stand-ins in place of the transistor netlists, and then runs the same
+top level (`design/pll_top.spice`), the same presets and the same measurements:
 
 ```
-python3 -m bench.behavioural.run --corner tt --dir runs/behavioural/loop
+python3 -m bench.loop --cells bench/behavioural --band 16 --vctrl 1.25 --dir runs/loop/behavioural
 ```
 
-The runner puts the corner's header and every behavioural block ahead of the deck, prints the detector's phase error and VCTRL for each reference cycle, and reports the figures below. At the typical corner we get:
+The stand-ins power up from zero in every run, because their delay lines keep a history that a restart from
+node voltages loses. At the typical corner the behavioural loop gives:
 
 | Figure | Value |
 |---|---|
-| Error at the first comparison | 77.5 ps |
-| Error over the last 10 cycles | -0.45 to -0.74 ps |
-| VCTRL at the end | 1.25009 V |
-| VCTRL change over the last 10 cycles | 0.033 mV |
-| Output frequency over the last 10 cycles | 2.800005 GHz |
-| CPU time | 47 s |
+| locked | 1 |
+| Phase error at the first comparison | 77.7 ps |
+| Phase error over the last 10 cycles | -20.1 ps |
+| VCTRL change over the last 10 cycles | 0.027 mV |
+| Filter charge over the first five pumped cycles, per nominal pump charge | 0.98 |
+| Net pump charge per cycle over the last 10 cycles, as on-time | -18.9 ps |
+| Reference spur | -37.0 dBc |
+| CPU time of the closed run | 57 s |
 
-The error shrinks by about 0.75 per cycle, as beta = 0.25 sets, and the first cycles leave 0.1 mV on C1. That holds the ring 50 kHz fast, which the realignment turns into a static error of about -0.7 ps, and the pump removes it over several hundred cycles. With a 4 ps maximum step the error settles at -0.79 ps and stays there to 0.01 ps, so the deck is accurate to about 0.3 ps.
-
-With the pump off, the correction per pulse is 0.246 to 0.249 of the error up to 45 ps, 0.240 at 77 ps and 0.231 at 100 ps. The ring then sits 0.2 to 0.4 ps behind the pulse centre, and the detector sees 0.3 to 0.5 ps more than that from the two paths.
-
-## Simulation notes
-
-- Lossless lines with their default breakpoint tolerances set breakpoints for each other and stall the time step, so every line carries `rel=1e3 abs=1e3`.
-- A line input loads its driver with Z0, so lines are driven from source nodes only, never from a latch node.
-- State nodes are 1 pF. On 10 fF the charge is close to `chgtol`, the truncation error check no longer sees a latch switch, and the prescaler lost states (N came out as 25).
-- Latch windows are clamped ramps. A tanh window still conducts 3e-4 of full scale when shut, which walked the counter state into a fixed point.
-- A master and its slave are never open together, otherwise a state that feeds its own next state races.
-- Edges that decide timing are kept at 10 to 20 ps, and flop outputs are algebraic in their clock, so that 7 ps steps resolve them.
+The -20 ps error is the offset between the stand-ins' realignment null and their detector path. The pump
+is still integrating it at the end of the run, as the net charge shows, so the spur above is not the
+settled one.
