@@ -22,13 +22,14 @@ Ikt vcc ibkt 50u
 Xkt tq_p tq_n ibkt tq_cmos vcc vdd 0 cml2cmos
 
 * REPLICA TIE-OFF, D_P AT VCC AND D_N ON ITS OWN CLEAR
-* 400 MHz clock and a 300 ps clear at 4.5 ns, both from 50 Ohm
-Vrp rp 0 PULSE({vcc-0.3} {vcc} 0.5n {edge} {edge} {1.25n-edge} 2.5n)
-Vrn rn 0 PULSE({vcc} {vcc-0.3} 0.5n {edge} {edge} {1.25n-edge} 2.5n)
+* 200 MHz clock and an 800 ps clear at 3.2 ns, both from 50 Ohm. The clear has the levels of rl_pulsegen,
+* both sides 0.2 V below VCC when idle and 0.4 V apart while asserted.
+Vrp rp 0 PULSE({vcc-0.3} {vcc} 0.5n {edge} {edge} {2.5n-edge} 5n)
+Vrn rn 0 PULSE({vcc} {vcc-0.3} 0.5n {edge} {edge} {2.5n-edge} 5n)
 Rrp rp rck_p 50
 Rrn rn rck_n 50
-Vcp cp 0 PULSE({vcc-0.3} {vcc} 4.5n {edge} {edge} {300p-edge} 20n)
-Vcn cn 0 PULSE({vcc} {vcc-0.3} 4.5n {edge} {edge} {300p-edge} 20n)
+Vcp cp 0 PULSE({vcc-0.2} {vcc} 3.2n {edge} {edge} {800p-edge} 20n)
+Vcn cn 0 PULSE({vcc-0.2} {vcc-0.4} 3.2n {edge} {edge} {800p-edge} 20n)
 Rcp cp clr_p 50
 Rcn cn clr_n 50
 Ir vcc ibr 50u
@@ -66,29 +67,31 @@ meas tran ccmos_hi max v(tq_cmos) from=5n to=8n
 meas tran ccmos_lo min v(tq_cmos) from=5n to=8n
 
 * CLEAR
-meas tran tclr when vclr=0 rise=1
-meas tran tclrq when vrq=0 fall=1 from=4.4n
-meas tran trck when vrck=0 rise=3
-meas tran trq when vrq=0 rise=1 from=5n
+meas tran tclr when vclr=0.2 rise=1
+meas tran tclrq when vrq=0 fall=1 from=3.1n
+meas tran trck when vrck=0 rise=2
+meas tran trq when vrq=0 rise=1 from=4.5n
 let clear_to_q_ps = (tclrq - tclr) * 1e12
 let clk_to_q_after_clear_ps = (trq - trck) * 1e12
 
 * HEADROOM
-let vce_clear = v(xr.mclc) - v(xr.mtail)
-let vce_cascode = v(rq_p) - v(xr.mclc)
-let vce_clear_tail = v(xr.clrt) - v(xr.teclrt)
-let vce_clock_sink = v(xr.kckp) - v(xr.tekckp)
-let vce_latch_tail = v(xr.mtail) - v(xr.temtail)
+let vce_clear = v(xr.sclc) - v(xr.stail)
+let vce_cascode = v(rq_p) - v(xr.sclc)
+let vce_clear_ref = v(vccr) - v(xr.clrt)
+let vce_clear_pair = v(xr.clry) - v(xr.clrt)
+let vce_clock_follower = v(vccr) - v(xr.ckp)
 meas tran vce_clear_max max vce_clear
 meas tran vce_cascode_max max vce_cascode
-meas tran vce_clear_tail_max max vce_clear_tail
-meas tran vce_clock_sink_max max vce_clock_sink
-meas tran vce_latch_tail_min min vce_latch_tail
-let vbe_clear_pair = v(xr.cpb) - v(xr.clrt)
-meas tran vbe_clear_min min vbe_clear_pair
+meas tran vce_clear_ref_max max vce_clear_ref
+meas tran vce_clear_pair_min min vce_clear_pair
+meas tran vce_clock_follower_max max vce_clock_follower
+meas tran vds_latch_tail_min min v(xr.stail)
 let clock_high = (v(xt.ckp) + v(xt.ckn)) / 2 + abs(v(xt.ckp) - v(xt.ckn)) / 2
 let tied_margin = clock_high - v(xt.clrv)
 meas tran tied_margin_min min tied_margin from=1n to=8n
+let replica_high = (v(xr.ckp) + v(xr.ckn)) / 2 + abs(v(xr.ckp) - v(xr.ckn)) / 2
+let asserted_margin = v(xr.clrv) - replica_high
+meas tran asserted_margin_max max asserted_margin from=3.1n to=4.1n
 
 * SUPPLY
 meas tran icc_t avg i(Vcct) from=5n to=8n
@@ -104,11 +107,12 @@ echo clear_to_q_ps = $&clear_to_q_ps
 echo clk_to_q_after_clear_ps = $&clk_to_q_after_clear_ps
 echo vce_clear_max = $&vce_clear_max
 echo vce_cascode_max = $&vce_cascode_max
-echo vce_clear_tail_max = $&vce_clear_tail_max
-echo vce_clock_sink_max = $&vce_clock_sink_max
-echo vce_latch_tail_min = $&vce_latch_tail_min
-echo vbe_clear_pair_min = $&vbe_clear_min
+echo vce_clear_ref_max = $&vce_clear_ref_max
+echo vce_clear_pair_min = $&vce_clear_pair_min
+echo vce_clock_follower_max = $&vce_clock_follower_max
+echo vds_latch_tail_min = $&vds_latch_tail_min
 echo tied_clear_margin_v = $&tied_margin_min
+echo asserted_clear_margin_v = $&asserted_margin_max
 echo cmos_high = $&ccmos_hi
 echo cmos_low = $&ccmos_lo
 echo current_ma = $&current_ma

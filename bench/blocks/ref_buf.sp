@@ -42,6 +42,12 @@ let rise_20_80_ps = (t80 - t20) * 1e12
 meas tran vhi max v(ref_p) from=12n to=15n
 meas tran vlo min v(ref_p) from=16n to=20n
 let swing_mv = (vhi - vlo) * 1e3
+let vce_switch_a = v(xref.ca) - v(xref.ce)
+let vce_switch_b = v(xref.cb) - v(xref.ce)
+meas tran vce_a_max max vce_switch_a
+meas tran vce_b_max max vce_switch_b
+let vce_cascode = v(ref_p) - v(xref.cb)
+meas tran vce_cascode_max max vce_cascode
 meas tran icc avg i(Vccr) from=11n to=21n
 meas tran idd avg i(Vddr) from=11n to=21n
 meas tran vc avg v(vccr) from=11n to=21n
@@ -53,6 +59,9 @@ echo delay_rise_ps = $&delay_rise_ps
 echo delay_fall_ps = $&delay_fall_ps
 echo rise_20_80_ps = $&rise_20_80_ps
 echo swing_mv = $&swing_mv
+echo vce_switch_a_max = $&vce_a_max
+echo vce_switch_b_max = $&vce_b_max
+echo vce_cascode_max = $&vce_cascode_max
 echo vcc_current_ma = $&vcc_current_ma
 echo vdd_current_ua = $&vdd_current_ua
 echo power_mw = $&power_mw

@@ -43,6 +43,14 @@ meas tran p1 when vrl=0 rise=1
 meas tran p4 when vrl=0 rise=4
 meas tran c1 when v(ref_pfd)=0.6 rise=1
 meas tran c4 when v(ref_pfd)=0.6 rise=4
+* RELEASED CLEAR AT THE CTR EDGE
+let vctr = v(ctr_p) - v(ctr_n)
+let clock_high = (v(xdff.ckp) + v(xdff.ckn)) / 2 + abs(v(xdff.ckp) - v(xdff.ckn)) / 2
+let released = clock_high - v(xdff.clrv)
+meas tran e2 when vctr=0 rise=2
+meas tran e4 when vctr=0 rise=4
+meas tran released2 find released at=$&e2
+meas tran released4 find released at=$&e4
 let q_rise_spacing_ns = (r4 - r1) / 3 * 1e9
 let pulse_spacing_ns = (p4 - p1) / 3 * 1e9
 let ref_pfd_spacing_ns = (c4 - c1) / 3 * 1e9
@@ -57,6 +65,8 @@ echo pulse_to_q_ps = $&pulse_to_q_ps
 echo q_high_first_ns = $&q_high_first_ns
 echo q_high_last_ns = $&q_high_last_ns
 echo ref_pfd_after_q_ps = $&ref_pfd_after_q_ps
+echo released_clear_margin_v = $&released2
+echo released_clear_margin_last_v = $&released4
 wrdata replica.txt v(q_p) v(q_n) v(ref_pfd) v(rl_p) v(rl_n)
 .endc
 .end

@@ -53,8 +53,10 @@ meas tran rlpk max vrl from=10n to=12n
 
 * CLEAR
 meas tran tin_f when v(ref_in)=0.6 fall=2
-meas tran tclr_r when vclr=0 rise=1 from=12n
-meas tran tclr_f when vclr=0 fall=1 from=12n
+meas tran tclr_r when vclr=0.2 rise=1 from=12n
+meas tran tclr_f when vclr=0.2 fall=1 from=12n
+meas tran clr_peak max vclr from=12n to=20n
+meas tran clr_idle avg vclr from=19n to=21n
 let clr_delay_ps = (tclr_r - tin_f) * 1e12
 let clr_width_ps = (tclr_f - tclr_r) * 1e12
 
@@ -71,6 +73,8 @@ echo rl_low_v = $&rl_low
 echo rl_peak_diff_v = $&rlpk
 echo clr_delay_ps = $&clr_delay_ps
 echo clr_width_ps = $&clr_width_ps
+echo clr_peak_v = $&clr_peak
+echo clr_idle_v = $&clr_idle
 echo current_ma = $&current_ma
 echo power_mw = $&power_mw
 wrdata pulse.txt v(rl_p) v(rl_n) v(ctr_p) v(ctr_n) v(clr_p) v(clr_n) v(q_p) v(q_n)

@@ -1,15 +1,24 @@
-# Realignment pulse width at the fast corner
+# Realignment pulse width
 
-The pulse is the reference AND the inverse of the reference delayed by two replica stages, so its width is two stage delays. Each stage has a signal pair and a cross-coupled pair on separate tails, as in the ring.
+The pulse is the reference AND the inverse of the reference delayed by one replica stage (d1). The stage has a signal pair and a cross-coupled pair on separate tails in the ring's 3 to 1 ratio, at 173 uA in all with 1.73 kOhm loads. The reference drives the upper pair of the AND directly. d1 reaches the lower pair through a pair of light followers, and their delay adds to the stage delay, so one stage is enough for the width. The AND drives the ring's realignment bases through followers of 150 uA each.
 
 ## What failed
 
-With 0.3 mA signal tails, 0.1 mA cross-coupled tails and 750 Ohm loads, the pulse was 50 ps wide at typical, 68 ps at slow and only 38 ps at fast, below the 40 to 80 ps window.
+- With two stages of 0.16 mA and the followers on the reference side, the pulse was 87 ps wide at typical.
+- With one such stage and the followers still on the reference side, the follower delay came off the width, which fell to 35 ps with a peak of only 80 mV.
 
 ## Fix
 
-We cut the tails to 0.27 and 0.09 mA and raised the loads to 815 Ohm, which keeps the swing and slows each stage by about 9%. The width is now 43 ps at fast, 56 ps at typical and 76 ps at slow (schematic, 30 fF per side on rl). Both ends keep only 3 to 4 ps of margin. If the ring's stage loads change, these two stages must follow them.
+The followers moved to the delayed side, the stage current rose to 173 uA and the estimated wire on the stage outputs is 6 fF per side.
 
-A later 10 uA bleed on the cascode of the pulse AND pulled one output down by 10 mV and cut 2 ps from the width at fast. The other output now carries an identical bleed through a dummy cascode, which restored the width.
+| Corner | Width (ps) | Peak rl_p - rl_n (V) |
+|---|---|---|
+| tt | 56 | 0.18 |
+| slow | 75 | 0.21 |
+| fast | 43 | 0.16 |
 
-The clear pulse first came out 138 ps wide at typical, too short to be sure of clearing both latches at slow. We enlarged the MIM load of its slow stage from 54 to about 120 fF, which gives 220 to 350 ps over the corners.
+Figures are from the rl_pulsegen testbench on the schematic, with 30 fF per side on rl. The peak stays below the 0.25 V of the earlier design, because the output followers now run at half the current and the pulse is shorter than their slope into 30 fF. If the ring's strength calibration assumed the old amplitude, it must be repeated with this pulse.
+
+## Clear
+
+The clear comes from a pair on the reference whose emitters are tied by a 60 fF capacitor and whose sides keep 25 uA each. When the reference falls, the rising side carries both currents until the capacitor has swung by twice the input swing, which gives 1.2 ns at typical (0.9 ns at fast, 1.5 ns at slow) with clr_p 0.4 V above clr_n. Between edges both outputs sit 0.2 V below VCC, and after the rising edge the clear is driven the other way, which only holds it released.
