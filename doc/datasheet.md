@@ -1,0 +1,57 @@
+# Apprel datasheet
+
+Apprel multiplies a 100 MHz CMOS reference by N = 24 to 32 and drives a 2.4 to 3.2 GHz CML clock into a
+serializer. This sheet gives the analog top level (`pll_top`), whose control inputs are driven by the
+control logic. The logic is not built yet, so its register map is not given here.
+
+Every figure names its run. "Schematic" means ngspice on the xschem netlists with the kit's models,
+junction areas and estimated wire loads. No figure comes from an extracted layout or from the loop model,
+which are not built yet.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max |
+|---|---|---|---|
+| VCC (HBT blocks, pump, filter) | 2.375 V | 2.5 V | 2.625 V |
+| VDD (CMOS) | 1.14 V | 1.2 V | 1.26 V |
+| Junction temperature | -40 C | 27 C | 125 C |
+| Reference frequency | | 100 MHz | |
+| Reference duty cycle | 40 % | | 60 % |
+| N = 4P + S | 24 | | 32 |
+| Load on each output, clk_out_p and clk_out_n | | 150 fF | |
+
+## Pins of pll_top
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| ref_in | in | VDD | 100 MHz reference |
+| clk_out_p, clk_out_n | out | VCC | CML clock to the serializer |
+| band0 to band4 | in | VDD | ring band, 0 fastest |
+| rs0 to rs3 | in | VDD | realignment strength, 0 off |
+| preset | in | VDD | high connects VCTRL and C1 to the monitor's 1.25 V tap |
+| cp_en | in | VDD | high enables the charge pump |
+| bias_en | in | VDD | high enables the bandgap and every bias current |
+| p0, p1 | in | VDD | P - 6 |
+| s0, s1 | in | VDD | S |
+| code0 to code4 | in | VDD | tap of the VCTRL monitor for the SAR read |
+| mon_en | in | VDD | high enables the VCTRL monitor |
+| cmp | out | VDD | high when VCTRL is above the selected tap |
+| pe_big | out | VDD | high when the detector's phase error exceeds the lock window |
+| VCC, VDD, GND | supply | | |
+
+## Performance
+
+| Figure | Value | Limit | Run, source |
+|---|---|---|---|
+| Lock of the closed loop, N = 28 | pending | locked | `loop` bench, tt, schematic |
+| Reference spur | pending | at most -33 dBc | `loop` bench, tt, schematic |
+| Power, VCC and VDD, output buffer included | pending | at most 45 mW | `loop` bench, tt, schematic |
+| Divider count, N = 24, 28, 31, 32 | exact | exact | `bench/divider.py`, tt, schematic |
+| Ring frequency, slowest band at 0.8 V to fastest band at 1.7 V | 1.62 to 5.10 GHz | covers 2.4 to 3.2 GHz | `bench.ring`, tt, schematic |
+| The same at slow and at fast | 1.29 to 3.99 GHz, 2.08 to 6.52 GHz | covers 2.4 to 3.2 GHz | `bench.ring`, slow and fast, schematic |
+| KVCO, band 16 at 1.25 V | 0.64 GHz/V | | `bench.ring`, tt, schematic |
+| Realignment strength beta at code 2, 8, 15 | 0.11, 0.26, 0.42 | 0.08 to 0.40 | `bench.ring` beta, tt, schematic |
+| Realignment pulse width | 56 ps | 40 to 80 ps | `bench/blocks/rl_pulsegen.sp`, tt, schematic |
+| Pump current, up and dn, VCTRL 0.8 to 1.7 V | 20.2 uA | 20 uA | `bench/blocks/cp.sp`, tt, schematic |
+| Detector and pump on-time at zero phase error | 282 ps | at most 300 ps | `bench/blocks/pfd.sp`, tt, schematic |
+| Bandgap voltage | 1.053 V | | `bench/blocks/bias.sp`, tt, schematic |
