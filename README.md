@@ -26,20 +26,29 @@ divide by N = 4P + S. The HBT blocks, the pump and its filter run from VCC = 2.5
 
 Every figure below comes from a schematic simulation in ngspice with the kit's models, junction areas and
 estimated wire loads, at the typical corner (tt, 1.2 V and 2.5 V, 27 C), unless the row says otherwise. No
-figure comes from an extracted layout, and no loop model exists yet.
+figure comes from an extracted layout, and no loop model exists yet. The loop figures are from the loop
+bench as `signoff run` ran it on a clean clone before this revision was submitted.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Closed loop on transistors locks, N = 28 | pending | locked | `loop` bench at tt |
-| Reference spur | pending | at most -33 dBc | `loop` bench at tt |
-| Power, both supplies, output buffer included | pending | at most 45 mW | `loop` bench at tt |
-| CPU time of the 40-cycle closed transistor run | pending | | `loop` bench log at tt |
-| Ring tuning span, all bands, VCTRL 0.8 to 1.7 V | 1.65 to 5.10 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring` at tt |
-| KVCO, band 16 at 1.25 V | 0.58 GHz/V | | `bench.ring` at tt |
+| Closed loop on transistors locks, N = 28 | not locked: phase error 107 ps at the start, 850 ps at cycle 14, 291 ps at cycle 40 | locked | `loop` bench at tt |
+| Reference spur | -36.2 dBc, read from the unlocked loop, so not a valid figure | at most -33 dBc | `loop` bench at tt |
+| Power, both supplies, output buffer included | 38.1 mW | at most 45 mW | `loop` bench at tt |
+| CPU time of the 40-cycle closed transistor run | 2509 s, on a machine shared with the slow and fast runs | | `loop` bench log at tt |
+| Divider count, every N from 24 to 32 | exact at tt, slow and fast | exact | `divider` bench, every corner |
+| Ring tuning span, all bands, VCTRL 0.8 to 1.7 V | 1.62 to 5.10 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring` at tt |
+| The same at slow and at fast | 1.29 to 3.99 GHz, 2.08 to 6.52 GHz | covers 2.4 to 3.2 GHz | `bench.ring`, slow and fast |
+| KVCO, band 16 at 1.25 V | 0.64 GHz/V | | `bench.ring` at tt |
 
-The plots are the lock transient (`doc/lock_transient.png`) and the ring's tuning curves
-(`doc/tuning_curves.png`). The specification's rows that are not built or not met are listed in
-`signoff/pending`, which CI prints.
+The loop does not lock yet. Every comparison takes about 31 fC out of VCTRL, where the detector and pump
+on their own testbench give +4 fC for the same phase error, so VCTRL falls by 25 mV in the first cycles, the
+ring slips past what realignment can hold, and the pump then pulls it back over hundreds of cycles. The
+design note on the pump charge in the loop gives the data. The 40-cycle transistor run takes longer than
+the 30 minutes a corner that the specification allows, so the split run must come with the corners.
+
+The plots are the lock transient of that run (`doc/lock_transient.png`) and the ring's tuning curves
+(`doc/tuning_curves.png`). The datasheet is `doc/datasheet.md`. The specification's rows that are not built
+or not met are listed in `signoff/pending`, which CI prints.
 
 ## Running
 
@@ -51,7 +60,7 @@ On a fresh machine with the kit, ngspice, xschem and signoff installed, these tw
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists every block and runs the locked loop at the typical corner, with its plot |
+| `make loop` | netlists every block and runs the closed loop at the typical corner, with its lock transient plot |
 | `make check` | netlists every block, runs the tests of the measurement code and the whole `signoff run` |
 
 `.ci/run` calls `make check` and then prints `signoff/pending`.

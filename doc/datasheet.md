@@ -43,10 +43,10 @@ which are not built yet.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock of the closed loop, N = 28 | pending | locked | `loop` bench, tt, schematic |
-| Reference spur | pending | at most -33 dBc | `loop` bench, tt, schematic |
-| Power, VCC and VDD, output buffer included | pending | at most 45 mW | `loop` bench, tt, schematic |
-| Divider count, N = 24, 28, 31, 32 | exact | exact | `bench/divider.py`, tt, schematic |
+| Lock of the closed loop, N = 28 | not locked (291 ps after 40 cycles) | locked | `loop` bench, tt, schematic |
+| Reference spur | no valid figure, the loop is not locked | at most -33 dBc | `loop` bench, tt, schematic |
+| Power, VCC and VDD, output buffer included | 38.1 mW | at most 45 mW | `loop` bench, tt, schematic |
+| Divider count, every N from 24 to 32 | exact | exact | `divider` bench, tt, slow and fast, schematic |
 | Ring frequency, slowest band at 0.8 V to fastest band at 1.7 V | 1.62 to 5.10 GHz | covers 2.4 to 3.2 GHz | `bench.ring`, tt, schematic |
 | The same at slow and at fast | 1.29 to 3.99 GHz, 2.08 to 6.52 GHz | covers 2.4 to 3.2 GHz | `bench.ring`, slow and fast, schematic |
 | KVCO, band 16 at 1.25 V | 0.64 GHz/V | | `bench.ring`, tt, schematic |
