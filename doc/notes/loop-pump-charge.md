@@ -16,11 +16,13 @@ pump charge for the measured errors.
 
 - The same pfd, cp and lpf in their own testbench, with vpre at 1.25 V or at the 0.16 V that the idle
   monitor gives in the loop, deliver +4.2 fC at +100 ps. vpre is therefore not the cause.
-- In the loop, iref comes from the bias block, en and preset come through level_up, the detector's inputs
-  come from cml2cmos, and the pump starts from the power-up snapshot taken with the pump disabled.
+- The same testbench with en and preset driven through level_up gives the same charges to 0.01 fC, so the
+  level shifters are not the cause either.
+- In the loop, iref comes from the bias block, the detector's inputs come from cml2cmos, and the pump
+  starts from the power-up snapshot taken with the pump disabled. These are still to be tried.
 - The loop runs from the old and the new CML blocks fail in the same way.
 
 ## Next
 
-Run the pfd, cp and lpf testbench with each loop source in turn (bias iref, level_up en, cml2cmos inputs,
-restart from a snapshot) to find which one turns the pump's charge, then fix the pump and rerun the loop.
+Run the pfd, cp and lpf testbench with each remaining loop source in turn (bias iref, cml2cmos inputs,
+restart from a snapshot) to find which one turns the pump's charge, then fix the cause and rerun the loop.
