@@ -4,6 +4,11 @@ SCHEMATICS := $(wildcard $(BLOCKS:%=design/%.sch))
 NETLISTS := $(SCHEMATICS:design/%.sch=build/%.spice)
 PYTHON ?= python3
 
+# xschem keeps its user folder under HOME, so a run without one gets a folder of its own
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+
 .PHONY: all setup netlists loop test check signoff clean
 
 all: netlists
@@ -11,7 +16,7 @@ all: netlists
 # PYTHON PACKAGES AND XSCHEM'S USER FOLDER
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	mkdir -p $${HOME:-/root}/.xschem
+	mkdir -p "$$HOME/.xschem"
 
 netlists: $(NETLISTS)
 

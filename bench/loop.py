@@ -12,7 +12,7 @@ import numpy as np
 from bench import measure, spice
 
 ROOT = spice.ROOT
-TOP = ROOT / "design" / "pll_top.spice"
+TOP = pathlib.Path(os.environ.get("APPREL_TOP", ROOT / "design" / "pll_top.spice"))
 BLOCKS = ["ring_vco", "vco_vi", "rl_pulsegen", "ref_buf", "ring_buf", "presc45", "swallow_cnt", "cml_dff",
           "cml2cmos", "cmos2cml", "level_up", "pfd", "cp", "lpf", "vctrl_mon", "bias", "out_buf"]
 
@@ -22,7 +22,6 @@ EDGE = 100e-12
 SOURCE_OHMS = 50
 SUPPLY_OHMS = 0.2
 LOAD_FARADS = 150e-15
-STEP_ERROR = 100e-12
 SETTLE_WINDOW = 10
 SPUR_CYCLES = 16
 STEPS_PER_CYCLE = 50
@@ -35,12 +34,23 @@ BIAS_SETTLE = 5e-6
 POWER_UP = 15e-9
 RING_START = 3e-9
 RING_NODES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n", "isig", "icc"]
-OPEN_REFERENCE = 12e-9
-OPEN_STOP = 13e-9
+OPEN_START = 8e-9
+OPEN_REFERENCE = 25e-9
+OPEN_STOP = 26e-9
+OPEN_WINDOWS = 3
+FLAT_PPM = 20
 PRESET_PPM = 20
+PUMP_TOLERANCE = 5e-3
 BIAS_LINES = ["ib_vco", "ib_rlp", "ib_ref", "ib_rb0", "ib_rb1", "ib_rb2", "ib_rb3", "ib_psc", "ib_dff0",
               "ib_dff1", "ib_dff2", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_m2c0", "ib_m2c1", "ib_out", "iref_cp"]
-SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn"]
+SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn", "x_cp.vdump", "x_cp.vrep"]
+
+# Nodes that the operating point of every restart solves, so that the pump, the bias block and the
+# bias-fed gate lines start settled at the preset VCTRL and the loop's own VCC. The bias block is solved
+# too because node voltages held from a snapshot sit a few mV off its loaded state, and it then drifts
+# for tens of ns. Entries ending in a dot match every node below them.
+SOLVED = ["x_top.x_cp.", "x_top.x_bias.", "x_top.vbg", "x_top.x_vi.", "x_top.isig", "x_top.icc"]
+SOLVED += [f"x_top.{line}" for line in BIAS_LINES]
 
 
 def divider_code(ratio):
@@ -54,17 +64,30 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
+def solved(name):
+    return any(name == prefix or (prefix.endswith(".") and name.startswith(prefix)) for prefix in SOLVED)
+
+
 def restart_state(state, vctrl):
-    """The power-up snapshot as .ic lines, with the loop filter moved to the preset VCTRL."""
+    """The power-up snapshot with the loop filter moved to the preset VCTRL.
+
+    Held nodes become .ic lines. The pump's own nodes and the bias-fed gate lines become .nodeset lines
+    only, so the operating point solves them at the preset with the pump disabled."""
     nodes = {}
     for name, value in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", state):
         nodes[name] = float(value)
     if "x_top.vctrl" not in nodes or "x_top.c1" not in nodes:
         raise spice.SimulationError("the power-up snapshot has no loop filter nodes")
+    if not any(name.startswith("x_top.x_cp.") for name in nodes):
+        raise spice.SimulationError("the power-up snapshot has no pump nodes")
     filter_nodes = [name for name in nodes if name.startswith("x_top.x_lpf.")]
     for name in filter_nodes + ["x_top.vctrl", "x_top.c1"]:
         nodes[name] = vctrl
-    return "\n".join(f".ic v({name})={value:.9g}" for name, value in nodes.items())
+    lines = []
+    for name, value in nodes.items():
+        kind = ".nodeset" if solved(name) else ".ic"
+        lines.append(f"{kind} v({name})={value:.9g}")
+    return "\n".join(lines)
 
 
 def deck(corner, settings):
@@ -126,6 +149,7 @@ def deck(corner, settings):
         start,
         # KLU is faster on the transistor loop, and runs out of memory on the behavioural delay lines
         ".option klu" if settings.get("cells") is None else "",
+        ".option noopiter" if settings.get("cells") is None else "",
         f".tran 2p {settings['stop']:.6e} 0 {settings['max_step']:.3e}{uic}",
         ".control",
         "set num_threads=1",
@@ -139,13 +163,46 @@ def deck(corner, settings):
     return "\n".join(lines) + "\n"
 
 
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def simulate(corner, settings, folder):
     """Run one loop deck and return its waveforms and the CPU seconds that ngspice took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = cpu_seconds()
     spice.run(deck(corner, settings), folder, timeout=settings.get("timeout", 5400))
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    seconds = cpu_seconds() - before
     names = SAVED + ["clk_out_p", "clk_out_n", "ivcc", "ivdd", "ref_in"]
     return spice.waveforms(pathlib.Path(folder) / "loop.dat", names), seconds
+
+
+def pump_offsets(waves, instant):
+    """vdump and vrep against VCTRL at one instant (V)."""
+    vctrl, vdump, vrep = (measure.cycle_samples(waves["time"], waves[name], [instant])[0]
+                          for name in ("vctrl", "x_cp.vdump", "x_cp.vrep"))
+    return vdump - vctrl, vrep - vctrl
+
+
+def check_pump(waves, instant, log, where):
+    dump, replica = pump_offsets(waves, instant)
+    log(f"# {where}: vdump - vctrl {dump * 1e3:+.2f} mV, vrep - vctrl {replica * 1e3:+.2f} mV "
+        f"at {instant * 1e9:.3f} ns")
+    if max(abs(dump), abs(replica)) > PUMP_TOLERANCE:
+        raise spice.SimulationError(f"{where}: the pump's dump or replica node is more than "
+                                    f"{PUMP_TOLERANCE * 1e3:.0f} mV from VCTRL")
+
+
+def window_frequencies(edges, start, stop, count):
+    """Frequency of an edge train in count equal windows between start and stop."""
+    bounds = np.linspace(start, stop, count + 1)
+    return np.array([measure.frequency(edges[(edges >= low) & (edges < high)])
+                     for low, high in zip(bounds[:-1], bounds[1:])])
+
+
+def flat(frequencies, ppm):
+    """True when every window's frequency lies within ppm of every other."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    return bool((frequencies.max() - frequencies.min()) / frequencies.mean() <= ppm * 1e-6)
 
 
 def edges(waves, name, vdd):
@@ -198,27 +255,44 @@ def merge(state, nodes):
     return "\n".join(lines + [f".ic v({name}) = {value}" for name, value in nodes.items()]) + "\n"
 
 
-def power_up(corner, settings, folder):
+def power_up(corner, settings, folder, log):
     """Supplies ramp from zero, then the bandgap's settled state from its own testbench replaces its slow
     start-up and the loop runs on with one reference pulse, which clears the replica flop."""
     folder = pathlib.Path(folder)
     ramp = dict(settings, state=None, pump_on=None, stop=RAMP, delay=1.0)
-    simulate(corner, ramp, folder / "ramp")
-    state = merge((folder / "ramp" / "state.ic").read_text(), bias_state(corner, folder / "bias"))
-    state = merge(state, ring_state(corner, settings, folder / "ring"))
+    _, seconds = simulate(corner, ramp, folder / "ramp")
+    log(f"# supply ramp: {seconds:.0f} s of CPU")
+    before = cpu_seconds()
+    bias = bias_state(corner, folder / "bias")
+    log(f"# bias settling deck: {cpu_seconds() - before:.0f} s of CPU")
+    before = cpu_seconds()
+    ring = ring_state(corner, settings, folder / "ring")
+    log(f"# running ring deck: {cpu_seconds() - before:.0f} s of CPU")
+    state = merge(merge((folder / "ramp" / "state.ic").read_text(), bias), ring)
     run = dict(settings, state=state, powering=True, pump_on=None, stop=POWER_UP)
-    simulate(corner, run, folder / "settle")
+    _, seconds = simulate(corner, run, folder / "settle")
+    log(f"# power-up run: {seconds:.0f} s of CPU")
     return (folder / "settle" / "state.ic").read_text()
 
 
-def open_run(corner, settings, folder):
+def open_run(corner, settings, folder, log):
     """Pump off and no reference edge until OPEN_REFERENCE: the ring's own frequency, its divider edges
     and the reference path's delay from ref_in to the detector."""
     vdd, _, _ = spice.supplies(corner)
     run = dict(settings, pump_on=None, stop=OPEN_STOP, delay=OPEN_REFERENCE)
-    waves, _ = simulate(corner, run, folder)
+    waves, seconds = simulate(corner, run, folder)
+    log(f"# {pathlib.Path(folder).name}: {seconds:.0f} s of CPU")
+    check_pump(waves, OPEN_START, log, pathlib.Path(folder).name)
     ring = ring_edges(waves)
-    ring = ring[(ring > 0.5e-9) & (ring < OPEN_REFERENCE)]
+    ring = ring[(ring >= OPEN_START) & (ring < OPEN_REFERENCE)]
+    windows = window_frequencies(ring, OPEN_START, OPEN_REFERENCE, OPEN_WINDOWS)
+    spread = (windows.max() - windows.min()) / windows.mean() * 1e6
+    log(f"# {pathlib.Path(folder).name}: ring in {OPEN_WINDOWS} windows from {OPEN_START * 1e9:.0f} to "
+        f"{OPEN_REFERENCE * 1e9:.0f} ns: " + ", ".join(f"{value / 1e9:.6f}" for value in windows)
+        + f" GHz, spread {spread:.1f} ppm")
+    if not flat(windows, FLAT_PPM):
+        raise spice.SimulationError(f"the ring is still settling in {folder}: successive windows differ by "
+                                    f"{spread:.0f} ppm, more than {FLAT_PPM}")
     feedback = edges(waves, "fb_pfd", vdd)
     feedback = feedback[feedback < OPEN_REFERENCE]
     reference = edges(waves, "ref_pfd", vdd)
@@ -234,28 +308,31 @@ def close(corner, settings, folder, log):
 
     target = settings["ratio"] * REFERENCE_HZ
     scratch = pathlib.Path(folder)
+    before = cpu_seconds()
     if settings.get("band") is None:
         settings["band"] = ring.choose_band(corner, target / 1e9, scratch / "band")
     if settings.get("vctrl") is None:
         settings["vctrl"] = ring.find_vctrl(corner, settings["band"], target / 1e9, settings["strength"], scratch / "vctrl")
-    log(f"# band {settings['band']}, ring-bench vctrl {settings['vctrl']:.4f} V")
+    log(f"# band {settings['band']}, ring-bench vctrl {settings['vctrl']:.4f} V: {cpu_seconds() - before:.0f} s of CPU")
     # Delay lines of the behavioural stand-ins keep a history that a restart from node voltages loses,
     # so they power up again in every run
     if settings.get("cells") is None:
-        settings["state"] = power_up(corner, settings, scratch / "power_up")
+        settings["state"] = power_up(corner, settings, scratch / "power_up", log)
 
     # PRESET FROM THE LOOP'S OWN RING
     points = []
     for attempt in range(4):
-        measured, path, feedback = open_run(corner, settings, scratch / f"open{attempt}")
+        measured, path, feedback = open_run(corner, settings, scratch / f"open{attempt}", log)
         points.append((settings["vctrl"], measured))
         log(f"# open loop {attempt}: vctrl {settings['vctrl']:.5f} V, ring {measured / 1e9:.6f} GHz")
         if abs(measured / target - 1) < PRESET_PPM * 1e-6:
             break
         if len(points) == 1:
+            before = cpu_seconds()
             faster, slower = (ring.frequency(corner, settings["band"], settings["vctrl"] + side, settings["strength"],
                                              scratch / f"gain{index}") for index, side in enumerate((0.01, -0.01)))
             slope = (faster - slower) / 0.02 * 1e9
+            log(f"# ring-bench gain {slope / 1e12:.4f} GHz/mV: {cpu_seconds() - before:.0f} s of CPU")
         else:
             (v1, f1), (v2, f2) = points[-2], points[-1]
             slope = (f2 - f1) / (v2 - v1)
@@ -265,13 +342,15 @@ def close(corner, settings, folder, log):
 
     # PHASE STEP
     divided_period = settings["ratio"] / measured
-    delay = feedback - STEP_ERROR - path - EDGE / 2
+    delay = feedback - settings["step"] - path - EDGE / 2
     while delay < 2e-9:
         delay += divided_period
     first_detect = delay + EDGE / 2 + path
     closed = dict(settings, delay=delay, pump_on=first_detect + 1e-9,
                   stop=delay + (settings["cycles"] + 1) * PERIOD)
     waves, seconds = simulate(corner, closed, scratch / "closed")
+    log(f"# closed run: {seconds:.0f} s of CPU for {closed['cycles']} reference cycles")
+    check_pump(waves, closed["pump_on"] - 100e-12, log, "before the pump is enabled")
     return waves, seconds, closed
 
 
@@ -297,8 +376,12 @@ def judge(corner, waves, settings):
     gain = float(np.sum(charge[first]) / expected) if expected else float("nan")
     drift = float(np.mean(charge[-SETTLE_WINDOW:]) / PUMP_AMPS * 1e12)
 
+    # A short run has too few cycles for the spur, which is then left out rather than read from the step
     output = measure.crossings(waves["time"], waves["clk_out_p"] - waves["clk_out_n"])
-    spur = measure.spur_dbc(output, REFERENCE_HZ, SPUR_CYCLES)
+    if errors.size > SPUR_CYCLES:
+        spur = measure.spur_dbc(output, REFERENCE_HZ, SPUR_CYCLES)
+    else:
+        spur = float("nan")
 
     stop = waves["time"][-1]
     start = stop - SETTLE_WINDOW * PERIOD
@@ -316,7 +399,7 @@ def judge(corner, waves, settings):
         "ring_cycles_min": int(counts.min()),
         "ring_cycles_max": int(counts.max()),
         "cycles": int(errors.size),
-    }, errors, control
+    }, errors, control, charge
 
 
 def plot(errors, control, path):
@@ -346,6 +429,7 @@ def main():
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--cycles", type=int, default=40)
+    parser.add_argument("--step", type=float, default=100.0, help="phase step in ps (positive: feedback late)")
     parser.add_argument("--plot")
     parser.add_argument("--cells", help="folder of stand-in subcircuits, such as bench/behavioural")
     arguments = parser.parse_args()
@@ -353,20 +437,24 @@ def main():
     folder = pathlib.Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
     settings = {"ratio": arguments.ratio, "strength": arguments.strength, "band": arguments.band,
-                "vctrl": arguments.vctrl, "cycles": arguments.cycles, "max_step": 1 / (arguments.ratio * REFERENCE_HZ) / STEPS_PER_CYCLE,
+                "vctrl": arguments.vctrl, "cycles": arguments.cycles, "step": arguments.step * 1e-12, "max_step": 1 / (arguments.ratio * REFERENCE_HZ) / STEPS_PER_CYCLE,
                 "cells": arguments.cells}
 
     def log(text):
         print(text, flush=True)
 
+    start = cpu_seconds()
     try:
         waves, seconds, closed = close(arguments.corner, settings, folder, log)
-        figures, errors, control = judge(arguments.corner, waves, closed)
+        figures, errors, control, charge = judge(arguments.corner, waves, closed)
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    log(f"# closed run: {seconds:.0f} s of CPU for {closed['cycles']} reference cycles")
-    log(f"# band {closed['band']}, preset vctrl {closed['vctrl']:.5f} V, strength {closed['strength']}, N {closed['ratio']}")
+    log(f"# band {closed['band']}, preset vctrl {closed['vctrl']:.5f} V, strength {closed['strength']}, "
+        f"N {closed['ratio']}, step {closed['step'] * 1e12:+.0f} ps")
+    log("# phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    log("# charge into the filter per comparison (fC): " + " ".join(f"{value * 1e15:.2f}" for value in charge))
+    log(f"# whole bench: {cpu_seconds() - start:.0f} s of CPU")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:

@@ -45,20 +45,40 @@ def frequency(edges):
     return 1.0 / period
 
 
-def phase_errors(reference, feedback):
-    """For each reference edge, the nearest feedback edge's time minus its own (positive: feedback late)."""
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
+def _increasing(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{what} must be a one-dimensional array of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{what} are not in increasing time order")
+    return edges
+
+
+def phase_errors(reference, feedback, period=None):
+    """For each reference edge, the nearest feedback edge's time minus its own (positive: feedback late).
+
+    period defaults to the median spacing of the reference edges. A reference edge with no feedback edge
+    within half a period has lost its partner, and fails rather than pairing with a neighbour's."""
+    reference = _increasing(reference, "reference edges")
+    feedback = _increasing(feedback, "feedback edges")
     if reference.size == 0 or feedback.size == 0:
         raise MeasurementError("phase error needs reference and feedback edges")
+    if period is None:
+        if reference.size < 2:
+            raise MeasurementError("one reference edge needs the period given")
+        period = float(np.median(np.diff(reference)))
     nearest = np.abs(feedback[None, :] - reference[:, None]).argmin(axis=1)
-    return feedback[nearest] - reference
+    errors = feedback[nearest] - reference
+    lost = np.nonzero(np.abs(errors) >= period / 2)[0]
+    if lost.size:
+        raise MeasurementError(f"reference edge at {reference[lost[0]]:.6e} s has no feedback edge within half a period")
+    return errors
 
 
 def counts_between(edges, markers):
     """Number of edges in each interval between successive markers (half-open, [m_k, m_k+1))."""
     edges = np.sort(np.asarray(edges, dtype=float))
-    markers = np.asarray(markers, dtype=float)
+    markers = _increasing(markers, "markers")
     if markers.size < 2:
         raise MeasurementError("counting needs two or more markers")
     positions = np.searchsorted(edges, markers)
@@ -74,22 +94,28 @@ def settled(values, window, tolerance):
     return bool(np.max(np.abs(tail - tail.mean())) <= tolerance)
 
 
-def locked(errors, control, counts, ratio, window=10, error_tolerance=2e-12, control_tolerance=1e-3):
+def locked(errors, control, counts, ratio, window=10, error_tolerance=2e-12, control_tolerance=1e-3,
+           offset_tolerance=25e-12):
     """Lock test over the last window reference cycles.
 
     errors: phase error at the detector for each reference cycle (s)
     control: VCTRL sampled once per reference cycle (V)
     counts: ring cycles in each reference cycle
+
+    A steady error is not enough, because a loop parked far from its null or with a dead pump is steady
+    too. The mean error must lie within the static-offset budget.
     """
+    errors = np.asarray(errors, dtype=float)
     control = np.asarray(control, dtype=float)
     counts = np.asarray(counts)
     if control.size < window or counts.size < window:
         raise MeasurementError("lock test needs a full window of VCTRL samples and counts")
     phase_ok = settled(errors, window, error_tolerance)
+    offset_ok = bool(abs(errors[-window:].mean()) <= offset_tolerance)
     tail = control[-window:]
     control_ok = bool(tail.max() - tail.min() < control_tolerance)
     count_ok = bool(np.all(counts[-window:] == ratio))
-    return phase_ok and control_ok and count_ok
+    return phase_ok and offset_ok and control_ok and count_ok
 
 
 def edge_deviation(edges):

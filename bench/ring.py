@@ -121,52 +121,236 @@ def choose_band(corner, frequency_ghz, folder="runs/ring/band"):
 
 
 # REALIGNMENT
-RL_LOW, RL_HIGH = 1.15, 0.85   # below VCC
-PULSE_WIDTH = 60e-12
-PULSE_EDGE = 20e-12
+PULSEGEN_DECK = DECK.parent / "rl_pulsegen.sp"
+PULSEGEN_CELLS = ["ref_buf", "rl_pulsegen", "ring_buf", "cml_dff"]
+PULSE_BEFORE = 150e-12   # recorded window around the pulse centre
+PULSE_AFTER = 400e-12
+PULSE_NUMBER = 2         # the first pulse comes out of the operating point
+POSITIONS = 16
 
 
-def pulsed(text, centre, vcc):
-    """Replace the idle realignment sources by one pulse centred at centre."""
-    start = centre - PULSE_WIDTH / 2 - PULSE_EDGE / 2
-    low, high = vcc - RL_LOW, vcc - RL_HIGH
-    rise = f"PULSE({low} {high} {start:.6e} {PULSE_EDGE} {PULSE_EDGE} {PULSE_WIDTH - PULSE_EDGE:.6e} 1)"
-    fall = f"PULSE({high} {low} {start:.6e} {PULSE_EDGE} {PULSE_EDGE} {PULSE_WIDTH - PULSE_EDGE:.6e} 1)"
-    text = re.sub(r"(?m)^Vrp rp 0 .*$", f"Vrp rp 0 {rise}", text)
-    return re.sub(r"(?m)^Vrn rn 0 .*$", f"Vrn rn 0 {fall}", text)
+def pulse_centre(time, rl_p, rl_n, after=0.0):
+    """Midpoint of the first positive excursion of rl_p - rl_n after a time."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(rl_p, dtype=float) - np.asarray(rl_n, dtype=float)
+    rises = measure.crossings(time, difference, edge="rise")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise measure.MeasurementError("no realignment pulse")
+    falls = measure.crossings(time, difference, edge="fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise measure.MeasurementError("realignment pulse does not end")
+    return (rises[0] + falls[0]) / 2
 
 
-def edge_times(corner, band, vctrl, strength, folder, stop, centre=None):
-    _, vcc, _ = spice.supplies(corner)
+def pulse_shape(corner, folder="runs/ring/pulse"):
+    """rl_p and rl_n of one pulse of rl_pulsegen fed by ref_buf, with time from the pulse centre."""
+    text = PULSEGEN_DECK.read_text()
+    title, _, body = text.partition("\n")
+    spice.run(f"{title}\n{spice.header(corner)}\n{spice.cells(PULSEGEN_CELLS)}\n{body}", folder)
+    data = np.loadtxt(pathlib.Path(folder) / "pulse.txt", ndmin=2)
+    time, rl_p, rl_n = data[:, 0], data[:, 1], data[:, 3]
+    rises = measure.crossings(time, rl_p - rl_n, edge="rise")
+    if rises.size < PULSE_NUMBER:
+        raise spice.SimulationError(f"rl_pulsegen gave {rises.size} pulses in {folder}")
+    centre = pulse_centre(time, rl_p, rl_n, after=rises[PULSE_NUMBER - 1] - 1e-12)
+    keep = (time >= centre - PULSE_BEFORE) & (time <= centre + PULSE_AFTER)
+    return {"time": time[keep] - centre, "rl_p": rl_p[keep], "rl_n": rl_n[keep]}
+
+
+def pulsed(text, centre, shape):
+    """Replace the idle realignment sources by the recorded pulse, centred at centre."""
+    for source, node, values in (("Vrp", "rp", shape["rl_p"]), ("Vrn", "rn", shape["rl_n"])):
+        points = [(0.0, values[0])] + [(centre + offset, value) for offset, value in zip(shape["time"], values)]
+        pairs = "\n".join(f"+ {when:.6e} {value:.6f}" for when, value in points)
+        text = re.sub(rf"(?m)^{source} {node} 0 .*$", f"{source} {node} 0 PWL(\n{pairs} )", text)
+    return text
+
+
+def edge_times(corner, band, vctrl, strength, folder, stop, centre=None, shape=None, waves=False):
+    """Rising crossings of ph0; with a centre, the recorded pulse (or rl_pulsegen's at this corner) is replayed there."""
     text = deck(corner, band, vctrl, strength, stop, 1e-12)
+    text = text.replace("wrdata ring.dat v(ph0p) v(ph0n) v(isig) v(icc)",
+                        "wrdata ring.dat v(ph0p) v(ph0n) v(isig) v(icc) v(ph2p) v(ph2n) v(rl_p) v(rl_n)")
     if centre is not None:
-        text = pulsed(text, centre, vcc)
+        text = pulsed(text, centre, shape if shape is not None else pulse_shape(corner, pathlib.Path(folder) / "pulse"))
     spice.run(text, folder)
-    waves = spice.waveforms(pathlib.Path(folder) / "ring.dat", ["ph0p", "ph0n", "isig", "icc"])
-    return measure.crossings(waves["time"], waves["ph0p"] - waves["ph0n"])
+    data = spice.waveforms(pathlib.Path(folder) / "ring.dat", ["ph0p", "ph0n", "isig", "icc", "ph2p", "ph2n", "rl_p", "rl_n"])
+    edges = measure.crossings(data["time"], data["ph0p"] - data["ph0n"])
+    return (edges, data) if waves else edges
+
+
+def edge_shift(free, pulsed_edges, after, count=4):
+    """Mean shift (s, positive: later) of the first count edges that follow a time by more than a period."""
+    free = np.asarray(free, dtype=float)
+    pulsed_edges = np.asarray(pulsed_edges, dtype=float)
+    later = free[free > after][:count]
+    if later.size < count or pulsed_edges.size == 0:
+        raise measure.MeasurementError("too few edges after the pulse")
+    moved = [pulsed_edges[np.argmin(abs(pulsed_edges - edge))] - edge for edge in later]
+    return float(np.mean(moved))
+
+
+def correction_curve(corner, band, vctrl, strength, folder="runs/ring/curve", positions=POSITIONS, shape=None, workers=3,
+                     offsets=None):
+    """Edge shift against pulse position, over one ring period or at given offsets (s) after the crossing.
+
+    Positions are the pulse centre after ph0's rising crossing; shifts are positive when the ring's
+    edges come later. ph2 is the rising crossing of ph2p - ph2n after the same ph0 crossing.
+    """
+    folder = pathlib.Path(folder)
+    shape = shape if shape is not None else pulse_shape(corner, folder / "pulse")
+    period = 1e-9 / guess_ghz(band)
+    stop = 1.5e-9 + 16 * period
+    free, waves = edge_times(corner, band, vctrl, strength, folder / "free", stop, waves=True)
+    period = 1 / measure.frequency(free[free > 1.5e-9])
+    crossing = free[free > 1.5e-9 + 6 * period][0]
+    ph2 = measure.crossings(waves["time"], waves["ph2p"] - waves["ph2n"])
+    ph2 = ph2[ph2 > crossing][0] - crossing
+    settled = crossing + 3 * period
+
+    if offsets is None:
+        offsets = [index * period / positions for index in range(positions)]
+
+    def one(index):
+        offset = offsets[index]
+        edges, data = edge_times(corner, band, vctrl, strength, folder / f"p{index:02d}", stop,
+                                 centre=crossing + offset, shape=shape, waves=True)
+        centre = pulse_centre(data["time"], data["rl_p"], data["rl_n"], after=crossing - PULSE_BEFORE)
+        return centre - crossing, edge_shift(free, edges, settled)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        samples = list(pool.map(one, range(len(offsets))))
+    return {
+        "period": period,
+        "ph2": ph2,
+        "position": np.array([position for position, _ in samples]),
+        "shift": np.array([shift for _, shift in samples]),
+    }
+
+
+def realignment(position, shift, period):
+    """Stable point, beta and hold range of a correction curve sampled over one period.
+
+    position: pulse centre after the ring's crossing, shift: edge shift (positive: later), in any
+    order and one unit of time. The error e = position - stable moves to (1 - beta) e each pulse.
+    Raises unless the curve has exactly one stable point a period.
+    """
+    position = np.asarray(position, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    if position.ndim != 1 or position.shape != shift.shape or position.size < 8:
+        raise measure.MeasurementError("need eight or more (position, shift) pairs of equal length")
+    if not (np.all(np.isfinite(position)) and np.all(np.isfinite(shift))) or not period > 0:
+        raise measure.MeasurementError("correction curve holds a value that is not a number")
+    wrapped = np.mod(position, period)
+    order = np.argsort(wrapped)
+    wrapped, shift = wrapped[order], shift[order]
+    gaps = np.diff(np.append(wrapped, wrapped[0] + period))
+    if gaps.min() <= 0 or gaps.max() > period / 4:
+        raise measure.MeasurementError("positions repeat or leave a gap of more than a quarter period")
+
+    stable, unstable = [], []
+    for index in range(wrapped.size):
+        following = (index + 1) % wrapped.size
+        left, right = shift[index], shift[following]
+        if left == 0 or (left < 0) == (right < 0):
+            continue
+        gap = gaps[index]
+        where = wrapped[index] + gap * left / (left - right)
+        slope = (right - left) / gap
+        (stable if slope > 0 else unstable).append((float(np.mod(where, period)), float(slope)))
+    if len(stable) != 1:
+        raise measure.MeasurementError(f"{len(stable)} stable points a period, not one")
+    (point, beta), = stable
+    return {
+        "stable": point,
+        "beta": beta,
+        "unstable": [where for where, _ in unstable],
+        "hold_late": float(shift.max()),
+        "hold_early": float(-shift.min()),
+    }
+
+
+def local_slopes(position, shift):
+    """Stable point and the slopes of a finely sampled correction curve on either side of it.
+
+    position and shift as for realignment, in any order, covering the stable point only (one rising
+    zero). The slopes are straight-line fits to the samples before and after the zero; beta is their mean.
+    """
+    position = np.asarray(position, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    if position.ndim != 1 or position.shape != shift.shape or position.size < 5:
+        raise measure.MeasurementError("need five or more (position, shift) pairs of equal length")
+    if not (np.all(np.isfinite(position)) and np.all(np.isfinite(shift))):
+        raise measure.MeasurementError("correction curve holds a value that is not a number")
+    order = np.argsort(position)
+    position, shift = position[order], shift[order]
+    if np.any(np.diff(position) <= 0):
+        raise measure.MeasurementError("positions repeat")
+
+    rising = [index for index in range(position.size - 1) if shift[index] < 0 <= shift[index + 1]]
+    falling = [index for index in range(position.size - 1) if shift[index] >= 0 > shift[index + 1]]
+    if len(rising) != 1 or falling:
+        raise measure.MeasurementError(f"{len(rising)} stable and {len(falling)} unstable points in the sweep, not one stable")
+    index, = rising
+    if index < 1 or index > position.size - 3:
+        raise measure.MeasurementError("need two samples on each side of the stable point")
+    slope_before, offset_before = np.polyfit(position[:index + 1], shift[:index + 1], 1)
+    slope_after, offset_after = np.polyfit(position[index + 1:], shift[index + 1:], 1)
+    if not (slope_before > 0 and slope_after > 0):
+        raise measure.MeasurementError("correction curve does not rise through the stable point")
+
+    # the curve has a kink at the stable point, so the zero comes from the two fits, not the bracketing pair
+    zeros = (-offset_before / slope_before - offset_after / slope_after) / 2
+    stable = float(np.clip(zeros, position[index], position[index + 1]))
+    slope_before, slope_after = float(slope_before), float(slope_after)
+    return {
+        "stable": float(stable),
+        "before": slope_before,
+        "after": slope_after,
+        "beta": (slope_before + slope_after) / 2,
+    }
 
 
 def correction(corner, band, vctrl, strength, errors_ps, folder="runs/ring/beta"):
-    """Edge shift (ps, positive: later) after one pulse, for each error (ps, positive: edge after the pulse centre)."""
+    """Edge shift (ps, positive: later) for pulses at errors_ps (ps, positive: edge after the pulse centre)."""
     folder = pathlib.Path(folder)
+    shape = pulse_shape(corner, folder / "pulse")
     period = 1e-9 / guess_ghz(band)
     stop = 1.5e-9 + 16 * period
     free = edge_times(corner, band, vctrl, strength, folder / "free", stop)
     target = free[free > 1.5e-9 + 6 * period][0]
-    later = free[free > target + 3 * period][:4]
+    settled = target + 3 * period
     shifts = []
     for error in errors_ps:
-        edges = edge_times(corner, band, vctrl, strength, folder / f"e{error:+.0f}", stop, centre=target - error * 1e-12)
-        moved = [edges[np.argmin(abs(edges - edge))] - edge for edge in later]
-        shifts.append(float(np.mean(moved)) * 1e12)
+        edges = edge_times(corner, band, vctrl, strength, folder / f"e{error:+.0f}", stop,
+                           centre=target - error * 1e-12, shape=shape)
+        shifts.append(edge_shift(free, edges, settled) * 1e12)
     return shifts
 
 
-def beta(corner, band, vctrl, strength, error_ps=20.0, folder="runs/ring/beta"):
-    """Correction per pulse and the null offset (ps) from pulses at plus and minus error_ps."""
-    late, early = correction(corner, band, vctrl, strength, [error_ps, -error_ps], folder)
-    slope = (late - early) / (2 * error_ps)
-    return -slope, -(late + early) / 2 / slope if slope else float("nan")
+def beta(corner, band, vctrl, strength, folder="runs/ring/beta", shape=None, span=8e-12, step=2e-12, workers=3):
+    """Realignment of one code: the whole-period curve for the stable point and hold range, then a
+    fine sweep around the stable point for the slopes. Times in ps, positions after ph0's rising crossing."""
+    folder = pathlib.Path(folder)
+    shape = shape if shape is not None else pulse_shape(corner, folder / "pulse")
+    curve = correction_curve(corner, band, vctrl, strength, folder / "period", shape=shape, workers=workers)
+    coarse = realignment(curve["position"], curve["shift"], curve["period"])
+    offsets = coarse["stable"] + np.arange(-span, span + step / 2, step)
+    fine = correction_curve(corner, band, vctrl, strength, folder / "fine", shape=shape, workers=workers,
+                            offsets=list(offsets))
+    found = local_slopes(fine["position"], fine["shift"])
+    return {
+        "stable_ps": found["stable"] * 1e12,
+        "beta": found["beta"],
+        "before": found["before"],
+        "after": found["after"],
+        "hold_early_ps": coarse["hold_early"] * 1e12,
+        "hold_late_ps": coarse["hold_late"] * 1e12,
+        "unstable_ps": [where * 1e12 for where in coarse["unstable"]],
+        "period_ps": curve["period"] * 1e12,
+    }
 
 
 # HEADROOM
@@ -188,7 +372,8 @@ def transistor_nodes():
 
         for line in text.splitlines():
             words = line.split()
-            if len(words) > 5 and words[5] == "npn13G2" and words[1] != words[2]:
+            # diode-connected devices and devices held off (base on emitter) carry no signal
+            if len(words) > 5 and words[5] == "npn13G2" and words[1] != words[2] and words[2] != words[3]:
                 nodes.append((words[0], top(words[1]), top(words[3])))
     return nodes
 

@@ -187,84 +187,6 @@ C {sg13g2_pr/cap_cpara.sym} 2020 1300 0 0 {name=CWN3 model=cparasitic C=5f spice
 C {lab_pin.sym} 2020 1270 0 0 {name=l155 lab=ph3n}
 C {lab_pin.sym} 2020 1330 0 0 {name=l156 lab=GND}
 T {estimated wire load} 1980 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 2300 0 0 {name=QAS model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 220 2270 0 1 {name=l305 lab=rlx}
-C {lab_pin.sym} 180 2300 0 0 {name=l306 lab=rl_p}
-C {lab_pin.sym} 220 2330 0 1 {name=l307 lab=erl_s}
-C {lab_pin.sym} 220 2300 0 1 {name=l308 lab=GND}
-T {realignment pair, two emitters for up to 0.45 mA} 160 2345 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 460 2300 0 0 {name=QBS model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 480 2270 0 1 {name=l309 lab=es0}
-C {lab_pin.sym} 440 2300 0 0 {name=l310 lab=rl_n}
-C {lab_pin.sym} 480 2330 0 1 {name=l311 lab=erl_s}
-C {lab_pin.sym} 480 2300 0 1 {name=l312 lab=GND}
-T {returns the realignment current to the tail while rl_p is low} 420 2345 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 3100 0 0 {name=QAC model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 220 3070 0 1 {name=l437 lab=rlx}
-C {lab_pin.sym} 180 3100 0 0 {name=l438 lab=rl_p}
-C {lab_pin.sym} 220 3130 0 1 {name=l439 lab=erl_c}
-C {lab_pin.sym} 220 3100 0 1 {name=l440 lab=GND}
-T {realignment pair, two emitters for up to 0.45 mA} 160 3145 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 460 3100 0 0 {name=QBC model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 480 3070 0 1 {name=l441 lab=ec0}
-C {lab_pin.sym} 440 3100 0 0 {name=l442 lab=rl_n}
-C {lab_pin.sym} 480 3130 0 1 {name=l443 lab=erl_c}
-C {lab_pin.sym} 480 3100 0 1 {name=l444 lab=GND}
-T {returns the realignment current to the tail while rl_p is low} 420 3145 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 3300 0 0 {name=QDX model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 220 3270 0 1 {name=l445 lab=VCC}
-C {lab_pin.sym} 180 3300 0 0 {name=l446 lab=VCC}
-C {lab_pin.sym} 220 3330 0 1 {name=l447 lab=rlx}
-C {lab_pin.sym} 220 3300 0 1 {name=l448 lab=GND}
-T {diode drop keeps the diverting transistors inside vce_max} 160 3345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 3300 0 0 {name=MIP0 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 3330 0 1 {name=l449 lab=rsn0}
-C {lab_pin.sym} 440 3300 0 0 {name=l450 lab=rs0}
-C {lab_pin.sym} 480 3270 0 1 {name=l451 lab=VCC}
-C {lab_pin.sym} 480 3300 0 1 {name=l452 lab=VCC}
-T {static inverter for the strength bit} 420 3345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 3300 0 0 {name=MIN0 l=0.45e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 3270 0 1 {name=l453 lab=rsn0}
-C {lab_pin.sym} 700 3300 0 0 {name=l454 lab=rs0}
-C {lab_pin.sym} 740 3330 0 1 {name=l455 lab=GND}
-C {lab_pin.sym} 740 3300 0 1 {name=l456 lab=GND}
-T {static inverter for the strength bit} 680 3345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 3300 0 0 {name=MIP1 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 3330 0 1 {name=l457 lab=rsn1}
-C {lab_pin.sym} 960 3300 0 0 {name=l458 lab=rs1}
-C {lab_pin.sym} 1000 3270 0 1 {name=l459 lab=VCC}
-C {lab_pin.sym} 1000 3300 0 1 {name=l460 lab=VCC}
-T {static inverter for the strength bit} 940 3345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 3300 0 0 {name=MIN1 l=0.45e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 3270 0 1 {name=l461 lab=rsn1}
-C {lab_pin.sym} 1220 3300 0 0 {name=l462 lab=rs1}
-C {lab_pin.sym} 1260 3330 0 1 {name=l463 lab=GND}
-C {lab_pin.sym} 1260 3300 0 1 {name=l464 lab=GND}
-T {static inverter for the strength bit} 1200 3345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3300 0 0 {name=MIP2 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 3330 0 1 {name=l465 lab=rsn2}
-C {lab_pin.sym} 1480 3300 0 0 {name=l466 lab=rs2}
-C {lab_pin.sym} 1520 3270 0 1 {name=l467 lab=VCC}
-C {lab_pin.sym} 1520 3300 0 1 {name=l468 lab=VCC}
-T {static inverter for the strength bit} 1460 3345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 3300 0 0 {name=MIN2 l=0.45e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 3270 0 1 {name=l469 lab=rsn2}
-C {lab_pin.sym} 1740 3300 0 0 {name=l470 lab=rs2}
-C {lab_pin.sym} 1780 3330 0 1 {name=l471 lab=GND}
-C {lab_pin.sym} 1780 3300 0 1 {name=l472 lab=GND}
-T {static inverter for the strength bit} 1720 3345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 3300 0 0 {name=MIP3 l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 3330 0 1 {name=l473 lab=rsn3}
-C {lab_pin.sym} 2000 3300 0 0 {name=l474 lab=rs3}
-C {lab_pin.sym} 2040 3270 0 1 {name=l475 lab=VCC}
-C {lab_pin.sym} 2040 3300 0 1 {name=l476 lab=VCC}
-T {static inverter for the strength bit} 1980 3345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2280 3300 0 0 {name=MIN3 l=0.45e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2300 3270 0 1 {name=l477 lab=rsn3}
-C {lab_pin.sym} 2260 3300 0 0 {name=l478 lab=rs3}
-C {lab_pin.sym} 2300 3330 0 1 {name=l479 lab=GND}
-C {lab_pin.sym} 2300 3300 0 1 {name=l480 lab=GND}
-T {static inverter for the strength bit} 2240 3345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 3500 0 0 {name=CB0P0 model=cap_cmim w=1.74e-6 l=1.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 3470 0 0 {name=l481 lab=ph0p}
 C {lab_pin.sym} 200 3530 0 0 {name=l482 lab=x0p0}
@@ -745,159 +667,127 @@ C {lab_pin.sym} 1480 5430 0 0 {name=l766 lab=icc}
 C {lab_pin.sym} 1520 5460 0 1 {name=l767 lab=GND}
 C {lab_pin.sym} 1520 5430 0 1 {name=l768 lab=GND}
 T {48 narrow units, light tail node for the cross-coupled pair} 1460 5475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 5630 0 0 {name=MTS0 l=0.5e-6 w=2e-6 ng=1 m=31 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 5630 0 0 {name=MTS0 l=0.5e-6 w=2e-6 ng=1 m=46 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 5600 0 1 {name=l769 lab=es0}
 C {lab_pin.sym} 180 5630 0 0 {name=l770 lab=isig}
 C {lab_pin.sym} 220 5660 0 1 {name=l771 lab=GND}
 C {lab_pin.sym} 220 5630 0 1 {name=l772 lab=GND}
-T {31 units, the 15 switched units complete the tail} 160 5675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 5830 0 0 {name=MUS0 l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 5800 0 1 {name=l773 lab=us0}
-C {lab_pin.sym} 180 5830 0 0 {name=l774 lab=isig}
-C {lab_pin.sym} 220 5860 0 1 {name=l775 lab=GND}
-C {lab_pin.sym} 220 5830 0 1 {name=l776 lab=GND}
-T {1 units, one strength step per unit} 160 5875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 5830 0 0 {name=MQS0 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 5800 0 1 {name=l777 lab=erl_s}
-C {lab_pin.sym} 440 5830 0 0 {name=l778 lab=rs0}
-C {lab_pin.sym} 480 5860 0 1 {name=l779 lab=us0}
-C {lab_pin.sym} 480 5830 0 1 {name=l780 lab=GND}
-T {to the realignment pair while the bit is set} 420 5875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 5830 0 0 {name=MES0 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 5800 0 1 {name=l781 lab=es0}
-C {lab_pin.sym} 700 5830 0 0 {name=l782 lab=rsn0}
-C {lab_pin.sym} 740 5860 0 1 {name=l783 lab=us0}
-C {lab_pin.sym} 740 5830 0 1 {name=l784 lab=GND}
-T {back to the tail while the bit is clear} 680 5875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 5830 0 0 {name=MUS1 l=0.5e-6 w=2e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 5800 0 1 {name=l785 lab=us1}
-C {lab_pin.sym} 960 5830 0 0 {name=l786 lab=isig}
-C {lab_pin.sym} 1000 5860 0 1 {name=l787 lab=GND}
-C {lab_pin.sym} 1000 5830 0 1 {name=l788 lab=GND}
-T {2 units, one strength step per unit} 940 5875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 5830 0 0 {name=MQS1 l=0.45e-6 w=2e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 5800 0 1 {name=l789 lab=erl_s}
-C {lab_pin.sym} 1220 5830 0 0 {name=l790 lab=rs1}
-C {lab_pin.sym} 1260 5860 0 1 {name=l791 lab=us1}
-C {lab_pin.sym} 1260 5830 0 1 {name=l792 lab=GND}
-T {to the realignment pair while the bit is set} 1200 5875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5830 0 0 {name=MES1 l=0.45e-6 w=2e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 5800 0 1 {name=l793 lab=es0}
-C {lab_pin.sym} 1480 5830 0 0 {name=l794 lab=rsn1}
-C {lab_pin.sym} 1520 5860 0 1 {name=l795 lab=us1}
-C {lab_pin.sym} 1520 5830 0 1 {name=l796 lab=GND}
-T {back to the tail while the bit is clear} 1460 5875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 5830 0 0 {name=MUS2 l=0.5e-6 w=2e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 5800 0 1 {name=l797 lab=us2}
-C {lab_pin.sym} 1740 5830 0 0 {name=l798 lab=isig}
-C {lab_pin.sym} 1780 5860 0 1 {name=l799 lab=GND}
-C {lab_pin.sym} 1780 5830 0 1 {name=l800 lab=GND}
-T {4 units, one strength step per unit} 1720 5875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 5830 0 0 {name=MQS2 l=0.45e-6 w=2e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 5800 0 1 {name=l801 lab=erl_s}
-C {lab_pin.sym} 2000 5830 0 0 {name=l802 lab=rs2}
-C {lab_pin.sym} 2040 5860 0 1 {name=l803 lab=us2}
-C {lab_pin.sym} 2040 5830 0 1 {name=l804 lab=GND}
-T {to the realignment pair while the bit is set} 1980 5875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 6030 0 0 {name=MES2 l=0.45e-6 w=2e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 6000 0 1 {name=l805 lab=es0}
-C {lab_pin.sym} 180 6030 0 0 {name=l806 lab=rsn2}
-C {lab_pin.sym} 220 6060 0 1 {name=l807 lab=us2}
-C {lab_pin.sym} 220 6030 0 1 {name=l808 lab=GND}
-T {back to the tail while the bit is clear} 160 6075 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 6030 0 0 {name=MUS3 l=0.5e-6 w=2e-6 ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 6000 0 1 {name=l809 lab=us3}
-C {lab_pin.sym} 440 6030 0 0 {name=l810 lab=isig}
-C {lab_pin.sym} 480 6060 0 1 {name=l811 lab=GND}
-C {lab_pin.sym} 480 6030 0 1 {name=l812 lab=GND}
-T {8 units, one strength step per unit} 420 6075 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 6030 0 0 {name=MQS3 l=0.45e-6 w=2e-6 ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 6000 0 1 {name=l813 lab=erl_s}
-C {lab_pin.sym} 700 6030 0 0 {name=l814 lab=rs3}
-C {lab_pin.sym} 740 6060 0 1 {name=l815 lab=us3}
-C {lab_pin.sym} 740 6030 0 1 {name=l816 lab=GND}
-T {to the realignment pair while the bit is set} 680 6075 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 6030 0 0 {name=MES3 l=0.45e-6 w=2e-6 ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 6000 0 1 {name=l817 lab=es0}
-C {lab_pin.sym} 960 6030 0 0 {name=l818 lab=rsn3}
-C {lab_pin.sym} 1000 6060 0 1 {name=l819 lab=us3}
-C {lab_pin.sym} 1000 6030 0 1 {name=l820 lab=GND}
-T {back to the tail while the bit is clear} 940 6075 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 6230 0 0 {name=MTC0 l=0.5e-6 w=1e-6 ng=1 m=33 model=sg13_hv_nmos spiceprefix=X}
+T {46 units, same tail as the other stages} 160 5675 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 6230 0 0 {name=MTC0 l=0.5e-6 w=1e-6 ng=1 m=48 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 6200 0 1 {name=l821 lab=ec0}
 C {lab_pin.sym} 180 6230 0 0 {name=l822 lab=icc}
 C {lab_pin.sym} 220 6260 0 1 {name=l823 lab=GND}
 C {lab_pin.sym} 220 6230 0 1 {name=l824 lab=GND}
-T {33 units, the 15 switched units complete the tail} 160 6275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 6430 0 0 {name=MUC0 l=0.5e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 6400 0 1 {name=l825 lab=uc0}
-C {lab_pin.sym} 180 6430 0 0 {name=l826 lab=icc}
-C {lab_pin.sym} 220 6460 0 1 {name=l827 lab=GND}
-C {lab_pin.sym} 220 6430 0 1 {name=l828 lab=GND}
-T {1 units, one strength step per unit} 160 6475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 6430 0 0 {name=MQC0 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 6400 0 1 {name=l829 lab=erl_c}
-C {lab_pin.sym} 440 6430 0 0 {name=l830 lab=rs0}
-C {lab_pin.sym} 480 6460 0 1 {name=l831 lab=uc0}
-C {lab_pin.sym} 480 6430 0 1 {name=l832 lab=GND}
-T {to the realignment pair while the bit is set} 420 6475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 6430 0 0 {name=MEC0 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 6400 0 1 {name=l833 lab=ec0}
-C {lab_pin.sym} 700 6430 0 0 {name=l834 lab=rsn0}
-C {lab_pin.sym} 740 6460 0 1 {name=l835 lab=uc0}
-C {lab_pin.sym} 740 6430 0 1 {name=l836 lab=GND}
-T {back to the tail while the bit is clear} 680 6475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 6430 0 0 {name=MUC1 l=0.5e-6 w=1e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 6400 0 1 {name=l837 lab=uc1}
-C {lab_pin.sym} 960 6430 0 0 {name=l838 lab=icc}
-C {lab_pin.sym} 1000 6460 0 1 {name=l839 lab=GND}
-C {lab_pin.sym} 1000 6430 0 1 {name=l840 lab=GND}
-T {2 units, one strength step per unit} 940 6475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 6430 0 0 {name=MQC1 l=0.45e-6 w=2e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 6400 0 1 {name=l841 lab=erl_c}
-C {lab_pin.sym} 1220 6430 0 0 {name=l842 lab=rs1}
-C {lab_pin.sym} 1260 6460 0 1 {name=l843 lab=uc1}
-C {lab_pin.sym} 1260 6430 0 1 {name=l844 lab=GND}
-T {to the realignment pair while the bit is set} 1200 6475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 6430 0 0 {name=MEC1 l=0.45e-6 w=2e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 6400 0 1 {name=l845 lab=ec0}
-C {lab_pin.sym} 1480 6430 0 0 {name=l846 lab=rsn1}
-C {lab_pin.sym} 1520 6460 0 1 {name=l847 lab=uc1}
-C {lab_pin.sym} 1520 6430 0 1 {name=l848 lab=GND}
-T {back to the tail while the bit is clear} 1460 6475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 6430 0 0 {name=MUC2 l=0.5e-6 w=1e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 6400 0 1 {name=l849 lab=uc2}
-C {lab_pin.sym} 1740 6430 0 0 {name=l850 lab=icc}
-C {lab_pin.sym} 1780 6460 0 1 {name=l851 lab=GND}
-C {lab_pin.sym} 1780 6430 0 1 {name=l852 lab=GND}
-T {4 units, one strength step per unit} 1720 6475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 6430 0 0 {name=MQC2 l=0.45e-6 w=2e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 6400 0 1 {name=l853 lab=erl_c}
-C {lab_pin.sym} 2000 6430 0 0 {name=l854 lab=rs2}
-C {lab_pin.sym} 2040 6460 0 1 {name=l855 lab=uc2}
-C {lab_pin.sym} 2040 6430 0 1 {name=l856 lab=GND}
-T {to the realignment pair while the bit is set} 1980 6475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 6630 0 0 {name=MEC2 l=0.45e-6 w=2e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 6600 0 1 {name=l857 lab=ec0}
-C {lab_pin.sym} 180 6630 0 0 {name=l858 lab=rsn2}
-C {lab_pin.sym} 220 6660 0 1 {name=l859 lab=uc2}
-C {lab_pin.sym} 220 6630 0 1 {name=l860 lab=GND}
-T {back to the tail while the bit is clear} 160 6675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 6630 0 0 {name=MUC3 l=0.5e-6 w=1e-6 ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 6600 0 1 {name=l861 lab=uc3}
-C {lab_pin.sym} 440 6630 0 0 {name=l862 lab=icc}
-C {lab_pin.sym} 480 6660 0 1 {name=l863 lab=GND}
-C {lab_pin.sym} 480 6630 0 1 {name=l864 lab=GND}
-T {8 units, one strength step per unit} 420 6675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 6630 0 0 {name=MQC3 l=0.45e-6 w=2e-6 ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 6600 0 1 {name=l865 lab=erl_c}
-C {lab_pin.sym} 700 6630 0 0 {name=l866 lab=rs3}
-C {lab_pin.sym} 740 6660 0 1 {name=l867 lab=uc3}
-C {lab_pin.sym} 740 6630 0 1 {name=l868 lab=GND}
-T {to the realignment pair while the bit is set} 680 6675 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 6630 0 0 {name=MEC3 l=0.45e-6 w=2e-6 ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 6600 0 1 {name=l869 lab=ec0}
-C {lab_pin.sym} 960 6630 0 0 {name=l870 lab=rsn3}
-C {lab_pin.sym} 1000 6660 0 1 {name=l871 lab=uc3}
-C {lab_pin.sym} 1000 6630 0 1 {name=l872 lab=GND}
-T {back to the tail while the bit is clear} 940 6675 0 0 0.2 0.2 {}
+T {48 narrow units, same tail as the other stages} 160 6275 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 2300 0 0 {name=QKB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 2270 0 1 {name=l901 lab=ph0p}
+C {lab_pin.sym} 180 2300 0 0 {name=l902 lab=vcas}
+C {lab_pin.sym} 220 2300 0 1 {name=l903 lab=GND}
+T {idle twin of QKA, same collector load on ph0p} 160 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 2400 0 0 {name=QIC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 180 2400 0 0 {name=l904 lab=GND}
+C {lab_pin.sym} 220 2430 0 1 {name=l905 lab=GND}
+C {lab_pin.sym} 220 2400 0 1 {name=l906 lab=GND}
+T {idle twin of QIA, held off} 160 2445 0 0 0.2 0.2 {}
+N 220 2330 220 2350 {lab=}
+N 220 2350 220 2370 {lab=}
+C {lab_pin.sym} 220 2350 0 1 {name=l907 lab=rlcb}
+C {sg13g2_pr/npn13G2.sym} 460 2300 0 0 {name=QKA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 480 2270 0 1 {name=l908 lab=ph0n}
+C {lab_pin.sym} 440 2300 0 0 {name=l909 lab=vcas}
+C {lab_pin.sym} 480 2300 0 1 {name=l910 lab=GND}
+T {cascode, keeps QIA inside vce_max} 420 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 460 2400 0 0 {name=QIA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 440 2400 0 0 {name=l911 lab=rl_p}
+C {lab_pin.sym} 480 2400 0 1 {name=l912 lab=GND}
+T {injects into ph0n while rl_p is high} 420 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 720 2300 0 0 {name=QDX model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 740 2270 0 1 {name=l913 lab=VCC}
+C {lab_pin.sym} 700 2300 0 0 {name=l914 lab=VCC}
+C {lab_pin.sym} 740 2300 0 1 {name=l915 lab=GND}
+T {dump diode, keeps QIB inside vce_max} 680 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 720 2400 0 0 {name=QIB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 700 2400 0 0 {name=l916 lab=rl_n}
+C {lab_pin.sym} 740 2400 0 1 {name=l917 lab=GND}
+T {carries the current between pulses} 680 2445 0 0 0.2 0.2 {}
+N 480 2330 480 2350 {lab=}
+N 480 2350 480 2370 {lab=}
+C {lab_pin.sym} 480 2350 0 1 {name=l918 lab=rlc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2190 0 0 {name=MBA l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2160 0 1 {name=l919 lab=rlc}
+C {lab_pin.sym} 1480 2190 0 0 {name=l920 lab=isig}
+C {lab_pin.sym} 1520 2220 0 1 {name=l921 lab=GND}
+C {lab_pin.sym} 1520 2190 0 1 {name=l922 lab=GND}
+T {bleed, keeps QKA on between pulses} 1460 2235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2190 0 0 {name=MBB l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2160 0 1 {name=l923 lab=rlcb}
+C {lab_pin.sym} 1740 2190 0 0 {name=l924 lab=isig}
+C {lab_pin.sym} 1780 2220 0 1 {name=l925 lab=GND}
+C {lab_pin.sym} 1780 2190 0 1 {name=l926 lab=GND}
+T {bleed twin on the ph0p side} 1720 2235 0 0 0.2 0.2 {}
+N 740 2330 740 2350 {lab=}
+N 740 2350 740 2370 {lab=}
+C {lab_pin.sym} 740 2350 0 1 {name=l927 lab=rlx}
+N 480 2430 480 2460 {lab=}
+N 740 2430 740 2460 {lab=}
+N 480 2460 740 2460 {lab=}
+C {lab_pin.sym} 480 2460 0 0 {name=l928 lab=erl}
+C {sg13g2_pr/rppd.sym} 1000 2100 0 0 {name=RCB w=1e-6 l=38e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 2070 0 0 {name=l929 lab=VCC}
+T {10 kohm, same material as the loads so the drop tracks the swing} 1020 2090 0 0 0.2 0.2 {}
+N 1000 2130 1000 2145 {lab=}
+N 1000 2145 1000 2160 {lab=}
+C {lab_pin.sym} 1000 2145 0 1 {name=l930 lab=vcas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 2190 0 0 {name=MUB l=0.5e-6 w=2e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2190 0 0 {name=l931 lab=isig}
+C {lab_pin.sym} 1000 2220 0 1 {name=l932 lab=GND}
+C {lab_pin.sym} 1000 2190 0 1 {name=l933 lab=GND}
+T {2 tail units through RCB} 940 2235 0 0 0.2 0.2 {}
+N 740 2460 1000 2460 {lab=}
+N 1000 2460 1000 2530 {lab=}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 2560 0 0 {name=MQI0 l=0.45e-6 w=8e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2560 0 0 {name=l934 lab=rs0}
+C {lab_pin.sym} 1000 2560 0 1 {name=l935 lab=GND}
+T {bit 0 switch, scaled with its unit} 940 2605 0 0 0.2 0.2 {}
+N 1000 2590 1000 2630 {lab=}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 2660 0 0 {name=MUI0 l=0.5e-6 w=8e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2660 0 0 {name=l936 lab=isig}
+C {lab_pin.sym} 1000 2690 0 1 {name=l937 lab=GND}
+C {lab_pin.sym} 1000 2660 0 1 {name=l938 lab=GND}
+T {34 uA unit, beta 0.20 at code 8} 940 2705 0 0 0.2 0.2 {}
+N 1000 2460 1260 2460 {lab=}
+N 1260 2460 1260 2530 {lab=}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 2560 0 0 {name=MQI1 l=0.45e-6 w=8e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2560 0 0 {name=l939 lab=rs1}
+C {lab_pin.sym} 1260 2560 0 1 {name=l940 lab=GND}
+T {strength bit 1 switch} 1200 2605 0 0 0.2 0.2 {}
+N 1260 2590 1260 2630 {lab=}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 2660 0 0 {name=MUI1 l=0.5e-6 w=8e-6 ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2660 0 0 {name=l941 lab=isig}
+C {lab_pin.sym} 1260 2690 0 1 {name=l942 lab=GND}
+C {lab_pin.sym} 1260 2660 0 1 {name=l943 lab=GND}
+T {2 units, tracks the tail} 1200 2705 0 0 0.2 0.2 {}
+N 1260 2460 1520 2460 {lab=}
+N 1520 2460 1520 2530 {lab=}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2560 0 0 {name=MQI2 l=0.45e-6 w=8e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2560 0 0 {name=l944 lab=rs2}
+C {lab_pin.sym} 1520 2560 0 1 {name=l945 lab=GND}
+T {strength bit 2 switch} 1460 2605 0 0 0.2 0.2 {}
+N 1520 2590 1520 2630 {lab=}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2660 0 0 {name=MUI2 l=0.5e-6 w=8e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2660 0 0 {name=l946 lab=isig}
+C {lab_pin.sym} 1520 2690 0 1 {name=l947 lab=GND}
+C {lab_pin.sym} 1520 2660 0 1 {name=l948 lab=GND}
+T {4 units, tracks the tail} 1460 2705 0 0 0.2 0.2 {}
+N 1520 2460 1780 2460 {lab=}
+N 1780 2460 1780 2530 {lab=}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2560 0 0 {name=MQI3 l=0.45e-6 w=8e-6 ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 2560 0 0 {name=l949 lab=rs3}
+C {lab_pin.sym} 1780 2560 0 1 {name=l950 lab=GND}
+T {strength bit 3 switch} 1720 2605 0 0 0.2 0.2 {}
+N 1780 2590 1780 2630 {lab=}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2660 0 0 {name=MUI3 l=0.5e-6 w=8e-6 ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 2660 0 0 {name=l951 lab=isig}
+C {lab_pin.sym} 1780 2690 0 1 {name=l952 lab=GND}
+C {lab_pin.sym} 1780 2660 0 1 {name=l953 lab=GND}
+T {8 units, tracks the tail} 1720 2705 0 0 0.2 0.2 {}

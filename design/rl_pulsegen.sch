@@ -45,21 +45,21 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=d1_n}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=s1cc}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=GND}
 T {cross-coupled pair} 1320 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=1.0e-6 l=6.44e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=1.0e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l21 lab=VCC}
 C {lab_pin.sym} 1600 30 0 0 {name=l22 lab=d1_p}
 T {300 mV swing} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=R2 w=1.0e-6 l=6.44e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=R2 w=1.0e-6 l=7.6e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -30 0 0 {name=l23 lab=VCC}
 C {lab_pin.sym} 1920 30 0 0 {name=l24 lab=d1_n}
 T {300 mV swing} 1960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 0 0 0 {name=M2 l=0.5u w=26u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 0 0 0 {name=M2 l=0.5u w=22u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l25 lab=s1sig}
 C {lab_pin.sym} 2220 0 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 2260 30 0 1 {name=l27 lab=GND}
 C {lab_pin.sym} 2260 0 0 1 {name=l28 lab=GND}
-T {signal tail, three times the cross-coupled tail as in the ring} 2280 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M3 l=0.5u w=8.6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {signal tail, three times the cross-coupled tail as in the ring, 150 uA in all for a 55 ps pulse} 2280 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M3 l=0.5u w=7.3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l29 lab=s1cc}
 C {lab_pin.sym} -20 260 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 20 290 0 1 {name=l31 lab=GND}
@@ -73,58 +73,6 @@ C {sg13g2_pr/cap_cpara.sym} 640 260 0 0 {name=C2 model=cparasitic C=6f spicepref
 C {lab_pin.sym} 640 230 0 0 {name=l35 lab=d1_n}
 C {lab_pin.sym} 640 290 0 0 {name=l36 lab=GND}
 T {estimated wire} 680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 960 260 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 980 230 0 1 {name=l37 lab=d2_n}
-C {lab_pin.sym} 940 260 0 0 {name=l38 lab=d1_p}
-C {lab_pin.sym} 980 290 0 1 {name=l39 lab=s2sig}
-C {lab_pin.sym} 980 260 0 1 {name=l40 lab=GND}
-T {signal pair, ring stage scaled down} 1000 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1280 260 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1300 230 0 1 {name=l41 lab=d2_p}
-C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=d1_n}
-C {lab_pin.sym} 1300 290 0 1 {name=l43 lab=s2sig}
-C {lab_pin.sym} 1300 260 0 1 {name=l44 lab=GND}
-T {signal pair, ring stage scaled down} 1320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1600 260 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=d2_n}
-C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=d2_p}
-C {lab_pin.sym} 1620 290 0 1 {name=l47 lab=s2cc}
-C {lab_pin.sym} 1620 260 0 1 {name=l48 lab=GND}
-T {cross-coupled pair} 1640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1920 260 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1940 230 0 1 {name=l49 lab=d2_p}
-C {lab_pin.sym} 1900 260 0 0 {name=l50 lab=d2_n}
-C {lab_pin.sym} 1940 290 0 1 {name=l51 lab=s2cc}
-C {lab_pin.sym} 1940 260 0 1 {name=l52 lab=GND}
-T {cross-coupled pair} 1960 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 260 0 0 {name=R3 w=1.0e-6 l=6.44e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 230 0 0 {name=l53 lab=VCC}
-C {lab_pin.sym} 2240 290 0 0 {name=l54 lab=d2_p}
-T {300 mV swing} 2280 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R4 w=1.0e-6 l=6.44e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 490 0 0 {name=l55 lab=VCC}
-C {lab_pin.sym} 0 550 0 0 {name=l56 lab=d2_n}
-T {300 mV swing} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 520 0 0 {name=M4 l=0.5u w=26u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 490 0 1 {name=l57 lab=s2sig}
-C {lab_pin.sym} 300 520 0 0 {name=l58 lab=ibias}
-C {lab_pin.sym} 340 550 0 1 {name=l59 lab=GND}
-C {lab_pin.sym} 340 520 0 1 {name=l60 lab=GND}
-T {signal tail, three times the cross-coupled tail as in the ring} 360 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 520 0 0 {name=M5 l=0.5u w=8.6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 490 0 1 {name=l61 lab=s2cc}
-C {lab_pin.sym} 620 520 0 0 {name=l62 lab=ibias}
-C {lab_pin.sym} 660 550 0 1 {name=l63 lab=GND}
-C {lab_pin.sym} 660 520 0 1 {name=l64 lab=GND}
-T {cross-coupled tail} 680 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 520 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 960 490 0 0 {name=l65 lab=d2_p}
-C {lab_pin.sym} 960 550 0 0 {name=l66 lab=GND}
-T {estimated wire} 1000 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 520 0 0 {name=C4 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1280 490 0 0 {name=l67 lab=d2_n}
-C {lab_pin.sym} 1280 550 0 0 {name=l68 lab=GND}
-T {estimated wire} 1320 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 520 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 490 0 1 {name=l69 lab=VCC}
 C {lab_pin.sym} 1580 520 0 0 {name=l70 lab=d1_p}
@@ -231,13 +179,13 @@ C {lab_pin.sym} 1940 1040 0 1 {name=l136 lab=GND}
 T {pulls the realignment bases down within the pulse} 1960 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2240 1040 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2260 1010 0 1 {name=l137 lab=ctr_n}
-C {lab_pin.sym} 2220 1040 0 0 {name=l138 lab=d2_p}
+C {lab_pin.sym} 2220 1040 0 0 {name=l138 lab=ref_p}
 C {lab_pin.sym} 2260 1070 0 1 {name=l139 lab=ca}
 C {lab_pin.sym} 2260 1040 0 1 {name=l140 lab=GND}
-T {dummy AND, upper pair} 2280 1080 0 0 0.2 0.2 {}
+T {dummy AND on the reference, so ctr follows the pulse's rising edge as stage 0's crossing does} 2280 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1300 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1270 0 1 {name=l141 lab=ctr_p}
-C {lab_pin.sym} -20 1300 0 0 {name=l142 lab=d2_n}
+C {lab_pin.sym} -20 1300 0 0 {name=l142 lab=ref_n}
 C {lab_pin.sym} 20 1330 0 1 {name=l143 lab=ca}
 C {lab_pin.sym} 20 1300 0 1 {name=l144 lab=GND}
 T {dummy AND, upper pair} 40 1340 0 0 0.2 0.2 {}

@@ -79,6 +79,30 @@ def test_phase_error_sign_follows_the_late_side():
 def test_phase_error_without_edges_fails():
     with pytest.raises(measure.MeasurementError):
         measure.phase_errors([], [1e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors([1e-9], [1.1e-9])
+
+
+def test_phase_error_of_a_single_edge_with_its_period():
+    assert measure.phase_errors([1e-9], [1.1e-9], period=10e-9)[0] == pytest.approx(100e-12)
+
+
+def test_reference_edge_without_a_feedback_edge_fails():
+    reference = np.arange(5) * 10e-9
+    feedback = np.delete(reference + 30e-12, 2)
+    with pytest.raises(measure.MeasurementError, match="half a period"):
+        measure.phase_errors(reference, feedback)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors(reference, reference + 5.2e-9)
+    assert measure.phase_errors(reference, reference + 4.8e-9) == pytest.approx(np.full(5, 4.8e-9))
+
+
+def test_out_of_order_edges_fail():
+    reference = np.arange(5) * 10e-9
+    with pytest.raises(measure.MeasurementError, match="order"):
+        measure.phase_errors(reference[::-1], reference)
+    with pytest.raises(measure.MeasurementError, match="order"):
+        measure.phase_errors(reference, reference[[0, 2, 1, 3, 4]] + 30e-12)
 
 
 def test_counts_between_markers():
@@ -86,6 +110,16 @@ def test_counts_between_markers():
     markers = np.array([0.0, 10e-9, 20e-9]) - 1e-12
     assert list(measure.counts_between(ring, markers)) == [28, 28]
     assert list(measure.counts_between(ring, markers[:2] + [0, 1 / RING])) == [29]
+
+
+def test_counts_refuse_out_of_order_markers():
+    ring = np.arange(0, 100) * (1 / RING)
+    with pytest.raises(measure.MeasurementError, match="order"):
+        measure.counts_between(ring, np.array([10e-9, 0.0, 20e-9]))
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_between(ring, np.array([0.0, 10e-9, 10e-9]))
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_between(ring, [5e-9])
 
 
 # LOCK TEST
@@ -111,6 +145,15 @@ def test_ringing_phase_is_not_locked():
 def test_moving_control_is_not_locked():
     assert not lock_case(control=1.25 + 0.2e-3 * np.arange(40))
     assert lock_case(control=1.25 + 0.05e-3 * np.arange(40))
+
+
+def test_steady_error_away_from_the_null_is_not_locked():
+    assert not lock_case(errors=np.full(40, 500e-12))
+    assert not lock_case(errors=np.full(40, -500e-12))
+    assert not lock_case(errors=np.full(40, 850e-12))
+    assert not lock_case(errors=np.full(40, 26e-12))
+    assert lock_case(errors=np.full(40, 24e-12))
+    assert lock_case(errors=np.full(40, -24e-12))
 
 
 def test_wrong_count_is_not_locked():

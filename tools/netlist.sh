@@ -4,7 +4,7 @@ set -euo pipefail
 schematic=$1
 out=${2:-build}
 name=$(basename "$schematic" .sch)
-mkdir -p "$out" "${HOME:-/root}/.xschem"
+mkdir -p "$out" "${HOME:?HOME must be set}/.xschem"
 PDK=ihp-sg13g2 xschem -n -s -q -x \
   --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" \
   --tcl 'set top_is_subckt 1; set undo_type memory' \

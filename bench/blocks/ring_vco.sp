@@ -35,7 +35,8 @@ Xvi vctrl ibias isig icc vcc 0 vco_vi
 Xring isig icc bh0 bh1 bh2 bh3 bh4 rl_p rl_n sh0 sh1 sh2 sh3 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc 0 ring_vco
 
 * LOADS
-* ph0, ph1 and ph3 each drive a ring_buf, whose outputs carry an estimated 20 fF of next-stage input
+* ph0 (retimer clock), ph1 (prescaler) and ph3 (output) each drive a ring_buf, whose outputs carry
+* an estimated 20 fF of next-stage input
 Ib0 vccb ib0 50u
 Ib1 vccb ib1 50u
 Ib3 vccb ib3 50u

@@ -1,29 +1,59 @@
 # Starting the transistor loop
 
+The loop bench builds one start state at power-up and restarts every open and closed run from it. A
+restart holds most nodes at the snapshot and lets the operating point solve the nodes that settle slowly,
+so every run starts with the pump and the bias settled at its own preset VCTRL.
+
+## Start sequence
+
+1. The supplies ramp from zero with `uic` for 5 ns, which settles the CMOS and the static bits.
+2. The bias block's own testbench runs for 5 us, and the ring's own testbench runs for 3 ns at the same
+   band, VCTRL and strength. Their node voltages replace the loop's bias and ring nodes, so the bandgap
+   is started and the ring is handed over running.
+3. The loop runs for 15 ns from that state with one reference pulse, which clears the replica flop. Its
+   end state (ngspice `wrnodev`) is the snapshot for every later run.
+
+Every run, the power-up run of step 3 included, restarts from the snapshot as follows.
+
+| Nodes | Start |
+|---|---|
+| VCTRL, C1 and the filter's internal nodes | `.ic` at the preset VCTRL |
+| pump (x_cp), bias block (x_bias, vbg), bias lines (ib_*, iref_cp), vco_vi, isig, icc | `.nodeset` at the snapshot, solved by the operating point |
+| every other node | `.ic` at the snapshot |
+
+The pump is disabled (cp_en low) and preset is low when the operating point is solved, so the dump
+follower and the replica loop settle vdump and vrep onto the held VCTRL. The snapshot values only guide
+the solution, which keeps the bandgap out of its zero-current state. `.option noopiter` goes straight to
+gmin stepping and saves time on the operating point.
+
+## Checks
+
+The bench stops with an error when either check fails.
+
+- vdump and vrep lie within 5 mV of VCTRL at 8 ns into each open run and 100 ps before the pump is
+  enabled in the closed run.
+- The ring's frequency in three equal windows from 8 to 25 ns of each open run agrees within 20 ppm
+  before the run is used to preset VCTRL.
+
 ## What failed
 
 - The whole loop had no operating point that ngspice could find. Gmin stepping, source stepping and the
   transient fallback all failed with NaN on every node, reported at the first HBT of the bandgap.
-- With the supplies ramped from zero and `uic`, the loop powered up, but a `.ic` on VCTRL did not hold. Each
-  cap_cmim has a 55 mOhm resistor in series with its internal plate node, which started at zero and pulled
-  VCTRL down by 0.3 V within 100 ps.
-- A restart from a snapshot of node voltages with `uic` stopped at the first time point. The snapshot holds
-  the circuit's nodes but not the devices' own internal nodes, which then started at zero.
-- The bandgap takes about 2.7 us to start, far longer than a loop run can afford, so after a 10 ns ramp it
-  was still off and so was every current in the loop.
+- With the supplies ramped from zero and `uic`, a `.ic` on VCTRL did not hold. Each cap_cmim has a
+  55 mOhm resistor in series with its internal plate node, which started at zero and pulled VCTRL down by
+  0.3 V within 100 ps.
+- A restart from a snapshot with `uic` stopped at the first time point, because the snapshot holds the
+  circuit's nodes but not the devices' own internal nodes.
+- The bandgap takes about 2.7 us to start, far longer than a loop run can afford.
 - With the bandgap's settled state put in and the operating point solved again, the ring sat on its
   balanced point and never started.
-
-## Fix
-
-The loop bench builds its start state in three short steps and restarts every later run from it.
-
-1. The supplies ramp from zero with `uic` for 5 ns, which settles the CMOS and the static bits.
-2. The bias block's own testbench runs for 5 us, and its node voltages replace the bias nodes of the loop.
-   The ring's own testbench runs for 3 ns at the same band, VCTRL and strength, and its node voltages replace
-   the ring's, so the ring is handed over running.
-3. The loop then runs for 15 ns from that state, with one reference pulse to clear the replica flop, and
-   its end state (ngspice `wrnodev`) is the start of every open and closed run.
-
-A restart holds every node at the snapshot with `.ic` (no `uic`), so the operating point only solves the
-devices' internal nodes, and the loop filter's nodes, including the MIM plates, are set to the preset.
+- Holding every node at the 15 ns snapshot left the pump's internal nodes where the power-up had left
+  them, far from their settled values, and each comparison then took charge out of VCTRL (see the note on
+  the pump charge in the closed loop).
+- Holding the bias block at the snapshot left it a few mV from its loaded state at the loop's own VCC
+  (vbp 1.47367 V held, 1.47285 V solved), and it drifted for tens of ns. The ring slowed by 195 ppm
+  across the open run, which the preset then carried into the closed loop.
+- With the one-polarity realignment in the ring, isig and icc still moved by about 45 uV in the first
+  5 ns after a restart, because the ring's switching shifts their average away from the operating point
+  solved with the ring frozen. The ring then ran 80 ppm faster at the end of the open run than at 2 ns.
+  The windows now start at 8 ns and the open run is 26 ns long.

@@ -1,19 +1,31 @@
 # ctr against the realignment null
 
-ctr marks the instant at which stage 0 of the ring should cross when it sits on the realignment null. The ring's null lies about 55 ps after the pulse centre, roughly two stage delays of the pulse generator, so ctr is taken from a second replica stage (d2) rather than from the middle of the pulse. It passes through a dummy of the pulse AND, an upper pair on d2 whose tail runs through a diode-connected npn13G2 in place of the conducting lower device. ctr therefore keeps the delay of the AND's reference path and tracks the replica stage.
-
-## Measurement
-
-We recorded rl_p and rl_n from the rl_pulsegen testbench (ref_buf in front, 30 fF per side, the replica ring_buf and cml_dff on ctr and clr) and replayed them through 50 Ohm into the ring testbench at band 15, VCTRL = 1.25 V and strength code 8. One run without a pulse gives the free edges of stage 0. Three runs place the pulse centre 30, 55 and 80 ps ahead of one rising crossing of ph0p - ph0n, and the mean shift of four later crossings gives the correction per pulse. The null is the zero of a straight line through the three points.
-
-| Corner | Ring (GHz) | beta | Null after centre (ps) | ctr after centre (ps) | ctr minus null (ps) |
-|---|---|---|---|---|---|
-| tt | 2.64 | 0.21 | 55.6 | 56.6 | +1.0 |
-| slow | 2.05 | 0.23 | 67.8 | 75.6 | +7.8 |
-| fast | 3.42 | 0.14 | 47.5 | 42.9 | -4.6 |
-
-These are schematic figures. Band 15 runs at 2.05 GHz at the slow corner and 3.42 GHz at the fast corner, so those rows show the tracking with a slower and a faster ring rather than the locked case near 2.8 GHz. At the fast corner the correction is not linear over the three points (3.1, -2.3 and -4.0 ps), and the crossing between the first two alone would put the null at 44 ps.
+ctr marks the instant at which stage 0 of the ring should cross when it sits on the realignment null. It
+passes through the same ring_buf, cml_dff and cml2cmos as the ring's retimed edge, so any difference
+between ctr and the null reaches the detector as skew.
 
 ## What failed
 
-A single deck with ref_buf, rl_pulsegen and the ring did not reach an operating point at the typical corner. Newton's first step drove a VBIC self-heating temperature to NaN, and gmin stepping, source stepping and the transient ramp all failed, even with the ring fed from ideal sources and only sharing the supplies with the pulse generator. Each part converges on its own. Starting from zero with ramped supplies (uic) avoided the operating point, but the ring's isig and icc bias nodes were still falling after 8 ns and the ring had stopped. We therefore measure in two steps as described above.
+With realignment on both of stage 0's tails the null lay about 55 ps after the pulse centre, so ctr was
+taken from a second replica stage (d2) through a dummy of the pulse AND. The one-polarity realignment
+moved the null to the other side of the pulse centre. Stage 0's rising crossing now sits 6 to 28 ps
+before the centre (see the note on one-polarity realignment), and the d2 tap would have put ctr about
+80 ps late.
+
+## Fix
+
+The dummy AND is now driven by the reference itself, so ctr copies the pulse's rising edge without its
+output followers. The second replica stage served only ctr and was removed. Its input pair had loaded the
+first stage, so the first stage's tails were cut from 173 to 150 uA and its loads raised to 7.6 um of
+rppd to keep the pulse width and the 300 mV swing.
+
+| Corner | Pulse width (ps) | ctr after pulse centre (ps) | Peak rl_p - rl_n (V) |
+|---|---|---|---|
+| tt | 54.7 | -19.8 | 0.18 |
+| slow | 72.9 | -26.8 | 0.21 |
+| fast | 42.0 | -15.3 | 0.16 |
+
+These are schematic figures from the rl_pulsegen testbench (`python3 -m bench.spice
+bench/blocks/rl_pulsegen.sp --cells ref_buf,rl_pulsegen,ring_buf,cml_dff --corner CORNER`), with ref_buf
+in front and the replica ring_buf and cml_dff on ctr. The null's position against the pulse centre is
+measured on the ring bench, so the skew at the detector is the difference of the two tables.

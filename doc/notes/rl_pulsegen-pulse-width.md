@@ -1,6 +1,6 @@
 # Realignment pulse width
 
-The pulse is the reference AND the inverse of the reference delayed by one replica stage (d1). The stage has a signal pair and a cross-coupled pair on separate tails in the ring's 3 to 1 ratio, at 173 uA in all with 1.73 kOhm loads. The reference drives the upper pair of the AND directly. d1 reaches the lower pair through a pair of light followers, and their delay adds to the stage delay, so one stage is enough for the width. The AND drives the ring's realignment bases through followers of 150 uA each.
+The pulse is the reference AND the inverse of the reference delayed by one replica stage (d1). The stage has a signal pair and a cross-coupled pair on separate tails in the ring's 3 to 1 ratio, at 150 uA in all with 2.0 kOhm loads. The reference drives the upper pair of the AND directly. d1 reaches the lower pair through a pair of light followers, and their delay adds to the stage delay, so one stage is enough for the width. The AND drives the ring's realignment bases through followers of 150 uA each.
 
 ## What failed
 
@@ -9,13 +9,13 @@ The pulse is the reference AND the inverse of the reference delayed by one repli
 
 ## Fix
 
-The followers moved to the delayed side, the stage current rose to 173 uA and the estimated wire on the stage outputs is 6 fF per side.
+The followers moved to the delayed side, the stage current rose to 173 uA and the estimated wire on the stage outputs is 6 fF per side. When the second replica stage that fed ctr was removed, its input pair no longer loaded this stage, and the current went back to 150 uA with longer loads to keep the width.
 
 | Corner | Width (ps) | Peak rl_p - rl_n (V) |
 |---|---|---|
-| tt | 56 | 0.18 |
-| slow | 75 | 0.21 |
-| fast | 43 | 0.16 |
+| tt | 55 | 0.18 |
+| slow | 73 | 0.21 |
+| fast | 42 | 0.16 |
 
 Figures are from the rl_pulsegen testbench on the schematic, with 30 fF per side on rl. The peak stays below the 0.25 V of the earlier design, because the output followers now run at half the current and the pulse is shorter than their slope into 30 fF. If the ring's strength calibration assumed the old amplitude, it must be repeated with this pulse.
 
