@@ -34,9 +34,11 @@ BIAS_SETTLE = 5e-6
 POWER_UP = 15e-9
 RING_START = 3e-9
 RING_NODES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n", "isig", "icc"]
-OPEN_START = 8e-9
-OPEN_REFERENCE = 25e-9
-OPEN_STOP = 26e-9
+# The running ring pushes about 10 nA into VCTRL with the pump disabled, which the operating point of a
+# restart does not see, so VCTRL creeps 0.13 mV above C1 with about 6 ns and the windows start after it
+OPEN_START = 14e-9
+OPEN_REFERENCE = 31e-9
+OPEN_STOP = 32e-9
 OPEN_WINDOWS = 3
 FLAT_PPM = 20
 PRESET_PPM = 20
@@ -46,10 +48,10 @@ BIAS_LINES = ["ib_vco", "ib_rlp", "ib_ref", "ib_rb0", "ib_rb1", "ib_rb2", "ib_rb
 SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn", "x_cp.vdump", "x_cp.vrep"]
 
 # Nodes that the operating point of every restart solves, so that the pump, the bias block and the
-# bias-fed gate lines start settled at the preset VCTRL and the loop's own VCC. The bias block is solved
+# bias-fed gate lines start settled at the preset C1 and the loop's own VCC. The bias block is solved
 # too because node voltages held from a snapshot sit a few mV off its loaded state, and it then drifts
 # for tens of ns. Entries ending in a dot match every node below them.
-SOLVED = ["x_top.x_cp.", "x_top.x_bias.", "x_top.vbg", "x_top.x_vi.", "x_top.isig", "x_top.icc"]
+SOLVED = ["x_top.x_cp.", "x_top.x_bias.", "x_top.vbg", "x_top.x_vi.", "x_top.isig", "x_top.icc", "x_top.x_lpf.xr1."]
 SOLVED += [f"x_top.{line}" for line in BIAS_LINES]
 
 
@@ -80,8 +82,7 @@ def restart_state(state, vctrl):
         raise spice.SimulationError("the power-up snapshot has no loop filter nodes")
     if not any(name.startswith("x_top.x_cp.") for name in nodes):
         raise spice.SimulationError("the power-up snapshot has no pump nodes")
-    filter_nodes = [name for name in nodes if name.startswith("x_top.x_lpf.")]
-    for name in filter_nodes + ["x_top.vctrl", "x_top.c1"]:
+    for name in [name for name in nodes if name.startswith("x_top.x_lpf.")] + ["x_top.vctrl", "x_top.c1"]:
         nodes[name] = vctrl
     lines = []
     for name, value in nodes.items():

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second review of the plan added five cases
-(R17 to R21). Each row gives the failing case, its severity, the fix, and the run that covers it. A row
+(R17 to R21). The first closed transistor loop was then reviewed from its netlists and waveforms (R22 to
+R33), and the fixes proposed there were reviewed once more (R34 to R38). Each row gives the failing case, its severity, the fix, and the run that covers it. A row
 whose cover is "none yet" has its part listed in ``signoff/pending``.
 
 .. list-table::
@@ -150,3 +151,117 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - A start bit, clear after reset, latches N and the trim coefficients and runs the whole sequence.
        Clearing it returns to idle from any state. N is ignored while running.
      - none yet (logic not built)
+   * - R22
+     - Every loop run restarted from a 15 ns power-up snapshot that held the pump's unsettled internal
+       nodes, so each comparison took about 35 fC out of VCTRL instead of adding 4 to 7 fC.
+     - serious
+     - A restart leaves the pump's nodes to the operating point, solved with the pump disabled and VCTRL
+       and C1 held. The loop bench checks vdump and vrep within 5 mV of VCTRL before the phase step and
+       stops otherwise.
+     - loop bench at typical (the check, and the charge per comparison in its log); ``pump_response`` row
+   * - R23
+     - The lock test looked only at the spread of the phase error, so a loop parked 850 ps from its null
+       counted as locked.
+     - serious
+     - Lock also needs the mean error over the last ten cycles within 25 ps and N ring cycles in every
+       reference cycle.
+     - pytest of the lock test (constant errors of 500 and 850 ps are not locked); ``lock_typical``
+   * - R24
+     - The pump's residual charge at zero offset (0.7 fC at typical, 2 fC at slow) is nulled by a static
+       offset that realignment turns into a spur near -25 dBc at slow.
+     - serious
+     - Not fixed yet. The residue must stay within 0.35 fC at every corner, with the skew in the same
+       budget (R36).
+     - none yet
+   * - R25
+     - The pulse generator's delay stages have fixed loads and bandgap tails, so ctr drifts from the
+       realignment null with process, temperature and N.
+     - serious
+     - Not fixed yet. ctr now comes from a dummy AND driven by the reference, because the one-polarity null
+       lies just after stage 0's crossing, and the delay stages are still to become band-loaded copies of a
+       ring stage.
+     - none yet (skew bench not built)
+   * - R26
+     - The top band does not reach 3.2 GHz at slow inside the VCTRL window that calibration accepts once a
+       layout slows the ring.
+     - serious
+     - Not fixed yet.
+     - none yet (ring bench not built)
+   * - R27
+     - The bias block's start-up stops with a time step too small at slow and starts too late for the
+       loop's hand-over.
+     - serious
+     - Not fixed yet.
+     - none yet; the loop bench cannot start at slow
+   * - R28
+     - Block decks fed from ideal sources and light loads hide what the loop shows.
+     - serious
+     - Partly fixed. The ring bench replays the pulse that rl_pulsegen makes behind ref_buf. The other
+       decks are not reworked yet.
+     - ring bench correction curves at typical; the other decks none yet
+   * - R29
+     - The 40-cycle transistor loop costs about 45 minutes of CPU at typical, and a settled transistor run
+       is out of reach.
+     - serious
+     - Not built yet. The split run (behavioural settling run, then ten transistor cycles) comes with the
+       corners.
+     - none yet; the CPU time of the 40-cycle run is in the loop bench log
+   * - R30
+     - The detector and pump give about 1.75 times their nominal gain, because the level shifter turns off
+       later the longer a pulse was high.
+     - serious
+     - Not fixed yet.
+     - none yet; the loop bench prints the charge per comparison
+   * - R31
+     - Realignment on both of stage 0's tails held a rising and a falling crossing alike, so from a +100 ps
+       step the ring settled with the wrong polarity, 157 ps from the detector's null.
+     - serious
+     - Realignment is now a fixed-sign injection into one output of stage 0. The correction curve over a
+       whole ring period has exactly one stable point, so capture works from any phase.
+     - ring bench correction curve over one period (one stable point, tested); loop bench from steps of
+       +100 and -100 ps at typical
+   * - R32
+     - The dump follower sources only about half the pump current, and no deck runs the pump's enable from
+       cold.
+     - serious
+     - Not fixed yet.
+     - none yet
+   * - R33
+     - The open runs measured the ring while the bias lines still settled after a restart, so the preset
+       was about 0.3 % high, more than realignment holds.
+     - serious
+     - A restart also solves the bias block, the bias lines, vco_vi, isig and icc at the operating point.
+       The open run measures the ring in three windows from 14 to 31 ns and stops unless they agree within
+       20 ppm. The hold range is measured on the ring bench.
+     - loop bench log (window frequencies); ring bench hold range at typical
+   * - R34
+     - A fixed-sign injection was expected to hold stage 0's peak, a quarter period after the crossing,
+       which would have moved the detector null 78 to 104 ps.
+     - serious
+     - The stable point was measured rather than assumed. The cross-coupled pairs latch stage 0 soon after
+       each crossing, so the stable point lies 12 to 28 ps after ph0's rising crossing, and the retimer
+       stays on ph0.
+     - ring bench correction curves at typical, N = 24, 28 and 32; skew bench not built
+   * - R35
+     - With a fixed-sign injection, swapping the pair's inputs moves the stable point half a period but
+       keeps beta, so the planted fault no longer moves a model row.
+     - serious
+     - The planted fault will be two strength weights swapped, aimed at the bandwidth row.
+     - none yet (model and faults not built)
+   * - R36
+     - Skew, pump residue and pump mismatch add to about 32 ps of static offset, a spur near -30 dBc at the
+       largest beta.
+     - serious
+     - Not built yet. One budget of beta times the sum within 7 ps, printed at every corner.
+     - none yet
+   * - R37
+     - A linear behavioural stand-in has no hold range and no unstable point, so a split run cannot show a
+       slip.
+     - serious
+     - Not built yet. The stand-in will follow the correction measured over a whole period.
+     - none yet
+   * - R38
+     - Thirty mismatch samples over both polarities, several N and codes cost about 20 CPU hours.
+     - serious
+     - Not built yet. Samples at one N and code from the nominal null; sweeps with nominal devices.
+     - none yet

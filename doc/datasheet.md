@@ -43,15 +43,18 @@ which are not built yet.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock of the closed loop, N = 28 | not locked (291 ps after 40 cycles) | locked | `loop` bench, tt, schematic |
-| Reference spur | no valid figure, the loop is not locked | at most -33 dBc | `loop` bench, tt, schematic |
-| Power, VCC and VDD, output buffer included | 38.1 mW | at most 45 mW | `loop` bench, tt, schematic |
+| Lock of the closed loop, N = 28, steps of +100 and -100 ps | locked, error -18.0 and -15.8 ps after 40 cycles | locked | `loop` bench, tt, schematic |
+| Reference spur, last 16 of 40 cycles, C1 not yet settled | -45.8 dBc | at most -33 dBc | `loop` bench, tt, schematic |
+| Power, VCC and VDD, output buffer included | 38.4 mW | at most 45 mW | `loop` bench, tt, schematic |
 | Divider count, every N from 24 to 32 | exact | exact | `divider` bench, tt, slow and fast, schematic |
-| Ring frequency, slowest band at 0.8 V to fastest band at 1.7 V | 1.62 to 5.10 GHz | covers 2.4 to 3.2 GHz | `bench.ring`, tt, schematic |
-| The same at slow and at fast | 1.29 to 3.99 GHz, 2.08 to 6.52 GHz | covers 2.4 to 3.2 GHz | `bench.ring`, slow and fast, schematic |
-| KVCO, band 16 at 1.25 V | 0.64 GHz/V | | `bench.ring`, tt, schematic |
-| Realignment strength beta at code 2, 8, 15 | 0.11, 0.26, 0.42 | 0.08 to 0.40 | `bench.ring` beta, tt, schematic |
-| Realignment pulse width | 56 ps | 40 to 80 ps | `bench/blocks/rl_pulsegen.sp`, tt, schematic |
+| Ring frequency, slowest band at 0.8 V to fastest band at 1.7 V | 1.54 to 4.74 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring`, tt, schematic |
+| The same at slow and at fast | 1.23 to 3.69 GHz, 1.94 to 6.15 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring`, slow and fast, schematic |
+| KVCO, band 16 at 1.25 V | 0.58 GHz/V | | `python3 -m bench.ring`, tt, schematic |
+| Realignment strength beta at code 2, 8, 15 (N = 28) | 0.064, 0.20, 0.31 | | `bench.ring.beta`, tt, schematic |
+| Realignment hold range at code 8 (N = 28), early and late | 16.6 ps, 17.1 ps | | `bench.ring.beta`, tt, schematic |
+| Realignment stable point, code 8, ph0's rising crossing before the pulse centre | 28.1, 24.5, 22.0 ps at N = 24, 28, 32 | | `bench.ring.beta`, tt, schematic |
+| Realignment pulse width | 54.7 ps (42.0 at fast, 72.9 at slow) | | `bench/blocks/rl_pulsegen.sp`, every corner, schematic |
+| ctr against the pulse centre | -19.8 ps | | `bench/blocks/rl_pulsegen.sp`, tt, schematic |
 | Pump current, up and dn, VCTRL 0.8 to 1.7 V | 20.2 uA | 20 uA | `bench/blocks/cp.sp`, tt, schematic |
 | Detector and pump on-time at zero phase error | 282 ps | at most 300 ps | `bench/blocks/pfd.sp`, tt, schematic |
 | Bandgap voltage | 1.053 V | | `bench/blocks/bias.sp`, tt, schematic |

@@ -30,9 +30,9 @@ gmin stepping and saves time on the operating point.
 
 The bench stops with an error when either check fails.
 
-- vdump and vrep lie within 5 mV of VCTRL at 8 ns into each open run and 100 ps before the pump is
+- vdump and vrep lie within 5 mV of VCTRL at 14 ns into each open run and 100 ps before the pump is
   enabled in the closed run.
-- The ring's frequency in three equal windows from 8 to 25 ns of each open run agrees within 20 ppm
+- The ring's frequency in three equal windows from 14 to 31 ns of each open run agrees within 20 ppm
   before the run is used to preset VCTRL.
 
 ## What failed
@@ -53,7 +53,11 @@ The bench stops with an error when either check fails.
 - Holding the bias block at the snapshot left it a few mV from its loaded state at the loop's own VCC
   (vbp 1.47367 V held, 1.47285 V solved), and it drifted for tens of ns. The ring slowed by 195 ppm
   across the open run, which the preset then carried into the closed loop.
-- With the one-polarity realignment in the ring, isig and icc still moved by about 45 uV in the first
-  5 ns after a restart, because the ring's switching shifts their average away from the operating point
-  solved with the ring frozen. The ring then ran 80 ppm faster at the end of the open run than at 2 ns.
-  The windows now start at 8 ns and the open run is 26 ns long.
+- With the one-polarity realignment in the ring, the open run's frequency still rose by 80 ppm between
+  2 and 21 ns. isig and icc moved by about 45 uV in the first 5 ns after a restart, because the ring's
+  switching shifts their average away from the operating point solved with the ring frozen, and VCTRL
+  crept 0.13 mV above C1 with a time constant of about 6 ns, because the running loop pushes about 10 nA
+  into it with the pump disabled, which the operating point does not see. Carrying VCTRL's offset from C1
+  over from the power-up snapshot made things worse, because that snapshot holds the charge that the
+  power-up's reference pulse put on C2 (3.4 mV after 15 ns, 1.7 mV after 30 ns). The open run is now
+  32 ns long and its windows start at 14 ns, after both have settled.
