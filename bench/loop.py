@@ -45,7 +45,8 @@ PRESET_PPM = 20
 PUMP_TOLERANCE = 5e-3
 BIAS_LINES = ["ib_vco", "ib_rlp", "ib_ref", "ib_rb0", "ib_rb1", "ib_rb2", "ib_rb3", "ib_psc", "ib_dff0",
               "ib_dff1", "ib_dff2", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_m2c0", "ib_m2c1", "ib_out", "iref_cp"]
-SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn", "x_cp.vdump", "x_cp.vrep"]
+SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn"]
+PUMP_NODES = ["x_cp.vdump", "x_cp.vrep"]   # the transistor pump only
 
 # Nodes that the operating point of every restart solves, so that the pump, the bias block and the
 # bias-fed gate lines start settled at the preset C1 and the loop's own VCC. The bias block is solved
@@ -128,7 +129,7 @@ def deck(corner, settings):
         pump = "vcpen cp_en 0 0"
     else:
         pump = f"vcpen cp_en 0 PWL(0 0 {settings['pump_on']:.6e} 0 {settings['pump_on'] + 50e-12:.6e} {vdd})"
-    saved = " ".join(f"v(x_top.{node})" for node in SAVED)
+    saved = " ".join(f"v(x_top.{node})" for node in saved_nodes(settings))
     lines = [
         "Apprel closed loop",
         spice.header(corner),
@@ -173,7 +174,7 @@ def simulate(corner, settings, folder):
     before = cpu_seconds()
     spice.run(deck(corner, settings), folder, timeout=settings.get("timeout", 5400))
     seconds = cpu_seconds() - before
-    names = SAVED + ["clk_out_p", "clk_out_n", "ivcc", "ivdd", "ref_in"]
+    names = saved_nodes(settings) + ["clk_out_p", "clk_out_n", "ivcc", "ivdd", "ref_in"]
     return spice.waveforms(pathlib.Path(folder) / "loop.dat", names), seconds
 
 
@@ -184,7 +185,14 @@ def pump_offsets(waves, instant):
     return vdump - vctrl, vrep - vctrl
 
 
+def saved_nodes(settings):
+    return SAVED + (PUMP_NODES if settings.get("cells") is None else [])
+
+
 def check_pump(waves, instant, log, where):
+    if "x_cp.vdump" not in waves:
+        log(f"# {where}: pump check not run, the behavioural pump has no dump or replica node")
+        return
     dump, replica = pump_offsets(waves, instant)
     log(f"# {where}: vdump - vctrl {dump * 1e3:+.2f} mV, vrep - vctrl {replica * 1e3:+.2f} mV "
         f"at {instant * 1e9:.3f} ns")

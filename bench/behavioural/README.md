@@ -55,3 +55,7 @@ node voltages loses. At the typical corner the behavioural loop gives:
 The -20 ps error is the offset between the stand-ins' realignment null and their detector path. The pump
 is still integrating it at the end of the run, as the net charge shows, so the spur above is not the
 settled one.
+
+## Status
+
+The stand-ins still model the earlier realignment on both tails of stage 0, with a linear correction and no hold range. The loop bench with `--cells bench/behavioural` (tt, band 16, VCTRL 1.25 V) now stops at its first open run, because the stand-in ring drifts 165 ppm between the windows from 14 to 31 ns after its uic start, against the bench's 20 ppm. They must be refitted to the measured correction curve before they serve a split run.
