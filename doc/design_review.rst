@@ -42,7 +42,8 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
        realignment pair beside the steering pair makes the correction one-sided.
      - serious
      - Separate signal and cross-coupled tails, so every stage switches on one level, and realignment
-       pairs on both tails of stage 0, driven through emitter followers.
+       pairs on both tails of stage 0, driven through emitter followers. The realignment later became a
+       one-polarity injection with a cascode (R31).
      - ring bench prints the least Vce at typical; the crossing run at 2.375 V and -40 C is not run yet
    * - R5
      - After calibration at one temperature end the band can sit a whole step off centre, so the drift
@@ -120,8 +121,9 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - The loop bench prints the net charge into the filter over the last ten cycles as pump on-time, and
        the row ``settled_charge`` holds it within 2 ps, so a spur read from an unsettled loop fails. The
        behavioural loop showed the case (-19 ps of charge still flowing with VCTRL moving 0.03 mV in ten
-       cycles). The preset that gives zero net charge is not searched yet, and ctr is being moved onto the
-       ring's measured realignment null.
+       cycles). The preset that gives zero net charge is not searched yet. On transistors at typical the
+       pump still moves 0.42 fC a cycle after 40 cycles, because the detector's null sits about 18 ps from
+       realignment's stable point.
      - ``settled_charge`` row (loop bench at typical); still open
    * - R18
      - With N = 24, 28 or 32 the prescaler never divides by 5, so crossed swallow bits or a late MC pass
@@ -200,12 +202,12 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
        decks are not reworked yet.
      - ring bench correction curves at typical; the other decks none yet
    * - R29
-     - The 40-cycle transistor loop costs about 45 minutes of CPU at typical, and a settled transistor run
-       is out of reach.
+     - The first 40-cycle transistor loop cost 2509 s of CPU at typical, and a run long enough for C1 to
+       settle is out of reach.
      - serious
      - Not built yet. The split run (behavioural settling run, then ten transistor cycles) comes with the
-       corners.
-     - none yet; the CPU time of the 40-cycle run is in the loop bench log
+       corners. The 40-cycle run now costs 1711 s, and 2289 s with its preset runs.
+     - none yet; the CPU time of each step is in the loop bench log
    * - R30
      - The detector and pump give about 1.75 times their nominal gain, because the level shifter turns off
        later the longer a pulse was high.

@@ -38,7 +38,7 @@ figure comes from an extracted layout, and no loop model exists yet. The loop fi
 | The same from a -100 ps step | locked: -15.8 ps after 40 cycles | locked | `loop` bench at tt, `--step -100` |
 | Reference spur | -45.8 dBc, from the last 16 cycles, before the pump has settled the static offset | at most -33 dBc | `loop` bench at tt |
 | Power, both supplies, output buffer included | 38.4 mW | at most 45 mW | `loop` bench at tt |
-| CPU time of the 40-cycle closed transistor run | 1711 s (whole bench 2289 s) | 30 minutes a corner | `loop` bench log at tt |
+| CPU time of the 40-cycle closed transistor run | 1711 s, and 2289 s for the whole bench with its preset runs | 30 minutes a corner | `loop` bench log at tt |
 | Divider count, every N from 24 to 32 | exact at tt, slow and fast | exact | `divider` bench, every corner |
 | Ring tuning span, all bands, VCTRL 0.8 to 1.7 V | 1.54 to 4.74 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring` at tt |
 | The same at slow and at fast | 1.23 to 3.69 GHz, 1.94 to 6.15 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring`, slow and fast |
@@ -49,7 +49,9 @@ path together remove the step within ten cycles, and the error then rests 16 to 
 null, where the ring sits on realignment's stable point. The pump still moves about 0.4 fC a cycle toward
 the detector's null, so C1 is not settled after 40 cycles and the spur is not the settled spur. At the slow
 corner the bias block does not start in its settling run, and at the fast corner the ring still drifts
-after a restart, so neither reaches its closed run. The design notes on one-polarity realignment, on
+after a restart, so neither reaches its closed run. The whole bench takes 38 minutes of CPU at the typical
+corner, over the 30 minutes a corner that the specification allows, and a run that lets C1 settle would
+take hundreds of cycles more, so the split run must come with the corners. The design notes on one-polarity realignment, on
 starting the transistor loop and on the pump charge in the loop give the data.
 
 The plots are the lock transient of the +100 ps run (`doc/lock_transient.png`) and the ring's tuning curves
