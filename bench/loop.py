@@ -34,8 +34,8 @@ BIAS_SETTLE = 5e-6
 POWER_UP = 15e-9
 RING_START = 3e-9
 RING_NODES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n", "isig", "icc"]
-# The running ring pushes about 10 nA into VCTRL with the pump disabled, which the operating point of a
-# restart does not see, so VCTRL creeps 0.13 mV above C1 with about 6 ns and the windows start after it
+# After a restart VCTRL creeps 0.13 mV above C1 with about 6 ns, with the pump disabled (about 10 nA
+# through R1 that the operating point does not see), so the windows start after it
 OPEN_START = 14e-9
 OPEN_REFERENCE = 31e-9
 OPEN_STOP = 32e-9

@@ -54,10 +54,9 @@ The bench stops with an error when either check fails.
   (vbp 1.47367 V held, 1.47285 V solved), and it drifted for tens of ns. The ring slowed by 195 ppm
   across the open run, which the preset then carried into the closed loop.
 - With the one-polarity realignment in the ring, the open run's frequency still rose by 80 ppm between
-  2 and 21 ns. isig and icc moved by about 45 uV in the first 5 ns after a restart, because the ring's
-  switching shifts their average away from the operating point solved with the ring frozen, and VCTRL
-  crept 0.13 mV above C1 with a time constant of about 6 ns, because the running loop pushes about 10 nA
-  into it with the pump disabled, which the operating point does not see. Carrying VCTRL's offset from C1
-  over from the power-up snapshot made things worse, because that snapshot holds the charge that the
-  power-up's reference pulse put on C2 (3.4 mV after 15 ns, 1.7 mV after 30 ns). The open run is now
-  32 ns long and its windows start at 14 ns, after both have settled.
+  2 and 21 ns. In that run isig and icc moved by about 45 uV in the first 5 ns after the restart, and
+  VCTRL crept 0.13 mV above C1 with a time constant of about 6 ns while the pump was disabled. That is
+  about 10 nA through R1 which the operating point does not see. Its source is not found yet. Carrying
+  VCTRL's offset from C1 over from the power-up snapshot made things worse (182 ppm), because the
+  power-up run itself leaves VCTRL 3.4 mV above C1 after 15 ns (1.7 mV after 30 ns). The
+  open run is now 32 ns long and its windows start at 14 ns, after both have settled.
