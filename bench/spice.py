@@ -46,7 +46,11 @@ def header(name):
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return pathlib.Path(given).read_text()
-    entry = corner(name)
+    return corner_header(corner(name), name)
+
+
+def corner_header(entry, name):
+    """Model sections, temperature and supplies of a corner given as a dict of the limits file's keys."""
     models = kit_models() / "models"
     lines = [f"* {name}"]
     for kind, files in LIBRARIES.items():
