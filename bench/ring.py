@@ -2,9 +2,13 @@
 
 import argparse
 import csv
+import json
+import os
 import pathlib
 import re
+import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -12,7 +16,7 @@ import numpy as np
 from bench import measure, spice
 
 DECK = pathlib.Path(__file__).resolve().parent / "blocks" / "ring_vco.sp"
-CELLS = ["ring_vco", "vco_vi", "level_up", "ring_buf"]
+CELLS = ["ring_vco", "vco_vi", "level_up", "ring_buf", "bias", "lpf"]
 BANDS = list(range(0, 32, 4)) + [31]
 VCTRL = np.linspace(0.8, 1.7, 7)
 CENTRE = 1.25
@@ -34,7 +38,17 @@ def deck(corner, band, vctrl, strength, stop, step):
 
     # the deck's own count of edges fails on a short run, and the frequency is taken from ring.dat here
     body = "\n".join(line for line in body.splitlines() if not re.search(r"t_first|t_last|frequency_ghz", line))
-    return f"{title}\n{spice.header(corner)}\n{spice.cells(CELLS)}\n{body}"
+    return f"{title}\n{spice.header(corner)}\n{ring_cells()}\n{body}"
+
+
+def ring_cells():
+    """Subcircuits for the ring deck. A bench whose cell list predates the bias block and the filter in
+    this deck gets those two from the netlist folder, so that its decks still run."""
+    text = spice.cells(CELLS)
+    missing = [name for name in CELLS if not re.search(rf"(?im)^\.subckt {name}\s", text)]
+    if missing:
+        text += "\n" + spice.cells(missing, spice.BUILD)
+    return text
 
 
 def run(corner, band, vctrl, strength=0, folder="runs/ring"):
@@ -398,6 +412,325 @@ def vce_range(corner, band, vctrl, strength=0, folder="runs/ring/vce"):
     return sorted(zip(least.tolist(), names))[:3], sorted(zip(most.tolist(), names))[-3:]
 
 
+# BAND TABLE
+TEMPERATURES = (-40, 27, 125)
+TABLE_VCTRL = (0.8, 1.1, 1.25, 1.4, 1.55, 1.7)
+WINDOW_POINTS = (1.1, 1.25, 1.4)  # near the accepted window's ends and centre
+BITS = 5
+SINGLE_BANDS = tuple(1 << bit for bit in range(BITS))
+POWER_BAND = 12
+FIT_BANDS = SINGLE_BANDS + (7, 24)
+CHECKS = ((11, 1.25), (26, 1.25), (21, 0.8), (21, 1.7))  # kept out of the fit
+TEMPERATURE_CHECKS = ((11, 1.25), (21, 1.25))
+WINDOW_MARGIN = 0.04
+COVER_GHZ = (2.4, 3.2)
+FIT_LIMIT_PCT = 1.0
+POWERS = np.arange(0.8, 1.6, 0.0025)  # trial powers of the period law
+READ_FROM = 1.0e-9
+READ_TO = 3.2e-9
+STEPS_PER_CYCLE = 60  # on the rough guess, so about 50 at the fast corner
+
+
+def bits(band):
+    if not 0 <= band < 1 << BITS:
+        raise measure.MeasurementError(f"band {band} is outside 0 to {(1 << BITS) - 1}")
+    return np.array([(band >> bit) & 1 for bit in range(BITS)], dtype=float)
+
+
+def tuning_deck(corner, band, vctrl, temp=None):
+    """Short free-running deck read over a fixed stretch of time, so every band sees the same settling."""
+    step = 1e-9 / guess_ghz(band) / STEPS_PER_CYCLE
+    text = deck(corner, band, vctrl, 0, READ_TO + 0.1e-9, step)
+
+    # a later .temp line overrides the header's, while .option temp does not
+    if temp is not None:
+        text = text.replace("\n.control", f"\n.temp {temp:g}\n.control", 1)
+    return text
+
+
+def tuning_point(corner, band, vctrl, folder, temp=None):
+    """Frequency (GHz) of one band at one VCTRL, at the corner's temperature or at temp (C)."""
+    log = spice.run(tuning_deck(corner, band, vctrl, temp), folder)
+    simulated = re.search(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
+    if temp is not None and (simulated is None or abs(float(simulated.group(1)) - temp) > 0.01):
+        raise spice.SimulationError(f"{folder} did not run at {temp} C")
+    waves = spice.waveforms(pathlib.Path(folder) / "ring.dat", ["ph0p", "ph0n", "isig", "icc"])
+    difference = waves["ph0p"] - waves["ph0n"]
+
+    # both edges count, so that the slowest band still gives two periods in the stretch
+    edges = np.sort(np.concatenate([measure.crossings(waves["time"], difference, edge=edge) for edge in ("rise", "fall")]))
+    edges = edges[(edges >= READ_FROM) & (edges <= READ_TO)]
+    if edges.size < 5:
+        raise spice.SimulationError(f"ring gives {edges.size} edges from {READ_FROM * 1e9:g} to {READ_TO * 1e9:g} ns in {folder}")
+    return measure.frequency(edges) / 2e9
+
+
+def checked_samples(samples):
+    """(band, vctrl, ghz) triples as arrays, refusing anything that is not a measured frequency."""
+    rows = [tuple(sample) for sample in samples]
+    if not rows or any(len(row) != 3 for row in rows):
+        raise measure.MeasurementError("samples must be (band, vctrl, ghz) triples")
+    band = np.array([row[0] for row in rows])
+    vctrl, ghz = (np.array([row[index] for row in rows], dtype=float) for index in (1, 2))
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(ghz))) or np.any(ghz <= 0):
+        raise measure.MeasurementError("a frequency is missing, not a number or not positive")
+    if np.any(band != np.round(band)):
+        raise measure.MeasurementError("band codes must be whole numbers")
+    band = band.astype(int)
+    for code in band:
+        bits(code)
+    return band, np.round(vctrl, 6), ghz
+
+
+def ends(band, vctrl, ghz):
+    """Period of band 0 and the extra period of band 31 (ns) at every VCTRL where both were measured."""
+    found = {}
+    for point in sorted(set(vctrl.tolist())):
+        fastest = ghz[(band == 0) & (vctrl == point)]
+        slowest = ghz[(band == 31) & (vctrl == point)]
+        if fastest.size and slowest.size:
+            span = 1 / slowest.mean() - 1 / fastest.mean()
+            if span <= 0:
+                raise measure.MeasurementError(f"band 31 is not slower than band 0 at {point:.3f} V")
+            found[point] = (1 / fastest.mean(), span)
+    if not found:
+        raise measure.MeasurementError("no VCTRL point has both band 0 and band 31")
+    return found
+
+
+def shares(band, vctrl, ghz):
+    """Added period of every band other than 0 and 31 as a share of band 31's, with its VCTRL point."""
+    known = ends(band, vctrl, ghz)
+    found = []
+    for code, point, frequency in zip(band, vctrl, ghz):
+        if code in (0, 31) or point not in known:
+            continue
+        period, span = known[point]
+        share = (1 / frequency - period) / span
+        if not 0 < share < 1:
+            raise measure.MeasurementError(f"band {code} at {point:.3f} V does not lie between bands 0 and 31")
+        found.append((code, point, share))
+    return found
+
+
+def fit_weights(samples):
+    """Share of each band bit in the switched load and the power law, from bands measured at points that
+    hold bands 0 and 31 and all five single-bit bands.
+
+    The period of band c at VCTRL v is taken as T0(v) + S(v) W(c)^p, where T0 is band 0's period, S is
+    band 31's extra period and W(c) sums the weights of the bits set in c, which sum to one. p is near
+    1.1 because each switch's resistance hides more of its load at the fast bands. For each trial p the
+    weights are a least-squares fit of the shares raised to 1/p, and the p whose frequencies fit best
+    is kept. Returns (weights, p).
+    """
+    band, vctrl, ghz = checked_samples(samples)
+    found = shares(band, vctrl, ghz)
+    singles = {}
+    for code, point, _ in found:
+        if code in SINGLE_BANDS:
+            singles.setdefault(point, set()).add(code)
+    complete = {point for point, codes in singles.items() if len(codes) == BITS}
+    if not complete:
+        raise measure.MeasurementError("no VCTRL point holds every single-bit band with bands 0 and 31")
+    used = [(code, share) for code, point, share in found if point in complete]
+    rows = np.array([bits(code) for code, _ in used] + [np.ones(BITS)])
+    share = np.array([share for _, share in used] + [1.0])
+    known = ends(band, vctrl, ghz)
+    period = np.array([known[point][0] for code, point, _ in found if point in complete] + [1.0])
+    span = np.array([known[point][1] for code, point, _ in found if point in complete] + [0.0])
+
+    best = None
+    for power in POWERS:
+        weights, *_ = np.linalg.lstsq(rows, share ** (1 / power), rcond=None)
+        if np.any(weights <= 0):
+            continue
+        weights = weights / weights.sum()
+        fitted = period + span * np.clip(rows @ weights, 0, None) ** power
+        error = np.sum((fitted / (period + span * share) - 1) ** 2)
+        if best is None or error < best[0]:
+            best = (error, weights, float(power))
+    if best is None:
+        raise measure.MeasurementError("no power law gives every bit a positive weight")
+    return best[1], best[2]
+
+
+def fit_powers(samples, weights, points):
+    """The power law's p at each of points, fitted to the bands measured there beside 0 and 31, and
+    linear in VCTRL between points that have such bands."""
+    band, vctrl, ghz = checked_samples(samples)
+    weights = np.asarray(weights, dtype=float)
+    found = {}
+    for code, point, share in shares(band, vctrl, ghz):
+        found.setdefault(point, []).append((bits(code) @ weights, share))
+    if not found:
+        raise measure.MeasurementError("no band beside 0 and 31 fixes the power law")
+    known = sorted(found)
+    if not known[0] <= min(points) <= max(points) <= known[-1]:
+        raise measure.MeasurementError(f"the power law is fixed only from {known[0]} to {known[-1]} V")
+    powers = []
+    for point in known:
+        total, share = np.array(found[point]).T
+        error = [np.sum((total ** power - share) ** 2) for power in POWERS]
+        powers.append(float(POWERS[int(np.argmin(error))]))
+    return np.interp(points, known, powers)
+
+
+def band_curves(weights, period, span, power):
+    """Frequency (GHz) of all 32 bands from weights and per-point T0, S (ns) and p: array [band, point]."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (BITS,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise measure.MeasurementError(f"need {BITS} positive weights")
+    total = np.array([bits(code) @ weights for code in range(1 << BITS)]) / weights.sum()
+    added = total[:, None] ** np.asarray(power, dtype=float)[None, :]
+    return 1 / (np.asarray(period, dtype=float)[None, :] + added * np.asarray(span, dtype=float)[None, :])
+
+
+def local_quadratic(points, values, vctrl):
+    """Value and slope at vctrl of the parabola through the three table points nearest to it."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if points.size < 3 or points.shape != values.shape or np.any(np.diff(points) <= 0):
+        raise measure.MeasurementError("need three or more increasing VCTRL points with one value each")
+    if not points[0] - 0.05 <= vctrl <= points[-1] + 0.05:
+        raise measure.MeasurementError(f"{vctrl:.3f} V lies outside the table")
+    nearest = np.sort(np.argsort(abs(points - vctrl))[:3])
+    curve = np.polyfit(points[nearest], values[nearest], 2)
+    return float(np.polyval(curve, vctrl)), float(np.polyval(np.polyder(curve), vctrl))
+
+
+def accepted_window(points, table, centre=CENTRE, margin=WINDOW_MARGIN, cover=COVER_GHZ):
+    """VCTRL window that band search accepts: centre plus or minus half a band step and the margin.
+
+    The band step (V) is the median over adjacent bands, either of which runs inside cover at the
+    centre, of their frequency difference over their mean gain there, so one odd step does not move it.
+    """
+    table = np.asarray(table, dtype=float)
+    fitted = [local_quadratic(points, curve, centre) for curve in table]
+    frequency = np.array([value for value, _ in fitted])
+    gain = np.array([slope for _, slope in fitted])
+    if np.any(gain <= 0):
+        raise measure.MeasurementError("a band's frequency does not rise with VCTRL at the centre")
+    steps = []
+    for band in range(len(table) - 1):
+        if any(cover[0] <= frequency[index] <= cover[1] for index in (band, band + 1)):
+            steps.append(abs(frequency[band] - frequency[band + 1]) / ((gain[band] + gain[band + 1]) / 2))
+    if not steps:
+        raise measure.MeasurementError(f"no band runs from {cover[0]} to {cover[1]} GHz at the centre")
+    step = float(np.median(steps))
+    return centre - step / 2 - margin, centre + step / 2 + margin, step
+
+
+def band_ranges(points, table, window):
+    """Frequency (GHz) of every band at the window's two ends, as [band, (low, high)]."""
+    return np.array([sorted(local_quadratic(points, curve, end)[0] for end in window) for curve in table])
+
+
+def overlaps(points, table, window, cover=COVER_GHZ):
+    """Overlap (%) of each pair of adjacent codes whose joint range meets cover; negative is a gap."""
+    ranges = band_ranges(points, table, window)
+    found = {}
+    for band in range(len(ranges) - 1):
+        (low_a, high_a), (low_b, high_b) = ranges[band], ranges[band + 1]
+        if min(low_a, low_b) > cover[1] or max(high_a, high_b) < cover[0]:
+            continue
+        found[band] = 100 * (min(high_a, high_b) / max(low_a, low_b) - 1)
+    if not found:
+        raise measure.MeasurementError(f"no adjacent bands reach {cover[0]} to {cover[1]} GHz")
+    return found
+
+
+def band_table(corner, folder, temps=TEMPERATURES, workers=2):
+    """Tuning curves of all 32 bands at the corner's process and supplies, for the loop model.
+
+    Measured at the corner's own temperature: bands 0 and 31 at every point of vctrl_v, the FIT_BANDS
+    (the five single-bit bands, 7 and 24) at 1.10, 1.25 and 1.40 V, band 12 at 0.80 and 1.70 V, and the
+    CHECKS bands, which stay out of the fit. Every other value of band_ghz is fitted (fit_weights, fit_powers). At the other
+    temperatures bands 0 and 31 are measured at every point, band 12 at 0.80, 1.25 and 1.70 V and the
+    TEMPERATURE_CHECKS bands, and the weights of the corner's own temperature are reused. measured lists
+    every simulated [band, vctrl, temp, ghz]; fit_error_pct and temp_fit_error_pct are the worst fitted
+    frequency against all of them.
+    """
+    folder = pathlib.Path(folder)
+    own = int(round(spice.supplies(corner)[2]))
+    temps = sorted({int(round(value)) for value in temps} | {own})
+    ends_jobs = [(band, point) for band in (0, 31) for point in TABLE_VCTRL]
+    fit_jobs = {own: ends_jobs + [(band, point) for band in FIT_BANDS for point in WINDOW_POINTS]
+                + [(POWER_BAND, TABLE_VCTRL[0]), (POWER_BAND, TABLE_VCTRL[-1])]}
+    check_jobs = {own: list(CHECKS)}
+    for temp in temps:
+        if temp != own:
+            fit_jobs[temp] = ends_jobs + [(POWER_BAND, point) for point in (TABLE_VCTRL[0], CENTRE, TABLE_VCTRL[-1])]
+            check_jobs[temp] = list(TEMPERATURE_CHECKS)
+    jobs = [(band, point, temp, True) for temp in temps for band, point in fit_jobs[temp]]
+    jobs += [(band, point, temp, False) for temp in temps for band, point in check_jobs[temp]]
+
+    def one(job):
+        band, point, temp, _ = job
+        where = folder / f"t{temp}" / f"b{band}_v{point:.3f}"
+        return tuning_point(corner, band, point, where, None if temp == own else temp)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, jobs))
+    measured = [(band, point, temp, fitted, ghz) for (band, point, temp, fitted), ghz in zip(jobs, results)]
+
+    def at(temp, fitted_only):
+        return [(band, point, ghz) for band, point, when, fitted, ghz in measured
+                if when == temp and (fitted or not fitted_only)]
+
+    weights, _ = fit_weights(at(own, True))
+    by_temp, errors, powers = {}, {}, {}
+    for temp in temps:
+        band, vctrl, ghz = checked_samples(at(temp, True))
+        known = ends(band, vctrl, ghz)
+        missing = [point for point in TABLE_VCTRL if round(point, 6) not in known]
+        if missing:
+            raise measure.MeasurementError(f"bands 0 and 31 are missing at {missing} V, {temp} C")
+        period = [known[round(point, 6)][0] for point in TABLE_VCTRL]
+        span = [known[round(point, 6)][1] for point in TABLE_VCTRL]
+        powers[temp] = fit_powers(at(temp, True), weights, TABLE_VCTRL)
+        by_temp[temp] = band_curves(weights, period, span, powers[temp])
+        band, vctrl, ghz = checked_samples(at(temp, False))
+        index = [TABLE_VCTRL.index(point) for point in vctrl]
+        errors[temp] = float(np.max(np.abs(by_temp[temp][band, index] / ghz - 1)) * 100)
+
+    table = by_temp[own]
+    window = accepted_window(TABLE_VCTRL, table)
+    gains = [local_quadratic(TABLE_VCTRL, curve, CENTRE)[1] for curve in table]
+    return {
+        "corner": corner,
+        "temp": own,
+        "vctrl_v": list(TABLE_VCTRL),
+        "band_ghz": table.tolist(),
+        "band_ghz_by_temp": {str(temp): curves.tolist() for temp, curves in by_temp.items()},
+        "window_v": [window[0], window[1]],
+        "band_step_v": window[2],
+        "kvco_ghz_per_v": gains,
+        "weights": weights.tolist(),
+        "power": powers[own].tolist(),
+        "fit_error_pct": errors[own],
+        "temp_fit_error_pct": max([errors[temp] for temp in temps if temp != own], default=0.0),
+        "measured": [[band, point, temp, ghz] for band, point, temp, _, ghz in measured],
+    }
+
+
+def coverage(table):
+    """fmin, fmax (GHz) inside the accepted window, the least overlap (%) there with its pair of bands,
+    and the least overlap over the whole table from 0.8 to 1.7 V."""
+    points = table["vctrl_v"]
+    window = table["window_v"]
+    ranges = band_ranges(points, table["band_ghz"], window)
+    found = overlaps(points, table["band_ghz"], window)
+    worst = min(found, key=found.get)
+    whole = overlaps(points, table["band_ghz"], (points[0], points[-1]))
+    return {
+        "fmin_ghz": float(ranges[:, 0].min()),
+        "fmax_ghz": float(ranges[:, 1].max()),
+        "overlap_min_pct": found[worst],
+        "overlap_pair": worst,
+        "overlap_whole_min_pct": min(whole.values()),
+    }
+
+
 def sweep(corner, folder, bands=BANDS, points=VCTRL, workers=2):
     folder = pathlib.Path(folder)
     jobs = [(band, vctrl) for band in bands for vctrl in points]
@@ -426,14 +759,87 @@ def plot(rows, path, corner):
     figure.savefig(path)
 
 
+def plot_tables(tables, path):
+    """Fitted curves of every band at each corner's temperature, measured points and the accepted window."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(tables), figsize=(3.2 * len(tables), 3.4), dpi=72, sharey=True, squeeze=False)
+    for axis, table in zip(axes[0], tables):
+        points = np.linspace(table["vctrl_v"][0], table["vctrl_v"][-1], 37)
+        for band, curve in enumerate(table["band_ghz"]):
+            values = [local_quadratic(table["vctrl_v"], curve, point)[0] for point in points]
+            axis.plot(points, values, color="tab:red" if band in (0, 31) else "tab:blue", lw=0.6)
+        measured = [sample for sample in table["measured"] if sample[2] == table["temp"]]
+        axis.plot([sample[1] for sample in measured], [sample[3] for sample in measured], "k.", ms=3)
+        axis.axvspan(*table["window_v"], color="tab:green", alpha=0.15)
+        axis.axhspan(*COVER_GHZ, color="0.85", zorder=0)
+        axis.set_title(f"{table['corner']}, {table['temp']} C", fontsize=9)
+        axis.set_xlabel("VCTRL (V)")
+        axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("frequency (GHz)")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def ring_rows(corner, folder, workers):
+    """The ring rows of one corner: band table, coverage inside the accepted window, fit errors."""
+    folder = pathlib.Path(folder)
+    started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = band_table(corner, folder, workers=workers)
+    (folder / "band_table.json").write_text(json.dumps(table, indent=1))
+    found = coverage(table)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime
+
+    low, high = table["window_v"]
+    print(f"# {corner} at {table['temp']} C, band step {table['band_step_v'] * 1e3:.1f} mV at {CENTRE} V")
+    print(f"# accepted window {low:.3f} to {high:.3f} V")
+    print(f"# weights of b0h to b4h: " + " ".join(f"{weight:.4f}" for weight in table["weights"]))
+    print(f"# least overlap between bands {found['overlap_pair']} and {found['overlap_pair'] + 1}")
+    print(f"# {len(table['measured'])} runs, {seconds:.0f} s of CPU, {time.time() - started:.0f} s of wall time")
+    print(f"fmin_ghz = {found['fmin_ghz']:.4f}")
+    print(f"fmax_ghz = {found['fmax_ghz']:.4f}")
+    print(f"overlap_min_pct = {found['overlap_min_pct']:.3f}")
+    print(f"overlap_whole_min_pct = {found['overlap_whole_min_pct']:.3f}")
+    print(f"window_low_v = {low:.4f}")
+    print(f"window_high_v = {high:.4f}")
+    print(f"band_step_mv = {table['band_step_v'] * 1e3:.2f}")
+    print(f"fit_error_pct = {table['fit_error_pct']:.3f}")
+    print(f"temp_fit_error_pct = {table['temp_fit_error_pct']:.3f}")
+    print(f"cpu_s = {seconds:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    worst = max(table["fit_error_pct"], table["temp_fit_error_pct"])
+    if worst > FIT_LIMIT_PCT:
+        print(f"fitted bands miss a measured one by {worst:.2f} %, over {FIT_LIMIT_PCT} %", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="tuning curves of ring_vco")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", default="runs/ring")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "runs/ring"))
     parser.add_argument("--plot", help="PNG of the tuning curves")
     parser.add_argument("--csv", help="CSV of the tuning curves")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--rows", action="store_true", help="band table and the ring rows at one corner")
+    parser.add_argument("--figure", help="PNG of the band tables named by --tables")
+    parser.add_argument("--tables", help="comma-separated band_table.json files")
     arguments = parser.parse_args()
+
+    if arguments.figure:
+        tables = [json.loads(pathlib.Path(name).read_text()) for name in arguments.tables.split(",")]
+        plot_tables(tables, arguments.figure)
+        return 0
+    if arguments.rows:
+        try:
+            return ring_rows(arguments.corner, arguments.dir, arguments.workers)
+        except (spice.SimulationError, measure.MeasurementError) as error:
+            print(error, file=sys.stderr)
+            return 1
 
     try:
         rows = sweep(arguments.corner, arguments.dir, workers=arguments.workers)

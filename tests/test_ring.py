@@ -145,3 +145,151 @@ def test_garbled_sweeps_fail():
         ring.local_slopes(np.append(position, position[0]), np.append(shift, shift[0]))
     with pytest.raises(measure.MeasurementError, match="each side"):
         ring.local_slopes(position[4:], shift[4:])
+
+
+# BAND WEIGHTS
+
+WEIGHTS = np.array([1, 2, 4, 8, 16]) / 31
+POWER = 1.14
+POINTS = (0.8, 0.95, 1.1, 1.25, 1.4, 1.55, 1.7)
+
+
+def fastest_period(vctrl):
+    return 1 / (4.4 + 1.6 * (vctrl - 1.25))
+
+
+def added_period(vctrl):
+    return 1 / (1.7 + 0.6 * (vctrl - 1.25)) - fastest_period(vctrl)
+
+
+def synthetic(weights=WEIGHTS, power=POWER, bands=(0, 31) + ring.FIT_BANDS, points=(1.1, 1.25, 1.4)):
+    samples = []
+    for band in bands:
+        for vctrl in points:
+            share = (ring.bits(band) @ weights) ** power
+            samples.append((band, vctrl, 1 / (fastest_period(vctrl) + added_period(vctrl) * share)))
+    return samples
+
+
+def test_weights_and_power_of_a_binary_bank():
+    weights, power = ring.fit_weights(synthetic())
+    assert weights == pytest.approx(WEIGHTS, abs=1e-3)
+    assert power == pytest.approx(POWER, abs=0.003)
+    _, power = ring.fit_weights(synthetic(power=1.0))
+    assert power == pytest.approx(1.0, abs=0.003)
+
+
+def test_weights_follow_a_swapped_pair():
+    weights, _ = ring.fit_weights(synthetic(WEIGHTS[[0, 1, 2, 4, 3]]))
+    assert weights[3] == pytest.approx(16 / 31, abs=1e-3)
+    assert weights[4] == pytest.approx(8 / 31, abs=1e-3)
+
+
+def test_power_at_each_point_and_between():
+    samples = synthetic(bands=(0, 31, 12), points=(0.8, 1.25, 1.7))
+    powers = ring.fit_powers(samples, WEIGHTS, POINTS)
+    assert powers == pytest.approx([POWER] * len(POINTS), abs=0.003)
+    with pytest.raises(measure.MeasurementError, match="fixed only"):
+        ring.fit_powers(synthetic(bands=(0, 31, 12)), WEIGHTS, POINTS)
+
+
+def test_fitted_curves_reproduce_a_band_kept_out_of_the_fit():
+    weights, power = ring.fit_weights(synthetic())
+    points = np.array(POINTS)
+    table = ring.band_curves(weights, fastest_period(points), added_period(points), [power] * len(POINTS))
+    assert table.shape == (32, len(POINTS))
+    expected = 1 / (fastest_period(1.25) + added_period(1.25) * (21 / 31) ** POWER)
+    assert table[21, 3] == pytest.approx(expected, rel=1e-3)
+    assert table[0, 0] == pytest.approx(4.4 - 0.72)
+    assert table[31, 6] == pytest.approx(1.7 + 0.27)
+    assert np.all(np.diff(table[:, 3]) < 0)
+
+
+def test_missing_or_garbled_bands_fail():
+    samples = synthetic()
+    with pytest.raises(measure.MeasurementError, match="single-bit"):
+        ring.fit_weights([sample for sample in samples if sample[0] != 8])
+    with pytest.raises(measure.MeasurementError, match="band 0 and band 31"):
+        ring.fit_weights([sample for sample in samples if sample[0] != 31])
+    broken = list(samples)
+    broken[4] = (broken[4][0], broken[4][1], float("nan"))
+    with pytest.raises(measure.MeasurementError, match="not a number"):
+        ring.fit_weights(broken)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        ring.fit_weights(samples + [(32, 1.25, 2.0)])
+    with pytest.raises(measure.MeasurementError, match="triples"):
+        ring.fit_weights([sample[:2] for sample in samples])
+    reversed_ends = [(31 - band if band in (0, 31) else band, vctrl, ghz) for band, vctrl, ghz in samples]
+    with pytest.raises(measure.MeasurementError, match="not slower"):
+        ring.fit_weights(reversed_ends)
+    with pytest.raises(measure.MeasurementError, match="between bands 0 and 31"):
+        ring.fit_weights(samples + [(5, 1.25, 10.0)])
+    with pytest.raises(measure.MeasurementError):
+        ring.band_curves(WEIGHTS[:4], [0.2], [0.3], [1.0])
+
+
+# WINDOW AND OVERLAP
+
+def linear_table(step_ghz=0.06, gain=0.6):
+    """Band c runs at 4.0 - step c GHz at 1.25 V and gains gain GHz/V, so each band step is step / gain V."""
+    points = np.array(POINTS)
+    return points, np.array([4.0 - step_ghz * band + gain * (points - 1.25) for band in range(32)])
+
+
+def test_parabola_through_the_nearest_points():
+    points = np.array(POINTS)
+    value, slope = ring.local_quadratic(points, 2 * points ** 2 - points, 1.3)
+    assert value == pytest.approx(2 * 1.69 - 1.3)
+    assert slope == pytest.approx(4 * 1.3 - 1)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        ring.local_quadratic(points, points, 2.0)
+    with pytest.raises(measure.MeasurementError):
+        ring.local_quadratic(points[::-1], points, 1.2)
+
+
+def test_window_is_half_a_band_step_and_the_margin_each_side():
+    points, table = linear_table()
+    low, high, step = ring.accepted_window(points, table)
+    assert step == pytest.approx(0.1)
+    assert (low, high) == (pytest.approx(1.16), pytest.approx(1.34))
+    _, steeper = linear_table(gain=1.2)
+    assert ring.accepted_window(points, steeper)[2] == pytest.approx(0.05)
+
+
+def test_one_odd_step_does_not_move_the_window():
+    points, table = linear_table()
+    table[[13, 14]] = table[[14, 13]]
+    assert ring.accepted_window(points, table)[2] == pytest.approx(0.1)
+
+
+def test_window_needs_rising_bands_inside_the_cover():
+    points, table = linear_table()
+    with pytest.raises(measure.MeasurementError, match="rise"):
+        ring.accepted_window(points, table[:, ::-1])
+    with pytest.raises(measure.MeasurementError, match="no band"):
+        ring.accepted_window(points, table + 5)
+
+
+def test_overlap_and_coverage_of_a_known_table():
+    points, table = linear_table()
+    window = (1.16, 1.34)
+    found = ring.overlaps(points, table, window)
+    assert min(found) == 12 and max(found) == 27
+    assert min(found.values()) == pytest.approx(100 * (3.274 / 3.226 - 1))
+    summary = ring.coverage({"vctrl_v": list(points), "band_ghz": table.tolist(), "window_v": list(window)})
+    assert summary["fmin_ghz"] == pytest.approx(4.0 - 0.06 * 31 - 0.054)
+    assert summary["fmax_ghz"] == pytest.approx(4.054)
+    assert summary["overlap_pair"] == 12
+    assert summary["overlap_min_pct"] == pytest.approx(1.488, abs=0.001)
+    assert summary["overlap_whole_min_pct"] == pytest.approx(100 * (3.73 / 3.25 - 1))
+
+
+def test_swapped_weights_leave_a_gap():
+    points = np.array(POINTS)
+    powers = [POWER] * len(POINTS)
+    clean = ring.band_curves(WEIGHTS, fastest_period(points), added_period(points), powers)
+    swapped = ring.band_curves(WEIGHTS[[0, 1, 2, 4, 3]], fastest_period(points), added_period(points), powers)
+    window = ring.accepted_window(points, clean)[:2]
+    assert min(ring.overlaps(points, clean, window).values()) > 0
+    assert ring.accepted_window(points, swapped)[:2] == pytest.approx(window, abs=0.005)
+    assert min(ring.overlaps(points, swapped, window).values()) < -10
