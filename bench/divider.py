@@ -11,7 +11,7 @@ from bench import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "bench" / "blocks" / "divider.sp"
-CELLS = ("presc45", "ring_buf", "cmos2cml", "cml2cmos", "swallow_cnt")
+CELLS = ("presc45", "ring_buf", "cmos2cml", "cml2cmos", "swallow_cnt", "cml_dff", "bias")
 TOLERANCE = 0.05  # input cycles
 
 
@@ -28,11 +28,21 @@ def deck(n_div, fin):
     return text
 
 
+def missing_cells(netlist):
+    """Blocks of the deck that a netlist does not define, such as a signoff cell list without the loads."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist)}
+    return [name for name in CELLS if name not in defined]
+
+
 def simulate(n_div, fin, corner, folder):
     """Figures of one run: counts of two terminal-count periods, path delays and margins."""
     body = deck(n_div, fin)
     title, _, rest = body.partition("\n")
-    text = f"{title}\n{spice.header(corner)}\n{spice.cells(CELLS)}\n{rest}"
+    netlist = spice.cells(CELLS)
+    missing = missing_cells(netlist)
+    if missing:
+        raise spice.SimulationError("the netlist has no subcircuit " + ", ".join(missing))
+    text = f"{title}\n{spice.header(corner)}\n{netlist}\n{rest}"
     return spice.figures(spice.run(text, folder))
 
 

@@ -41,13 +41,14 @@ def deck(corner, band, vctrl, strength, stop, step):
     return f"{title}\n{spice.header(corner)}\n{ring_cells()}\n{body}"
 
 
-def ring_cells():
-    """Subcircuits for the ring deck. A bench whose cell list predates the bias block and the filter in
-    this deck gets those two from the netlist folder, so that its decks still run."""
-    text = spice.cells(CELLS)
-    missing = [name for name in CELLS if not re.search(rf"(?im)^\.subckt {name}\s", text)]
+def ring_cells(names=None):
+    """Subcircuits that a ring deck needs. Under signoff every one must come from the bench's own netlist,
+    so a cell list that lacks one fails rather than mixing in a netlist from build/."""
+    names = names or CELLS
+    text = spice.cells(names)
+    missing = [name for name in names if not re.search(rf"(?im)^\.subckt {name}\s", text)]
     if missing:
-        text += "\n" + spice.cells(missing, spice.BUILD)
+        raise spice.SimulationError(f"the netlist has no subcircuit {', '.join(missing)}; add it to the bench's cells")
     return text
 
 
@@ -136,7 +137,8 @@ def choose_band(corner, frequency_ghz, folder="runs/ring/band"):
 
 # REALIGNMENT
 PULSEGEN_DECK = DECK.parent / "rl_pulsegen.sp"
-PULSEGEN_CELLS = ["ref_buf", "rl_pulsegen", "ring_buf", "cml_dff"]
+PULSEGEN_CELLS = ["ref_buf", "rl_pulsegen", "ring_buf", "cml_dff", "cml2cmos", "bias", "ring_vco", "vco_vi",
+                  "level_up", "lpf"]
 PULSE_BEFORE = 150e-12   # recorded window around the pulse centre
 PULSE_AFTER = 400e-12
 PULSE_NUMBER = 2         # the first pulse comes out of the operating point
@@ -162,7 +164,7 @@ def pulse_shape(corner, folder="runs/ring/pulse"):
     """rl_p and rl_n of one pulse of rl_pulsegen fed by ref_buf, with time from the pulse centre."""
     text = PULSEGEN_DECK.read_text()
     title, _, body = text.partition("\n")
-    spice.run(f"{title}\n{spice.header(corner)}\n{spice.cells(PULSEGEN_CELLS)}\n{body}", folder)
+    spice.run(f"{title}\n{spice.header(corner)}\n{ring_cells(PULSEGEN_CELLS)}\n{body}", folder)
     data = np.loadtxt(pathlib.Path(folder) / "pulse.txt", ndmin=2)
     time, rl_p, rl_n = data[:, 0], data[:, 1], data[:, 3]
     rises = measure.crossings(time, rl_p - rl_n, edge="rise")

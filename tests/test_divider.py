@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from bench import divider
@@ -37,3 +39,20 @@ def test_missing_count_fails():
     count, right = divider.judge(28, {"count_a": 28.0})
     assert count is None
     assert not right
+
+
+def test_netlist_without_the_loads_is_refused():
+    netlist = "\n".join(f".subckt {name} a b\n.ends" for name in divider.CELLS if name != "cml_dff")
+    assert divider.missing_cells(netlist) == ["cml_dff"]
+
+
+def test_full_netlist_passes():
+    netlist = "\n".join(f".SUBCKT {name} a b\n.ends" for name in divider.CELLS)
+    assert divider.missing_cells(netlist) == []
+
+
+def test_deck_has_the_loop_loads():
+    text = divider.deck(28, 3.2e9)
+    for line in ("Xdff_psc tc_p tc_n pout_p pout_n", "Xw_pout_p pout_p 0 cparasitic C=15f", "Xbias VDDB"):
+        assert line in text
+    assert not re.search(r"(?m)^C\w+ \w+ 0 5f$", text)

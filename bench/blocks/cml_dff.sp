@@ -1,49 +1,90 @@
-cml_dff testbench, toggling at 3.2 GHz and cleared as in the reference path
-.param fclk=3.2e9 per={1/fclk} edge=30p
+cml_dff testbench, toggling at 3.2 GHz on the retimer clock and cleared as in the reference path
+.param fclk=3.2e9 tin={1/fclk} fref=100e6 per={1/fref} edge=100p
 .option method=trap rshunt=1e9
-Vcc vcc 0 {vcc}
-Vdd vdd 0 {vdd}
-Vcct vcct 0 {vcc}
-Vccr vccr 0 {vcc}
 
-* RETIMER CLOCK THROUGH ITS OWN RING_BUF
-Vsp sp 0 PULSE({vcc-0.3} {vcc} 0 {edge} {edge} {per/2-edge} {per})
-Vsn sn 0 PULSE({vcc} {vcc-0.3} 0 {edge} {edge} {per/2-edge} {per})
-Rsp sp in_p 50
-Rsn sn in_n 50
-Ib vcc ibb 50u
-Xbuf in_p in_n ibb ck_p ck_n vcc 0 ring_buf
+* RING PHASE LEVELS AT THE CORNER
+* Top level and swing of the ring phases near 3.2 GHz on the ring_vco testbench: band 9 at typical, 2 at slow
+* and 17 at fast, VCTRL 1.3 V, strength 0. The shape is the typical one, within 6 mV of the others.
+.param ring_top={vcc < 2.45 ? 0.0142 : 0.0160}
+.param ring_swing={vcc < 2.45 ? 0.2500 : (vcc > 2.55 ? 0.2940 : 0.2650)}
 
-* TOGGLE FLOP, UNUSED CLEAR TIED TO VCC ON BOTH SIDES
-It vcc ibt 50u
+* SUPPLIES
+* The blocks' supplies ramp from zero, because the operating point with the bias block fails on full
+* supplies. The bias block sits on its own steady supplies so that the operating point solves its loop.
+Vcc vcc 0 PWL(0 0 1n {vcc})
+Vdd vdd 0 PWL(0 0 1n {vdd})
+Vcct vcct 0 PWL(0 0 1n {vcc})
+Vccr vccr 0 PWL(0 0 1n {vcc})
+Vcc_bias vcc_bias 0 {vcc}
+Vdd_bias vdd_bias 0 {vdd}
+
+* BIAS
+Xbias vdd_bias sp ibp ibf ibb sp sp ibrb sp sp ibt ibr sp ibkt ibkr sp sp sp iref_cp vbg vcc_bias vdd_bias 0 bias
+XMsp sp sp 0 0 sg13_hv_nmos w=10e-6 l=1e-6 ng=1 m=9
+XMcp iref_cp iref_cp 0 0 sg13_hv_nmos w=4e-6 l=1e-6 ng=1 m=1
+Cvbg vbg 0 20f
+
+* RING PHASES
+* Running the ring with its control and bias costs more than the flops, so ph0 replays
+* the ring's own waveform (ph1 of the ring_vco testbench near 3.2 GHz) as its first five harmonics, at fclk.
+.subckt ring_phase out VCC delay=0
+Bphase out 0 V=max(v(VCC) - {ring_top} - {ring_swing}*(0.5019
++ + 0.5025*cos({2*pi/tin}*(time - {delay}) + 1.5378) + 0.0395*cos({4*pi/tin}*(time - {delay}) - 1.7897)
++ + 0.0271*cos({6*pi/tin}*(time - {delay}) + 2.3552) + 0.0074*cos({8*pi/tin}*(time - {delay}) + 0.2973)
++ + 0.0093*cos({10*pi/tin}*(time - {delay}) - 1.9297)), 0)
+.ends ring_phase
+Xph0p ph0p VCC ring_phase delay={0.873*tin}
+Xph0n ph0n VCC ring_phase delay={0.373*tin}
+
+* TOGGLE FLOP ON THE RETIMER CLOCK, UNUSED CLEAR TIED TO VCC ON BOTH SIDES
+* The loop never toggles a flop at the clock rate. This flop is the speed test, clocked by ph0's ring_buf.
+Xrb_ret ph0p ph0n ibb ck_p ck_n vcc 0 ring_buf
 Xt tq_n tq_p ck_p ck_n vcc vcc ibt tq_p tq_n vcct 0 cml_dff
-.ic v(tq_p)={vcc} v(tq_n)={vcc-0.3}
-Ikt vcc ibkt 50u
+* a short kick sets the flop's first state, because the operating point leaves it balanced
+Ikick tq_n 0 PULSE(0 0.3m 1.2n 20p 20p 60p 1)
 Xkt tq_p tq_n ibkt tq_cmos vcc vdd 0 cml2cmos
 
-* REPLICA TIE-OFF, D_P AT VCC AND D_N ON ITS OWN CLEAR
-* 200 MHz clock and an 800 ps clear at 3.2 ns, both from 50 Ohm. The clear has the levels of rl_pulsegen,
-* both sides 0.2 V below VCC when idle and 0.4 V apart while asserted.
-Vrp rp 0 PULSE({vcc-0.3} {vcc} 0.5n {edge} {edge} {2.5n-edge} 5n)
-Vrn rn 0 PULSE({vcc} {vcc-0.3} 0.5n {edge} {edge} {2.5n-edge} 5n)
-Rrp rp rck_p 50
-Rrn rn rck_n 50
-Vcp cp 0 PULSE({vcc-0.2} {vcc} 3.2n {edge} {edge} {800p-edge} 20n)
-Vcn cn 0 PULSE({vcc-0.2} {vcc-0.4} 3.2n {edge} {edge} {800p-edge} 20n)
-Rcp cp clr_p 50
-Rcn cn clr_n 50
-Ir vcc ibr 50u
+* REPLICA FLOP IN THE REFERENCE PATH
+* D_p at VCC, D_n and the clear from rl_pulsegen, clock from ctr through its ring_buf, all from the reference
+Vref src 0 PULSE(0 {vdd} 1n {edge} {edge} {per/2-edge} {per})
+Rref src ref_in 50
+Xref ref_in ibf ref_p ref_n vcc vdd 0 ref_buf
+Xpg ref_p ref_n ibp rl_p rl_n ctr_p ctr_n clr_p clr_n vcc 0 rl_pulsegen
+* realignment pair bases of ring stage 0, estimated at 30 fF a side
+Crp rl_p 0 30f
+Crn rl_n 0 30f
+Xrb_rep ctr_p ctr_n ibrb rck_p rck_n vcc 0 ring_buf
 Xr vcc clr_p rck_p rck_n clr_p clr_n ibr rq_p rq_n vccr 0 cml_dff
-Ikr vcc ibkr 50u
 Xkr rq_p rq_n ibkr rq_cmos vcc vdd 0 cml2cmos
 
-* An ideal 50 uA source into a bias diode at 0 V overflows the first Newton step,
-* so every bias input starts near its diode voltage.
-.nodeset v(ibb)=1 v(ibt)=1 v(ibkt)=1 v(ibr)=1 v(ibkr)=1
+* WIRE LOADS
+Xw_ph0p ph0p 0 cparasitic C=8f
+Xw_ph0n ph0n 0 cparasitic C=8f
+Xw_ck_p ck_p 0 cparasitic C=8f
+Xw_ck_n ck_n 0 cparasitic C=8f
+Xw_tq_p tq_p 0 cparasitic C=8f
+Xw_tq_n tq_n 0 cparasitic C=8f
+Xw_tq_cmos tq_cmos 0 cparasitic C=15f
+Xw_ref_in ref_in 0 cparasitic C=30f
+Xw_ref_p ref_p 0 cparasitic C=15f
+Xw_ref_n ref_n 0 cparasitic C=15f
+Xw_rl_p rl_p 0 cparasitic C=15f
+Xw_rl_n rl_n 0 cparasitic C=15f
+Xw_ctr_p ctr_p 0 cparasitic C=8f
+Xw_ctr_n ctr_n 0 cparasitic C=8f
+Xw_clr_p clr_p 0 cparasitic C=8f
+Xw_clr_n clr_n 0 cparasitic C=8f
+Xw_ctrb_p rck_p 0 cparasitic C=8f
+Xw_ctrb_n rck_n 0 cparasitic C=8f
+Xw_refq_p rq_p 0 cparasitic C=8f
+Xw_refq_n rq_n 0 cparasitic C=8f
+Xw_ref_pfd rq_cmos 0 cparasitic C=15f
+Xw_ibt ibt 0 cparasitic C=15f
+Xw_ibr ibr 0 cparasitic C=15f
 
 .control
 set num_threads=1
-tran 2p 8n
+tran 2p 14n
 let vck = v(ck_p) - v(ck_n)
 let vtq = v(tq_p) - v(tq_n)
 let vrck = v(rck_p) - v(rck_n)
@@ -54,9 +95,9 @@ let vrq = v(rq_p) - v(rq_n)
 meas tran tq1 when vtq=0 rise=6
 meas tran tq2 when vtq=0 rise=7
 meas tran tck_r when vck=0 rise=13
-meas tran tckq when vtq=0 cross=13
+meas tran tckq when vtq=0 cross=1 from=$&tck_r
 meas tran tck1 when vck=0 rise=14
-meas tran tckq1 when vtq=0 cross=14
+meas tran tckq1 when vtq=0 cross=1 from=$&tck1
 let q_period_ps = (tq2 - tq1) * 1e12
 let clk_to_q_ps = (tckq - tck_r) * 1e12
 let clk_to_q_next_ps = (tckq1 - tck1) * 1e12
@@ -67,35 +108,37 @@ meas tran ccmos_hi max v(tq_cmos) from=5n to=8n
 meas tran ccmos_lo min v(tq_cmos) from=5n to=8n
 
 * CLEAR
-meas tran tclr when vclr=0.2 rise=1
-meas tran tclrq when vrq=0 fall=1 from=3.1n
-meas tran trck when vrck=0 rise=2
-meas tran trq when vrq=0 rise=1 from=4.5n
+* The clear follows the reference's falling edge at 6 ns, and ctr's next edge at 11 ns sets q again.
+meas tran tclr when vclr=0.2 rise=1 from=5n
+meas tran tclr_f when vclr=0.2 fall=1 from=$&tclr
+meas tran tclrq when vrq=0 fall=1 from=$&tclr
+meas tran trck when vrck=0 rise=1 from=10n
+meas tran trq when vrq=0 rise=1 from=$&trck
 let clear_to_q_ps = (tclrq - tclr) * 1e12
 let clk_to_q_after_clear_ps = (trq - trck) * 1e12
 
-* HEADROOM
+* HEADROOM AFTER THE SUPPLY RAMP
 let vce_clear = v(xr.sclc) - v(xr.stail)
 let vce_cascode = v(rq_p) - v(xr.sclc)
 let vce_clear_ref = v(vccr) - v(xr.clrt)
 let vce_clear_pair = v(xr.clry) - v(xr.clrt)
 let vce_clock_follower = v(vccr) - v(xr.ckp)
-meas tran vce_clear_max max vce_clear
-meas tran vce_cascode_max max vce_cascode
-meas tran vce_clear_ref_max max vce_clear_ref
-meas tran vce_clear_pair_min min vce_clear_pair
-meas tran vce_clock_follower_max max vce_clock_follower
-meas tran vds_latch_tail_min min v(xr.stail)
+meas tran vce_clear_max max vce_clear from=2n to=14n
+meas tran vce_cascode_max max vce_cascode from=2n to=14n
+meas tran vce_clear_ref_max max vce_clear_ref from=2n to=14n
+meas tran vce_clear_pair_min min vce_clear_pair from=2n to=14n
+meas tran vce_clock_follower_max max vce_clock_follower from=2n to=14n
+meas tran vds_latch_tail_min min v(xr.stail) from=2n to=14n
 let clock_high = (v(xt.ckp) + v(xt.ckn)) / 2 + abs(v(xt.ckp) - v(xt.ckn)) / 2
 let tied_margin = clock_high - v(xt.clrv)
-meas tran tied_margin_min min tied_margin from=1n to=8n
+meas tran tied_margin_min min tied_margin from=1n to=14n
 let replica_high = (v(xr.ckp) + v(xr.ckn)) / 2 + abs(v(xr.ckp) - v(xr.ckn)) / 2
 let asserted_margin = v(xr.clrv) - replica_high
-meas tran asserted_margin_max max asserted_margin from=3.1n to=4.1n
+meas tran asserted_margin_max max asserted_margin from=$&tclr to=$&tclr_f
 
 * SUPPLY
-meas tran icc_t avg i(Vcct) from=5n to=8n
-meas tran vsup avg v(vcct) from=5n to=8n
+meas tran icc_t avg i(Vcct) from=5n to=14n
+meas tran vsup avg v(vcct) from=5n to=14n
 let current_ma = -icc_t * 1e3
 let power_mw = -icc_t * vsup * 1e3
 

@@ -1,46 +1,154 @@
-cmos2cml: levels, delay and current at 400 MHz
+cmos2cml: levels, delay and current of the tc converter, driven by the swallow counter in the divider loop
 
-.param fin=400e6
+.param fin=3.2e9
+.param n_div=28
 .param tin={1/fin}
-.param edge=50p
+.param tstop=48n
 
-* SUPPLIES AND BIAS
-Vcc VCC 0 {vcc}
-Vdd VDD 0 {vdd}
-Vcvt VCCX 0 {vcc}
-Vdvt VDDX 0 {vdd}
-Ib VCC ib 50u
+* PROGRAM WORDS FROM N
+.param pcode={floor(n_div/4)-6}
+.param scode={n_div-4*floor(n_div/4)}
+.param p1v={floor(pcode/2)}
+.param p0v={pcode-2*floor(pcode/2)}
+.param s1v={floor(scode/2)}
+.param s0v={scode-2*floor(scode/2)}
 
-* CMOS DATA THROUGH 50 OHM
-Vin src 0 PULSE(0 {vdd} 0 {edge} {edge} {tin/2-edge} {tin})
-Rin src in 50
+* RING PHASE LEVELS AT THE CORNER
+* Top level and swing of the ring phases near 3.2 GHz on the ring_vco testbench: band 9 at typical, 2 at slow
+* and 17 at fast, VCTRL 1.3 V, strength 0. The shape is the typical one, within 6 mV of the others.
+.param ring_top={vcc < 2.45 ? 0.0142 : 0.0160}
+.param ring_swing={vcc < 2.45 ? 0.2500 : (vcc > 2.55 ? 0.2940 : 0.2650)}
 
-* DEVICE UNDER TEST, LOADED BY 5 FF A SIDE FOR THE NEXT CML INPUT (ESTIMATED)
-Xdut in ib out_p out_n VCCX VDDX 0 cmos2cml
-Cp out_p 0 5f
-Cn out_n 0 5f
+* SUPPLIES
+* The measured converter has its own supplies. The divider's supplies ramp from zero, so the counter starts from whatever state power-up leaves.
+* The bias block sits on its own steady supplies so that the operating point solves its loop.
+Vcc VCC 0 PWL(0 0 1n {vcc})
+Vdd VDD 0 PWL(0 0 1n {vdd})
+Vcvt VCCX 0 PWL(0 0 1n {vcc})
+Vdvt VDDX 0 PWL(0 0 1n {vdd})
+Vccb VCCB 0 {vcc}
+Vddb VDDB 0 {vdd}
 
-.tran 4p 12n 0 4p
+* BIAS
+Xbias VDDB sp sp sp ib_rb0 ib_rb1 sp sp ib_psc ib_dff0 ib_dff1 sp ib_c2c0 ib_c2c1 sp ib_m2c0 ib_m2c1 sp iref_cp vbg VCCB VDDB 0 bias
+XMsp sp sp 0 0 sg13_hv_nmos w=10e-6 l=1e-6 ng=1 m=8
+XMcp iref_cp iref_cp 0 0 sg13_hv_nmos w=4e-6 l=1e-6 ng=1 m=1
+Cvbg vbg 0 20f
+
+* RING PHASES
+* Running the ring with its control and bias costs more than the divider, so ph0 and ph1 replay
+* the ring's own waveform (ph1 of the ring_vco testbench near 3.2 GHz) as its first five harmonics, at fin.
+* Delays are the recorded phase lags, ph0 leading ph1 by 0.127 of a period.
+.subckt ring_phase out VCC delay=0
+Bphase out 0 V=max(v(VCC) - {ring_top} - {ring_swing}*(0.5019
++ + 0.5025*cos({2*pi/tin}*(time - {delay}) + 1.5378) + 0.0395*cos({4*pi/tin}*(time - {delay}) - 1.7897)
++ + 0.0271*cos({6*pi/tin}*(time - {delay}) + 2.3552) + 0.0074*cos({8*pi/tin}*(time - {delay}) + 0.2973)
++ + 0.0093*cos({10*pi/tin}*(time - {delay}) - 1.9297)), 0)
+.ends ring_phase
+Xph0p ph0p VCC ring_phase delay={0.873*tin}
+Xph0n ph0n VCC ring_phase delay={0.373*tin}
+Xph1p ph1p VCC ring_phase delay=0
+Xph1n ph1n VCC ring_phase delay={0.5*tin}
+
+* RING BUFFERS
+Xrb_psc ph1p ph1n ib_rb1 pscclk_p pscclk_n VCC 0 ring_buf
+Xrb_ret ph0p ph0n ib_rb0 retclk_p retclk_n VCC 0 ring_buf
+
+* PROGRAM PINS
+Vp0 p0 0 {p0v*vdd}
+Vp1 p1 0 {p1v*vdd}
+Vs0 s0 0 {s0v*vdd}
+Vs1 s1 0 {s1v*vdd}
+
+* DIVIDER LOOP WITH THE CONVERTERS UNDER TEST
+Xpsc pscclk_p pscclk_n mc_p mc_n ib_psc pout_p pout_n VCC 0 presc45
+Xc2c_clk pout_p pout_n ib_c2c0 cntclk VCC VDD 0 cml2cmos
+Xcnt cntclk p0 p1 s0 s1 mc tc VDD 0 swallow_cnt
+Xm2c_mc mc ib_m2c0 mc_p mc_n VCC VDD 0 cmos2cml
+Xm2c_tc tc ib_m2c1 tc_p tc_n VCCX VDDX 0 cmos2cml
+
+* LOADS
+* tc into the prescaler's flop and on through the retimer, clears tied off as at the top level
+Xdff_psc tc_p tc_n pout_p pout_n VCC VCC ib_dff0 tcq_p tcq_n VCC 0 cml_dff
+Xdff_ret tcq_p tcq_n retclk_p retclk_n VCC VCC ib_dff1 fbq_p fbq_n VCC 0 cml_dff
+Xc2c_fb fbq_p fbq_n ib_c2c1 fb_pfd VCC VDD 0 cml2cmos
+
+* WIRE LOADS
+Xw_pscclk_p pscclk_p 0 cparasitic C=8f
+Xw_pscclk_n pscclk_n 0 cparasitic C=8f
+Xw_retclk_p retclk_p 0 cparasitic C=8f
+Xw_retclk_n retclk_n 0 cparasitic C=8f
+Xw_pout_p pout_p 0 cparasitic C=15f
+Xw_pout_n pout_n 0 cparasitic C=15f
+Xw_mc_p mc_p 0 cparasitic C=8f
+Xw_mc_n mc_n 0 cparasitic C=8f
+Xw_tc_p tc_p 0 cparasitic C=8f
+Xw_tc_n tc_n 0 cparasitic C=8f
+Xw_tcq_p tcq_p 0 cparasitic C=8f
+Xw_tcq_n tcq_n 0 cparasitic C=8f
+Xw_fbq_p fbq_p 0 cparasitic C=8f
+Xw_fbq_n fbq_n 0 cparasitic C=8f
+Xw_cntclk cntclk 0 cparasitic C=8f
+Xw_mc mc 0 cparasitic C=4f
+Xw_tc tc 0 cparasitic C=4f
+Xw_fb_pfd fb_pfd 0 cparasitic C=15f
+Xw_ib_m2c0 ib_m2c0 0 cparasitic C=15f
+Xw_ib_m2c1 ib_m2c1 0 cparasitic C=15f
+
+.tran 5p {tstop} 0 5p
 .options method=trap
-
-.meas tran high find v(out_p) at=10.9n
-.meas tran low find v(out_p) at=9.6n
-.meas tran peak max v(out_p) from=6n to=12n
-.meas tran overshoot_mv param='1000*(peak-vcc)'
-.meas tran swing_mv param='1000*(high-low)'
-.meas tran top_drop_mv param='1000*(vcc-high)'
-.meas tran delay_rise trig v(in) val={vdd/2} td=6n rise=1 targ par('v(out_p)-v(out_n)') val=0 td=6n rise=1
-.meas tran delay_fall trig v(in) val={vdd/2} td=6n fall=1 targ par('v(out_p)-v(out_n)') val=0 td=6n fall=1
-.meas tran delay_rise_ps param='delay_rise*1e12'
-.meas tran delay_fall_ps param='delay_fall*1e12'
-.meas tran icc avg i(Vcvt) from=5n to=10n
-.meas tran idd avg i(Vdvt) from=5n to=10n
-.meas tran vcc_mw param='-1000*icc*vcc'
-.meas tran vdd_mw param='-1000*idd*vdd'
 
 .control
 set num_threads=1
 run
+let tcd = v(tc_p) - v(tc_n)
+let vccv = v(VCC)[length(v(VCC)) - 1]
+let vddv = v(VDD)[length(v(VDD)) - 1]
+let half = vddv/2
+
+* EDGES OF THE SECOND TERMINAL COUNT FROM 4 NS
+* Power-up can leave a few short terminal counts in the first 3 ns. The counter's tc is a short pulse once
+* per N, so levels are read just before each edge of it.
+meas tran t_rise when v(tc)=$&half rise=2 from=4n
+meas tran t_fall when v(tc)=$&half fall=1 from=$&t_rise
+meas tran t_next when v(tc)=$&half rise=3 from=4n
+meas tran t_out_rise when tcd=0 rise=1 from=$&t_rise
+meas tran t_out_fall when tcd=0 fall=1 from=$&t_fall
+let delay_rise = t_out_rise - t_rise
+let delay_fall = t_out_fall - t_fall
+let before_fall = t_fall - 20p
+let before_rise = t_next - 20p
+meas tran high find v(tc_p) at=$&before_fall
+meas tran low find v(tc_p) at=$&before_rise
+meas tran peak max v(tc_p) from=$&t_rise to=$&t_next
+let overshoot_mv = 1000*(peak - vccv)
+let swing_mv = 1000*(high - low)
+let top_drop_mv = 1000*(vccv - high)
+let delay_rise_ps = delay_rise*1e12
+let delay_fall_ps = delay_fall*1e12
+
+* SUPPLY OVER ONE DIVISION PERIOD
+meas tran icc avg i(Vcvt) from=$&t_rise to=$&t_next
+meas tran idd avg i(Vdvt) from=$&t_rise to=$&t_next
+let vcc_mw = -1000*icc*vccv
+let vdd_mw = -1000*idd*vddv
+let tc_high_ps = (t_fall - t_rise)*1e12
+
+echo high = $&high
+echo low = $&low
+echo peak = $&peak
+echo overshoot_mv = $&overshoot_mv
+echo swing_mv = $&swing_mv
+echo top_drop_mv = $&top_drop_mv
+echo delay_rise = $&delay_rise
+echo delay_fall = $&delay_fall
+echo delay_rise_ps = $&delay_rise_ps
+echo delay_fall_ps = $&delay_fall_ps
+echo icc = $&icc
+echo idd = $&idd
+echo vcc_mw = $&vcc_mw
+echo vdd_mw = $&vdd_mw
+echo tc_high_ps = $&tc_high_ps
 * Batch mode runs the deck again after this block unless it quits here.
 quit
 .endc

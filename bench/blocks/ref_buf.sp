@@ -1,30 +1,120 @@
-ref_buf testbench, 100 MHz CMOS reference into the pulse generator
+ref_buf testbench, 100 MHz CMOS reference into the pulse generator, its replica path and the ring
 .param fref=100e6 per={1/fref} edge=100p duty=0.5
 .option method=trap rshunt=1e9
-Vcc vcc 0 {vcc}
-Vdd vdd 0 {vdd}
-Vccr vccr 0 {vcc}
-Vddr vddr 0 {vdd}
 
-* REFERENCE, 50 OHM SOURCE
+* SUPPLIES
+* The blocks' supplies ramp from zero in 0.5 ns, ahead of the first reference edge, because the operating
+* point with the bias block fails on full supplies. The bias block sits on its own steady supplies so that
+* the operating point solves its loop.
+Vcc vcc 0 PWL(0 0 0.5n {vcc})
+Vdd vdd 0 PWL(0 0 0.5n {vdd})
+Vccp vccp 0 PWL(0 0 0.5n {vcc})
+Vccr vccr 0 PWL(0 0 0.5n {vcc})
+Vddr vddr 0 PWL(0 0 0.5n {vdd})
+Vcc_bias vcc_bias 0 {vcc}
+Vdd_bias vdd_bias 0 {vdd}
+
+* BIAS
+Xbias vdd_bias ib_vco ib_rlp ib_ref ib_rb0 ib_rb1 ib_rb2 ib_rb3 sp sp sp ib_dff2 sp sp ib_c2c2 sp sp sp iref_cp vbg vcc_bias vdd_bias 0 bias
+XMsp sp sp 0 0 sg13_hv_nmos w=10e-6 l=1e-6 ng=1 m=8
+XMcp iref_cp iref_cp 0 0 sg13_hv_nmos w=4e-6 l=1e-6 ng=1 m=1
+Cvbg vbg 0 20f
+
+* REFERENCE FROM THE PAD, 50 OHM SOURCE, AND THE BUFFER UNDER TEST
 Vref src 0 PULSE(0 {vdd} 1n {edge} {edge} {duty*per-edge} {per})
 Rref src ref_in 50
+Xref ref_in ib_ref ref_p ref_n vccr vddr 0 ref_buf
 
-* BUFFER UNDER TEST AND ITS LOAD
-Ir vcc ibr 50u
-Xref ref_in ibr ref_p ref_n vccr vddr 0 ref_buf
-Ip vcc ibp 50u
-Xpg ref_p ref_n ibp rl_p rl_n ctr_p ctr_n clr_p clr_n vcc 0 rl_pulsegen
-Crp rl_p 0 30f
-Crn rl_n 0 30f
-Ccp ctr_p 0 10f
-Ccn ctr_n 0 10f
-Ckp clr_p 0 10f
-Ckn clr_n 0 10f
+* PULSE GENERATOR
+Xpg ref_p ref_n ib_rlp rl_p rl_n ctr_p ctr_n clr_p clr_n vccp 0 rl_pulsegen
 
-* An ideal 50 uA source into a bias diode at 0 V overflows the first Newton step,
-* so every bias input starts near its diode voltage.
-.nodeset v(ibr)=1 v(ibp)=1
+* REPLICA PATH
+* ctr into the replica ring_buf and flop, clr into the flop's clear and d_n, q to the detector's converter
+Xrb_rep ctr_p ctr_n ib_rb3 ck_p ck_n vcc 0 ring_buf
+Xdff vcc clr_p ck_p ck_n clr_p clr_n ib_dff2 q_p q_n vcc 0 cml_dff
+Xc2c_ref q_p q_n ib_c2c2 ref_pfd vcc vdd 0 cml2cmos
+
+* RING
+* rl drives stage 0's realignment pairs. VCTRL is held on C1 and reaches vco_vi through R1 and C2 of the
+* loop filter, because over a few reference cycles the pump moves C1 by well under a millivolt.
+* The band puts the ring near 3.2 GHz at each corner, with strength 8.
+.param band={vcc < 2.45 ? 2 : (vcc > 2.55 ? 17 : 9)}
+.param b0={floor(band/1)-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)-2*floor(band/8)}
+.param b3={floor(band/8)-2*floor(band/16)} b4={floor(band/16)-2*floor(band/32)}
+Vctrl c1 0 1.3
+Xlpf vctrl c1 0 lpf
+Vb0 band0 0 {b0*vdd}
+Vb1 band1 0 {b1*vdd}
+Vb2 band2 0 {b2*vdd}
+Vb3 band3 0 {b3*vdd}
+Vb4 band4 0 {b4*vdd}
+Vs3 rs3 0 {vdd}
+Xlvl band0 band1 band2 band3 band4 0 0 0 rs3 0 b0h b1h b2h b3h b4h rs0h rs1h rs2h rs3h spare0h vcc vdd 0 level_up
+Xvi vctrl ib_vco isig icc vcc 0 vco_vi
+Xring isig icc b0h b1h b2h b3h b4h rl_p rl_n rs0h rs1h rs2h rs3h ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc 0 ring_vco
+Xrb_ret ph0p ph0n ib_rb0 retclk_p retclk_n vcc 0 ring_buf
+Xrb_psc ph1p ph1n ib_rb1 pscclk_p pscclk_n vcc 0 ring_buf
+Xrb_out ph3p ph3n ib_rb2 outclk_p outclk_n vcc 0 ring_buf
+* the flop, prescaler and output buffer behind the ring buffers, an estimated 20 fF each
+Cret_p retclk_p 0 20f
+Cret_n retclk_n 0 20f
+Cpsc_p pscclk_p 0 20f
+Cpsc_n pscclk_n 0 20f
+Cout_p outclk_p 0 20f
+Cout_n outclk_n 0 20f
+Ikick ph0n 0 PULSE(0 0.3m 0.6n 20p 20p 60p 1)
+
+* WIRE LOADS
+Xw_ref_in ref_in 0 cparasitic C=30f
+Xw_ref_p ref_p 0 cparasitic C=15f
+Xw_ref_n ref_n 0 cparasitic C=15f
+Xw_rl_p rl_p 0 cparasitic C=15f
+Xw_rl_n rl_n 0 cparasitic C=15f
+Xw_ctr_p ctr_p 0 cparasitic C=8f
+Xw_ctr_n ctr_n 0 cparasitic C=8f
+Xw_clr_p clr_p 0 cparasitic C=8f
+Xw_clr_n clr_n 0 cparasitic C=8f
+Xw_ctrb_p ck_p 0 cparasitic C=8f
+Xw_ctrb_n ck_n 0 cparasitic C=8f
+Xw_refq_p q_p 0 cparasitic C=8f
+Xw_refq_n q_n 0 cparasitic C=8f
+Xw_ref_pfd ref_pfd 0 cparasitic C=15f
+Xw_vctrl vctrl 0 cparasitic C=30f
+Xw_c1 c1 0 cparasitic C=8f
+Xw_isig isig 0 cparasitic C=15f
+Xw_icc icc 0 cparasitic C=15f
+Xw_ph0p ph0p 0 cparasitic C=8f
+Xw_ph0n ph0n 0 cparasitic C=8f
+Xw_ph1p ph1p 0 cparasitic C=8f
+Xw_ph1n ph1n 0 cparasitic C=8f
+Xw_ph2p ph2p 0 cparasitic C=8f
+Xw_ph2n ph2n 0 cparasitic C=8f
+Xw_ph3p ph3p 0 cparasitic C=8f
+Xw_ph3n ph3n 0 cparasitic C=8f
+Xw_retclk_p retclk_p 0 cparasitic C=8f
+Xw_retclk_n retclk_n 0 cparasitic C=8f
+Xw_pscclk_p pscclk_p 0 cparasitic C=8f
+Xw_pscclk_n pscclk_n 0 cparasitic C=8f
+Xw_outclk_p outclk_p 0 cparasitic C=15f
+Xw_outclk_n outclk_n 0 cparasitic C=15f
+Xw_b0h b0h 0 cparasitic C=4f
+Xw_b1h b1h 0 cparasitic C=4f
+Xw_b2h b2h 0 cparasitic C=4f
+Xw_b3h b3h 0 cparasitic C=4f
+Xw_b4h b4h 0 cparasitic C=4f
+Xw_rs0h rs0h 0 cparasitic C=4f
+Xw_rs1h rs1h 0 cparasitic C=4f
+Xw_rs2h rs2h 0 cparasitic C=4f
+Xw_rs3h rs3h 0 cparasitic C=4f
+Xw_ib_vco ib_vco 0 cparasitic C=15f
+Xw_ib_rlp ib_rlp 0 cparasitic C=15f
+Xw_ib_ref ib_ref 0 cparasitic C=15f
+Xw_ib_rb0 ib_rb0 0 cparasitic C=15f
+Xw_ib_rb1 ib_rb1 0 cparasitic C=15f
+Xw_ib_rb2 ib_rb2 0 cparasitic C=15f
+Xw_ib_rb3 ib_rb3 0 cparasitic C=15f
+Xw_ib_dff2 ib_dff2 0 cparasitic C=15f
+Xw_ib_c2c2 ib_c2c2 0 cparasitic C=15f
 
 .control
 set num_threads=1
@@ -32,12 +122,12 @@ tran 5p 22n
 let vr = v(ref_p) - v(ref_n)
 meas tran tin_r when v(ref_in)=0.6 rise=2
 meas tran tin_f when v(ref_in)=0.6 fall=2
-meas tran tout_r when vr=0 rise=2
-meas tran tout_f when vr=0 fall=2
+meas tran tout_r when vr=0 rise=1 from=$&tin_r
+meas tran tout_f when vr=0 fall=1 from=$&tin_f
 let delay_rise_ps = (tout_r - tin_r) * 1e12
 let delay_fall_ps = (tout_f - tin_f) * 1e12
-meas tran t20 when vr=-0.18 rise=2
-meas tran t80 when vr=0.18 rise=2
+meas tran t20 when vr=-0.18 rise=1 from=$&tin_r
+meas tran t80 when vr=0.18 rise=1 from=$&t20
 let rise_20_80_ps = (t80 - t20) * 1e12
 meas tran vhi max v(ref_p) from=12n to=15n
 meas tran vlo min v(ref_p) from=16n to=20n
