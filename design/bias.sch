@@ -157,24 +157,6 @@ C {lab_pin.sym} 2780 180 0 0 {name=l82 lab=vpc}
 C {lab_pin.sym} 2820 150 0 1 {name=l83 lab=VCC}
 C {lab_pin.sym} 2820 180 0 1 {name=l84 lab=VCC}
 T {10 uA tail, long mirror for matching} 2830 216 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3060 180 0 0 {name=MPs l=40e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3080 210 0 1 {name=l85 lab=st}
-C {lab_pin.sym} 3040 180 0 0 {name=l86 lab=enb_h}
-C {lab_pin.sym} 3080 150 0 1 {name=l87 lab=VCC}
-C {lab_pin.sym} 3080 180 0 1 {name=l88 lab=VCC}
-T {weak pull-up, well under 1 uA} 3090 216 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 360 0 0 {name=MNs l=1e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 330 0 1 {name=l89 lab=st}
-C {lab_pin.sym} 180 360 0 0 {name=l90 lab=vbn}
-C {lab_pin.sym} 220 390 0 1 {name=l91 lab=GND}
-C {lab_pin.sym} 220 360 0 1 {name=l92 lab=GND}
-T {released by the core current, not by a voltage} 230 396 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 360 0 0 {name=MNst l=1e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 330 0 1 {name=l93 lab=vpc}
-C {lab_pin.sym} 440 360 0 0 {name=l94 lab=st}
-C {lab_pin.sym} 480 390 0 1 {name=l95 lab=GND}
-C {lab_pin.sym} 480 360 0 1 {name=l96 lab=GND}
-T {draws current through MPx until va comes up} 490 396 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 360 0 0 {name=MP4 l=2e-6 w=8e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 390 0 1 {name=l97 lab=vbn}
 C {lab_pin.sym} 700 360 0 0 {name=l98 lab=vpc}
@@ -369,3 +351,47 @@ C {lab_pin.sym} 2780 720 0 0 {name=l222 lab=enb_h}
 C {lab_pin.sym} 2820 750 0 1 {name=l223 lab=GND}
 C {lab_pin.sym} 2820 720 0 1 {name=l224 lab=GND}
 T {small switches, static} 2830 756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 960 0 1 {name=MPso l=2e-6 w=2e-6 ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 960 0 0 {name=l301 lab=VCC}
+C {lab_pin.sym} 40 1020 0 0 {name=l302 lab=oa2}
+T {twice the start-up current into oa2, so MNx turns on in about 0.3 us} -290 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 960 0 0 {name=MPsd l=2e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 960 0 1 {name=l303 lab=VCC}
+C {lab_pin.sym} 110 1010 0 0 {name=l304 lab=spg}
+T {diode for MPso, same unit} 200 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1080 0 1 {name=MNst l=2e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1080 0 0 {name=l305 lab=GND}
+T {mirrors st 1:1, off once MNs takes all of MPs} 20 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1080 0 0 {name=MNsd l=2e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1080 0 1 {name=l306 lab=GND}
+T {diode for MNst, same unit} 340 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 960 0 0 {name=MPs l=8e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 960 0 0 {name=l307 lab=enb_h}
+C {lab_pin.sym} 320 960 0 1 {name=l308 lab=VCC}
+T {3.6 to 8.4 uA over the corners, below half of what MNs sinks with the core running} 340 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 1020 0 1 {name=l309 lab=st}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1080 0 0 {name=MNs l=1e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1080 0 0 {name=l310 lab=vbn}
+C {lab_pin.sym} 480 1080 0 1 {name=l311 lab=GND}
+T {twice MNd, takes all of MPs from about half the core current} 500 1130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 930 0 1 {name=l312 lab=VCC}
+C {lab_pin.sym} 480 1110 0 1 {name=l313 lab=GND}
+N 40 990 40 1020 {lab=oa2}
+N 40 930 180 930 {lab=VCC}
+N 180 930 320 930 {lab=VCC}
+N 80 960 110 960 {lab=spg}
+N 110 960 140 960 {lab=spg}
+N 110 960 110 1010 {lab=spg}
+N 110 1010 180 1010 {lab=spg}
+N 180 990 180 1010 {lab=spg}
+N 180 1010 180 1050 {lab=spg}
+N 220 1080 260 1080 {lab=st}
+N 260 1080 280 1080 {lab=st}
+N 260 1080 260 1020 {lab=st}
+N 260 1020 320 1020 {lab=st}
+N 320 990 320 1020 {lab=st}
+N 320 1020 320 1050 {lab=st}
+N 320 1020 480 1020 {lab=st}
+N 480 1020 480 1050 {lab=st}
+N 180 1110 320 1110 {lab=GND}
+N 320 1110 480 1110 {lab=GND}

@@ -340,36 +340,36 @@ C {sg13g2_pr/cap_cmim.sym} 1760 720 0 0 {name=Cb model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 1760 690 0 0 {name=l215 lab=vbp}
 C {lab_pin.sym} 1760 750 0 0 {name=l216 lab=VCC}
 T {holds vbp against switching kicks} 1790 756 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 720 0 0 {name=MNt2 l=2e-6 w=10e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 720 0 0 {name=MNt2 l=2e-6 w=10e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 690 0 1 {name=l217 lab=t2}
 C {lab_pin.sym} 2000 720 0 0 {name=l218 lab=iref}
 C {lab_pin.sym} 2040 750 0 1 {name=l219 lab=GND}
 C {lab_pin.sym} 2040 720 0 1 {name=l220 lab=GND}
-T {10 uA tail} 2050 756 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2280 720 0 0 {name=MNa3 l=1e-6 w=10e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {four units, 40 uA, so the follower sources 20 uA even at vctrl = 0.8 V} 2050 756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 720 0 0 {name=MNa3 l=1e-6 w=10e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 690 0 1 {name=l221 lab=a3}
 C {lab_pin.sym} 2260 720 0 0 {name=l222 lab=vctrl}
 C {lab_pin.sym} 2300 750 0 1 {name=l223 lab=t2}
 C {lab_pin.sym} 2300 720 0 1 {name=l224 lab=GND}
-T {same amplifier as the replica loop} 2310 756 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2540 720 0 0 {name=MNa4 l=1e-6 w=10e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {four units of the replica amplifier's pair} 2310 756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 720 0 0 {name=MNa4 l=1e-6 w=10e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 690 0 1 {name=l225 lab=vdump}
 C {lab_pin.sym} 2520 720 0 0 {name=l226 lab=vdump}
 C {lab_pin.sym} 2560 750 0 1 {name=l227 lab=t2}
 C {lab_pin.sym} 2560 720 0 1 {name=l228 lab=GND}
-T {same amplifier as the replica loop} 2570 756 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 720 0 0 {name=MPl3 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four units of the replica amplifier's pair} 2570 756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 720 0 0 {name=MPl3 l=2e-6 w=4e-6 ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 750 0 1 {name=l229 lab=a3}
 C {lab_pin.sym} 2780 720 0 0 {name=l230 lab=a3}
 C {lab_pin.sym} 2820 690 0 1 {name=l231 lab=VCC}
 C {lab_pin.sym} 2820 720 0 1 {name=l232 lab=VCC}
-T {same amplifier as the replica loop} 2830 756 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3060 720 0 0 {name=MPl4 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four units, carries the whole tail at the top of the window} 2830 756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3060 720 0 0 {name=MPl4 l=2e-6 w=4e-6 ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 750 0 1 {name=l233 lab=vdump}
 C {lab_pin.sym} 3040 720 0 0 {name=l234 lab=a3}
 C {lab_pin.sym} 3080 690 0 1 {name=l235 lab=VCC}
 C {lab_pin.sym} 3080 720 0 1 {name=l236 lab=VCC}
-T {same amplifier as the replica loop} 3090 756 0 0 0.2 0.2 {}
+T {four units, carries the whole tail at the top of the window} 3090 756 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=Cd model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l237 lab=vdump}
 C {lab_pin.sym} 200 930 0 0 {name=l238 lab=GND}

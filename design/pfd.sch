@@ -146,16 +146,16 @@ C {lab_pin.sym} 2560 180 0 1 {name=l88 lab=GND}
 T {minimum devices, shortest reset} 2570 216 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 180 0 0 {name=Mrdp l=0.13e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 210 0 1 {name=l89 lab=rst}
-C {lab_pin.sym} 2780 180 0 0 {name=l90 lab=rst_b}
+C {lab_pin.sym} 2780 180 0 0 {name=l90 lab=rst_d2}
 C {lab_pin.sym} 2820 150 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 2820 180 0 1 {name=l92 lab=VDD}
-T {shortest reset, the shifters widen the pulse} 2830 216 0 0 0.2 0.2 {}
+T {drives both flops' reset} 2830 216 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3060 180 0 0 {name=Mrdn l=0.13e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 150 0 1 {name=l93 lab=rst}
-C {lab_pin.sym} 3040 180 0 0 {name=l94 lab=rst_b}
+C {lab_pin.sym} 3040 180 0 0 {name=l94 lab=rst_d2}
 C {lab_pin.sym} 3080 210 0 1 {name=l95 lab=GND}
 C {lab_pin.sym} 3080 180 0 1 {name=l96 lab=GND}
-T {minimum devices, shortest reset} 3090 216 0 0 0.2 0.2 {}
+T {drives both flops' reset} 3090 216 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 360 0 0 {name=Msuip l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=l97 lab=su_ab}
 C {lab_pin.sym} 180 360 0 0 {name=l98 lab=up_l}
@@ -360,3 +360,36 @@ C {lab_pin.sym} 2520 720 0 0 {name=l230 lab=qr_b}
 C {lab_pin.sym} 2560 750 0 1 {name=l231 lab=GND}
 C {lab_pin.sym} 2560 720 0 1 {name=l232 lab=GND}
 T {minimum thin-oxide devices} 2570 756 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 960 0 0 {name=Mrlp1 l=0.25e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 960 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} 320 930 0 1 {name=l302 lab=VDD}
+T {0.25 um inverters add about 200 ps to the reset, so the shortest pulse clears the shifters' slow region} 20 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1080 0 0 {name=Mrln1 l=0.25e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1080 0 1 {name=l303 lab=GND}
+C {lab_pin.sym} 220 1020 0 0 {name=l304 lab=rst_b}
+C {lab_pin.sym} 370 1020 0 1 {name=l305 lab=rst_d1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 960 0 0 {name=Mrlp2 l=0.25e-6 w=1.2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 960 0 1 {name=l306 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1080 0 0 {name=Mrln2 l=0.25e-6 w=0.6e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1080 0 1 {name=l307 lab=GND}
+C {lab_pin.sym} 320 1110 0 1 {name=l308 lab=GND}
+C {lab_pin.sym} 560 1020 0 1 {name=l309 lab=rst_d2}
+T {same delay as the first} 520 1130 0 0 0.2 0.2 {}
+N 220 1020 260 1020 {lab=rst_b}
+N 260 960 280 960 {lab=rst_b}
+N 260 1080 280 1080 {lab=rst_b}
+N 260 960 260 1020 {lab=rst_b}
+N 260 1020 260 1080 {lab=rst_b}
+N 320 990 320 1020 {lab=rst_d1}
+N 320 1020 320 1050 {lab=rst_d1}
+N 320 1020 370 1020 {lab=rst_d1}
+N 370 1020 420 1020 {lab=rst_d1}
+N 420 960 460 960 {lab=rst_d1}
+N 420 1080 460 1080 {lab=rst_d1}
+N 420 960 420 1020 {lab=rst_d1}
+N 420 1020 420 1080 {lab=rst_d1}
+N 500 990 500 1020 {lab=rst_d2}
+N 500 1020 500 1050 {lab=rst_d2}
+N 500 1020 560 1020 {lab=rst_d2}
+N 320 930 500 930 {lab=VDD}
+N 320 1110 500 1110 {lab=GND}

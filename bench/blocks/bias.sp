@@ -34,7 +34,7 @@ Cvbg vbg 0 20f
 
 .control
 set num_threads=1
-save v(vbg) v(ib_out) v(VCC) i(Vcomp) i(VCC) i(VDD)
+save v(vbg) v(ib_out) v(VCC) i(Vcomp) i(VCC) i(VDD) @n.xbias.xmnsd.nsg13_hv_nmos[ids]
 compose temperatures values -40 27 125
 let index = 0
 foreach label cold room hot
@@ -46,16 +46,38 @@ foreach label cold room hot
   meas tran ib_vco_06v FIND i(Vcomp) AT=10.9u
   meas tran ib_vco_16v FIND i(Vcomp) AT=12.9u
   meas tran ib_out_v FIND v(ib_out) AT=9.9u
-  meas tran start_time WHEN v(vbg)=1.0 RISE=1
   meas tran supply AVG i(VCC) FROM=9u TO=9.9u
+
+  * started once vbg and ib_vco stay within 1 % of their settled values
+  * A meas that finds nothing keeps its last value, so the times are cleared first.
+  let vbg_settled = 0
+  let ib_settled = 0
+  let vbg_error = abs(v(vbg) - vbg_v) - 0.01 * abs(vbg_v)
+  let ib_error = abs(i(Vcomp) - ib_vco_1v) - 0.01 * abs(ib_vco_1v)
+  meas tran vbg_settled WHEN vbg_error=0 FROM=1.6u TO=9.9u CROSS=LAST
+  meas tran ib_settled WHEN ib_error=0 FROM=1.6u TO=9.9u CROSS=LAST
+  let start_time = vbg_settled
+  if ib_settled > start_time
+    let start_time = ib_settled
+  end
+
+  * start-up current left over once the core runs
+  let startup = @n.xbias.xmnsd.nsg13_hv_nmos[ids]
+  meas tran startup_max MAX startup FROM=1.6u TO=9.9u
+  meas tran startup_left FIND startup AT=9.9u
+
   let ib_ua = ib_vco_1v * 1e6
   let compliance_pct = 100 * (ib_vco_06v - ib_vco_16v) / ib_vco_1v
   let start_us = (start_time - 1.6e-6) * 1e6
+  let startup_max_ua = startup_max * 1e6
+  let startup_left_na = startup_left * 1e9
   let supply_ma = -supply * 1e3
   echo "vbg_v_$label = $&vbg_v"
   echo "ib_vco_ua_$label = $&ib_ua"
   echo "compliance_pct_$label = $&compliance_pct"
   echo "start_us_$label = $&start_us"
+  echo "startup_max_ua_$label = $&startup_max_ua"
+  echo "startup_left_na_$label = $&startup_left_na"
   echo "vcc_ma_$label = $&supply_ma"
   let index = index + 1
 end

@@ -6,4 +6,15 @@ With both up and dn pulsing for the minimum on-time, the pump delivered several 
 - The switches first had their wells on VCC, and body effect left xp about 300 mV above vctrl. Wider switches cured that but injected tens of fC per edge. The pMOS switches now have their wells tied to xp, the dump and main switches are the same size so xp and xn stay put when the current is steered, and small switches are used.
 - Half-size dummy switches on vctrl, driven in antiphase, take back most of the remaining channel charge.
 
-The residual is about 0.7 fC per cycle at typical, 2 fC at slow and -0.4 fC at fast (pfd and pump testbench, schematic). That is still 30 to 100 ps of static offset against the 15 ps budget, so this note stays open.
+## Residue and static offset
+
+The charge at zero offset is read on the pfd, pump and filter testbench, which runs the pump from the bias block and the detector from two cml2cmos. The static offset adds the nominal skew of 10 ps, the residue over the 20 uA pump current and 1 % of the on-time. At beta 0.40 it must stay within 7 ps / beta = 17.6 ps.
+
+| Corner | Residue (fC) | On-time (ps) | Static offset (ps) |
+|---|---|---|---|
+| tt, short reset | 0.70 | 281 | 47.9 |
+| tt | 0.86 | 457 | 57.4 |
+| slow | 1.95 | 680 | 114.1 |
+| fast | 0.02 | 333 | 14.4 |
+
+At typical and slow the residue alone is 2.4 and 5.5 times the budget, while fast meets it. The longer reset (see the note "pfd: detector and pump gain") adds about 0.15 fC and 2 ps more. This note stays open. The switches still sit between the cascodes and vctrl, so every switching edge kicks xp and xn and part of that charge reaches the filter. Moving the switches below the cascodes (source, switch, cascode, output) keeps the switching nodes off vctrl, at the cost of one cascode for each of the four branches and a new match of the replica.
