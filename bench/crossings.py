@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -37,7 +38,8 @@ def corner_entry(name):
 def deck_cells(text):
     """Blocks that a deck instantiates, read from the last word of its X lines."""
     found = []
-    for line in text.splitlines():
+    joined = re.sub(r"\n\s*\+", " ", text)
+    for line in joined.splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
@@ -52,10 +54,9 @@ def deck_cells(text):
 def run_one(deck, entry, folder):
     text = deck.read_text()
     title, _, body = text.partition("\n")
-    cells = deck_cells(text)
-    full = f"{title}\n{spice.corner_header(entry, entry['name'])}\n{spice.cells(cells)}\n{body}"
     started = time.time()
     try:
+        full = f"{title}\n{spice.corner_header(entry, entry['name'])}\n{spice.cells(deck_cells(text))}\n{body}"
         log = spice.run(full, folder / deck.stem / entry["name"], timeout=1800)
     except spice.SimulationError as error:
         return {"deck": deck.stem, "corner": entry["name"], "error": str(error).splitlines()[0][:200],

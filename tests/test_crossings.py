@@ -27,3 +27,8 @@ def test_crossing_headers_differ_from_corners():
     assert "mos_ss" in header and ".temp -40" in header and "vcc=2.375" in header
     with pytest.raises(spice.SimulationError):
         crossings.corner_entry("nokit")
+
+
+def test_continued_instance_lines():
+    deck = "title\nXbias en b1 b2\n+ vbg VCC VDD 0 bias\nXp ref fb up dn pe VCC VDD 0 pfd\n"
+    assert crossings.deck_cells(deck) == ["bias", "pfd"]
