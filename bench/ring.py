@@ -424,7 +424,11 @@ POWER_BAND = 12
 FIT_BANDS = SINGLE_BANDS + (7, 24)
 CHECKS = ((11, 1.25), (26, 1.25), (21, 0.8), (21, 1.7))  # kept out of the fit
 TEMPERATURE_CHECKS = ((11, 1.25), (21, 1.25))
-WINDOW_MARGIN = 0.04
+# The control logic accepts a band when the SAR code of VCTRL lies within WINDOW_LOW to WINDOW_HIGH, whose
+# reset values are 10 and 19; vctrl_mon's taps are 0.65 V + 40 mV a code, so that is 1.05 to 1.45 V
+WINDOW_CODES = (10, 19)
+TAP_BASE_V = 0.65
+TAP_STEP_V = 0.04
 COVER_GHZ = (2.4, 3.2)
 FIT_LIMIT_PCT = 1.0
 POWERS = np.arange(0.8, 1.6, 0.0025)  # trial powers of the period law
@@ -600,11 +604,12 @@ def local_quadratic(points, values, vctrl):
     return float(np.polyval(curve, vctrl)), float(np.polyval(np.polyder(curve), vctrl))
 
 
-def accepted_window(points, table, centre=CENTRE, margin=WINDOW_MARGIN, cover=COVER_GHZ):
-    """VCTRL window that band search accepts: centre plus or minus half a band step and the margin.
+def accepted_window(points, table, centre=CENTRE, codes=WINDOW_CODES, cover=COVER_GHZ):
+    """VCTRL window that band search accepts, from the logic's window codes, and the band step.
 
     The band step (V) is the median over adjacent bands, either of which runs inside cover at the
     centre, of their frequency difference over their mean gain there, so one odd step does not move it.
+    The window must hold a band step, or a band could sit between two accepted ones.
     """
     table = np.asarray(table, dtype=float)
     fitted = [local_quadratic(points, curve, centre) for curve in table]
@@ -619,7 +624,10 @@ def accepted_window(points, table, centre=CENTRE, margin=WINDOW_MARGIN, cover=CO
     if not steps:
         raise measure.MeasurementError(f"no band runs from {cover[0]} to {cover[1]} GHz at the centre")
     step = float(np.median(steps))
-    return centre - step / 2 - margin, centre + step / 2 + margin, step
+    low, high = TAP_BASE_V + TAP_STEP_V * codes[0], TAP_BASE_V + TAP_STEP_V * (codes[1] + 1)
+    if not low < centre < high or high - low < step:
+        raise measure.MeasurementError(f"the window {low:.3f} to {high:.3f} V does not hold a band step of {step:.3f} V")
+    return low, high, step
 
 
 def band_ranges(points, table, window):

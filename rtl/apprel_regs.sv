@@ -54,13 +54,13 @@ module apprel_regs (
         if (!rst_n) begin
             start        <= 1'b0;
             ratio        <= 8'd28;
-            trim_a       <= 8'sd64;
+            trim_a       <= 8'sd36;
             trim_b       <= 8'sd0;
             trim_c       <= 8'sd0;
             pump_wait    <= 8'd25;
             monitor_wait <= 8'd24;
-            window_low   <= 5'd12;
-            window_high  <= 5'd17;
+            window_low   <= 5'd10;
+            window_high  <= 5'd19;
         end else if (reg_we) begin
             case (reg_addr)
                 // An illegal N refuses the start, so the sequence never begins on it.

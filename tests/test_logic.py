@@ -232,3 +232,10 @@ def test_reset_count_parsing():
         run.reset_unknowns("compiled, then nothing\n")
     with pytest.raises(run.SimulatorError):
         run.reset_unknowns("rtl.reset_unknowns = 0\n", returncode=1)
+
+
+def test_accepted_window_does_not_limit_the_plant():
+    data = linear_corner()
+    data["window_v"] = [1.14, 1.36]
+    model.check_corner(data)
+    assert model.tuning_window(data) == (0.8, 1.7)

@@ -247,11 +247,14 @@ def test_parabola_through_the_nearest_points():
         ring.local_quadratic(points[::-1], points, 1.2)
 
 
-def test_window_is_half_a_band_step_and_the_margin_each_side():
+def test_window_comes_from_the_logic_codes():
     points, table = linear_table()
     low, high, step = ring.accepted_window(points, table)
     assert step == pytest.approx(0.1)
-    assert (low, high) == (pytest.approx(1.16), pytest.approx(1.34))
+    assert (low, high) == (pytest.approx(1.05), pytest.approx(1.45))
+    assert ring.accepted_window(points, table, codes=(12, 17))[:2] == (pytest.approx(1.13), pytest.approx(1.37))
+    with pytest.raises(measure.MeasurementError, match="band step"):
+        ring.accepted_window(points, table, codes=(15, 16))
     _, steeper = linear_table(gain=1.2)
     assert ring.accepted_window(points, steeper)[2] == pytest.approx(0.05)
 

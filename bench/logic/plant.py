@@ -86,11 +86,9 @@ def frequency_ghz(data, band, vctrl):
 
 
 def tuning_window(data):
-    """window_v as the tuning window, or the table's own span where window_v is a half-width."""
-    window = data["window_v"]
-    if isinstance(window, (int, float)):
-        return data["vctrl_v"][0], data["vctrl_v"][-1]
-    return tuple(window)
+    """VCTRL span over which the table holds the ring. window_v is the window that calibration accepts,
+    which the RTL holds in its own registers, so it does not limit where the plant can settle."""
+    return data["vctrl_v"][0], data["vctrl_v"][-1]
 
 
 def band_vctrl(data, band, target_ghz):

@@ -24,13 +24,13 @@ The control logic (`apprel_ctrl`, rtl/) runs on the 100 MHz reference. It holds 
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0 | bit 0 start |
 | 0x1 | RATIO | rw | 28 | N |
-| 0x2 | TRIM_A | rw | 64 | a, signed, 1/8 code (reset value 8.0 codes) |
+| 0x2 | TRIM_A | rw | 36 | a, signed, 1/8 code (reset value 4.5 codes, fitted by the loop model at tt) |
 | 0x3 | TRIM_B | rw | 0 | b, signed, 1/32 code per band |
 | 0x4 | TRIM_C | rw | 0 | c, signed, 1/32 code per unit of N - 28 |
 | 0x5 | PUMP_WAIT | rw | 25 | pump settling after cp_en, in units of 8 cycles (2.0 us) |
 | 0x6 | MONITOR_WAIT | rw | 24 | cycles from a tap change to the sample of cmp |
-| 0x7 | WINDOW_LOW | rw | 12 | lowest accepted SAR code (1.13 V) |
-| 0x8 | WINDOW_HIGH | rw | 17 | highest accepted SAR code (up to 1.37 V) |
+| 0x7 | WINDOW_LOW | rw | 10 | lowest accepted SAR code (1.05 V) |
+| 0x8 | WINDOW_HIGH | rw | 19 | highest accepted SAR code (up to 1.45 V) |
 | 0x9 | STATUS | r | 0 | bit 0 lock, bit 1 cal_fail, bit 2 ref_lost, bit 3 cfg_error |
 | 0xA | BAND | r | 16 | band in use |
 | 0xB | STRENGTH | r | 0 | rs in use |

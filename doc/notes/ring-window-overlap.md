@@ -17,3 +17,13 @@ The figures come from the schematic (`signoff sim signoff/apprel.toml ring --cor
 The overlap of a pair is about K (s + 2m - s_local) / f, with s the median step, m the margin and s_local the pair's own step. Solving for 3 % at the worst pair gives a margin of about 88 mV at tt, 91 mV at slow and 82 mV at fast. By this estimate a margin of 90 mV each side (a window of about 1.09 to 1.41 V at tt) would meet the row on the schematic. It has not been run, and it costs 50 mV of VCTRL headroom for drift after calibration, which the ramp rows must then confirm. The other way is a relative gain of at least 0.375 per volt with the present margin, nearly twice what vco_vi gives now.
 
 The high end at slow is 3.37 GHz inside the window. That meets the 3.2 GHz row on the schematic, but not the 4.6 GHz that a drawn ring at 0.7 of the schematic would need.
+
+## Fix
+
+We widened the window that band search accepts instead of the ring's gain. The logic's WINDOW_LOW and
+WINDOW_HIGH now reset to codes 10 and 19, which is 1.05 to 1.45 V on vctrl_mon's taps, and the ring bench
+reads the window from those codes. The window holds the largest local band step (188 mV at slow) with about
+210 mV to spare, so adjacent bands overlap by K/f times that. Recomputed from the band tables of the runs
+above, the least overlap is 4.81 % at tt and 5.92 % at fast. The band search still picks the band nearest
+the centre, so the wider window only decides between lock and cal_fail. A band accepted near an edge leaves
+less VCTRL for drift after calibration, which the model's ramp rows check.
