@@ -1,4 +1,4 @@
-"""Closed loop on transistors: preset, phase step, lock, spur and power at one corner."""
+"""Closed loop at one corner: settling on a ring and divider stand-in, then ten cycles on transistors."""
 
 import argparse
 import os
@@ -23,7 +23,8 @@ SOURCE_OHMS = 50
 SUPPLY_OHMS = 0.2
 LOAD_FARADS = 150e-15
 SETTLE_WINDOW = 10
-SPUR_CYCLES = 16
+SPUR_CYCLES = 8
+SPUR_TOLERANCE = 2e-12
 STEPS_PER_CYCLE = 50
 C1 = 60e-12
 C2 = 1.5e-12
@@ -41,18 +42,42 @@ OPEN_REFERENCE = 31e-9
 OPEN_STOP = 32e-9
 OPEN_WINDOWS = 3
 FLAT_PPM = 20
-PRESET_PPM = 20
 PUMP_TOLERANCE = 5e-3
 BIAS_LINES = ["ib_vco", "ib_rlp", "ib_ref", "ib_rb0", "ib_rb1", "ib_rb2", "ib_rb3", "ib_psc", "ib_dff0",
               "ib_dff1", "ib_dff2", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_m2c0", "ib_m2c1", "ib_out", "iref_cp"]
-SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn"]
+SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn", "fbq_p", "fbq_n", "rl_p", "rl_n"]
 PUMP_NODES = ["x_cp.vdump", "x_cp.vrep"]   # the transistor pump only
+
+# SPLIT RUN
+STAND_IN = ROOT / "bench" / "behavioural" / "ring_divider.spice"
+SPLIT_BLOCKS = ["x_bias", "x_lvl_cp", "x_ref_buf", "x_pulse", "x_rb_rep", "x_dff_rep", "x_c2c_ref", "x_vi",
+                "x_c2c_fb", "x_pfd", "x_cp", "x_lpf", "x_mon"]
+SPLIT_CELLS = ["bias", "level_up", "ref_buf", "rl_pulsegen", "ring_buf", "cml_dff", "cml2cmos", "vco_vi",
+               "pfd", "cp", "lpf", "vctrl_mon"]
+STAND_IN_DRIVEN = {"isig", "icc", "fbq_p", "fbq_n"}
+SPLIT_SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "up", "dn", "rl_p", "rl_n", "fbq_p", "fbq_n", "x_cp.vdump",
+               "x_cp.vrep", "x_ring.theta", "x_ring.position"]
+SPLIT_STEP = 20e-12
+BIAS_LOAD_AMPS = 50e-6
+STEP_CYCLES = 8
+SETTLING_CYCLES = 11
+SETTLING_RUNS = 4
+SETTLE_TAIL = 10
+SETTLED_CHARGE = 1e-12   # on-time
+CURVE_POSITIONS = 8
+REFIT_PPM = 3000
+# Band that the ring bench's band choice gave, and the stand-in's settled VCTRL, for N = 28. They save
+# the band choice and the second open run. A preset more than REFIT_PPM off is corrected by the bench.
+BANDS = {("tt", 28): 13, ("fast", 28): 20, ("slow", 28): 5}
+VCTRL = {("tt", 28): 1.2894, ("fast", 28): 1.2909, ("slow", 28): 1.2460}
 
 # Nodes that the operating point of every restart solves, so that the pump, the bias block and the
 # bias-fed gate lines start settled at the preset C1 and the loop's own VCC. The bias block is solved
 # too because node voltages held from a snapshot sit a few mV off its loaded state, and it then drifts
-# for tens of ns. Entries ending in a dot match every node below them.
-SOLVED = ["x_top.x_cp.", "x_top.x_bias.", "x_top.vbg", "x_top.x_vi.", "x_top.isig", "x_top.icc", "x_top.x_lpf.xr1."]
+# for tens of ns. vctrl_mon and vmid are solved because the pump's open preset switches leak into vmid,
+# which the disabled monitor holds only weakly. Entries ending in a dot match every node below them.
+SOLVED = ["x_top.x_cp.", "x_top.x_bias.", "x_top.vbg", "x_top.x_vi.", "x_top.isig", "x_top.icc", "x_top.x_lpf.xr1.",
+          "x_top.x_mon.", "x_top.vmid"]
 SOLVED += [f"x_top.{line}" for line in BIAS_LINES]
 
 
@@ -152,7 +177,7 @@ def deck(corner, settings):
         # KLU is faster on the transistor loop, and runs out of memory on the behavioural delay lines
         ".option klu" if settings.get("cells") is None else "",
         ".option noopiter" if settings.get("cells") is None else "",
-        f".tran 2p {settings['stop']:.6e} 0 {settings['max_step']:.3e}{uic}",
+        f".tran 2p {settings['stop']:.6e} 0 {settings['max_step']:.7e}{uic}",
         ".control",
         "set num_threads=1",
         f"save {saved} v(clk_out_p) v(clk_out_n) i(vvcc) i(vvdd) v(ref_in)",
@@ -279,15 +304,16 @@ def power_up(corner, settings, folder, log):
     log(f"# running ring deck: {cpu_seconds() - before:.0f} s of CPU")
     state = merge(merge((folder / "ramp" / "state.ic").read_text(), bias), ring)
     run = dict(settings, state=state, powering=True, pump_on=None, stop=POWER_UP)
-    _, seconds = simulate(corner, run, folder / "settle")
+    waves, seconds = simulate(corner, run, folder / "settle")
     log(f"# power-up run: {seconds:.0f} s of CPU")
-    return (folder / "settle" / "state.ic").read_text()
+    ring = ring_edges(waves)
+    frequency = measure.frequency(ring[ring > POWER_UP / 2])
+    return (folder / "settle" / "state.ic").read_text(), frequency
 
 
 def open_run(corner, settings, folder, log):
-    """Pump off and no reference edge until OPEN_REFERENCE: the ring's own frequency, its divider edges
-    and the reference path's delay from ref_in to the detector."""
-    vdd, _, _ = spice.supplies(corner)
+    """Pump off and no reference edge until OPEN_REFERENCE: the ring's own frequency, checked flat, and the
+    waveforms from which the stand-in's delays are taken."""
     run = dict(settings, pump_on=None, stop=OPEN_STOP, delay=OPEN_REFERENCE)
     waves, seconds = simulate(corner, run, folder)
     log(f"# {pathlib.Path(folder).name}: {seconds:.0f} s of CPU")
@@ -302,98 +328,518 @@ def open_run(corner, settings, folder, log):
     if not flat(windows, FLAT_PPM):
         raise spice.SimulationError(f"the ring is still settling in {folder}: successive windows differ by "
                                     f"{spread:.0f} ppm, more than {FLAT_PPM}")
-    feedback = edges(waves, "fb_pfd", vdd)
-    feedback = feedback[feedback < OPEN_REFERENCE]
-    reference = edges(waves, "ref_pfd", vdd)
-    reference = reference[reference > OPEN_REFERENCE]
-    if reference.size == 0 or feedback.size == 0:
-        raise spice.SimulationError("no detector edges in the open-loop run")
-    return measure.frequency(ring), reference[0] - (OPEN_REFERENCE + EDGE / 2), feedback[-1]
+    return measure.frequency(ring), waves
 
 
-def close(corner, settings, folder, log):
-    """Preset VCTRL from the loop's own ring with the pump off, then run the phase step with the loop closed."""
+# STAND-IN FIT
+
+def loop_delays(waves, vdd, reference):
+    """Delays of the loop's own transistor paths around one reference edge (ref_in's mid-point) that
+    follows a free-running stretch: ref_in to ref_pfd, ref_in to the realignment pulse's centre, ph0's
+    rising crossing to the retimed feedback (fbq), fbq to fb_pfd, and the pulse's weight for the stand-in."""
     import bench.ring as ring
 
-    target = settings["ratio"] * REFERENCE_HZ
-    scratch = pathlib.Path(folder)
-    before = cpu_seconds()
-    if settings.get("band") is None:
-        settings["band"] = ring.choose_band(corner, target / 1e9, scratch / "band")
-    if settings.get("vctrl") is None:
-        settings["vctrl"] = ring.find_vctrl(corner, settings["band"], target / 1e9, settings["strength"], scratch / "vctrl")
-    log(f"# band {settings['band']}, ring-bench vctrl {settings['vctrl']:.4f} V: {cpu_seconds() - before:.0f} s of CPU")
-    # Delay lines of the behavioural stand-ins keep a history that a restart from node voltages loses,
-    # so they power up again in every run
-    if settings.get("cells") is None:
-        settings["state"] = power_up(corner, settings, scratch / "power_up", log)
+    time = waves["time"]
+    detected = edges(waves, "ref_pfd", vdd)
+    detected = detected[detected > reference]
+    if detected.size == 0:
+        raise measure.MeasurementError("no reference edge at the detector")
+    centre = ring.pulse_centre(time, waves["rl_p"], waves["rl_n"], after=reference)
 
-    # PRESET FROM THE LOOP'S OWN RING
-    points = []
-    for attempt in range(4):
-        measured, path, feedback = open_run(corner, settings, scratch / f"open{attempt}", log)
-        points.append((settings["vctrl"], measured))
-        log(f"# open loop {attempt}: vctrl {settings['vctrl']:.5f} V, ring {measured / 1e9:.6f} GHz")
-        if abs(measured / target - 1) < PRESET_PPM * 1e-6:
-            break
-        if len(points) == 1:
-            before = cpu_seconds()
-            faster, slower = (ring.frequency(corner, settings["band"], settings["vctrl"] + side, settings["strength"],
-                                             scratch / f"gain{index}") for index, side in enumerate((0.01, -0.01)))
-            slope = (faster - slower) / 0.02 * 1e9
-            log(f"# ring-bench gain {slope / 1e12:.4f} GHz/mV: {cpu_seconds() - before:.0f} s of CPU")
-        else:
-            (v1, f1), (v2, f2) = points[-2], points[-1]
-            slope = (f2 - f1) / (v2 - v1)
-        settings["vctrl"] += (target - measured) / slope
-    else:
-        log(f"# preset not within {PRESET_PPM} ppm after four runs")
-
-    # PHASE STEP
-    divided_period = settings["ratio"] / measured
-    delay = feedback - settings["step"] - path - EDGE / 2
-    while delay < 2e-9:
-        delay += divided_period
-    first_detect = delay + EDGE / 2 + path
-    closed = dict(settings, delay=delay, pump_on=first_detect + 1e-9,
-                  stop=delay + (settings["cycles"] + 1) * PERIOD)
-    waves, seconds = simulate(corner, closed, scratch / "closed")
-    log(f"# closed run: {seconds:.0f} s of CPU for {closed['cycles']} reference cycles")
-    check_pump(waves, closed["pump_on"] - 100e-12, log, "before the pump is enabled")
-    return waves, seconds, closed
-
-
-def judge(corner, waves, settings):
-    vdd, vcc, _ = spice.supplies(corner)
-    reference = edges(waves, "ref_pfd", vdd)
     feedback = edges(waves, "fb_pfd", vdd)
-    reference = reference[reference > settings["delay"]]
-    errors = measure.phase_errors(reference, feedback)
+    feedback = feedback[feedback < reference]
+    if feedback.size == 0:
+        raise measure.MeasurementError("no feedback edge before the reference edge")
+    retimed = waves["fbq_p"] - waves["fbq_n"]
+    last = {}
+    for edge in ("rise", "fall"):
+        found = measure.crossings(time, retimed, edge=edge)
+        found = found[found < feedback[-1]]
+        if found.size:
+            last[edge] = found[-1]
+    if not last:
+        raise measure.MeasurementError("no retimed feedback edge before fb_pfd")
+    edge = max(last, key=last.get)
+    driving = last[edge]
+    crossings = ring_edges(waves)
+    crossings = crossings[crossings < driving]
+    if crossings.size == 0:
+        raise measure.MeasurementError("no ring crossing before the retimed feedback edge")
+
+    difference = waves["rl_p"] - waves["rl_n"]
+    before = (time > centre - 1.5e-9) & (time < centre - 0.5e-9)
+    near = (time > centre - 0.3e-9) & (time < centre + 0.3e-9)
+    if not before.any() or not near.any():
+        raise measure.MeasurementError("the realignment pulse is too near the ends of the run")
+    idle = float(np.median(difference[before]))
+    peak = float(difference[near].max())
+    if peak - idle < 0.05:
+        raise measure.MeasurementError(f"realignment pulse of {(peak - idle) * 1e3:.0f} mV")
+    around = (time > centre - 0.5e-9) & (time < centre + 0.5e-9)
+    gate = np.clip((difference[around] - idle) / (peak - idle), 0, 1)
+    window = np.clip((gate - 0.05) / 0.9, 0, 1)
+    return {
+        "path": float(detected[0] - reference),
+        "pulse": float(centre - reference),
+        "delay": float(driving - crossings[-1]),
+        "c2c": float(feedback[-1] - driving),
+        "polarity": 1 if edge == "rise" else -1,
+        "idle": idle,
+        "peak": peak,
+        "weight": float(np.trapezoid(window, time[around])),
+    }
+
+
+def correction_table(position, shift, period):
+    """A periodic piecewise-linear .func of the correction (cycles) against position (cycles after the
+    rising crossing), from one period of samples in seconds."""
+    x = np.mod(np.asarray(position, dtype=float), period) / period
+    y = np.asarray(shift, dtype=float) / period
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if x.size < 4 or np.any(np.diff(x) <= 0):
+        raise measure.MeasurementError("the correction curve needs four or more distinct positions")
+    x = np.concatenate(([x[-1] - 1], x, [x[0] + 1]))
+    y = np.concatenate(([y[-1]], y, [y[0]]))
+    slopes = np.diff(y) / np.diff(x)
+    terms = [f"{y[0]:.6e}"] + [f"{slope:+.6e}*min(max(x-({low:.6e}),0),{width:.6e})"
+                               for slope, low, width in zip(slopes, x[:-1], np.diff(x))]
+    return ".func correction(x) {" + "".join(terms) + "}", (x, y)
+
+
+def table_value(table, position):
+    """The table's correction (cycles) at a position in cycles, as the stand-in evaluates it."""
+    x, y = table
+    return float(np.interp(np.mod(position, 1.0), x, y))
+
+
+def table_slope(table, position):
+    x, y = table
+    index = int(np.clip(np.searchsorted(x, np.mod(position, 1.0)) - 1, 0, x.size - 2))
+    return float((y[index + 1] - y[index]) / (x[index + 1] - x[index]))
+
+
+def stand_in(fit):
+    text = STAND_IN.read_text()
+    text, count = re.subn(r"(?m)^\.func correction\(x\).*$", lambda match: fit["function"], text)
+    if count != 1:
+        raise spice.SimulationError(f"{STAND_IN.name} has no correction function to replace")
+    return text
+
+
+def operating_point(fit, error):
+    """The stand-in's settled point for a given detector error (s): the pulse position after the ring's
+    crossing that the fixed delays give, and the VCTRL at which realignment there makes up the ring's
+    frequency error each reference cycle."""
+    period = 1 / (fit["centre"] * 1e9)
+    position = np.mod(fit["pulse"] - fit["path"] + fit["delay"] + fit["c2c"] - error, period) / period
+    correction = table_value(fit["table"], position)
+    frequency = (fit["ratio"] + correction) / (PERIOD * 1e9)
+    vctrl = fit["vnominal"] + (frequency - fit["centre"]) / fit["gain"]
+    return position, correction, vctrl
+
+
+def ring_gain(corner, settings, folder, log):
+    """Ring bench gain (GHz/V) at the band, VCTRL and strength code in use, from 10 mV either side."""
+    import bench.ring as ring
+
+    before = cpu_seconds()
+    faster, slower = (ring.frequency(corner, settings["band"], settings["vctrl"] + side, settings["strength"],
+                                     pathlib.Path(folder) / f"gain{index}") for index, side in enumerate((0.01, -0.01)))
+    gain = (faster - slower) / 0.02
+    log(f"# ring-bench gain {gain:.4f} GHz/V: {cpu_seconds() - before:.0f} s of CPU")
+    return gain
+
+
+def fit_stand_in(corner, settings, frequency, waves, folder, log):
+    """Ring and divider stand-in at this corner: the loop's own ring frequency at the open run's VCTRL,
+    the ring bench's gain and whole-period correction, and the loop's own delays."""
+    import bench.ring as ring
+
+    vdd, _, _ = spice.supplies(corner)
+    folder = pathlib.Path(folder)
+    fit = {"centre": frequency / 1e9, "vnominal": settings["vctrl"], "ratio": settings["ratio"]}
+    fit.update(loop_delays(waves, vdd, OPEN_REFERENCE + EDGE / 2))
+
+    fit["gain"] = settings.get("gain") or ring_gain(corner, settings, folder, log)
+
+    # The ring bench sizes these runs from a rough guess of the band's frequency, which is 40 % high for
+    # band 5 at slow and leaves too few edges after the pulse, so it is given the loop's own frequency
+    before = cpu_seconds()
+    guess = ring.guess_ghz
+    ring.guess_ghz = lambda band: fit["centre"]
+    try:
+        curve = ring.correction_curve(corner, settings["band"], settings["vctrl"], settings["strength"],
+                                      folder / "curve", positions=CURVE_POSITIONS, workers=settings.get("jobs", 1))
+    finally:
+        ring.guess_ghz = guess
+    found = ring.realignment(curve["position"], curve["shift"], curve["period"])
+    fit["function"], fit["table"] = correction_table(curve["position"], curve["shift"], curve["period"])
+    fit["realignment"] = found
+    fit["curve_period"] = curve["period"]
+    log(f"# ring-bench correction over one period: {cpu_seconds() - before:.0f} s of CPU")
+    log("# correction (ps) at position (ps): " + ", ".join(
+        f"{shift * 1e12:+.1f}@{np.mod(position, curve['period']) * 1e12:.0f}"
+        for position, shift in sorted(zip(curve["position"], curve["shift"]),
+                                      key=lambda pair: np.mod(pair[0], curve["period"]))))
+    log(f"# realignment: stable point {found['stable'] * 1e12:.1f} ps, beta {found['beta']:.3f}, hold "
+        f"{found['hold_early'] * 1e12:.1f} ps early and {found['hold_late'] * 1e12:.1f} ps late, unstable at "
+        + ", ".join(f"{where * 1e12:.1f}" for where in found["unstable"]) + " ps")
+
+    time = waves["time"]
+    fit["ivcc"] = -measure.average(time, waves["ivcc"], OPEN_START, OPEN_REFERENCE)
+    fit["ivdd"] = -measure.average(time, waves["ivdd"], OPEN_START, OPEN_REFERENCE)
+    log(f"# loop delays: ref_in to ref_pfd {fit['path'] * 1e12:.1f} ps, to the pulse centre "
+        f"{fit['pulse'] * 1e12:.1f} ps, ph0 to fbq {fit['delay'] * 1e12:.1f} ps, fbq to fb_pfd "
+        f"{fit['c2c'] * 1e12:.1f} ps ({'rising' if fit['polarity'] > 0 else 'falling'} fbq), pulse weight "
+        f"{fit['weight'] * 1e12:.1f} ps")
+    return fit
+
+
+# SPLIT RUN: SETTLING ON THE STAND-IN
+
+def statements(text):
+    """Netlist lines with continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def split_top(text, bias_loads):
+    """pll_top with the ring and divider replaced by the stand-in (instance x_ring), and the bias lines
+    of the blocks taken out loaded by a diode-connected nMOS each. Resistors drawing 50 uA at the
+    snapshot voltage stopped the bias block at slow with a time step too small."""
+    lines, nets = [], {"isig", "icc", "vctrl", "rl_p", "rl_n", "fbq_p", "fbq_n", "VCC", "VDD", "GND"}
+    bias_outputs, supplied = [], set()
+    for line in statements(text):
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name == ".subckt":
+            lines.append(line.replace(".subckt pll_top ", ".subckt pll_split ", 1))
+        elif name == ".ends":
+            lines.append(f"x_ring isig icc vctrl rl_p rl_n fbq_p fbq_n VCC VDD GND ring_divider {{params}}")
+            lines += [f"xd_{net} {net} {net} GND GND sg13_hv_nmos w=4e-6 l=9e-7 ng=1 m=2" for net in bias_loads
+                      if net in bias_outputs and net not in nets]
+            nets |= supplied
+            lines.append(".ends pll_split")
+        elif name.startswith("xw_"):
+            lines.append(line)
+        elif name.startswith("x"):
+            if name in SPLIT_BLOCKS:
+                lines.append(line)
+                if name == "x_bias":
+                    bias_outputs = words[2:20]
+                    supplied = set(words[1:-1])
+                else:
+                    nets.update(words[1:-1])
+        else:
+            lines.append(line)
+    kept = [line for line in lines if not line.lower().startswith("xw_") or line.split()[1] in nets]
+    return "\n".join(kept) + "\n", nets
+
+
+def split_state(state, vctrl, nets):
+    """restart_state() limited to the blocks and nets that the split deck has, leaving out the nets that
+    the stand-in drives."""
+    kept = []
+    for line in restart_state(state, vctrl).splitlines():
+        name = re.match(r"\.\w+ v\(([^)]+)\)", line).group(1)
+        if not name.startswith("x_top."):
+            if name not in ("clk_out_p", "clk_out_n"):
+                kept.append(line)
+            continue
+        name = name[len("x_top."):]
+        block = name.split(".")[0]
+        if ("." in name and block in SPLIT_BLOCKS) or ("." not in name and name in nets - STAND_IN_DRIVEN):
+            kept.append(line)
+    return "\n".join(kept)
+
+
+def snapshot_nodes(state):
+    return {name: float(value) for name, value in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", state)}
+
+
+def split_deck(corner, fit, run):
+    vdd, vcc, _ = spice.supplies(corner)
+    nodes = snapshot_nodes(run["state"])
+    loads = {line: nodes[f"x_top.{line}"] / BIAS_LOAD_AMPS for line in BIAS_LINES
+             if nodes.get(f"x_top.{line}", 0) > 0}
+    top, nets = split_top(TOP.read_text(), loads)
+    frequency = fit["centre"] + fit["gain"] * (run["vctrl"] - fit["vnominal"])
+    retiming = fit.get("split_delay", fit["delay"]) * 1e9
+    retimed = (run["first_detect"] + run["error"] - fit.get("split_c2c", fit["c2c"])) * 1e9
+    params = {
+        "centre": fit["centre"], "gain": fit["gain"], "vnominal": fit["vnominal"], "ratio": fit["ratio"],
+        "delay": retiming, "first": (run["delay"] + EDGE / 2 + fit["pulse"]) * 1e9,
+        "reference": PERIOD * 1e9, "offset": float(np.mod(frequency * (retiming - retimed), fit["ratio"])),
+        "idle": fit["idle"], "peak": fit["peak"], "weight": fit["weight"] * 1e9, "polarity": fit["polarity"],
+        "vsig": nodes["x_top.isig"], "vcc_load": nodes["x_top.icc"],
+        "ivcc": run.get("ivcc", 0.0), "ivdd": run.get("ivdd", 0.0),
+    }
+    if run.get("position") is not None:
+        # Start the ring at the given position after its crossing at the first pulse, keeping the ring cycle
+        # that the detector error picked, so that a run continues where the last one ended
+        first = frequency * params["first"] + params["offset"]
+        params["offset"] += float(np.mod(run["position"] - first + 0.5, 1.0) - 0.5)
+    top = top.replace("{params}", " ".join(f"{key}={value:.9g}" for key, value in params.items()))
+
+    prescaler, swallow = divider_code(fit["ratio"])
+    level = {0: "0", 1: "VDD"}
+    static = {
+        **{f"band{i}": "0" for i in range(5)}, **{f"rs{i}": "0" for i in range(4)},
+        **{f"p{i}": level[b] for i, b in enumerate(bits(prescaler, 2))},
+        **{f"s{i}": level[b] for i, b in enumerate(bits(swallow, 2))},
+        **{f"code{i}": "0" for i in range(5)},
+        "preset": "0", "bias_en": "VDD", "mon_en": "0", "clk_out_p": "0", "clk_out_n": "0",
+    }
+    ports = ["ref_in", "clk_out_p", "clk_out_n"] + [f"band{i}" for i in range(5)] + [f"rs{i}" for i in range(4)]
+    ports += ["preset", "cp_en", "bias_en", "p0", "p1", "s0", "s1"] + [f"code{i}" for i in range(5)]
+    ports += ["mon_en", "cmp", "pe_big", "VCC", "VDD", "0"]
+    high = PERIOD / 2 - EDGE
+    pump_on = run["pump_on"]
+    saved = " ".join(f"v(x_top.{node})" for node in SPLIT_SAVED)
+    lines = [
+        "Apprel split run, settling on the ring and divider stand-in",
+        spice.header(corner),
+        spice.cells(SPLIT_CELLS),
+        stand_in(fit),
+        top,
+        "* SUPPLIES THROUGH PACKAGE RESISTANCE",
+        f"vvcc vcc_pin 0 {vcc}",
+        f"rvcc vcc_pin VCC {SUPPLY_OHMS}",
+        f"vvdd vdd_pin 0 {vdd}",
+        f"rvdd vdd_pin VDD {SUPPLY_OHMS}",
+        "* REFERENCE",
+        f"vref ref_src 0 PULSE(0 {vdd} {run['delay']:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})",
+        f"rref ref_src ref_in {SOURCE_OHMS}",
+        f"vcpen cp_en 0 PWL(0 0 {pump_on:.6e} 0 {pump_on + 50e-12:.6e} {vdd})",
+        "x_top " + " ".join(static.get(port, port) for port in ports) + " pll_split",
+        split_state(run["state"], run["vctrl"], nets),
+        ".option klu",
+        ".option noopiter",
+        f".tran 2p {run['stop']:.6e} 0 {SPLIT_STEP:.3e}",
+        ".control",
+        "set num_threads=1",
+        f"save {saved} i(vvcc) i(vvdd)",
+        "run",
+        f"wrdata loop.dat {saved} i(vvcc) i(vvdd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def filter_charge(waves, instants):
+    """Charge into both filter capacitors between successive instants, so that the redistribution
+    through R1 drops out."""
+    integrator = measure.cycle_samples(waves["time"], waves["c1"], instants)
+    control = measure.cycle_samples(waves["time"], waves["vctrl"], instants)
+    return np.diff(C1 * integrator + C2 * control)
+
+
+def comparisons(waves, vdd, after):
+    """Phase errors at the detector, and the charge that each comparison but the last put into the filter
+    over its whole reference cycle."""
+    reference = edges(waves, "ref_pfd", vdd)
+    reference = reference[reference > after]
+    feedback = edges(waves, "fb_pfd", vdd)
+    errors = measure.phase_errors(reference, feedback, PERIOD)
+    return errors, filter_charge(waves, reference - 100e-12), reference
+
+
+def retimed_delay(waves, vdd, polarity):
+    """Mean delay from the retimed feedback's driving edge to fb_pfd's rising edge."""
+    feedback = edges(waves, "fb_pfd", vdd)
+    retimed = measure.crossings(waves["time"], waves["fbq_p"] - waves["fbq_n"],
+                                edge="rise" if polarity > 0 else "fall")
+    delays = []
+    for edge in feedback:
+        earlier = retimed[retimed < edge]
+        if earlier.size:
+            delays.append(edge - earlier[-1])
+    if not delays:
+        raise measure.MeasurementError("no retimed feedback edge before fb_pfd")
+    return float(np.mean(delays))
+
+
+def settling_run(corner, fit, run, folder):
+    before = cpu_seconds()
+    spice.run(split_deck(corner, fit, run), folder, timeout=3600)
+    seconds = cpu_seconds() - before
+    names = [node.replace("x_ring.", "") for node in SPLIT_SAVED] + ["ivcc", "ivdd"]
+    return spice.waveforms(pathlib.Path(folder) / "loop.dat", names), seconds
+
+
+def settle(corner, settings, fit, state, folder, log):
+    """Settling runs on the stand-in, each preset to the VCTRL and phase error that the last one asks for,
+    until the pump's net charge over the last cycles of a run is within SETTLED_CHARGE of zero."""
+    vdd, _, _ = spice.supplies(corner)
+    folder = pathlib.Path(folder)
+    position, correction, vctrl = operating_point(fit, 0.0)
+    beta = table_slope(fit["table"], position)
+    log(f"# stand-in operating point for a zero detector error: position {position * 360:.1f} degrees, "
+        f"correction {correction / fit['centre'] * 1e3:+.2f} ps a cycle, slope {beta:.3f}, "
+        f"VCTRL {vctrl:.5f} V")
+    if beta <= 0:
+        log("# the detector's null lies on the falling side of the correction curve")
+    # Error (s) against VCTRL (V) of the stand-in's own operating point, and the first guess at the charge's
+    # slope. The pump gives more charge for late feedback than for early, so later slopes come from the runs.
+    slope = -fit["gain"] * PERIOD * 1e9 / (max(beta, 0.05) * fit["centre"]) * 1e-9
+    sensitivity = slope
+    start = vctrl
+    delay = 3e-9
+    first_detect = delay + EDGE / 2 + fit["path"]
+    error, position = settings["step"], None
+    history, supply = [], {}
+    record = {}
+    for attempt in range(SETTLING_RUNS + 1):
+        stepped = attempt == 0
+        cycles = STEP_CYCLES if stepped else SETTLING_CYCLES
+        run = {"state": state, "vctrl": vctrl, "error": error, "position": position, "delay": delay,
+               "first_detect": first_detect,
+               "pump_on": first_detect + (1e-9 if stepped else -1e-9),
+               "stop": first_detect + (cycles - 1) * PERIOD + 2e-9, **supply}
+        name = f"settle{attempt}"
+        waves, seconds = settling_run(corner, fit, run, folder / name)
+        check_pump(waves, run["pump_on"] - 100e-12, log, name)
+        errors, charge, reference = comparisons(waves, vdd, delay)
+        if attempt == 0:
+            # cml2cmos sees the stand-in's fbq edge, not the flop's, so its delay is matched to the loop's
+            # own ph0 to fb_pfd delay by moving the stand-in's retiming delay
+            fit["split_c2c"] = retimed_delay(waves, vdd, fit["polarity"])
+            fit["split_delay"] = fit["delay"] + fit["c2c"] - fit["split_c2c"]
+            log(f"# {name}: fbq to fb_pfd {fit['split_c2c'] * 1e12:.1f} ps against {fit['c2c'] * 1e12:.1f} ps "
+                f"in the loop, stand-in retiming delay now {fit['split_delay'] * 1e12:.1f} ps")
+        # the stand-in's position as the pulse sees it, projected from just after the reference edge
+        where = measure.cycle_samples(waves["time"], waves["position"], reference - fit["path"] + 50e-12)
+        end = reference[-1] - 100e-12
+        filter_end = measure.cycle_samples(waves["time"], waves["c1"], [end])[0]
+        late = float(np.mean(charge[-SETTLE_TAIL:]) / PUMP_AMPS)
+        log(f"# {name}: {seconds:.0f} s of CPU for {errors.size} cycles, preset {vctrl:.5f} V, "
+            f"C1 {filter_end:.5f} V at the end, charge of the last {SETTLE_TAIL} cycles {late * 1e12:+.2f} ps")
+        log(f"# {name} phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+        log(f"# {name} stand-in position (ps): " + " ".join(f"{value / fit['centre'] * 1e3:.1f}" for value in where))
+        if stepped:
+            record["step"] = {"errors": errors, "charge": charge, "folder": name}
+            vctrl, error, position = start, 0.0, None
+            current_vcc = -measure.average(waves["time"], waves["ivcc"], first_detect, waves["time"][-1])
+            current_vdd = -measure.average(waves["time"], waves["ivdd"], first_detect, waves["time"][-1])
+            supply = {"ivcc": max(fit["ivcc"] - current_vcc, 0.0), "ivdd": max(fit["ivdd"] - current_vdd, 0.0)}
+            log(f"# stand-in supply current for the blocks replaced: {supply['ivcc'] * 1e3:.2f} mA from VCC, "
+                f"{supply['ivdd'] * 1e3:.2f} mA from VDD")
+            continue
+        record["settled"] = {"errors": errors, "charge": charge, "folder": name,
+                             "vctrl": filter_end, "error": float(errors[-1])}
+        if abs(late) <= SETTLED_CHARGE:
+            break
+        history.append((filter_end, late))
+        if len(history) >= 2 and history[-1][0] != history[-2][0]:
+            (v1, q1), (v2, q2) = history[-2], history[-1]
+            if (q2 - q1) / (v2 - v1) < 0:
+                sensitivity = (q2 - q1) / (v2 - v1)
+        vctrl = filter_end - late / sensitivity
+        error = float(errors[-1]) + slope * (vctrl - filter_end)
+        position = float(where[-1] - slope * (vctrl - filter_end) * fit["centre"] * 1e9)
+    else:
+        log(f"# the stand-in loop did not settle within {SETTLED_CHARGE * 1e12:.1f} ps in {SETTLING_RUNS} runs")
+    return record
+
+
+# SPLIT RUN: TRANSISTOR CYCLES
+
+def transistor_cycles(corner, settings, fit, open_feedback, settled, folder, log):
+    """The whole transistor loop from the settled state: VCTRL and C1 at the settling run's end and the
+    reference placed for its last phase error, with the pump enabled before the first comparison."""
+    vctrl = settled["vctrl"]
+    frequency = fit["centre"] + fit["gain"] * (vctrl - fit["vnominal"])
+    feedback = np.asarray(open_feedback) * fit["centre"] / frequency
+    feedback = feedback[feedback > 2e-9 + fit["path"] + EDGE]
+    if feedback.size == 0:
+        raise measure.MeasurementError("no feedback edge in the open run to place the reference on")
+    delay = feedback[0] - settled["error"] - fit["path"] - EDGE / 2
+    first_detect = delay + EDGE / 2 + fit["path"]
+    run = dict(settings, vctrl=vctrl, delay=delay, pump_on=first_detect - 1e-9,
+               stop=first_detect + settings["cycles"] * PERIOD + 0.5e-9)
+    waves, seconds = simulate(corner, run, folder)
+    log(f"# transistor cycles: {seconds:.0f} s of CPU for {settings['cycles']} reference cycles from VCTRL "
+        f"{vctrl:.5f} V and {settled['error'] * 1e12:+.1f} ps")
+    check_pump(waves, run["pump_on"] - 100e-12, log, "before the pump is enabled")
+    return waves, seconds, run
+
+
+def positions(waves, delay):
+    """Each realignment pulse's centre after the ring's last rising crossing (s)."""
+    import bench.ring as ring
+
+    time = waves["time"]
+    crossings = ring_edges(waves)
+    found, after = [], delay
+    while True:
+        try:
+            centre = ring.pulse_centre(time, waves["rl_p"], waves["rl_n"], after=after)
+        except measure.MeasurementError:
+            break
+        earlier = crossings[crossings < centre]
+        if earlier.size:
+            found.append(centre - earlier[-1])
+        after = centre + PERIOD / 2
+    return np.array(found)
+
+
+def stable_branch(table, stable):
+    """Ends (cycles, relative to the stable point) of the rising stretch of the correction curve around
+    its stable point, where a displacement either way is corrected back towards it."""
+    x, y = table
+    samples = x[1:-1]
+    values = y[1:-1]
+    count = samples.size
+    relative = np.mod(samples - stable + 0.5, 1.0) - 0.5
+    order = np.argsort(relative)
+    relative, values = relative[order], values[order]
+    above = int(np.searchsorted(relative, 0.0))
+    late = above % count
+    while values[(late + 1) % count] > values[late % count] and late < above + count - 1:
+        late += 1
+    early = (above - 1) % count
+    while values[(early - 1) % count] < values[early % count] and early > above - count:
+        early -= 1
+    return float(relative[early % count] - (1.0 if early < 0 else 0.0)), \
+        float(relative[late % count] + (1.0 if late >= count else 0.0))
+
+
+def captured(position, fit):
+    """True when every position lies on the rising stretch of the correction curve around the stable
+    point, so that realignment corrects with the right sign."""
+    period = fit["curve_period"]
+    stable = fit["realignment"]["stable"] / period
+    early, late = stable_branch(fit["table"], stable)
+    relative = np.mod(np.asarray(position) / period - stable + 0.5, 1.0) - 0.5
+    return bool(np.all((relative >= early) & (relative <= late)))
+
+
+def judge(corner, waves, run, fit):
+    vdd, vcc, _ = spice.supplies(corner)
+    errors, charge, reference = comparisons(waves, vdd, run["delay"])
     control = measure.cycle_samples(waves["time"], waves["vctrl"], reference)
+    feedback = edges(waves, "fb_pfd", vdd)
     markers = feedback[feedback > reference[0] - PERIOD / 2]
     counts = measure.counts_between(ring_edges(waves), markers)
-    locked = measure.locked(errors, control, counts, settings["ratio"], window=SETTLE_WINDOW)
+    found = positions(waves, run["delay"])
+    right_sign = captured(found, fit)
+    locked = measure.locked(errors, control, counts, run["ratio"], window=SETTLE_WINDOW) and right_sign
 
-    # Charge into the filter, from both capacitors just before each comparison, so that the
-    # redistribution through R1 drops out
-    before = reference - 100e-12
-    integrator = measure.cycle_samples(waves["time"], waves["c1"], before)
-    control_before = measure.cycle_samples(waves["time"], waves["vctrl"], before)
-    charge = np.diff(C1 * integrator + C2 * control_before)
-    first = slice(1, 1 + PUMP_CYCLES)
-    expected = PUMP_AMPS * np.sum(errors[first])
-    gain = float(np.sum(charge[first]) / expected) if expected else float("nan")
-    drift = float(np.mean(charge[-SETTLE_WINDOW:]) / PUMP_AMPS * 1e12)
-
-    # A short run has too few cycles for the spur, which is then left out rather than read from the step
-    output = measure.crossings(waves["time"], waves["clk_out_p"] - waves["clk_out_n"])
-    if errors.size > SPUR_CYCLES:
+    # The spur is read only from a settled stretch, and is otherwise left out, so the bench fails
+    spur = None
+    if measure.settled(errors, SPUR_CYCLES, SPUR_TOLERANCE):
+        output = measure.crossings(waves["time"], waves["clk_out_p"] - waves["clk_out_n"])
         spur = measure.spur_dbc(output, REFERENCE_HZ, SPUR_CYCLES)
-    else:
-        spur = float("nan")
 
     stop = waves["time"][-1]
-    start = stop - SETTLE_WINDOW * PERIOD
+    start = stop - SPUR_CYCLES * PERIOD
     power = -(vcc * measure.average(waves["time"], waves["ivcc"], start, stop)
               + vdd * measure.average(waves["time"], waves["ivdd"], start, stop))
     return {
@@ -401,14 +847,23 @@ def judge(corner, waves, settings):
         "spur_dbc": spur,
         "power_mw": power * 1e3,
         "phase_error_ps": float(np.mean(errors[-SETTLE_WINDOW:]) * 1e12),
-        "phase_error_first_ps": float(errors[0] * 1e12),
+        "phase_error_span_ps": float(np.ptp(errors[-SETTLE_WINDOW:]) * 1e12),
         "vctrl_drift_mv": float((control[-1] - control[-SETTLE_WINDOW]) * 1e3),
-        "pump_gain_ratio": gain,
-        "offset_drift_ps": drift,
+        "transistor_charge_ps": float(np.mean(charge[-SETTLE_WINDOW:]) / PUMP_AMPS * 1e12),
         "ring_cycles_min": int(counts.min()),
         "ring_cycles_max": int(counts.max()),
-        "cycles": int(errors.size),
-    }, errors, control, charge
+        "right_sign": int(right_sign),
+        "cycles": int(counts.size),
+    }, errors, control, charge, found
+
+
+def pump_gain(step):
+    errors, charge = step["errors"], step["charge"]
+    first = slice(1, 1 + PUMP_CYCLES)
+    expected = PUMP_AMPS * np.sum(errors[first])
+    if expected == 0:
+        raise measure.MeasurementError("the step run has no phase error to pump")
+    return float(np.sum(charge[first]) / expected)
 
 
 def plot(errors, control, path):
@@ -429,45 +884,124 @@ def plot(errors, control, path):
     figure.savefig(path, dpi=90)
 
 
+def split_run(corner, settings, folder, log):
+    import bench.ring as ring
+
+    target = settings["ratio"] * REFERENCE_HZ
+    folder = pathlib.Path(folder)
+    steps = {}
+
+    before = cpu_seconds()
+    if settings.get("band") is None:
+        settings["band"] = BANDS.get((corner, settings["ratio"]))
+    if settings.get("band") is None:
+        settings["band"] = ring.choose_band(corner, target / 1e9, folder / "band")
+    if settings.get("vctrl") is None:
+        settings["vctrl"] = VCTRL.get((corner, settings["ratio"]))
+    if settings.get("vctrl") is None:
+        settings["vctrl"] = ring.find_vctrl(corner, settings["band"], target / 1e9, settings["strength"], folder / "vctrl")
+    steps["band and VCTRL on the ring bench"] = cpu_seconds() - before
+    log(f"# band {settings['band']}, ring-bench vctrl {settings['vctrl']:.4f} V")
+
+    before = cpu_seconds()
+    settings["state"], frequency = power_up(corner, settings, folder / "power_up", log)
+    steps["power-up"] = cpu_seconds() - before
+    closed_step = settings["max_step"]
+
+    # A second open run is made only when the loop's ring is far enough off target that the stand-in's
+    # straight-line frequency would have to reach too far
+    before = cpu_seconds()
+    # The open runs take 50 steps of the ring's own period, as a locked run does. With the step of the
+    # target period, the time grid slides along an off-target ring and the frequency in short windows
+    # swings by up to 100 ppm with the beat.
+    for attempt in range(2):
+        settings["max_step"] = 1 / frequency / STEPS_PER_CYCLE
+        frequency, waves = open_run(corner, settings, folder / f"open{attempt}", log)
+        log(f"# open run {attempt}: vctrl {settings['vctrl']:.5f} V, ring {frequency / 1e9:.6f} GHz")
+        if abs(frequency / target - 1) < REFIT_PPM * 1e-6 or attempt:
+            break
+        settings["gain"] = ring_gain(corner, settings, folder / "fit", log)
+        settings["vctrl"] += (target - frequency) / 1e9 / settings["gain"]
+        frequency = target
+    steps["open runs"] = cpu_seconds() - before
+    vdd, _, _ = spice.supplies(corner)
+    open_feedback = edges(waves, "fb_pfd", vdd)
+    open_feedback = open_feedback[open_feedback < OPEN_REFERENCE]
+
+    before = cpu_seconds()
+    fit = fit_stand_in(corner, settings, frequency, waves, folder / "fit", log)
+    steps["stand-in fit on the ring bench"] = cpu_seconds() - before
+
+    before = cpu_seconds()
+    record = settle(corner, settings, fit, settings["state"], folder / "settle", log)
+    steps["settling runs"] = cpu_seconds() - before
+    if "settled" not in record:
+        raise spice.SimulationError("no settling run after the step run")
+
+    settings["max_step"] = closed_step
+    before = cpu_seconds()
+    waves, _, run = transistor_cycles(corner, settings, fit, open_feedback, record["settled"],
+                                      folder / "transistors", log)
+    steps["transistor cycles"] = cpu_seconds() - before
+    for name, seconds in steps.items():
+        log(f"# CPU of step: {name}: {seconds:.0f} s")
+    return waves, run, fit, record
+
+
 def main():
-    parser = argparse.ArgumentParser(description="closed transistor loop at one corner")
+    parser = argparse.ArgumentParser(description="split run of the closed loop at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "runs" / "loop")))
     parser.add_argument("--ratio", type=int, default=28)
     parser.add_argument("--strength", type=int, default=8)
     parser.add_argument("--band", type=int)
     parser.add_argument("--vctrl", type=float)
-    parser.add_argument("--cycles", type=int, default=40)
-    parser.add_argument("--step", type=float, default=100.0, help="phase step in ps (positive: feedback late)")
+    parser.add_argument("--cycles", type=int, default=10, help="reference cycles on transistors")
+    parser.add_argument("--step", type=float, default=100.0,
+                        help="phase step of the first settling run in ps (positive: feedback late)")
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs of the ring bench")
     parser.add_argument("--plot")
-    parser.add_argument("--cells", help="folder of stand-in subcircuits, such as bench/behavioural")
     arguments = parser.parse_args()
 
     folder = pathlib.Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
     settings = {"ratio": arguments.ratio, "strength": arguments.strength, "band": arguments.band,
-                "vctrl": arguments.vctrl, "cycles": arguments.cycles, "step": arguments.step * 1e-12, "max_step": 1 / (arguments.ratio * REFERENCE_HZ) / STEPS_PER_CYCLE,
-                "cells": arguments.cells}
+                "vctrl": arguments.vctrl, "cycles": arguments.cycles, "step": arguments.step * 1e-12,
+                "jobs": arguments.jobs, "max_step": 1 / (arguments.ratio * REFERENCE_HZ) / STEPS_PER_CYCLE}
 
     def log(text):
         print(text, flush=True)
 
     start = cpu_seconds()
     try:
-        waves, seconds, closed = close(arguments.corner, settings, folder, log)
-        figures, errors, control, charge = judge(arguments.corner, waves, closed)
+        waves, run, fit, record = split_run(arguments.corner, settings, folder, log)
+        settled = record["settled"]
+        figures = {"offset_drift_ps": float(np.mean(settled["charge"][-SETTLE_WINDOW:]) / PUMP_AMPS * 1e12),
+                   "pump_gain_ratio": pump_gain(record["step"])}
+        log(f"# offset_drift_ps: net pump charge of the last {SETTLE_WINDOW} cycles of settling run "
+            f"{settled['folder']} (transistor detector, pump and filter, stand-in ring and divider)")
+        log(f"# pump_gain_ratio: cycles 1 to {PUMP_CYCLES} after the {settings['step'] * 1e12:+.0f} ps step of "
+            f"settling run {record['step']['folder']} (transistor detector, pump and filter)")
+        log("# locked, spur_dbc, power_mw and phase_error_ps: transistor cycles")
+        found, errors, control, charge, where = judge(arguments.corner, waves, run, fit)
+        figures.update(found)
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    log(f"# band {closed['band']}, preset vctrl {closed['vctrl']:.5f} V, strength {closed['strength']}, "
-        f"N {closed['ratio']}, step {closed['step'] * 1e12:+.0f} ps")
-    log("# phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
-    log("# charge into the filter per comparison (fC): " + " ".join(f"{value * 1e15:.2f}" for value in charge))
+    log(f"# band {run['band']}, strength {run['strength']}, N {run['ratio']}")
+    log("# transistor phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
+    log("# transistor charge into the filter per comparison (fC): " + " ".join(f"{value * 1e15:.2f}" for value in charge))
+    log("# transistor pulse centre after the ring's crossing (ps): " + " ".join(f"{value * 1e12:.1f}" for value in where))
     log(f"# whole bench: {cpu_seconds() - start:.0f} s of CPU")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
     if arguments.plot:
         plot(errors, control, arguments.plot)
+    if figures["spur_dbc"] is None:
+        print(f"loop bench failed: the phase error moves more than {SPUR_TOLERANCE * 1e12:.0f} ps over the last "
+              f"{SPUR_CYCLES} transistor cycles, so the spur is not read", file=sys.stderr)
+        return 1
     return 0
 
 

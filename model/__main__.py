@@ -1,0 +1,5 @@
+import sys
+
+from model.bench import main
+
+sys.exit(main())

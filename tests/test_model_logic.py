@@ -1,0 +1,202 @@
+import json
+
+import numpy as np
+import pytest
+
+from bench import measure
+from model import blocks, logic, loop
+from model.bench import pe_big_window
+from model.parameters import Parameters, phase_step
+
+VCTRL = [0.7, 0.92, 1.14, 1.36, 1.58, 1.8]
+
+
+def synthetic_table(scale=1.0):
+    """Bands 4 % apart, 0.6 GHz/V, band 0 at 4.5 GHz on the centre."""
+    rows = []
+    for band in range(32):
+        centre = scale * 4.5 / 1.04 ** band
+        rows.append([round(centre + 0.6 * (vctrl - 1.25), 6) for vctrl in VCTRL])
+    return rows
+
+
+def synthetic_tuning():
+    return logic.Tuning(VCTRL, {"-40": synthetic_table(1.05), "27": synthetic_table(), "125": synthetic_table(0.95)})
+
+
+# BAND SEARCH
+def test_search_picks_the_band_nearest_the_centre():
+    tuning = synthetic_tuning()
+    for n in (24, 28, 32):
+        band, read, accepted = logic.band_search(tuning, n, 27.0, 0.14)
+        distances = [abs(tuning.settled_vctrl(candidate, n * 1e8, 27.0) - 1.25) for candidate in range(32)]
+        assert band in np.argsort(distances)[:2]
+        assert accepted
+    # 2.8 GHz: 4.5 / 1.04^band = 2.8 at band 12.1
+    assert logic.band_search(tuning, 28, 27.0, 0.14)[0] == 12
+
+
+def test_search_sets_cal_fail_out_of_range_and_follows_temperature():
+    tuning = synthetic_tuning()
+    assert not logic.band_search(tuning, 50, 27.0, 0.14)[2]
+    assert not logic.band_search(tuning, 28, 27.0, 0.0)[2]
+    assert logic.band_search(tuning, 28, -40.0, 0.14)[0] > logic.band_search(tuning, 28, 125.0, 0.14)[0]
+
+
+def test_sar_read_steps_through_the_ladder():
+    assert logic.sar_read(0.60) == pytest.approx(0.65)
+    assert logic.sar_read(1.25) == pytest.approx(0.65 + 15 * 1.2 / 31)
+    assert logic.sar_read(2.0) == pytest.approx(1.85)
+
+
+def test_tuning_table_of_the_wrong_shape_fails():
+    with pytest.raises(loop.ModelError):
+        logic.Tuning(VCTRL, {"27": synthetic_table()[:31]})
+    with pytest.raises(loop.ModelError):
+        logic.Tuning(VCTRL[::-1], {"27": synthetic_table()})
+
+
+# TRIM
+def test_trim_fit_recovers_a_known_law():
+    targets = []
+    for n in range(24, 33):
+        for band in (20 - n // 2, 23 - n // 2):
+            wanted = 3 + 0.5 * band - 1 * (n - 28)
+            targets.append((band, n, [abs(code - wanted) for code in range(16)]))
+    a, b, c = logic.fit_trim(targets)
+    for band, n, costs in targets:
+        assert costs[logic.trim_code((a, b, c), band, n)] <= 0.5
+    assert b > 0 and c < 0
+    assert logic.trim_code((20, 0, 0), 3, 28) == 15
+    assert logic.trim_code((-3, 0, 0), 3, 28) == 0
+
+
+# LOCK DETECTION
+def test_lock_after_256_clear_cycles_and_loss_on_four_in_64():
+    detector = logic.LockDetector()
+    states = [detector.update(False, 1.25) for _ in range(256)]
+    assert not states[254] and states[255]
+    for index in range(3):
+        assert detector.update(True, 1.25)
+        for _ in range(10):
+            detector.update(False, 1.25)
+    assert not detector.update(True, 1.25)
+
+
+def test_lock_lost_after_64_cycles_outside_the_limits():
+    detector = logic.LockDetector()
+    for _ in range(256):
+        detector.update(False, 1.25)
+    states = [detector.update(False, 1.81) for _ in range(64)]
+    assert states[62] and not states[63]
+    assert detector.excursions == 1
+
+
+# DETECTOR WINDOW
+def test_pe_big_window_midway_on_each_side():
+    offsets = [-200, -150, -100, -50, 0, 50, 100, 150, 200]
+    flags = [1, 1, 0, 0, 0, 0, 0, 1, 1]
+    assert pe_big_window(offsets, flags) == [125.0, 125.0]
+    assert pe_big_window(offsets, [1, 0, 0, 0, 0, 0, 1, 1, 1]) == [175.0, 75.0]
+    with pytest.raises(measure.MeasurementError):
+        pe_big_window(offsets, [0] * 9)
+
+
+# EDGE SHIFTS
+def test_train_shifts_recover_steps_on_a_creeping_ring():
+    period = 357e-12
+    count = np.arange(200)
+    edges = 1.5e-9 + count * period * (1 + 3e-4 * (1 - np.exp(-count / 80)))
+    events = [1.5e-9 + (8 + 6 * index) * period + 20e-12 for index in range(5)]
+    steps = [2e-12, -1e-12, 3e-12, -4e-12, 0.5e-12]
+    moved = edges.copy()
+    for event, step in zip(events, steps):
+        moved[edges > event + 1e-12] += step
+    positions, shifts = blocks.train_shifts(moved, events, period)
+    assert shifts == pytest.approx(steps, abs=0.05e-12)
+    assert positions[0] == pytest.approx(20e-12, abs=1e-12)
+
+
+# FITTED PARAMETERS
+def fitted():
+    curve = {"beta": 0.2, "stable_ps": 24.5, "hold_early_ps": 16.6, "hold_late_ps": 17.1, "period_ps": 357.0,
+             "position_ps": list(np.linspace(0, 357, 16, endpoint=False)),
+             "shift_ps": list(17 * np.sin(2 * np.pi * (np.linspace(0, 357, 16, endpoint=False) - 24.5) / 357))}
+    return {
+        "corner": "tt", "temperature_c": 27.0, "vctrl_v": VCTRL,
+        "band_ghz_by_temp": {"-40": synthetic_table(1.05), "27": synthetic_table(), "125": synthetic_table(0.95)},
+        "beta_by_code": [0.0] + [0.03 * code for code in range(1, 16)],
+        "beta_ratio_by_n": {"24": 0.85, "28": 1.0, "32": 1.05},
+        "realignment_curves": {"8": curve}, "window_v": [1.11, 1.39],
+        "detector": {"offset_ps": [-200, -100, -50, 0, 50, 100, 200], "charge_fc": [-8, -4, -2, 0, 2, 4, 8],
+                     "gain_c_per_s": 40e-6, "pe_big_window_ps": [125, 125]},
+    }
+
+
+def test_parameters_interpolate_beta_in_n():
+    parameters = Parameters(fitted())
+    assert parameters.beta(8, 28) == pytest.approx(0.24)
+    assert parameters.beta(8, 24) == pytest.approx(0.24 * 0.85)
+    assert parameters.beta(8, 26) == pytest.approx(0.24 * 0.925)
+    assert parameters.detector(75e-12) == pytest.approx(3e-15)
+    assert parameters.detector(-300e-12) == pytest.approx(-12e-15)
+
+
+def test_phase_step_with_and_without_realignment():
+    data = fitted()
+    band = 12
+    vctrl = Parameters(data).lock_point(band, 28)[0]
+    realigned = phase_step(data, 28, band, 8, vctrl, 5.0, 20)
+    pumped = phase_step(data, 28, band, 8, vctrl, 5.0, 20, realign=False)
+    assert realigned[1] == pytest.approx(5 * (1 - 0.24), abs=0.5)
+    assert abs(realigned[-1]) < 0.2
+    assert 4.0 < pumped[1] < 5.0
+    assert phase_step(data, 28, band, 8, vctrl, 40.0, 2)[1] < 30
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    data = fitted()
+    del data["beta_by_code"]
+    with pytest.raises(loop.ModelError):
+        Parameters(data)
+    data = fitted()
+    data["beta_by_code"] = data["beta_by_code"][:15]
+    with pytest.raises(loop.ModelError):
+        Parameters(data)
+    data = fitted()
+    data["detector"]["gain_c_per_s"] = -40e-6
+    with pytest.raises(loop.ModelError):
+        Parameters(data)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(fitted())[:-40])
+    with pytest.raises(loop.ModelError):
+        Parameters.load(path)
+    with pytest.raises(loop.ModelError):
+        Parameters.load(tmp_path / "missing.json")
+
+
+# TEMPERATURE RAMP
+def ramp_case(data, n=28, rate=2e5):
+    parameters = Parameters(data)
+    return logic.ramp(parameters.tuning, n, -40.0, 125.0, parameters.window_v, (8, 0, 0),
+                      lambda code: parameters.realignment(code, n), parameters.detector, parameters.pe_big_ps,
+                      rate=rate)
+
+
+def test_ramp_holds_lock_when_the_band_covers_the_drift():
+    found = ramp_case(fitted())
+    assert found["cycles"] == 82500
+    assert not found["cal_fail"] and found["unlocked"] == 0 and found["band_changes"] == 0
+
+
+def test_ramp_loses_lock_when_the_drift_leaves_the_limits():
+    data = fitted()
+    data["band_ghz_by_temp"]["125"] = synthetic_table(0.80)
+    found = ramp_case(data)
+    assert found["unlocked"] > 0 and found["band_changes"] >= 1
+
+
+def test_ramp_counts_every_cycle_after_cal_fail():
+    found = ramp_case(fitted(), n=50)
+    assert found["cal_fail"] and found["unlocked"] == found["cycles"]
+

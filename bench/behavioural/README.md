@@ -29,33 +29,50 @@ The models use B sources, linear controlled sources, ideal lossless lines for de
 | bias | 50 uA outputs and a 20 uA iref_cp from VCC, vbg = 1.2 V, all off with en low | |
 | level_up | outN = VCC when inN is above VDD/2 | |
 
-## Closing the loop on the stand-ins
+## Ring and divider stand-in for the split run
 
-The loop bench takes a folder of stand-ins in place of the transistor netlists, and then runs the same
-top level (`design/pll_top.spice`), the same presets and the same measurements:
+`ring_divider.spice` replaces the ring, its buffers, the prescaler, the swallow counter and both
+retiming flops in the loop bench's settling runs. It keeps the ports that the rest of the loop sees
+(isig, icc, vctrl, rl_p, rl_n and the retimed feedback fbq_p/fbq_n), so the transistor pfd, cp, lpf,
+vco_vi, vctrl_mon, bias, ref_buf, rl_pulsegen and the cml2cmos converters stay in place. It has no
+phase outputs, so the time step follows the reference path and the pump rather than the ring.
 
-```
-python3 -m bench.loop --cells bench/behavioural --band 16 --vctrl 1.25 --dir runs/loop/behavioural
-```
+The ring is a phase integrator. Its frequency is f = centre + gain (VCTRL - vnominal), where the bench
+takes centre from the loop's own open run at vnominal and the gain from two ring bench runs 10 mV either
+side of it. The retimed feedback edge follows the ring's rising crossing by `delay`, once every `ratio`
+ring cycles, with the polarity that drives fb_pfd's rising edge.
 
-The stand-ins power up from zero in every run, because their delay lines keep a history that a restart from
-node voltages loses. At the typical corner the behavioural loop gives:
+Realignment is a table, not a beta. For each pulse the stand-in projects the ring's phase to the pulse's
+centre, whose times follow from the reference (`first`, `reference`), and applies the correction that the
+ring bench measured over one whole period for a pulse centred there. The correction is spread over the
+transistor pulse on rl_p/rl_n, normalised by its weight (its area after the idle and peak levels are
+mapped to 0 and 1), and the ring's edges move only after the pulse. The stand-in therefore has the ring's
+stable point, its slope there, its hold range early and late, and its unstable point. A frequency error
+within the hold range settles at the position where the correction makes it up, and a larger one slips
+through the null every few cycles, as the transistor ring does.
 
-| Figure | Value |
-|---|---|
-| locked | 1 |
-| Phase error at the first comparison | 77.7 ps |
-| Phase error over the last 10 cycles | -20.1 ps |
-| VCTRL change over the last 10 cycles | 0.027 mV |
-| Filter charge over the first five pumped cycles, per nominal pump charge | 0.98 |
-| Net pump charge per cycle over the last 10 cycles, as on-time | -18.9 ps |
-| Reference spur | -37.0 dBc |
-| CPU time of the closed run | 57 s |
+| Parameter | Meaning | Unit |
+|---|---|---|
+| centre, vnominal, gain | Frequency at vnominal and its slope | GHz, V, GHz/V |
+| ratio | Division ratio N | |
+| delay | Rising crossing of ph0 to the retimed feedback edge | ns |
+| first, reference | Centre of the first pulse, and the reference period | ns |
+| offset | Ring phase at time zero | cycles |
+| idle, peak, weight | rl_p - rl_n at rest and at the pulse's peak, and the pulse's area | V, V, ns |
+| polarity | 1 when fbq's rising edge drives fb_pfd, -1 for its falling edge | |
+| vsig, vcc_load | Voltages at which isig and icc are held, from the power-up snapshot | V |
+| ivcc, ivdd | Supply current of the blocks that the stand-in replaces | A |
 
-The -20 ps error is the offset between the stand-ins' realignment null and their detector path. The pump
-is still integrating it at the end of the run, as the net charge shows, so the spur above is not the
-settled one.
+The line `.func correction(x)` holds a linear placeholder. The bench writes the corner's table in its
+place, as a periodic piecewise-linear function of the position in cycles after the rising crossing.
+
+The bias outputs of the blocks taken out end in a diode-connected nMOS each (sg13_hv_nmos, 4 um by 0.9 um, m = 2), like the input devices of the blocks they fed.
+The stand-in loads rl_p and rl_n only with the top level's wiring.
 
 ## Status
 
-The stand-ins still model the earlier realignment on both tails of stage 0, with a linear correction and no hold range. The loop bench with `--cells bench/behavioural` (tt, band 16, VCTRL 1.25 V) now stops at its first open run, because the stand-in ring drifts 165 ppm between the windows from 14 to 31 ns after its uic start, against the bench's 20 ppm. They must be refitted to the measured correction curve before they serve a split run.
+The stand-ins other than `ring_divider.spice` still model the earlier realignment on both tails of
+stage 0, with a linear correction and no hold range, and the loop bench no longer runs them as a whole
+loop. `tests/test_loop.py` checks the ring and divider stand-in on its own against an ideal pulse: a
+frequency error of 0.05 % settles on the curve where the correction makes it up, and one of 0.3 % slips
+through the null.

@@ -18,7 +18,7 @@ Every run, the power-up run of step 3 included, restarts from the snapshot as fo
 | Nodes | Start |
 |---|---|
 | VCTRL, C1 and the filter's internal nodes | `.ic` at the preset VCTRL |
-| pump (x_cp), bias block (x_bias, vbg), bias lines (ib_*, iref_cp), vco_vi, isig, icc | `.nodeset` at the snapshot, solved by the operating point |
+| pump (x_cp), bias block (x_bias, vbg), bias lines (ib_*, iref_cp), vco_vi, isig, icc, vctrl_mon (x_mon) and vmid | `.nodeset` at the snapshot, solved by the operating point |
 | every other node | `.ic` at the snapshot |
 
 The pump is disabled (cp_en low) and preset is low when the operating point is solved, so the dump
@@ -33,7 +33,7 @@ The bench stops with an error when either check fails.
 - vdump and vrep lie within 5 mV of VCTRL at 14 ns into each open run and 100 ps before the pump is
   enabled in the closed run.
 - The ring's frequency in three equal windows from 14 to 31 ns of each open run agrees within 20 ppm
-  before the run is used to preset VCTRL.
+  before the run is used to fit the stand-in for the split run (see the note on the split run).
 
 ## What failed
 
@@ -56,7 +56,23 @@ The bench stops with an error when either check fails.
 - With the one-polarity realignment in the ring, the open run's frequency still rose by 80 ppm between
   2 and 21 ns. In that run isig and icc moved by about 45 uV in the first 5 ns after the restart, and
   VCTRL crept 0.13 mV above C1 with a time constant of about 6 ns while the pump was disabled. That is
-  about 10 nA through R1 which the operating point does not see. Its source is not found yet. Carrying
-  VCTRL's offset from C1 over from the power-up snapshot made things worse (182 ppm), because the
-  power-up run itself leaves VCTRL 3.4 mV above C1 after 15 ns (1.7 mV after 30 ns). The
-  open run is now 32 ns long and its windows start at 14 ns, after both have settled.
+  about 10 nA through R1 which the operating point does not see. Carrying VCTRL's offset from C1 over
+  from the power-up snapshot made things worse (182 ppm), because the power-up run itself leaves VCTRL
+  3.4 mV above C1 after 15 ns (1.7 mV after 30 ns). The open run is now 32 ns long and its windows
+  start at 14 ns, after both have settled.
+- At the fast corner (band 20, VCTRL 1.2864 V) the open run still drifted by 31 ppm across its windows,
+  and by 77 ppm at another preset. The slow node is vmid, the preset voltage that vctrl_mon gives the
+  pump. With the monitor disabled vmid is held only weakly, the snapshot leaves it at 0.053 V, and the
+  pump's open preset switches leak into it from C1 and VCTRL. vmid rose by 6.9 mV, VCTRL by 0.047 mV
+  and vbg fell by 0.16 mV between 4 and 22 ns, and the ring's frequency followed. This leak is also the
+  source of the VCTRL creep above. The monitor's nodes and vmid are now solved by the operating point
+  of every restart (vmid 0.560 V at fast), and in the same 18 ns VCTRL then moves by 0.001 mV and vbg
+  not at all. The ring's own realignment bias nodes (erl, vcas and the strength switch nodes) still rise
+  by about 0.3 mV over that time with or without them solved.
+- With vmid solved the fast corner's open run still spread by 44 ppm, now up and then down (2.797659,
+  2.797782 and 2.797705 GHz). The ring's period, cycle by cycle, swung by about 100 ppm in a sawtooth
+  of 11 cycles. That is the time step and not the circuit. The step was 1/50 of the target period, the
+  ring ran 0.18 % slow, so the time grid slid by 0.09 of a step each cycle and the integration error
+  changed with it. A locked ring takes exactly 50 steps a cycle and does not see this. The open runs now
+  take 50 steps of the ring's own period, measured over the second half of the power-up run (or of the
+  target period for a second open run), with the step written to 8 digits.
