@@ -51,19 +51,19 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - serious
      - SAR read of VCTRL, the neighbour nearer the centre is chosen, only the centre window is
        accepted, loss-of-lock limits lie outside the tuning window.
-     - none yet (logic and model not built)
+     - logic bench case ``band_boundary``; model bench ramp rows at every corner
    * - R6
      - The pump path alone crossed over at about 2 MHz, pushing the combined bandwidth over 6 MHz,
        and a trim by band alone cannot hold 4 to 6 MHz for every N.
      - serious
      - Pump path cut to about 0.8 MHz (20 uA, 12 kOhm, 60 pF), strength centred on beta = 0.23, trim
        law in band and N.
-     - none yet (model not built)
+     - model bench ``jtf_bandwidth`` at every corner (trim coefficients fitted at tt so far)
    * - R7
      - A lost reference leaves lock asserted while the ring drifts.
      - serious
      - A monitor on the feedback clock clears lock and sets ref_lost.
-     - none yet (logic not built)
+     - logic bench case ``reference_lost``
    * - R8
      - Sixteen bands 5 % apart do not span the RC spread plus the extraction slow-down.
      - serious
@@ -97,22 +97,22 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - Register fields allowed N = 33 to 35, P = 0 and P below S.
      - minor
      - The register holds N, values outside 24 to 32 set cfg_error, P is coded as P - 6.
-     - none yet (logic not built)
+     - logic bench case ``ratio_illegal``
    * - R14
      - The ramp needs tuning curves at both temperature ends at every corner.
      - minor
      - The model bench runs the ring, ``vco_vi`` and pulse generator at -40, 27 and 125 C.
-     - none yet (model not built)
+     - model bench, which runs the ring bench's band table at -40, 27 and 125 C at each corner
    * - R15
      - The skew budget left no room for the standard error of a 30-sample 3 sigma.
      - minor
      - Skew budgeted at 8 ps (1.5 ps systematic, 2.1 ps sigma).
-     - none yet (skew bench not built)
+     - ``realign_skew`` (30 samples at tt)
    * - R16
      - The sampled skew row runs at typical only, while the systematic part moves with corner.
      - minor
      - A nominal skew row at every corner.
-     - none yet (skew bench not built)
+     - ``realign_skew_corners``
    * - R17
      - With realignment on, C1 takes a detector offset up with a time constant of about 400 reference
        cycles. A run of 40 cycles from a preset at N x fref looks settled while the ring still sits far
@@ -137,7 +137,7 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
        its centre window misses N x fref.
      - serious
      - The ring bench measures fmin and fmax within the VCTRL window that calibration accepts.
-     - none yet (ring bench not built)
+     - ring bench at every corner (window from the logic's codes, 1.05 to 1.45 V); model ramps count cal_fail
    * - R20
      - A reversed or dead pump passes 40 cycles of a preset loop, because realignment alone removes the
        step.
@@ -152,7 +152,7 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - serious
      - A start bit, clear after reset, latches N and the trim coefficients and runs the whole sequence.
        Clearing it returns to idle from any state. N is ignored while running.
-     - none yet (logic not built)
+     - logic bench cases ``start_cleared`` and ``reset_in_search``
    * - R22
      - Every loop run restarted from a 15 ns power-up snapshot that held the pump's unsettled internal
        nodes, so each comparison took about 35 fC out of VCTRL instead of adding 4 to 7 fC.
@@ -172,48 +172,51 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - The pump's residual charge at zero offset (0.7 fC at typical, 2 fC at slow) is nulled by a static
        offset that realignment turns into a spur near -25 dBc at slow.
      - serious
-     - Not fixed yet. The residue must stay within 0.35 fC at every corner, with the skew in the same
-       budget (R36).
-     - none yet
+     - Not fixed yet. The residue is 0.86, 1.95 and 0.02 fC at tt, slow and fast. The switches are to move
+       below the cascodes.
+     - ``pfd_cp`` testbench at every corner (residue and static-offset line); ``ref_spur``
    * - R25
      - The pulse generator's delay stages have fixed loads and bandgap tails, so ctr drifts from the
        realignment null with process, temperature and N.
      - serious
-     - Not fixed yet. ctr now comes from a dummy AND driven by the reference, because the one-polarity null
-       lies just after stage 0's crossing, and the delay stages are still to become band-loaded copies of a
-       ring stage.
-     - none yet (skew bench not built)
+     - Not fixed yet. ctr comes from a dummy AND driven by the reference, and the delay stages are still to
+       become band-loaded copies of a ring stage. The skew bench measures -19 to -31 ps at code 8.
+     - skew bench, nominal at every corner and 30 samples at tt
    * - R26
      - The top band does not reach 3.2 GHz at slow inside the VCTRL window that calibration accepts once a
        layout slows the ring.
      - serious
-     - Not fixed yet.
-     - none yet (ring bench not built)
+     - Not fixed yet. The top band at slow reaches 3.42 GHz inside the accepted window on the schematic.
+     - ring bench at every corner
    * - R27
      - The bias block's start-up stops with a time step too small at slow and starts too late for the
        loop's hand-over.
      - serious
-     - Not fixed yet.
-     - none yet; the loop bench cannot start at slow
+     - A current-mode start-up that a copy of the core current switches off. The block starts within
+       0.57 to 1.15 us at every corner and temperature end.
+     - ``bias`` testbench at every corner and three temperatures; crossing runs
    * - R28
      - Block decks fed from ideal sources and light loads hide what the loop shows.
      - serious
-     - Partly fixed. The ring bench replays the pulse that rl_pulsegen makes behind ref_buf. The other
-       decks are not reworked yet.
-     - ring bench correction curves at typical; the other decks none yet
+     - Every block testbench is driven by the blocks that drive it in the loop (or a replay of the ring's
+       recorded phases, stated in the deck) and loaded by the blocks it drives, with the top level's wire
+       loads. Bias currents come from the bias block.
+     - the block testbenches themselves; the ``pfd_cp`` testbench fed by cml2cmos and bias
    * - R29
      - The first 40-cycle transistor loop cost 2509 s of CPU at typical, and a run long enough for C1 to
        settle is out of reach.
      - serious
-     - Not built yet. The split run (behavioural settling run, then ten transistor cycles) comes with the
-       corners. The 40-cycle run now costs 1711 s, and 2289 s with its preset runs.
-     - none yet; the CPU time of each step is in the loop bench log
+     - The split run: settling runs on the transistor detector, pump and filter with a ring and divider
+       stand-in fitted at the corner, then ten transistor cycles from the settled state. It takes 1414 s of
+       CPU at tt and 1881 s at fast.
+     - loop bench at every corner, with the CPU time of each step in its log
    * - R30
      - The detector and pump give about 1.75 times their nominal gain, because the level shifter turns off
        later the longer a pulse was high.
      - serious
-     - Not fixed yet.
-     - none yet; the loop bench prints the charge per comparison
+     - Fallback only: two more inverters in the reset bring the gain to 1.14, 1.08 and 1.25 times nominal,
+       and the on-time to 457 ps at tt. The shifter without memory is not built.
+     - ``pfd_cp`` testbench charge against offset, both signs, every corner; ``pump_response``
    * - R31
      - Realignment on both of stage 0's tails held a rising and a falling crossing alike, so from a +100 ps
        step the ring settled with the wrong polarity, 157 ps from the detector's null.
@@ -226,8 +229,9 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - The dump follower sources only about half the pump current, and no deck runs the pump's enable from
        cold.
      - serious
-     - Not fixed yet.
-     - none yet
+     - The follower's tail, pair and mirror are four times wider (40 uA tail). From cold the pump settles
+       110 ns after enable at tt and 317 ns at slow. The run at fast has not finished.
+     - ``cp`` testbench enable from cold; the logic's PUMP_WAIT register
    * - R33
      - The open runs measured the ring while the bias lines still settled after a restart, so the preset
        was about 0.3 % high, more than realignment holds.
@@ -243,27 +247,30 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - The stable point was measured rather than assumed. The cross-coupled pairs latch stage 0 soon after
        each crossing, so the stable point lies 12 to 28 ps after ph0's rising crossing, and the retimer
        stays on ph0.
-     - ring bench correction curves at typical, N = 24, 28 and 32; skew bench not built
+     - ring bench correction curves at typical, N = 24, 28 and 32; skew bench at every corner
    * - R35
      - With a fixed-sign injection, swapping the pair's inputs moves the stable point half a period but
        keeps beta, so the planted fault no longer moves a model row.
      - serious
-     - The planted fault will be two strength weights swapped, aimed at the bandwidth row.
-     - none yet (model and faults not built)
+     - The planted fault swaps two strength weights (m = 4 and 8), aimed at the bandwidth row.
+     - the ``strength_weights`` fault (8.52 MHz on a patched copy at tt)
    * - R36
      - Skew, pump residue and pump mismatch add to about 32 ps of static offset, a spur near -30 dBc at the
        largest beta.
      - serious
-     - Not built yet. One budget of beta times the sum within 7 ps, printed at every corner.
-     - none yet
+     - The budget is printed on the ``pfd_cp`` testbench at every corner: 57.4, 114.1 and 14.4 ps against
+       17.6 ps. Not met at tt and slow.
+     - ``pfd_cp`` testbench at every corner
    * - R37
      - A linear behavioural stand-in has no hold range and no unstable point, so a split run cannot show a
        slip.
      - serious
-     - Not built yet. The stand-in will follow the correction measured over a whole period.
-     - none yet
+     - The stand-in follows a table of the correction over one ring period, with its hold range and unstable
+       point, and the spur is read from the last eight transistor cycles after a 2 ps settling check.
+     - loop bench at every corner; the stand-in test that slips through the null from a 0.3 % preset
    * - R38
      - Thirty mismatch samples over both polarities, several N and codes cost about 20 CPU hours.
      - serious
-     - Not built yet. Samples at one N and code from the nominal null; sweeps with nominal devices.
-     - none yet
+     - Samples at N = 28, code 8, from composed single-pulse runs; sweeps over N, codes and both polarities
+       with nominal devices. A sample costs about 190 s of CPU.
+     - skew bench log (wall and CPU time); .ci/run

@@ -26,37 +26,52 @@ divide by N = 4P + S. The HBT blocks, the pump and its filter run from VCC = 2.5
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, junction areas and
-estimated wire loads, at the typical corner (tt, 1.2 V and 2.5 V, 27 C), unless the row says otherwise. No
-figure comes from an extracted layout, and no loop model exists yet. The loop figures come from
-`python3 -m bench.loop --corner tt --cycles 40 --step 100 --band 13 --vctrl 1.2791`, the loop bench that
-`signoff run` also runs, on the netlists of this revision.
+Every figure comes from ngspice on the schematic netlists, with the kit's models, junction areas and
+estimated wire loads, or from the sampled loop model fitted to such simulations at that corner, as its row
+says. No figure comes from an extracted layout. Each row names the bench that made it. A bench name means
+`signoff sim signoff/apprel.toml BENCH --corner C`, or the same bench run by `python3 -m` with the corner
+named, on the netlists of this revision unless the row says otherwise.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Closed loop on transistors locks, N = 28, from a +100 ps step | locked: error 97 ps at the start, -18.0 ps after 40 cycles, within 0.3 ps over the last ten | locked | `loop` bench at tt |
-| The same from a -100 ps step | locked: -15.8 ps after 40 cycles | locked | `loop` bench at tt, `--step -100` |
-| Reference spur | -45.8 dBc, from the last 16 cycles, before the pump has settled the static offset | at most -33 dBc | `loop` bench at tt |
-| Power, both supplies, output buffer included | 38.4 mW | at most 45 mW | `loop` bench at tt |
-| CPU time of the 40-cycle closed transistor run | 1711 s, and 2289 s for the whole bench with its preset runs | 30 minutes a corner | `loop` bench log at tt |
-| Divider count, every N from 24 to 32 | exact at tt, slow and fast | exact | `divider` bench, every corner |
-| Ring tuning span, all bands, VCTRL 0.8 to 1.7 V | 1.54 to 4.74 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring` at tt |
-| The same at slow and at fast | 1.23 to 3.69 GHz, 1.94 to 6.15 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring`, slow and fast |
-| Realignment beta at code 8, N = 24, 28, 32 | 0.17, 0.20, 0.21 | | `bench.ring.beta` at tt |
+| Figure | tt | slow | fast | Limit | Run, source |
+|---|---|---|---|---|---|
+| Closed loop on transistors locks, N = 28, code 8 | LOOP_TT | not yet judged: the stand-in settling ends 10 ps from its null | LOOP_FAST | locked | `loop` (split run), schematic |
+| Reference spur, last 8 of 10 transistor cycles | SPUR_TT | no figure | SPUR_FAST | at most -33 dBc | `loop`, schematic |
+| Settled charge, last 10 cycles of the settling run, as on-time | SETTLED_TT | | | -2 to +2 ps (tt) | `loop`, schematic with stand-in ring |
+| Pump response, first 5 pumped cycles after +100 ps, per nominal | PUMP_TT | | | 0.5 to 2.5 (tt) | `loop` step run, schematic with stand-in ring |
+| Power, both supplies, output buffer included | POWER_TT | | | at most 45 mW | `loop`, schematic |
+| CPU time of the whole loop bench | CPU_TT | | CPU_FAST | 30 minutes a corner | `loop` log |
+| Divider count, every N from 24 to 32 | exact | exact | exact | exact | `divider`, schematic |
+| Lowest frequency, slowest band, accepted window | 1.64 GHz | 1.33 GHz | 1.99 GHz | at most 2.4 GHz | `ring`, schematic |
+| Highest frequency, fastest band, accepted window | 4.53 GHz | 3.42 GHz | 5.89 GHz | at least 3.2 GHz | `ring`, schematic |
+| Least overlap of adjacent bands, accepted window | 4.8 % | 4.2 % | 5.9 % | at least 3 % | `ring`, schematic |
+| Jitter-transfer bandwidth after trim, worst N | 5.31 MHz | not run | not run | 4 to 6 MHz | `model`, model |
+| Jitter-transfer peaking | 0.15 dB | not run | not run | at most 1 dB | `model`, model |
+| Integrated jitter, 10 kHz to 50 MHz | 7.71 ps (estimate) | not run | not run | at most 4 ps | `model`, model |
+| Temperature ramp, cycles out of lock and band changes | 0 and 0 | not run | not run | 0 and 0 | `model`, model |
+| Realignment skew at the detector, worst case | -28.1 ps | -30.7 ps | -19.2 ps (one case) | -10 to +10 ps | `skew`, schematic |
+| Logic bench failures and unknowns after reset | 0 and 0 | | | 0 and 0 | `rtl`, RTL in Icarus around a cycle model |
 
-The loop locks at the typical corner from steps of both signs. Realignment and the pump's proportional
-path together remove the step within ten cycles, and the error then rests 16 to 18 ps from the detector's
-null, where the ring sits on realignment's stable point. The pump still moves about 0.4 fC a cycle toward
-the detector's null, so C1 is not settled after 40 cycles and the spur is not the settled spur. At the slow
-corner the bias block does not start in its settling run, and at the fast corner the ring still drifts
-after a restart, so neither reaches its closed run. The whole bench takes 38 minutes of CPU at the typical
-corner, over the 30 minutes a corner that the specification allows, and a run that lets C1 settle would
-take hundreds of cycles more, so the split run must come with the corners. The design notes on one-polarity realignment, on
-starting the transistor loop and on the pump charge in the loop give the data.
+The ring figures at tt and fast come from the band tables of `python3 -m bench.ring --rows` at tt and of
+`signoff sim signoff/apprel.toml ring --corner fast`, read again with the window of 1.05 to 1.45 V that the
+logic now accepts, and the slow figures from `python3 -m bench.ring --rows --corner slow`. The model figures come
+from `python3 -m model --corner tt`, evaluated on the simulations of a `signoff sim` run at tt whose detector
+deck was rerun alone, because the detector testbench changed during that run. The skew figures at slow and
+fast come from sweeps at N = 24 and 32 with code 8 only. CI runs every bench at every corner, and its report
+(`build/signoff/apprel/`) gives the figures of the revision it ran.
 
-The plots are the lock transient of the +100 ps run (`doc/lock_transient.png`) and the ring's tuning curves
-at the typical corner (`doc/tuning_curves.png`). The datasheet is `doc/datasheet.md`. The specification's
-rows that are not built or not met are listed in `signoff/pending`, which CI prints.
+The loop locks at tt and fast in the split run. Settling runs on the transistor detector, pump, filter and
+pulse generator, with a ring and divider stand-in fitted at the corner, bring the loop to a state where the
+pump's net charge is near zero, and ten reference cycles on transistors alone start from that state. At the
+slow corner the settling does not yet converge. The static offset (skew, pump residue and mismatch) is over
+its budget at tt and slow, the skew misses its row at every corner because ctr does not track realignment's
+stable point, and the jitter estimate is dominated by flicker of vco_vi's mirror, which is common to the four
+signal tails. These are listed in `signoff/pending` with their figures. The design notes on the split run,
+the loop model, the skew bench, the band window and the pump and detector give the data, and
+`doc/crossings.md` the crossing runs.
+
+The plots are the lock transient (`doc/lock_transient.png`), the tuning curves at every corner
+(`doc/tuning_curves.png`), the jitter transfer (`doc/jitter_transfer.png`) and the phase noise by source, an
+estimate (`doc/phase_noise.png`). The datasheet is `doc/datasheet.md`.
 
 ## Running
 
@@ -65,14 +80,16 @@ contain. Only a run whose last line is SIGNOFF PASS is signed off. Today the run
 the rows in `signoff/pending` are still open.
 
 On a fresh machine with the kit and signoff installed, these two commands do all the set-up (`.ci/run` installs
-ngspice and xschem from Debian's packages where they are missing):
+ngspice, xschem and iverilog from Debian's packages where they are missing, and `make setup` installs the
+Python packages, cocotb among them):
 
 | Command | What it does |
 |---|---|
 | `make loop` | netlists every block and runs the closed loop at the typical corner, with its lock transient plot |
 | `make check` | netlists every block, runs the tests of the measurement code and the whole `signoff run` |
 
-`.ci/run` calls `make check` and then prints `signoff/pending`.
+`.ci/run` calls `make check` and then prints `signoff/pending`. `make crossings` runs the block testbenches at
+the crossing corners, outside CI, and writes `runs/crossings/results.md`.
 
 ## Layout of the repository
 
@@ -80,7 +97,10 @@ ngspice and xschem from Debian's packages where they are missing):
 |---|---|
 | `design/` | one xschem schematic per block, and `pll_top.spice`, which connects them with estimated wire loads |
 | `bench/blocks/` | block testbenches (plain ngspice decks) |
-| `bench/` | the loop bench, the ring and divider benches, and the measurement code |
+| `bench/` | the loop, ring, skew and divider benches, the crossing runs and the measurement code |
+| `bench/logic/` | the cocotb bench of the control logic, its cycle model of the analog top and the reset test |
+| `rtl/` | the control logic in SystemVerilog |
+| `model/` | the sampled loop model, its bench and its fitted parameters |
 | `bench/behavioural/` | behavioural stand-ins used to debug the loop bench before the transistors |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `doc/` | design review, design notes and plots |

@@ -1,12 +1,12 @@
 # Apprel datasheet
 
 Apprel multiplies a 100 MHz CMOS reference by N = 24 to 32 and drives a 2.4 to 3.2 GHz CML clock into a
-serializer. This sheet gives the analog top level (`pll_top`), whose control inputs are driven by the
-control logic. The logic is not built yet, so its register map is not given here.
+serializer. This sheet gives the analog top level (`pll_top`) and the control logic (`apprel_ctrl`), which
+drives its control inputs and holds the register map.
 
 Every figure names its run. "Schematic" means ngspice on the xschem netlists with the kit's models,
-junction areas and estimated wire loads. No figure comes from an extracted layout or from the loop model,
-which are not built yet.
+junction areas and estimated wire loads. "Model" means the sampled loop model fitted to schematic
+simulations at that corner. No figure comes from an extracted layout, which is not drawn yet.
 
 ## Operating conditions
 
@@ -43,18 +43,93 @@ which are not built yet.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock of the closed loop, N = 28, steps of +100 and -100 ps | locked, error -18.0 and -15.8 ps after 40 cycles | locked | `loop` bench, tt, schematic |
-| Reference spur, last 16 of 40 cycles, C1 not yet settled | -45.8 dBc | at most -33 dBc | `loop` bench, tt, schematic |
+| Lock of the closed loop, N = 28, split run | locked at tt and fast; ten transistor cycles within -9.2 to -7.3 ps at tt and +0.8 to +1.2 ps at fast; slow not yet judged | locked | `loop` bench, schematic (see the README for the run) |
+| Reference spur, last 8 of 10 transistor cycles | -34.8 dBc at tt, -34.2 dBc at fast | at most -33 dBc | `loop` bench, schematic |
 | Power, VCC and VDD, output buffer included | 38.4 mW | at most 45 mW | `loop` bench, tt, schematic |
 | Divider count, every N from 24 to 32 | exact | exact | `divider` bench, tt, slow and fast, schematic |
-| Ring frequency, slowest band at 0.8 V to fastest band at 1.7 V | 1.54 to 4.74 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring`, tt, schematic |
-| The same at slow and at fast | 1.23 to 3.69 GHz, 1.94 to 6.15 GHz | covers 2.4 to 3.2 GHz | `python3 -m bench.ring`, slow and fast, schematic |
-| KVCO, band 16 at 1.25 V | 0.58 GHz/V | | `python3 -m bench.ring`, tt, schematic |
-| Realignment strength beta at code 2, 8, 15 (N = 28) | 0.064, 0.20, 0.31 | | `bench.ring.beta`, tt, schematic |
-| Realignment hold range at code 8 (N = 28), early and late | 16.6 ps, 17.1 ps | | `bench.ring.beta`, tt, schematic |
-| Realignment stable point, code 8, ph0's rising crossing before the pulse centre | 28.1, 24.5, 22.0 ps at N = 24, 28, 32 | | `bench.ring.beta`, tt, schematic |
-| Realignment pulse width | 54.7 ps (42.0 at fast, 72.9 at slow) | | `bench/blocks/rl_pulsegen.sp`, every corner, schematic |
-| ctr against the pulse centre | -19.8 ps | | `bench/blocks/rl_pulsegen.sp`, tt, schematic |
-| Pump current, up and dn, VCTRL 0.8 to 1.7 V | 20.2 uA | 20 uA | `bench/blocks/cp.sp`, tt, schematic |
-| Detector and pump on-time at zero phase error | 282 ps | at most 300 ps | `bench/blocks/pfd.sp`, tt, schematic |
+| Ring frequency inside the accepted window (1.05 to 1.45 V), slowest to fastest band | 1.64 to 4.53 GHz at tt, 1.33 to 3.42 at slow, 1.99 to 5.89 at fast | at most 2.4, at least 3.2 GHz | `ring` bench, schematic |
+| Least overlap of adjacent bands inside the accepted window | 4.8 % at tt, 4.2 % at slow, 5.9 % at fast | at least 3 % | `ring` bench, schematic |
+| Jitter-transfer bandwidth after trim, worst of N = 24, 28, 32 | 5.31 MHz at tt | 4 to 6 MHz | `model` bench, tt, model |
+| Jitter-transfer peaking | 0.15 dB at tt | at most 1 dB | `model` bench, tt, model |
+| Integrated jitter, 10 kHz to 50 MHz (estimate) | 7.71 ps rms at tt | at most 4 ps | `model` bench, tt, model (estimate) |
+| Temperature ramp at 10 C/ms, N = 24 and 32, cycles out of lock and band changes | 0 and 0 at tt | 0 and 0 | `model` bench, tt, model |
+| Realignment skew at the detector, worst over N = 24, 32 and codes 2 to 15 | -28.1 ps at tt, -30.7 ps at slow, -19.2 ps at fast (N = 24, code 8 only) | -10 to +10 ps | `skew` bench, schematic |
+| Realignment beta at code 2, 8, 15 (N = 28) | 0.069, 0.197, 0.399 | | `model` bench fine sweep, tt, schematic |
+| Detector and pump gain per nominal 20 uA | 1.14 at tt, 1.08 at slow, 1.25 at fast | | `bench/blocks/pfd_cp.sp`, schematic |
+| Pump residue at zero offset | 0.86 fC at tt, 1.95 at slow, 0.02 at fast | at most 0.35 fC (plan) | `bench/blocks/pfd_cp.sp`, schematic |
+| Detector and pump on-time at zero phase error | 457 ps at tt | at most 300 ps (plan) | `bench/blocks/pfd_cp.sp`, tt, schematic |
+| Bias start from enable, worst of -40, 27 and 125 C | 0.93 us at tt, 1.15 us at slow, 0.76 us at fast | at most 2 us | `bench/blocks/bias.sp`, schematic |
+| Pump settled after enable from cold | 110 ns at tt, 317 ns at slow | | `bench/blocks/cp.sp`, schematic |
 | Bandgap voltage | 1.053 V | | `bench/blocks/bias.sp`, tt, schematic |
+
+The plots are the lock transient (`lock_transient.png`), the tuning curves at every corner with the accepted
+window (`tuning_curves.png`), the jitter transfer at N = 24, 28 and 32 (`jitter_transfer.png`) and the phase
+noise by source, an estimate (`phase_noise.png`), each at the corners its caption names. The crossing runs are
+in `crossings.md`.
+
+## Control logic
+
+The logic runs on the 100 MHz reference and holds the start-up sequencer, band search, strength trim, lock
+and loss-of-lock detection, a reference monitor on the feedback clock and the register block. Its ports and
+the reasons for each register value are in the design note on the logic's registers.
+
+### Registers
+
+| Address | Name | Access | Reset | Content |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0 | bit 0 start |
+| 0x1 | RATIO | rw | 28 | N |
+| 0x2 | TRIM_A | rw | 36 | a, signed, 1/8 code (reset value 4.5 codes, fitted by the loop model at tt) |
+| 0x3 | TRIM_B | rw | 0 | b, signed, 1/32 code per band |
+| 0x4 | TRIM_C | rw | 0 | c, signed, 1/32 code per unit of N - 28 |
+| 0x5 | PUMP_WAIT | rw | 25 | pump settling after cp_en, in units of 8 cycles (2.0 us) |
+| 0x6 | MONITOR_WAIT | rw | 24 | cycles from a tap change to the sample of cmp |
+| 0x7 | WINDOW_LOW | rw | 10 | lowest accepted SAR code (1.05 V) |
+| 0x8 | WINDOW_HIGH | rw | 19 | highest accepted SAR code (up to 1.45 V) |
+| 0x9 | STATUS | r | 0 | bit 0 lock, bit 1 cal_fail, bit 2 ref_lost, bit 3 cfg_error |
+| 0xA | BAND | r | 16 | band in use |
+| 0xB | STRENGTH | r | 0 | rs in use |
+| 0xC | VCTRL_CODE | r | 0 | result of the last SAR read |
+| 0xD | STATE | r | 0 | sequencer state, as numbered below |
+
+Unused addresses read 0.
+
+- Setting start latches N and the trim coefficients and runs the whole sequence. Clearing it returns the sequencer to idle from any state, with bias, monitor, pump, preset and realignment off and lock cleared. cal_fail stays set until the next start.
+- Writes to RATIO are ignored while start is set. A value outside 24 to 32 sets cfg_error, and a start written while it stands is refused (CTRL reads back 0), so nothing starts.
+- The reset values of a, b and c come from the loop model's fit at tt (a = 4.5, b = c = 0, so code 5), until it is refitted with every corner. rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 0 to 15.
+- PUMP_WAIT resets to 2.0 us. The pump settles 110 ns after enable at tt and 317 ns at slow on the cp testbench, which has not finished at fast.
+- MONITOR_WAIT covers 18 cycles of tap settling plus the two synchroniser flops, with 4 cycles to spare. The slowest tap step settles in 112, 150 and 128 ns at tt, slow and fast (vctrl_mon testbench), and in 157 ns in the crossing runs. The bench fails calibration at 16.
+- SAR code c means VCTRL between 0.65 + 0.04c and 0.69 + 0.04c V. The window registers reset to codes 10 and 19, so a band is accepted when VCTRL settles between 1.05 and 1.45 V. The window holds the largest band step (188 mV at slow) with room for adjacent bands to overlap by more than 3 % inside it.
+
+### Start-up sequence
+
+| State | Number | Outputs | Leaves after |
+|---|---|---|---|
+| IDLE | 0 | all off | start set with a legal N |
+| BIAS | 1 | bias_en, mon_en | 2048 cycles |
+| PRESET | 2 | preset | 64 cycles |
+| PUMP | 3 | preset, cp_en | 8 x PUMP_WAIT + 1 cycles |
+| STEP_PRESET | 4 | preset, cp_en, band = trial | 64 cycles |
+| STEP_RUN | 5 | cp_en | 512 cycles |
+| STEP_READ | 6 | cp_en, code from the SAR | 5-bit read, about 5 x (MONITOR_WAIT + 1) cycles |
+| FINAL_PRESET | 7 | preset, cp_en, chosen band | 64 cycles |
+| SERVICE | 8 | cp_en, rs = trim | start cleared |
+| FAIL | 9 | bias_en, mon_en, cal_fail | start cleared |
+
+Realignment stays off (rs = 0) until SERVICE. A search step is 64 + 512 + 127 = 703 cycles with the reset values, and the search takes five or six steps. The first four steps run the usual binary search over the band bits, keeping a bit when VCTRL reads below the centre tap (code 15, 1.25 V), which means the ring is too fast. The fifth step's band and its neighbour on the other side of the centre are then both read, and the one whose code lies nearer 1.25 V is chosen. When the fifth band is 0 or 31 with no neighbour on that side, it is taken alone. The chosen code must lie within WINDOW_LOW to WINDOW_HIGH, otherwise cal_fail is set and the pump is turned off.
+
+In SERVICE the monitor compares VCTRL with code 1 (0.69 V) and code 29 (1.81 V) in turn, the nearest taps outside 0.70 to 1.80 V. Lock is set after 256 consecutive cycles with pe_big clear. It is cleared, and detection starts again with the band held, when pe_big was set in four of the last 64 cycles, or when the last reading of either tap has been outside for 64 cycles.
+
+```
+cycle        0       2048   2112     2313                                  6531    6595       ~6864
+state        BIAS    PRESET PUMP     STEP_PRESET, STEP_RUN, STEP_READ x 6   FINAL   SERVICE
+bias_en  ____/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+preset   ____________/^^^^^^^^^^^^^^^^^^^^\____________/^^^\__ ... _/^^^\____/^^^^^\____________
+cp_en    ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+band     16  16  16  16  16  16  16  16 | trial of each step          | chosen, held from here
+code     15 ...............................  SAR read at the end of each run | 1, 29, 1, 29 ...
+rs       0 ..................................................................... | trim
+lock     ____________________________________________________________________________________/^^^^
+```
+
+Cycles are counted from the rise of bias_en, two cycles after the write of start, with the reset values of every register and a search of six steps. The lock edge is from the bench at the typical corner with N = 24 to 32. It comes about 270 cycles after SERVICE (256 clean cycles and the synchroniser) when the loop needs no acquisition, and later when the preset leaves VCTRL further from its final value.

@@ -41,10 +41,10 @@ Unused addresses read 0.
 
 - Setting start latches N and the trim coefficients and runs the whole sequence. Clearing it returns the sequencer to idle from any state, with bias, monitor, pump, preset and realignment off and lock cleared. cal_fail stays set until the next start.
 - Writes to RATIO are ignored while start is set. A value outside 24 to 32 sets cfg_error, and a start written while it stands is refused (CTRL reads back 0), so nothing starts.
-- The reset values of a, b and c are placeholders until the loop model fits them. rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 0 to 15.
-- The reset value of PUMP_WAIT is a placeholder until the pump's settling from cold is measured on the cp deck at every corner. The register must then hold at least that time.
-- MONITOR_WAIT covers the monitor's slowest tap settling at typical (175 ns, 18 cycles) plus the two synchroniser flops, with 4 cycles to spare. The bench fails calibration at 16.
-- SAR code c means VCTRL between 0.65 + 0.04c and 0.69 + 0.04c V. The window registers hold the centre window (1.25 V plus or minus half a band step and 40 mV). Their reset values give 1.25 V plus or minus 0.12 V, for the band step of about 0.14 V on the typical tuning curves, until the model gives the step at each corner.
+- The reset values of a, b and c come from the loop model's fit at tt (a = 4.5, b = c = 0, so code 5), until it is refitted with every corner. rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 0 to 15.
+- PUMP_WAIT resets to 2.0 us. The pump settles 110 ns after enable at tt and 317 ns at slow on the cp testbench, which has not finished at fast.
+- MONITOR_WAIT covers 18 cycles of tap settling plus the two synchroniser flops, with 4 cycles to spare. The slowest tap step settles in 112, 150 and 128 ns at tt, slow and fast (vctrl_mon testbench), and in 157 ns in the crossing runs. The bench fails calibration at 16.
+- SAR code c means VCTRL between 0.65 + 0.04c and 0.69 + 0.04c V. The window registers reset to codes 10 and 19, so a band is accepted when VCTRL settles between 1.05 and 1.45 V. The window holds the largest band step (188 mV at slow) with room for adjacent bands to overlap by more than 3 % inside it.
 
 ## Sequence
 
