@@ -57,7 +57,8 @@ SPLIT_CELLS = ["bias", "level_up", "ref_buf", "rl_pulsegen", "ring_buf", "cml_df
 STAND_IN_DRIVEN = {"isig", "icc", "fbq_p", "fbq_n"}
 SPLIT_SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "up", "dn", "rl_p", "rl_n", "fbq_p", "fbq_n", "x_cp.vdump",
                "x_cp.vrep", "x_ring.theta", "x_ring.position"]
-SPLIT_STEP = 20e-12
+# A 20 ps step stopped a settling run at tt with a time step too small in the feedback cml2cmos
+SPLIT_STEP = 17e-12
 BIAS_LOAD_AMPS = 50e-6
 STEP_CYCLES = 8
 SETTLING_CYCLES = 11

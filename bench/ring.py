@@ -141,7 +141,7 @@ PULSEGEN_CELLS = ["ref_buf", "rl_pulsegen", "ring_buf", "cml_dff", "cml2cmos", "
                   "level_up", "lpf"]
 PULSE_BEFORE = 150e-12   # recorded window around the pulse centre
 PULSE_AFTER = 400e-12
-PULSE_NUMBER = 2         # the first pulse comes out of the operating point
+PULSE_SKIP = 10e-9       # the first reference period holds the supplies' ramp and the operating point's pulse
 POSITIONS = 16
 
 
@@ -167,10 +167,10 @@ def pulse_shape(corner, folder="runs/ring/pulse"):
     spice.run(f"{title}\n{spice.header(corner)}\n{ring_cells(PULSEGEN_CELLS)}\n{body}", folder)
     data = np.loadtxt(pathlib.Path(folder) / "pulse.txt", ndmin=2)
     time, rl_p, rl_n = data[:, 0], data[:, 1], data[:, 3]
-    rises = measure.crossings(time, rl_p - rl_n, edge="rise")
-    if rises.size < PULSE_NUMBER:
-        raise spice.SimulationError(f"rl_pulsegen gave {rises.size} pulses in {folder}")
-    centre = pulse_centre(time, rl_p, rl_n, after=rises[PULSE_NUMBER - 1] - 1e-12)
+    try:
+        centre = pulse_centre(time, rl_p, rl_n, after=PULSE_SKIP)
+    except measure.MeasurementError as error:
+        raise spice.SimulationError(f"rl_pulsegen in {folder}: {error}") from None
     keep = (time >= centre - PULSE_BEFORE) & (time <= centre + PULSE_AFTER)
     return {"time": time[keep] - centre, "rl_p": rl_p[keep], "rl_n": rl_n[keep]}
 

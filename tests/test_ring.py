@@ -296,3 +296,15 @@ def test_swapped_weights_leave_a_gap():
     assert min(ring.overlaps(points, clean, window).values()) > 0
     assert ring.accepted_window(points, swapped)[:2] == pytest.approx(window, abs=0.005)
     assert min(ring.overlaps(points, swapped, window).values()) < -10
+
+
+def test_pulse_after_the_start_up_glitches():
+    time = np.linspace(0, 22e-9, 22001)
+    difference = np.full_like(time, -0.3)
+    for start, width in ((0.16e-9, 0.03e-9), (0.38e-9, 0.02e-9), (1.2e-9, 0.04e-9), (11.2e-9, 0.04e-9)):
+        difference[(time > start) & (time < start + width)] = 0.2
+    centre = ring.pulse_centre(time, difference, np.zeros_like(time), after=ring.PULSE_SKIP)
+    assert centre == pytest.approx(11.22e-9, abs=2e-12)
+    with pytest.raises(measure.MeasurementError):
+        ring.pulse_centre(time[time < 10e-9], difference[time < 10e-9], np.zeros(int((time < 10e-9).sum())),
+                          after=ring.PULSE_SKIP)
