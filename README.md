@@ -34,37 +34,39 @@ named, on the netlists of this revision unless the row says otherwise.
 
 | Figure | tt | slow | fast | Limit | Run, source |
 |---|---|---|---|---|---|
-| Closed loop on transistors locks, N = 28, code 8 | LOOP_TT | not yet judged: the stand-in settling ends 10 ps from its null | LOOP_FAST | locked | `loop` (split run), schematic |
-| Reference spur, last 8 of 10 transistor cycles | SPUR_TT | no figure | SPUR_FAST | at most -33 dBc | `loop`, schematic |
-| Settled charge, last 10 cycles of the settling run, as on-time | SETTLED_TT | | | -2 to +2 ps (tt) | `loop`, schematic with stand-in ring |
-| Pump response, first 5 pumped cycles after +100 ps, per nominal | PUMP_TT | | | 0.5 to 2.5 (tt) | `loop` step run, schematic with stand-in ring |
-| Power, both supplies, output buffer included | POWER_TT | | | at most 45 mW | `loop`, schematic |
-| CPU time of the whole loop bench | CPU_TT | | CPU_FAST | 30 minutes a corner | `loop` log |
+| Closed loop on transistors locks, N = 28, code 8 | not locked: ten transistor cycles at -33.5 ps, span 0.8 ps, N every cycle | not locked: the last eight cycles move more than 2 ps | locked at -4.1 ps, span 0.6 ps | locked, mean within 25 ps | `loop` (split run), schematic |
+| Reference spur, last 8 of 10 transistor cycles | -48.3 dBc | no figure | -39.2 dBc | at most -33 dBc | `loop`, schematic |
+| Settled charge, last 10 cycles of the settling run, as on-time | -0.23 ps | | | -2 to +2 ps (tt) | `loop`, schematic with stand-in ring |
+| Pump response, first 5 pumped cycles after +100 ps, per nominal | 1.54 | | | 0.5 to 2.5 (tt) | `loop` step run, schematic with stand-in ring |
+| Power, both supplies, output buffer included | 38.5 mW | | 46.3 mW | at most 45 mW (tt) | `loop`, schematic |
+| CPU time of the whole loop bench | 1650 s | 1581 s | 1705 s | 30 minutes a corner | `loop` log |
 | Divider count, every N from 24 to 32 | exact | exact | exact | exact | `divider`, schematic |
 | Lowest frequency, slowest band, accepted window | 1.64 GHz | 1.33 GHz | 1.99 GHz | at most 2.4 GHz | `ring`, schematic |
 | Highest frequency, fastest band, accepted window | 4.53 GHz | 3.42 GHz | 5.89 GHz | at least 3.2 GHz | `ring`, schematic |
 | Least overlap of adjacent bands, accepted window | 4.8 % | 4.2 % | 5.9 % | at least 3 % | `ring`, schematic |
-| Jitter-transfer bandwidth after trim, worst N | 5.31 MHz | not run | not run | 4 to 6 MHz | `model`, model |
-| Jitter-transfer peaking | 0.15 dB | not run | not run | at most 1 dB | `model`, model |
-| Integrated jitter, 10 kHz to 50 MHz | 7.71 ps (estimate) | not run | not run | at most 4 ps | `model`, model |
-| Temperature ramp, cycles out of lock and band changes | 0 and 0 | not run | not run | 0 and 0 | `model`, model |
-| Realignment skew at the detector, worst case | -28.1 ps | -30.7 ps | -19.2 ps (one case) | -10 to +10 ps | `skew`, schematic |
+| Jitter-transfer bandwidth after trim, worst N | 5.31 MHz (earlier run) | bench stops | bench stops | 4 to 6 MHz | `model`, model |
+| Jitter-transfer peaking | 0.15 dB (earlier run) | bench stops | bench stops | at most 1 dB | `model`, model |
+| Integrated jitter, 10 kHz to 50 MHz | 7.71 ps (estimate, earlier run) | bench stops | bench stops | at most 4 ps | `model`, model |
+| Temperature ramp, cycles out of lock and band changes | 0 and 0 (earlier run) | bench stops | bench stops | 0 and 0 | `model`, model |
+| Realignment skew at the detector, worst case | -28.1 ps | -30.7 ps (earlier sweep, N = 24, code 8) | -19.2 ps (earlier sweep, one case) | -10 to +10 ps | `skew`, schematic |
 | Logic bench failures and unknowns after reset | 0 and 0 | | | 0 and 0 | `rtl`, RTL in Icarus around a cycle model |
 
-The ring figures at tt and fast come from the band tables of `python3 -m bench.ring --rows` at tt and of
-`signoff sim signoff/apprel.toml ring --corner fast`, read again with the window of 1.05 to 1.45 V that the
-logic now accepts, and the slow figures from `python3 -m bench.ring --rows --corner slow`. The model figures come
-from `python3 -m model --corner tt`, evaluated on the simulations of a `signoff sim` run at tt whose detector
-deck was rerun alone, because the detector testbench changed during that run. The skew figures at slow and
-fast come from sweeps at N = 24 and 32 with code 8 only. CI runs every bench at every corner, and its report
-(`build/signoff/apprel/`) gives the figures of the revision it ran.
+The loop figures come from `signoff sim signoff/apprel.toml loop --corner C` on this revision. The ring,
+divider, logic and skew figures at tt come from the `signoff run` of CI on the revision before it, which
+differs only in the loop bench's settling step and the pulse taken for the model. The skew figures marked
+earlier come from sweeps of the skew bench before the detector's reset changed, because the skew bench's
+settling runs at slow and fast now stop in the feedback converter. The model figures come from an earlier
+`python3 -m model --corner tt` on the pulse and detector testbenches of that time. On this revision's
+testbenches the model bench stops at every corner, so the model rows are not measured.
 
-The loop locks at tt and fast in the split run. Settling runs on the transistor detector, pump, filter and
-pulse generator, with a ring and divider stand-in fitted at the corner, bring the loop to a state where the
-pump's net charge is near zero, and ten reference cycles on transistors alone start from that state. At the
-slow corner the settling does not yet converge. The static offset (skew, pump residue and mismatch) is over
-its budget at tt and slow, the skew misses its row at every corner because ctr does not track realignment's
-stable point, and the jitter estimate is dominated by flicker of vco_vi's mirror, which is common to the four
+The split run brings the loop to a state where the pump's net charge is near zero, with settling runs on the
+transistor detector, pump, filter and pulse generator and a ring and divider stand-in fitted at the corner, and
+ten reference cycles on transistors alone then start from that state. The loop locks at fast. At tt it holds N
+cycles in every reference cycle with the right correction, but it rests 33.5 ps from the detector's null,
+beyond the 25 ps that lock allows, because the pump's residue at zero offset grew with the detector's longer
+reset. At slow the settling does not converge. The static offset (skew, pump residue and mismatch) is over its
+budget at tt and slow, the skew misses its row at every corner because ctr does not track realignment's stable
+point, and the earlier jitter estimate is dominated by flicker of vco_vi's mirror, which is common to the four
 signal tails. These are listed in `signoff/pending` with their figures. The design notes on the split run,
 the loop model, the skew bench, the band window and the pump and detector give the data, and
 `doc/crossings.md` the crossing runs.

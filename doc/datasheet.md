@@ -43,15 +43,15 @@ simulations at that corner. No figure comes from an extracted layout, which is n
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock of the closed loop, N = 28, split run | locked at tt and fast; ten transistor cycles within -9.2 to -7.3 ps at tt and +0.8 to +1.2 ps at fast; slow not yet judged | locked | `loop` bench, schematic (see the README for the run) |
-| Reference spur, last 8 of 10 transistor cycles | -34.8 dBc at tt, -34.2 dBc at fast | at most -33 dBc | `loop` bench, schematic |
-| Power, VCC and VDD, output buffer included | 38.4 mW | at most 45 mW | `loop` bench, tt, schematic |
+| Lock of the closed loop, N = 28, split run | locked at fast (-4.1 ps); at tt N every cycle but resting at -33.5 ps, beyond the 25 ps lock test; slow does not settle | locked | `loop` bench, schematic |
+| Reference spur, last 8 of 10 transistor cycles | -48.3 dBc at tt, -39.2 dBc at fast | at most -33 dBc | `loop` bench, schematic |
+| Power, VCC and VDD, output buffer included | 38.5 mW | at most 45 mW | `loop` bench, tt, schematic |
 | Divider count, every N from 24 to 32 | exact | exact | `divider` bench, tt, slow and fast, schematic |
 | Ring frequency inside the accepted window (1.05 to 1.45 V), slowest to fastest band | 1.64 to 4.53 GHz at tt, 1.33 to 3.42 at slow, 1.99 to 5.89 at fast | at most 2.4, at least 3.2 GHz | `ring` bench, schematic |
 | Least overlap of adjacent bands inside the accepted window | 4.8 % at tt, 4.2 % at slow, 5.9 % at fast | at least 3 % | `ring` bench, schematic |
-| Jitter-transfer bandwidth after trim, worst of N = 24, 28, 32 | 5.31 MHz at tt | 4 to 6 MHz | `model` bench, tt, model |
+| Jitter-transfer bandwidth after trim, worst of N = 24, 28, 32 | 5.31 MHz at tt, from an earlier run (the bench now stops) | 4 to 6 MHz | `model` bench, tt, model |
 | Jitter-transfer peaking | 0.15 dB at tt | at most 1 dB | `model` bench, tt, model |
-| Integrated jitter, 10 kHz to 50 MHz (estimate) | 7.71 ps rms at tt | at most 4 ps | `model` bench, tt, model (estimate) |
+| Integrated jitter, 10 kHz to 50 MHz (estimate) | 7.71 ps rms at tt, from an earlier run | at most 4 ps | `model` bench, tt, model (estimate) |
 | Temperature ramp at 10 C/ms, N = 24 and 32, cycles out of lock and band changes | 0 and 0 at tt | 0 and 0 | `model` bench, tt, model |
 | Realignment skew at the detector, worst over N = 24, 32 and codes 2 to 15 | -28.1 ps at tt, -30.7 ps at slow, -19.2 ps at fast (N = 24, code 8 only) | -10 to +10 ps | `skew` bench, schematic |
 | Realignment beta at code 2, 8, 15 (N = 28) | 0.069, 0.197, 0.399 | | `model` bench fine sweep, tt, schematic |
