@@ -71,7 +71,8 @@ signal tails. These are listed in `signoff/pending` with their figures. The desi
 the loop model, the skew bench, the band window and the pump and detector give the data, and
 `doc/crossings.md` the crossing runs.
 
-The plots are the lock transient (`doc/lock_transient.png`), the tuning curves at every corner
+The plots are the lock transient of the earlier 40-cycle transistor run at tt (`doc/lock_transient.png`; the
+split run has no plot yet), the tuning curves at every corner
 (`doc/tuning_curves.png`), the jitter transfer (`doc/jitter_transfer.png`) and the phase noise by source, an
 estimate (`doc/phase_noise.png`). The datasheet is `doc/datasheet.md`.
 

@@ -62,7 +62,7 @@ simulations at that corner. No figure comes from an extracted layout, which is n
 | Pump settled after enable from cold | 110 ns at tt, 317 ns at slow | | `bench/blocks/cp.sp`, schematic |
 | Bandgap voltage | 1.053 V | | `bench/blocks/bias.sp`, tt, schematic |
 
-The plots are the lock transient (`lock_transient.png`), the tuning curves at every corner with the accepted
+The plots are the lock transient of the earlier 40-cycle transistor run at tt (`lock_transient.png`), the tuning curves at every corner with the accepted
 window (`tuning_curves.png`), the jitter transfer at N = 24, 28 and 32 (`jitter_transfer.png`) and the phase
 noise by source, an estimate (`phase_noise.png`), each at the corners its caption names. The crossing runs are
 in `crossings.md`.
