@@ -73,8 +73,8 @@ the loop model, the skew bench, the band window and the pump and detector give t
 
 The plots are the lock transient of the earlier 40-cycle transistor run at tt (`doc/lock_transient.png`; the
 split run has no plot yet), the tuning curves at every corner
-(`doc/tuning_curves.png`), the jitter transfer (`doc/jitter_transfer.png`) and the phase noise by source, an
-estimate (`doc/phase_noise.png`). The datasheet is `doc/datasheet.md`.
+(`doc/tuning_curves.png`), and the jitter transfer (`doc/jitter_transfer.png`) and phase noise by source, an
+estimate (`doc/phase_noise.png`), both from the earlier model run at tt. The datasheet is `doc/datasheet.md`.
 
 ## Running
 
