@@ -16,11 +16,11 @@ TOLERANCE = 0.05  # input cycles
 
 
 def deck(n_div, fin):
-    """The divider deck set to one N and input frequency, long enough for five terminal counts."""
+    """The divider deck set to one N and input frequency, long enough for four terminal counts after 4 ns."""
     if not 24 <= n_div <= 32:
         raise ValueError(f"N = {n_div} is outside 24 to 32")
     text = DECK.read_text()
-    stop = 6.0 * n_div / fin + 2e-9
+    stop = 4.5 * n_div / fin + 5e-9
     for name, value in (("fin", f"{fin:g}"), ("n_div", str(n_div)), ("tstop", f"{stop * 1e9:.1f}n")):
         text, found = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
         if found != 1:

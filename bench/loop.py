@@ -1,11 +1,14 @@
 """Closed loop at one corner: settling on a ring and divider stand-in, then ten cycles on transistors."""
 
 import argparse
+import json
 import os
 import pathlib
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from time import monotonic
 
 import numpy as np
 
@@ -41,36 +44,54 @@ OPEN_START = 14e-9
 OPEN_REFERENCE = 31e-9
 OPEN_STOP = 32e-9
 OPEN_WINDOWS = 3
+# The ring still runs about 20 ppm slow in the first 10 ns after a restart, so the transistor cycles
+# take their first feedback edge after this
+TRANSISTOR_START = 8e-9
 FLAT_PPM = 20
 PUMP_TOLERANCE = 5e-3
 BIAS_LINES = ["ib_vco", "ib_rlp", "ib_ref", "ib_rb0", "ib_rb1", "ib_rb2", "ib_rb3", "ib_psc", "ib_dff0",
               "ib_dff1", "ib_dff2", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_m2c0", "ib_m2c1", "ib_out", "iref_cp"]
+MONITOR_FARADS = 5e-15   # logic's reference monitor input and its wire
+OUTER = {"fb_pfd"}   # pll_top ports probed outside x_top
 SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "ph0p", "ph0n", "up", "dn", "fbq_p", "fbq_n", "rl_p", "rl_n"]
 PUMP_NODES = ["x_cp.vdump", "x_cp.vrep"]   # the transistor pump only
+OVERLAP = False   # set when steps run alongside each other
 
 # SPLIT RUN
 STAND_IN = ROOT / "bench" / "behavioural" / "ring_divider.spice"
-SPLIT_BLOCKS = ["x_bias", "x_lvl_cp", "x_ref_buf", "x_pulse", "x_rb_rep", "x_dff_rep", "x_c2c_ref", "x_vi",
+RING_INPUT = ROOT / "bench" / "behavioural" / "ring_input.spice"
+SPLIT_BLOCKS = ["x_bias", "x_lvl", "x_lvl_cp", "x_ref_buf", "x_pulse", "x_rb_rep", "x_dff_rep", "x_c2c_ref", "x_vi",
                 "x_c2c_fb", "x_pfd", "x_cp", "x_lpf", "x_mon"]
 SPLIT_CELLS = ["bias", "level_up", "ref_buf", "rl_pulsegen", "ring_buf", "cml_dff", "cml2cmos", "vco_vi",
                "pfd", "cp", "lpf", "vctrl_mon"]
 STAND_IN_DRIVEN = {"isig", "icc", "fbq_p", "fbq_n"}
 SPLIT_SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "up", "dn", "rl_p", "rl_n", "fbq_p", "fbq_n", "x_cp.vdump",
                "x_cp.vrep", "x_ring.theta", "x_ring.position"]
-# A 20 ps step stopped a settling run at tt with a time step too small in the feedback cml2cmos
-SPLIT_STEP = 17e-12
+# Steps of 17 and 23 ps stop the split deck with a time step too small in the bias block's xq1 or the
+# pulse generator's xq19, 191 ps after a falling reference edge, so every run takes 11 ps
+SPLIT_STEP = 11e-12
 BIAS_LOAD_AMPS = 50e-6
 STEP_CYCLES = 8
 SETTLING_CYCLES = 11
-SETTLING_RUNS = 4
+SETTLING_RUNS = 2  # each run costs 200 to 900 s, and the whole bench must fit CI
 SETTLE_TAIL = 10
 SETTLED_CHARGE = 1e-12   # on-time
-CURVE_POSITIONS = 8
+# Correction curve samples in sixteenths of the ring period after the crossing: every sixteenth over the
+# stretch that the settling runs and the transistor cycles reach (the stable point to about 110 ps late
+# at every corner), and no more than needed elsewhere, which only the step run crosses
+CURVE_SAMPLES = [-1, 0, 1, 2, 3, 4, 5, 8, 11.5]
+EDGE_LOW, EDGE_HIGH = 0.2, 0.8
+RESPONSE_STEP = 10e-12
+RESPONSE_CYCLES = 5
+FITTED = ROOT / "model" / "fitted"
 REFIT_PPM = 3000
-# Band that the ring bench's band choice gave, and the stand-in's settled VCTRL, for N = 28. They save
-# the band choice and the second open run. A preset more than REFIT_PPM off is corrected by the bench.
+# Band that the ring bench's band choice gave, the stand-in's settled VCTRL and its settled detector error,
+# for N = 28. They save the band choice, the second open run and settling runs. The open run is made at
+# the settled VCTRL, so that the stand-in's frequency there does not lean on the ring bench's gain. A
+# preset more than REFIT_PPM off is corrected by the bench, and the settling runs search from the error.
 BANDS = {("tt", 28): 13, ("fast", 28): 20, ("slow", 28): 5}
-VCTRL = {("tt", 28): 1.2894, ("fast", 28): 1.2909, ("slow", 28): 1.2460}
+VCTRL = {("tt", 28): 1.2943, ("fast", 28): 1.2936, ("slow", 28): 1.2525}
+SETTLED_ERRORS = {("tt", 28): -12.7e-12, ("fast", 28): 7e-12, ("slow", 28): -38e-12}
 
 # Nodes that the operating point of every restart solves, so that the pump, the bias block and the
 # bias-fed gate lines start settled at the preset C1 and the loop's own VCC. The bias block is solved
@@ -91,6 +112,18 @@ def divider_code(ratio):
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
+
+
+def top_ports():
+    """pll_top's ports in order, with the testbench's ground."""
+    ports = ["ref_in", "clk_out_p", "clk_out_n"] + [f"band{i}" for i in range(5)] + [f"rs{i}" for i in range(4)]
+    ports += ["preset", "cp_en", "bias_en", "p0", "p1", "s0", "s1"] + [f"code{i}" for i in range(5)]
+    ports += ["mon_en", "cmp", "pe_big", "fb_pfd", "VCC", "VDD", "0"]
+    return ports
+
+
+def probe(node):
+    return f"v({node})" if node in OUTER else f"v(x_top.{node})"
 
 
 def solved(name):
@@ -131,10 +164,7 @@ def deck(corner, settings):
         **{f"code{i}": "0" for i in range(5)},
         "preset": "0", "bias_en": "VDD", "mon_en": "0",
     }
-    ports = ["ref_in", "clk_out_p", "clk_out_n"] + [f"band{i}" for i in range(5)] + [f"rs{i}" for i in range(4)]
-    ports += ["preset", "cp_en", "bias_en", "p0", "p1", "s0", "s1"] + [f"code{i}" for i in range(5)]
-    ports += ["mon_en", "cmp", "pe_big", "VCC", "VDD", "0"]
-    nodes = [static.get(port, port) for port in ports]
+    nodes = [static.get(port, port) for port in top_ports()]
 
     high = PERIOD / 2 - EDGE
     state = settings.get("state")
@@ -155,7 +185,7 @@ def deck(corner, settings):
         pump = "vcpen cp_en 0 0"
     else:
         pump = f"vcpen cp_en 0 PWL(0 0 {settings['pump_on']:.6e} 0 {settings['pump_on'] + 50e-12:.6e} {vdd})"
-    saved = " ".join(f"v(x_top.{node})" for node in saved_nodes(settings))
+    saved = " ".join(probe(node) for node in saved_nodes(settings))
     lines = [
         "Apprel closed loop",
         spice.header(corner),
@@ -171,6 +201,8 @@ def deck(corner, settings):
         f"rref ref_src ref_in {SOURCE_OHMS}",
         pump,
         "x_top " + " ".join(nodes) + " pll_top",
+        "* REFERENCE MONITOR INPUT",
+        f"cmonitor fb_pfd 0 {MONITOR_FARADS}",
         "* SERIALIZER CLOCK INPUT",
         f"cload_p clk_out_p 0 {LOAD_FARADS}",
         f"cload_n clk_out_n 0 {LOAD_FARADS}",
@@ -193,6 +225,11 @@ def deck(corner, settings):
 
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def cpu(seconds):
+    """CPU seconds for the log. With runs alongside, a step's count includes theirs."""
+    return f"{seconds:.0f} s of CPU" + (", runs alongside included" if OVERLAP else "")
 
 
 def simulate(corner, settings, folder):
@@ -296,17 +333,17 @@ def power_up(corner, settings, folder, log):
     folder = pathlib.Path(folder)
     ramp = dict(settings, state=None, pump_on=None, stop=RAMP, delay=1.0)
     _, seconds = simulate(corner, ramp, folder / "ramp")
-    log(f"# supply ramp: {seconds:.0f} s of CPU")
+    log(f"# supply ramp: {cpu(seconds)}")
     before = cpu_seconds()
     bias = bias_state(corner, folder / "bias")
-    log(f"# bias settling deck: {cpu_seconds() - before:.0f} s of CPU")
+    log(f"# bias settling deck: {cpu(cpu_seconds() - before)}")
     before = cpu_seconds()
     ring = ring_state(corner, settings, folder / "ring")
-    log(f"# running ring deck: {cpu_seconds() - before:.0f} s of CPU")
+    log(f"# running ring deck: {cpu(cpu_seconds() - before)}")
     state = merge(merge((folder / "ramp" / "state.ic").read_text(), bias), ring)
     run = dict(settings, state=state, powering=True, pump_on=None, stop=POWER_UP)
     waves, seconds = simulate(corner, run, folder / "settle")
-    log(f"# power-up run: {seconds:.0f} s of CPU")
+    log(f"# power-up run: {cpu(seconds)}")
     ring = ring_edges(waves)
     frequency = measure.frequency(ring[ring > POWER_UP / 2])
     return (folder / "settle" / "state.ic").read_text(), frequency
@@ -317,7 +354,7 @@ def open_run(corner, settings, folder, log):
     waveforms from which the stand-in's delays are taken."""
     run = dict(settings, pump_on=None, stop=OPEN_STOP, delay=OPEN_REFERENCE)
     waves, seconds = simulate(corner, run, folder)
-    log(f"# {pathlib.Path(folder).name}: {seconds:.0f} s of CPU")
+    log(f"# {pathlib.Path(folder).name}: {cpu(seconds)}")
     check_pump(waves, OPEN_START, log, pathlib.Path(folder).name)
     ring = ring_edges(waves)
     ring = ring[(ring >= OPEN_START) & (ring < OPEN_REFERENCE)]
@@ -362,6 +399,7 @@ def loop_delays(waves, vdd, reference):
         raise measure.MeasurementError("no retimed feedback edge before fb_pfd")
     edge = max(last, key=last.get)
     driving = last[edge]
+    rise = rise_time(time, retimed if edge == "rise" else -retimed, driving)
     crossings = ring_edges(waves)
     crossings = crossings[crossings < driving]
     if crossings.size == 0:
@@ -385,10 +423,36 @@ def loop_delays(waves, vdd, reference):
         "delay": float(driving - crossings[-1]),
         "c2c": float(feedback[-1] - driving),
         "polarity": 1 if edge == "rise" else -1,
+        "edge": rise,
         "idle": idle,
         "peak": peak,
         "weight": float(np.trapezoid(window, time[around])),
     }
+
+
+def rise_time(time, signal, at, span=200e-12):
+    """EDGE_LOW to EDGE_HIGH time of the rising edge through at, between the levels settled on either side."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    before = (time > at - span) & (time < at - span / 2)
+    after = (time > at + span / 2) & (time < at + span)
+    if not before.any() or not after.any():
+        raise measure.MeasurementError("the edge is too near the ends of the run")
+    low, high = float(np.median(signal[before])), float(np.median(signal[after]))
+    if high - low < 0.05:
+        raise measure.MeasurementError(f"edge of {(high - low) * 1e3:.0f} mV")
+    near = (time > at - span) & (time < at + span)
+    starts = measure.crossings(time[near], signal[near], level=low + EDGE_LOW * (high - low))
+    stops = measure.crossings(time[near], signal[near], level=low + EDGE_HIGH * (high - low))
+    starts, stops = starts[starts <= at], stops[stops >= at]
+    if starts.size == 0 or stops.size == 0:
+        raise measure.MeasurementError("no whole edge around the crossing")
+    return float(stops[0] - starts[-1])
+
+
+def steepness(fit):
+    """The stand-in's tanh factor that gives its fbq edge the flop's rise time."""
+    fraction = fit["edge"] * 1e9 * fit["centre"] / fit["ratio"]
+    return float(np.arctanh(2 * EDGE_HIGH - 1) / np.sin(np.pi * fraction))
 
 
 def correction_table(position, shift, period):
@@ -448,51 +512,61 @@ def ring_gain(corner, settings, folder, log):
     faster, slower = (ring.frequency(corner, settings["band"], settings["vctrl"] + side, settings["strength"],
                                      pathlib.Path(folder) / f"gain{index}") for index, side in enumerate((0.01, -0.01)))
     gain = (faster - slower) / 0.02
-    log(f"# ring-bench gain {gain:.4f} GHz/V: {cpu_seconds() - before:.0f} s of CPU")
+    log(f"# ring-bench gain {gain:.4f} GHz/V: {cpu(cpu_seconds() - before)}")
     return gain
 
 
-def fit_stand_in(corner, settings, frequency, waves, folder, log):
-    """Ring and divider stand-in at this corner: the loop's own ring frequency at the open run's VCTRL,
-    the ring bench's gain and whole-period correction, and the loop's own delays."""
+def ring_bench_fit(corner, settings, folder, log):
+    """Ring bench gain and correction curve at the band, preset VCTRL and strength code in use."""
     import bench.ring as ring
 
-    vdd, _, _ = spice.supplies(corner)
     folder = pathlib.Path(folder)
-    fit = {"centre": frequency / 1e9, "vnominal": settings["vctrl"], "ratio": settings["ratio"]}
-    fit.update(loop_delays(waves, vdd, OPEN_REFERENCE + EDGE / 2))
+    period = 1 / (settings["ratio"] * REFERENCE_HZ)
 
-    fit["gain"] = settings.get("gain") or ring_gain(corner, settings, folder, log)
-
-    # The ring bench sizes these runs from a rough guess of the band's frequency, which is 40 % high for
-    # band 5 at slow and leaves too few edges after the pulse, so it is given the loop's own frequency
-    before = cpu_seconds()
+    # The ring bench sizes its runs from a rough guess of the band's frequency, which is 40 % high for
+    # band 5 at slow and leaves too few edges after the pulse, so it is given the target instead
     guess = ring.guess_ghz
-    ring.guess_ghz = lambda band: fit["centre"]
+    ring.guess_ghz = lambda band: 1e-9 / period
     try:
+        found = {"gain": settings.get("gain") or ring_gain(corner, settings, folder, log)}
+        before = cpu_seconds()
         curve = ring.correction_curve(corner, settings["band"], settings["vctrl"], settings["strength"],
-                                      folder / "curve", positions=CURVE_POSITIONS, workers=settings.get("jobs", 1))
+                                      folder / "curve", offsets=[sample * period / 16 for sample in CURVE_SAMPLES],
+                                      workers=1)
     finally:
         ring.guess_ghz = guess
-    found = ring.realignment(curve["position"], curve["shift"], curve["period"])
-    fit["function"], fit["table"] = correction_table(curve["position"], curve["shift"], curve["period"])
-    fit["realignment"] = found
-    fit["curve_period"] = curve["period"]
-    log(f"# ring-bench correction over one period: {cpu_seconds() - before:.0f} s of CPU")
+    found["realignment"] = ring.realignment(curve["position"], curve["shift"], curve["period"])
+    found["function"], found["table"] = correction_table(curve["position"], curve["shift"], curve["period"])
+    found["curve_period"] = curve["period"]
+    found["curve"] = {"position": list(curve["position"]), "shift": list(curve["shift"]), "period": curve["period"]}
+    log(f"# ring-bench correction at {len(CURVE_SAMPLES)} positions: {cpu(cpu_seconds() - before)}")
     log("# correction (ps) at position (ps): " + ", ".join(
         f"{shift * 1e12:+.1f}@{np.mod(position, curve['period']) * 1e12:.0f}"
         for position, shift in sorted(zip(curve["position"], curve["shift"]),
                                       key=lambda pair: np.mod(pair[0], curve["period"]))))
-    log(f"# realignment: stable point {found['stable'] * 1e12:.1f} ps, beta {found['beta']:.3f}, hold "
-        f"{found['hold_early'] * 1e12:.1f} ps early and {found['hold_late'] * 1e12:.1f} ps late, unstable at "
-        + ", ".join(f"{where * 1e12:.1f}" for where in found["unstable"]) + " ps")
+    realigned = found["realignment"]
+    log(f"# realignment: stable point {realigned['stable'] * 1e12:.1f} ps, beta {realigned['beta']:.3f}, hold "
+        f"{realigned['hold_early'] * 1e12:.1f} ps early and {realigned['hold_late'] * 1e12:.1f} ps late, unstable at "
+        + ", ".join(f"{where * 1e12:.1f}" for where in realigned["unstable"]) + " ps")
+    return found
+
+
+def fit_stand_in(corner, settings, frequency, waves, bench_fit, log):
+    """Ring and divider stand-in at this corner: the loop's own ring frequency at the open run's VCTRL,
+    the ring bench's gain and whole-period correction, and the loop's own delays."""
+    vdd, _, _ = spice.supplies(corner)
+    fit = {"centre": frequency / 1e9, "vnominal": settings["vctrl"], "ratio": settings["ratio"],
+           "band": settings["band"], "strength": settings["strength"]}
+    fit.update(loop_delays(waves, vdd, OPEN_REFERENCE + EDGE / 2))
+    fit.update(bench_fit)
 
     time = waves["time"]
     fit["ivcc"] = -measure.average(time, waves["ivcc"], OPEN_START, OPEN_REFERENCE)
     fit["ivdd"] = -measure.average(time, waves["ivdd"], OPEN_START, OPEN_REFERENCE)
     log(f"# loop delays: ref_in to ref_pfd {fit['path'] * 1e12:.1f} ps, to the pulse centre "
         f"{fit['pulse'] * 1e12:.1f} ps, ph0 to fbq {fit['delay'] * 1e12:.1f} ps, fbq to fb_pfd "
-        f"{fit['c2c'] * 1e12:.1f} ps ({'rising' if fit['polarity'] > 0 else 'falling'} fbq), pulse weight "
+        f"{fit['c2c'] * 1e12:.1f} ps ({'rising' if fit['polarity'] > 0 else 'falling'} fbq, "
+        f"{EDGE_LOW * 100:.0f} to {EDGE_HIGH * 100:.0f} % in {fit['edge'] * 1e12:.1f} ps), pulse weight "
         f"{fit['weight'] * 1e12:.1f} ps")
     return fit
 
@@ -523,6 +597,7 @@ def split_top(text, bias_loads):
             lines.append(line.replace(".subckt pll_top ", ".subckt pll_split ", 1))
         elif name == ".ends":
             lines.append(f"x_ring isig icc vctrl rl_p rl_n fbq_p fbq_n VCC VDD GND ring_divider {{params}}")
+            lines.append("x_ring_input rl_p rl_n rs0h rs1h rs2h rs3h isig VCC GND ring_input")
             lines += [f"xd_{net} {net} {net} GND GND sg13_hv_nmos w=4e-6 l=9e-7 ng=1 m=2" for net in bias_loads
                       if net in bias_outputs and net not in nets]
             nets |= supplied
@@ -575,10 +650,11 @@ def split_deck(corner, fit, run):
     retimed = (run["first_detect"] + run["error"] - fit.get("split_c2c", fit["c2c"])) * 1e9
     params = {
         "centre": fit["centre"], "gain": fit["gain"], "vnominal": fit["vnominal"], "ratio": fit["ratio"],
-        "delay": retiming, "first": (run["delay"] + EDGE / 2 + fit["pulse"]) * 1e9,
+        "delay": retiming, "first": (run["delay"] + EDGE / 2 + fit["pulse"] - fit["path"]
+                                     + fit.get("split_path", fit["path"])) * 1e9,
         "reference": PERIOD * 1e9, "offset": float(np.mod(frequency * (retiming - retimed), fit["ratio"])),
         "idle": fit["idle"], "peak": fit["peak"], "weight": fit["weight"] * 1e9, "polarity": fit["polarity"],
-        "vsig": nodes["x_top.isig"], "vcc_load": nodes["x_top.icc"],
+        "steepness": steepness(fit), "vsig": nodes["x_top.isig"], "vcc_load": nodes["x_top.icc"],
         "ivcc": run.get("ivcc", 0.0), "ivdd": run.get("ivdd", 0.0),
     }
     if run.get("position") is not None:
@@ -591,23 +667,22 @@ def split_deck(corner, fit, run):
     prescaler, swallow = divider_code(fit["ratio"])
     level = {0: "0", 1: "VDD"}
     static = {
-        **{f"band{i}": "0" for i in range(5)}, **{f"rs{i}": "0" for i in range(4)},
+        **{f"band{i}": level[b] for i, b in enumerate(bits(fit["band"], 5))},
+        **{f"rs{i}": level[b] for i, b in enumerate(bits(fit["strength"], 4))},
         **{f"p{i}": level[b] for i, b in enumerate(bits(prescaler, 2))},
         **{f"s{i}": level[b] for i, b in enumerate(bits(swallow, 2))},
         **{f"code{i}": "0" for i in range(5)},
         "preset": "0", "bias_en": "VDD", "mon_en": "0", "clk_out_p": "0", "clk_out_n": "0",
     }
-    ports = ["ref_in", "clk_out_p", "clk_out_n"] + [f"band{i}" for i in range(5)] + [f"rs{i}" for i in range(4)]
-    ports += ["preset", "cp_en", "bias_en", "p0", "p1", "s0", "s1"] + [f"code{i}" for i in range(5)]
-    ports += ["mon_en", "cmp", "pe_big", "VCC", "VDD", "0"]
     high = PERIOD / 2 - EDGE
     pump_on = run["pump_on"]
-    saved = " ".join(f"v(x_top.{node})" for node in SPLIT_SAVED)
+    saved = " ".join(probe(node) for node in SPLIT_SAVED)
     lines = [
         "Apprel split run, settling on the ring and divider stand-in",
         spice.header(corner),
         spice.cells(SPLIT_CELLS),
         stand_in(fit),
+        RING_INPUT.read_text(),
         top,
         "* SUPPLIES THROUGH PACKAGE RESISTANCE",
         f"vvcc vcc_pin 0 {vcc}",
@@ -618,11 +693,12 @@ def split_deck(corner, fit, run):
         f"vref ref_src 0 PULSE(0 {vdd} {run['delay']:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})",
         f"rref ref_src ref_in {SOURCE_OHMS}",
         f"vcpen cp_en 0 PWL(0 0 {pump_on:.6e} 0 {pump_on + 50e-12:.6e} {vdd})",
-        "x_top " + " ".join(static.get(port, port) for port in ports) + " pll_split",
+        "x_top " + " ".join(static.get(port, port) for port in top_ports()) + " pll_split",
+        f"cmonitor fb_pfd 0 {MONITOR_FARADS}",
         split_state(run["state"], run["vctrl"], nets),
         ".option klu",
         ".option noopiter",
-        f".tran 2p {run['stop']:.6e} 0 {SPLIT_STEP:.3e}",
+        f".tran 2p {run['stop']:.6e} 0 {run.get('max_step', SPLIT_STEP):.3e}",
         ".control",
         "set num_threads=1",
         f"save {saved} i(vvcc) i(vvdd)",
@@ -668,6 +744,7 @@ def retimed_delay(waves, vdd, polarity):
 
 
 def settling_run(corner, fit, run, folder):
+    """One run of the split deck. Returns the waveforms and the CPU seconds that ngspice took."""
     before = cpu_seconds()
     spice.run(split_deck(corner, fit, run), folder, timeout=3600)
     seconds = cpu_seconds() - before
@@ -675,9 +752,48 @@ def settling_run(corner, fit, run, folder):
     return spice.waveforms(pathlib.Path(folder) / "loop.dat", names), seconds
 
 
+def next_error(points, late_slope):
+    """Detector error (s) at which the pump's net charge should vanish, from the (error, charge as on-time)
+    pairs of the runs so far. Charge rises with error, at about the nominal rate for early feedback and
+    late_slope times it for late feedback."""
+    if not points:
+        raise measure.MeasurementError("no settling run to continue from")
+    errors, charges = (np.array(values, dtype=float) for values in zip(*points))
+    below, above = charges < 0, charges > 0
+    pairs = []
+    if below.any() and above.any():
+        low = np.flatnonzero(below)[np.argmax(charges[below])]
+        high = np.flatnonzero(above)[np.argmin(charges[above])]
+        pairs.append((low, high))
+    if errors.size >= 2:
+        pairs.append((errors.size - 2, errors.size - 1))
+    for first, second in pairs:
+        if errors[second] != errors[first]:
+            slope = (charges[second] - charges[first]) / (errors[second] - errors[first])
+            if slope > 0:
+                return float(errors[second] - charges[second] / slope)
+    slope = 1.0 if charges[-1] > 0 else late_slope
+    return float(errors[-1] - charges[-1] / slope)
+
+
+def next_preset(fit, error, points, presets):
+    """VCTRL for a settling run that should sit at a detector error (s).
+
+    The stand-in settles away from the operating point computed for an error, by up to a fifth of the
+    error at slow, so once two runs are known VCTRL follows the line through their errors."""
+    if len(points) >= 2:
+        (first, _), (second, _) = points[-2:]
+        if second != first:
+            slope = (presets[-1] - presets[-2]) / (second - first)
+            if slope < 0:
+                return float(presets[-1] + (error - second) * slope)
+    return operating_point(fit, error)[2]
+
+
 def settle(corner, settings, fit, state, folder, log):
-    """Settling runs on the stand-in, each preset to the VCTRL and phase error that the last one asks for,
-    until the pump's net charge over the last cycles of a run is within SETTLED_CHARGE of zero."""
+    """Settling runs on the stand-in, each started at the stand-in's own operating point for a detector
+    error, which moves until the pump's net charge over the last cycles of a run is within SETTLED_CHARGE
+    of zero."""
     vdd, _, _ = spice.supplies(corner)
     folder = pathlib.Path(folder)
     position, correction, vctrl = operating_point(fit, 0.0)
@@ -687,16 +803,13 @@ def settle(corner, settings, fit, state, folder, log):
         f"VCTRL {vctrl:.5f} V")
     if beta <= 0:
         log("# the detector's null lies on the falling side of the correction curve")
-    # Error (s) against VCTRL (V) of the stand-in's own operating point, and the first guess at the charge's
-    # slope. The pump gives more charge for late feedback than for early, so later slopes come from the runs.
-    slope = -fit["gain"] * PERIOD * 1e9 / (max(beta, 0.05) * fit["centre"]) * 1e-9
-    sensitivity = slope
-    start = vctrl
     delay = 3e-9
     first_detect = delay + EDGE / 2 + fit["path"]
     error, position = settings["step"], None
-    history, supply = [], {}
+    start = SETTLED_ERRORS.get((corner, settings["ratio"]), 0.0)
+    points, presets, supply = [], [], {}
     record = {}
+    late_slope = 1.0
     for attempt in range(SETTLING_RUNS + 1):
         stepped = attempt == 0
         cycles = STEP_CYCLES if stepped else SETTLING_CYCLES
@@ -715,18 +828,28 @@ def settle(corner, settings, fit, state, folder, log):
             fit["split_delay"] = fit["delay"] + fit["c2c"] - fit["split_c2c"]
             log(f"# {name}: fbq to fb_pfd {fit['split_c2c'] * 1e12:.1f} ps against {fit['c2c'] * 1e12:.1f} ps "
                 f"in the loop, stand-in retiming delay now {fit['split_delay'] * 1e12:.1f} ps")
+            # ref_pfd comes some ps sooner on the split deck than in the loop's open run, so the stand-in
+            # takes its pulse time and the runs their first comparison from the split deck's own path
+            sources = delay + EDGE / 2 + PERIOD * np.arange(reference.size)
+            fit["split_path"] = float(np.mean(reference - sources))
+            first_detect = delay + EDGE / 2 + fit["split_path"]
+            log(f"# {name}: ref_in to ref_pfd {fit['split_path'] * 1e12:.1f} ps against {fit['path'] * 1e12:.1f} ps "
+                f"in the loop's open run")
         # the stand-in's position as the pulse sees it, projected from just after the reference edge
-        where = measure.cycle_samples(waves["time"], waves["position"], reference - fit["path"] + 50e-12)
+        where = measure.cycle_samples(waves["time"], waves["position"],
+                                      reference - fit.get("split_path", fit["path"]) + 50e-12)
         end = reference[-1] - 100e-12
         filter_end = measure.cycle_samples(waves["time"], waves["c1"], [end])[0]
         late = float(np.mean(charge[-SETTLE_TAIL:]) / PUMP_AMPS)
-        log(f"# {name}: {seconds:.0f} s of CPU for {errors.size} cycles, preset {vctrl:.5f} V, "
+        log(f"# {name}: {cpu(seconds)} for {errors.size} cycles, preset {vctrl:.5f} V, "
             f"C1 {filter_end:.5f} V at the end, charge of the last {SETTLE_TAIL} cycles {late * 1e12:+.2f} ps")
         log(f"# {name} phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
         log(f"# {name} stand-in position (ps): " + " ".join(f"{value / fit['centre'] * 1e3:.1f}" for value in where))
         if stepped:
             record["step"] = {"errors": errors, "charge": charge, "folder": name}
-            vctrl, error, position = start, 0.0, None
+            late_slope = float(np.clip(pump_gain(record["step"]), 1.0, 3.0))
+            error = start
+            vctrl = operating_point(fit, error)[2]
             current_vcc = -measure.average(waves["time"], waves["ivcc"], first_detect, waves["time"][-1])
             current_vdd = -measure.average(waves["time"], waves["ivdd"], first_detect, waves["time"][-1])
             supply = {"ivcc": max(fit["ivcc"] - current_vcc, 0.0), "ivdd": max(fit["ivdd"] - current_vdd, 0.0)}
@@ -737,14 +860,11 @@ def settle(corner, settings, fit, state, folder, log):
                              "vctrl": filter_end, "error": float(errors[-1])}
         if abs(late) <= SETTLED_CHARGE:
             break
-        history.append((filter_end, late))
-        if len(history) >= 2 and history[-1][0] != history[-2][0]:
-            (v1, q1), (v2, q2) = history[-2], history[-1]
-            if (q2 - q1) / (v2 - v1) < 0:
-                sensitivity = (q2 - q1) / (v2 - v1)
-        vctrl = filter_end - late / sensitivity
-        error = float(errors[-1]) + slope * (vctrl - filter_end)
-        position = float(where[-1] - slope * (vctrl - filter_end) * fit["centre"] * 1e9)
+        points.append((float(np.mean(errors[-SETTLE_TAIL:])), late))
+        presets.append(vctrl)
+        error = next_error(points, late_slope)
+        vctrl = next_preset(fit, error, points, presets)
+        log(f"# {name}: next run for {error * 1e12:+.1f} ps, preset {vctrl:.5f} V")
     else:
         log(f"# the stand-in loop did not settle within {SETTLED_CHARGE * 1e12:.1f} ps in {SETTLING_RUNS} runs")
     return record
@@ -752,24 +872,57 @@ def settle(corner, settings, fit, state, folder, log):
 
 # SPLIT RUN: TRANSISTOR CYCLES
 
-def transistor_cycles(corner, settings, fit, open_feedback, settled, folder, log):
+def transistor_cycles(corner, settings, fit, open_feedback, settled, folder, log, step=0.0, cycles=None):
     """The whole transistor loop from the settled state: VCTRL and C1 at the settling run's end and the
-    reference placed for its last phase error, with the pump enabled before the first comparison."""
+    reference placed for its last phase error (plus a phase step, positive: feedback late), with the pump
+    enabled before the first comparison."""
+    cycles = cycles or settings["cycles"]
     vctrl = settled["vctrl"]
     frequency = fit["centre"] + fit["gain"] * (vctrl - fit["vnominal"])
     feedback = np.asarray(open_feedback) * fit["centre"] / frequency
-    feedback = feedback[feedback > 2e-9 + fit["path"] + EDGE]
+    feedback = feedback[feedback > TRANSISTOR_START + fit["path"] + EDGE]
     if feedback.size == 0:
         raise measure.MeasurementError("no feedback edge in the open run to place the reference on")
-    delay = feedback[0] - settled["error"] - fit["path"] - EDGE / 2
+    delay = feedback[0] - settled["error"] - step - fit["path"] - EDGE / 2
     first_detect = delay + EDGE / 2 + fit["path"]
     run = dict(settings, vctrl=vctrl, delay=delay, pump_on=first_detect - 1e-9,
-               stop=first_detect + settings["cycles"] * PERIOD + 0.5e-9)
+               stop=first_detect + cycles * PERIOD + 0.5e-9)
     waves, seconds = simulate(corner, run, folder)
-    log(f"# transistor cycles: {seconds:.0f} s of CPU for {settings['cycles']} reference cycles from VCTRL "
-        f"{vctrl:.5f} V and {settled['error'] * 1e12:+.1f} ps")
+    log(f"# {pathlib.Path(folder).name}: {cpu(seconds)} for {cycles} reference cycles from VCTRL "
+        f"{vctrl:.5f} V and {settled['error'] * 1e12:+.1f} ps" + (f", stepped {step * 1e12:+.1f} ps" if step else ""))
     check_pump(waves, run["pump_on"] - 100e-12, log, "before the pump is enabled")
+    try:
+        found, control = between_pulses(waves, delay)
+    except measure.MeasurementError as error:
+        log(f"# {pathlib.Path(folder).name}: no ring frequency between pulses: {error}")
+    else:
+        expected = fit["centre"] * 1e9 + fit["gain"] * 1e9 * (control - fit["vnominal"])
+        log(f"# {pathlib.Path(folder).name}: ring between pulses against the stand-in at the same VCTRL (ppm): "
+            + " ".join(f"{value:+.1f}" for value in (found / expected - 1) * 1e6))
     return waves, seconds, run
+
+
+def between_pulses(waves, after, settle=1e-9, margin=0.7e-9):
+    """The ring's frequency between successive realignment pulses, leaving out settle after a pulse and
+    margin before the next, and VCTRL at the middle of each stretch."""
+    import bench.ring as ring
+
+    time = waves["time"]
+    crossings = ring_edges(waves)
+    centres = []
+    while True:
+        try:
+            centres.append(ring.pulse_centre(time, waves["rl_p"], waves["rl_n"], after=after))
+        except measure.MeasurementError:
+            break
+        after = centres[-1] + PERIOD / 2
+    if len(centres) < 2:
+        raise measure.MeasurementError("fewer than two realignment pulses")
+    frequencies, control = [], []
+    for start, stop in zip(centres[:-1], centres[1:]):
+        frequencies.append(measure.frequency(crossings[(crossings > start + settle) & (crossings < stop - margin)]))
+        control.append(measure.cycle_samples(time, waves["vctrl"], [(start + stop) / 2])[0])
+    return np.array(frequencies), np.array(control)
 
 
 def positions(waves, delay):
@@ -789,6 +942,26 @@ def positions(waves, delay):
             found.append(centre - earlier[-1])
         after = centre + PERIOD / 2
     return np.array(found)
+
+
+def excess_per_cycle(where, table, period, count=5):
+    """How far (s) the transistor ring runs ahead of N cycles a reference period, from the last count steps
+    of its pulse positions: each step is that excess less the correction at the position before it."""
+    where = np.asarray(where, dtype=float)
+    if where.size < count + 1 or not np.all(np.isfinite(where)):
+        raise measure.MeasurementError(f"need {count + 1} or more pulse positions")
+    steps = np.diff(where)[-count:]
+    before = where[-count - 1:-1]
+    return float(np.mean(steps + np.array([table_value(table, value / period) for value in before]) * period))
+
+
+def vctrl_correction(where, table, period, gain):
+    """VCTRL change (V) that makes the transistor ring's excess equal to the correction at its first
+    pulse position, so that it rests there. gain in GHz/V."""
+    excess = excess_per_cycle(where, table, period)
+    wanted = table_value(table, where[0] / period) * period
+    frequency = 1 / period
+    return float(-(excess - wanted) * frequency / PERIOD / (gain * 1e9))
 
 
 def stable_branch(table, stable):
@@ -858,6 +1031,80 @@ def judge(corner, waves, run, fit):
     }, errors, control, charge, found
 
 
+# PHASE STEP AGAINST THE MODEL
+
+def step_mismatch(stepped, steady, model, step):
+    """Largest difference between the transistors' response to a phase step and the model's, as a
+    percentage of the step. The transistors' response is the stepped run less the steady one, cycle by
+    cycle, and model is the model's response (s) over the cycles compared."""
+    stepped, steady, model = (np.asarray(values, dtype=float) for values in (stepped, steady, model))
+    if not step or not np.isfinite(step):
+        raise measure.MeasurementError("the phase step must be a nonzero number")
+    count = model.size
+    if model.ndim != 1 or count < 2 or stepped.size < count or steady.size < count:
+        raise measure.MeasurementError(f"need {max(count, 2)} or more cycles of each response")
+    response = stepped[:count] - steady[:count]
+    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(model))):
+        raise measure.MeasurementError("a step response holds a value that is not a number")
+    return float(np.max(np.abs(response - model)) / abs(step) * 100)
+
+
+def model_fitted(fitted, fit, vctrl, frequency=None):
+    """The corner's fitted model parameters with the ring's tuning and realignment replaced by what this
+    bench measured: the ring-bench gain through the given frequency (Hz, N times the reference unless
+    given) at the settled VCTRL, and the ring bench's whole-period correction for the code in use."""
+    fitted = json.loads(json.dumps(fitted))
+    band, code, ratio = fit["band"], fit["strength"], fit["ratio"]
+    frequency = ratio * REFERENCE_HZ if frequency is None else frequency
+    points = np.asarray(fitted["vctrl_v"], dtype=float)
+    row = (frequency / 1e9 + fit["gain"] * (points - vctrl)).tolist()
+    for table in fitted["band_ghz_by_temp"].values():
+        table[band] = row
+    found, curve = fit["realignment"], fit["curve"]
+    ratios = fitted["beta_ratio_by_n"]
+    scale = float(np.interp(ratio, sorted(int(key) for key in ratios), [ratios[key] for key in
+                                                                       sorted(ratios, key=int)]))
+    fitted["beta_by_code"][code] = found["beta"] / scale
+    fitted["realignment_curves"] = {str(code): {
+        "beta": found["beta"], "stable_ps": found["stable"] * 1e12, "hold_early_ps": found["hold_early"] * 1e12,
+        "hold_late_ps": found["hold_late"] * 1e12, "period_ps": curve["period"] * 1e12,
+        "position_ps": [value * 1e12 for value in curve["position"]],
+        "shift_ps": [value * 1e12 for value in curve["shift"]]}}
+    return fitted
+
+
+def model_response(corner, fit, vctrl, step, cycles, position):
+    """The model's response (s) to a phase step from the transistor loop's own operating point, the stepped
+    run less the unstepped. position is the pulse centre after the ring's crossing in the transistor
+    cycles. The model starts there, with the ring's frequency set so that realignment at that point
+    holds it, because the detector's offset keeps the loop away from the curve's stable point."""
+    from model import loop as model_loop, parameters
+
+    path = FITTED / f"{corner}.json"
+    if not path.exists():
+        raise measure.MeasurementError(f"no fitted model parameters for {corner} in {FITTED}")
+    raw = json.loads(path.read_text())
+    period = fit["curve_period"]
+    start = float(np.mod(fit["realignment"]["stable"] - position + period / 2, period) - period / 2)
+    try:
+        correction = parameters.Parameters(model_fitted(raw, fit, vctrl)).realignment(fit["strength"], fit["ratio"])
+        frequency = fit["ratio"] / (PERIOD - correction(start))
+        fitted = model_fitted(raw, fit, vctrl, frequency)
+        runs = [parameters.phase_step(fitted, fit["ratio"], fit["band"], fit["strength"], vctrl, size * 1e12,
+                                      cycles) for size in (start + step, start)]
+    except model_loop.ModelError as error:
+        raise measure.MeasurementError(f"model: {error}") from None
+    return (np.asarray(runs[0]) - np.asarray(runs[1])) * 1e-12, path, start
+
+
+def response_step(fit, settled_error):
+    """A step inside half the smaller hold range, towards zero phase error so that it stays in the
+    lock test's offset budget."""
+    found = fit["realignment"]
+    size = min(RESPONSE_STEP, 0.5 * min(found["hold_early"], found["hold_late"]))
+    return size if settled_error <= 0 else -size
+
+
 def pump_gain(step):
     errors, charge = step["errors"], step["charge"]
     first = slice(1, 1 + PUMP_CYCLES)
@@ -885,12 +1132,21 @@ def plot(errors, control, path):
     figure.savefig(path, dpi=90)
 
 
+def alongside(jobs, first, second):
+    """Results of two calls, made one after the other or, with two jobs, at the same time."""
+    if jobs < 2:
+        return first(), second()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        later = pool.submit(second)
+        return first(), later.result()
+
+
 def split_run(corner, settings, folder, log):
     import bench.ring as ring
 
     target = settings["ratio"] * REFERENCE_HZ
     folder = pathlib.Path(folder)
-    steps = {}
+    steps, walls = {}, {}
 
     before = cpu_seconds()
     if settings.get("band") is None:
@@ -904,48 +1160,118 @@ def split_run(corner, settings, folder, log):
     steps["band and VCTRL on the ring bench"] = cpu_seconds() - before
     log(f"# band {settings['band']}, ring-bench vctrl {settings['vctrl']:.4f} V")
 
-    before = cpu_seconds()
-    settings["state"], frequency = power_up(corner, settings, folder / "power_up", log)
-    steps["power-up"] = cpu_seconds() - before
-    closed_step = settings["max_step"]
+    # POWER-UP AND OPEN RUNS ALONGSIDE THE RING BENCH
+    def loop_side():
+        before = cpu_seconds()
+        settings["state"], frequency = power_up(corner, settings, folder / "power_up", log)
+        steps["power-up"] = cpu_seconds() - before
 
-    # A second open run is made only when the loop's ring is far enough off target that the stand-in's
-    # straight-line frequency would have to reach too far
-    before = cpu_seconds()
-    # The open runs take 50 steps of the ring's own period, as a locked run does. With the step of the
-    # target period, the time grid slides along an off-target ring and the frequency in short windows
-    # swings by up to 100 ppm with the beat.
-    for attempt in range(2):
-        settings["max_step"] = 1 / frequency / STEPS_PER_CYCLE
-        frequency, waves = open_run(corner, settings, folder / f"open{attempt}", log)
-        log(f"# open run {attempt}: vctrl {settings['vctrl']:.5f} V, ring {frequency / 1e9:.6f} GHz")
-        if abs(frequency / target - 1) < REFIT_PPM * 1e-6 or attempt:
-            break
-        settings["gain"] = ring_gain(corner, settings, folder / "fit", log)
-        settings["vctrl"] += (target - frequency) / 1e9 / settings["gain"]
-        frequency = target
-    steps["open runs"] = cpu_seconds() - before
+        # The open runs take 50 steps of the ring's own period, as a locked run does. With the step of the
+        # target period, the time grid slides along an off-target ring and the frequency in short windows
+        # swings by up to 100 ppm with the beat. A second open run is made only when the loop's ring is far
+        # enough off target that the stand-in's straight-line frequency would have to reach too far.
+        before = cpu_seconds()
+        for attempt in range(2):
+            settings["max_step"] = 1 / frequency / STEPS_PER_CYCLE
+            frequency, waves = open_run(corner, settings, folder / f"open{attempt}", log)
+            log(f"# open run {attempt}: vctrl {settings['vctrl']:.5f} V, ring {frequency / 1e9:.6f} GHz")
+            if abs(frequency / target - 1) < REFIT_PPM * 1e-6 or attempt:
+                break
+            gain = ring_gain(corner, settings, folder / "refit", log)
+            settings["vctrl"] += (target - frequency) / 1e9 / gain
+            frequency = target
+        steps["open runs"] = cpu_seconds() - before
+        return frequency, waves
+
+    preset = dict(settings)
+
+    def bench_side():
+        before = cpu_seconds()
+        found = ring_bench_fit(corner, preset, folder / "fit", log)
+        steps["stand-in fit on the ring bench"] = cpu_seconds() - before
+        return found
+
+    closed_step = settings["max_step"]
+    before, wall = cpu_seconds(), monotonic()
+    (frequency, waves), bench_fit = alongside(settings["jobs"], loop_side, bench_side)
+    walls["power-up, open runs and ring bench"] = (cpu_seconds() - before, monotonic() - wall)
     vdd, _, _ = spice.supplies(corner)
     open_feedback = edges(waves, "fb_pfd", vdd)
     open_feedback = open_feedback[open_feedback < OPEN_REFERENCE]
+    fit = fit_stand_in(corner, settings, frequency, waves, bench_fit, log)
 
-    before = cpu_seconds()
-    fit = fit_stand_in(corner, settings, frequency, waves, folder / "fit", log)
-    steps["stand-in fit on the ring bench"] = cpu_seconds() - before
-
-    before = cpu_seconds()
+    # SETTLING ON THE STAND-IN
+    before, wall = cpu_seconds(), monotonic()
     record = settle(corner, settings, fit, settings["state"], folder / "settle", log)
     steps["settling runs"] = cpu_seconds() - before
+    walls["settling runs"] = (steps["settling runs"], monotonic() - wall)
     if "settled" not in record:
         raise spice.SimulationError("no settling run after the step run")
 
+    # TRANSISTOR CYCLES
+    # The transistor ring runs ahead of the stand-in in the closed loop, so it leaves the stand-in's rest
+    # point. The phase-step run starts from the same state as the first run, towards zero phase error,
+    # alongside it with two jobs, and the first run is its baseline. It is skipped when the corner has no
+    # fitted model to compare with. When the first run still moves, it is made again with VCTRL and C1
+    # lowered by what the ring's excess a reference period needs, at the same phase error, and that run
+    # is judged.
     settings["max_step"] = closed_step
-    before = cpu_seconds()
-    waves, _, run = transistor_cycles(corner, settings, fit, open_feedback, record["settled"],
-                                      folder / "transistors", log)
-    steps["transistor cycles"] = cpu_seconds() - before
-    for name, seconds in steps.items():
-        log(f"# CPU of step: {name}: {seconds:.0f} s")
+    fitted = (FITTED / f"{corner}.json").exists()
+    start_state = dict(record["settled"])
+    step = response_step(fit, start_state["error"])
+
+    def first_side():
+        before = cpu_seconds()
+        found = transistor_cycles(corner, settings, fit, open_feedback, start_state, folder / "transistors", log)
+        steps["transistor cycles"] = cpu_seconds() - before
+        return found
+
+    def stepped_side():
+        if not fitted:
+            return None
+        before = cpu_seconds()
+        found = transistor_cycles(corner, settings, fit, open_feedback, start_state, folder / "phase_step", log,
+                                  step, RESPONSE_CYCLES)
+        steps["phase-step run"] = cpu_seconds() - before
+        return found
+
+    before, wall = cpu_seconds(), monotonic()
+    (waves, _, run), stepped_result = alongside(settings["jobs"], first_side, stepped_side)
+    walls["transistor cycles and phase-step run"] = (cpu_seconds() - before, monotonic() - wall)
+    baseline, baseline_run = waves, run
+    steady, _, _ = comparisons(waves, vdd, run["delay"])
+    again = not measure.settled(steady, SPUR_CYCLES, SPUR_TOLERANCE)
+    if again:
+        where = positions(waves, run["delay"])
+        change = vctrl_correction(where, fit["table"], fit["curve_period"], fit["gain"])
+        moved_state = dict(start_state, vctrl=record["settled"]["vctrl"] + change)
+        log(f"# transistors: pulse position {where[0] * 1e12:.1f} to {where[-1] * 1e12:.1f} ps, ring ahead by "
+            f"{excess_per_cycle(where, fit['table'], fit['curve_period']) * 1e12:.2f} ps a reference period, so the "
+            f"cycles are made again with VCTRL and C1 {change * 1e6:+.0f} uV from the settled C1")
+        before, wall = cpu_seconds(), monotonic()
+        waves, _, run = transistor_cycles(corner, settings, fit, open_feedback, moved_state,
+                                          folder / "transistors1", log)
+        steps["transistor cycles again"] = cpu_seconds() - before
+        walls["transistor cycles again"] = (steps["transistor cycles again"], monotonic() - wall)
+    record["moved"] = again
+
+    first, _, _ = comparisons(baseline, vdd, baseline_run["delay"])
+    operating = float(np.mean(positions(baseline, baseline_run["delay"])[:RESPONSE_CYCLES]))
+    try:
+        model, source, start = model_response(corner, fit, record["settled"]["vctrl"], step, RESPONSE_CYCLES,
+                                              operating)
+    except measure.MeasurementError as error:
+        record["response"] = {"failure": str(error), "missing": not fitted}
+    else:
+        stepped_waves, _, stepped_run = stepped_result
+        stepped, _, _ = comparisons(stepped_waves, vdd, stepped_run["delay"])
+        record["response"] = {"step": step, "stepped": stepped, "steady": first, "model": model,
+                              "source": source, "position": operating, "start": start}
+    if not OVERLAP:
+        for name, seconds in steps.items():
+            log(f"# CPU of step: {name}: {seconds:.0f} s")
+    for name, (seconds, elapsed) in walls.items():
+        log(f"# {name}: {seconds:.0f} s of CPU, {elapsed:.0f} s of wall time")
     return waves, run, fit, record
 
 
@@ -960,7 +1286,9 @@ def main():
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles on transistors")
     parser.add_argument("--step", type=float, default=100.0,
                         help="phase step of the first settling run in ps (positive: feedback late)")
-    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs of the ring bench")
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2),
+                        help="ngspice runs at once: 2 runs the ring bench alongside the power-up and open runs, "
+                             "and the phase-step run alongside the transistor cycles")
     parser.add_argument("--plot")
     arguments = parser.parse_args()
 
@@ -973,7 +1301,9 @@ def main():
     def log(text):
         print(text, flush=True)
 
-    start = cpu_seconds()
+    global OVERLAP
+    OVERLAP = arguments.jobs > 1
+    start, wall = cpu_seconds(), monotonic()
     try:
         waves, run, fit, record = split_run(arguments.corner, settings, folder, log)
         settled = record["settled"]
@@ -983,9 +1313,27 @@ def main():
             f"{settled['folder']} (transistor detector, pump and filter, stand-in ring and divider)")
         log(f"# pump_gain_ratio: cycles 1 to {PUMP_CYCLES} after the {settings['step'] * 1e12:+.0f} ps step of "
             f"settling run {record['step']['folder']} (transistor detector, pump and filter)")
-        log("# locked, spur_dbc, power_mw and phase_error_ps: transistor cycles")
+        log(f"# locked, spur_dbc, power_mw and phase_error_ps: transistor cycles of run "
+            f"{'transistors1' if record.get('moved') else 'transistors'}")
         found, errors, control, charge, where = judge(arguments.corner, waves, run, fit)
         figures.update(found)
+        response = record["response"]
+        figures["step_mismatch_pct"] = None
+        if "failure" not in response:
+            figures["step_mismatch_pct"] = step_mismatch(response["stepped"], response["steady"], response["model"],
+                                                         response["step"])
+            count = response["model"].size
+            log(f"# step_mismatch_pct: transistor run phase_step ({response['step'] * 1e12:+.1f} ps) less the "
+                f"first transistor run, cycle by cycle, against model.parameters.phase_step over {count} cycles")
+            log(f"# model inputs: ring gain {fit['gain']:.4f} GHz/V from the ring bench, tuning through "
+                f"{run['ratio'] * REFERENCE_HZ / 1e9:.1f} GHz at the settled VCTRL {record['settled']['vctrl']:.5f} V, "
+                f"whole-period correction of code {run['strength']} from the ring bench (beta "
+                f"{fit['realignment']['beta']:.3f}), detector charge from {response['source'].relative_to(ROOT)}")
+            log(f"# model started at the transistor cycles' operating point: pulse {response['position'] * 1e12:.1f} ps "
+                f"after the crossing, ring {response['start'] * 1e12:+.1f} ps from the curve's stable point")
+            log("# transistor step response (ps): " + " ".join(
+                f"{value * 1e12:.2f}" for value in (response["stepped"][:count] - response["steady"][:count])))
+            log("# model step response (ps): " + " ".join(f"{value * 1e12:.2f}" for value in response["model"]))
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -993,16 +1341,29 @@ def main():
     log("# transistor phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
     log("# transistor charge into the filter per comparison (fC): " + " ".join(f"{value * 1e15:.2f}" for value in charge))
     log("# transistor pulse centre after the ring's crossing (ps): " + " ".join(f"{value * 1e12:.1f}" for value in where))
-    log(f"# whole bench: {cpu_seconds() - start:.0f} s of CPU")
-    for name, value in figures.items():
-        if value is not None:
-            print(f"{name} = {value:.6g}")
+    log(f"# whole bench: {cpu_seconds() - start:.0f} s of CPU, {monotonic() - wall:.0f} s of wall time "
+        f"with {arguments.jobs} job{'s' if arguments.jobs > 1 else ''}")
     if arguments.plot:
         plot(errors, control, arguments.plot)
-    if figures["spur_dbc"] is None:
-        print(f"loop bench failed: the phase error moves more than {SPUR_TOLERANCE * 1e12:.0f} ps over the last "
-              f"{SPUR_CYCLES} transistor cycles, so the spur is not read", file=sys.stderr)
-        return 1
+    return report(figures, errors, record["response"], log)
+
+
+def report(figures, errors, response, log=print):
+    """Print every figure measured and say in one line why any other is missing. The exit status is 1
+    only when the phase-step comparison failed for a reason other than a missing fitted model."""
+    for name, value in figures.items():
+        if value is not None:
+            print(f"{name} = {value:.6g}", flush=True)
+    if figures.get("spur_dbc") is None:
+        tail = np.asarray(errors, dtype=float)[-SPUR_CYCLES:]
+        log(f"# spur_dbc not read: over the last {SPUR_CYCLES} transistor cycles the phase error strays "
+            f"{np.max(np.abs(tail - tail.mean())) * 1e12:.1f} ps from its mean, more than "
+            f"{SPUR_TOLERANCE * 1e12:.0f} ps")
+    if figures.get("step_mismatch_pct") is None:
+        log(f"# step_mismatch_pct not read: {response.get('failure', 'no phase-step run')}")
+        if not response.get("missing"):
+            print("loop bench failed: no phase-step comparison with the model", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -103,6 +103,19 @@ def find_vctrl(corner, band, frequency_ghz, rs=0, folder="runs/ring/vctrl", tole
     raise spice.SimulationError(f"band {band} does not reach {frequency_ghz} GHz within 12 steps")
 
 
+def bracket_bands(at_centre, frequency_ghz):
+    """The two adjacent bands whose frequencies at the window centre bracket frequency_ghz, by bisection,
+    since bands slow down as the code rises."""
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at_centre(middle) > frequency_ghz:
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
 def choose_band(corner, frequency_ghz, folder="runs/ring/band"):
     """Band whose VCTRL for frequency_ghz lies nearest the window centre."""
     folder = pathlib.Path(folder)
@@ -113,14 +126,7 @@ def choose_band(corner, frequency_ghz, folder="runs/ring/band"):
             centre[band] = frequency(corner, band, CENTRE, 0, folder / f"band{band}")
         return centre[band]
 
-    # bands slow down as the code rises, so bisect on the centre frequency
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at_centre(middle) > frequency_ghz:
-            low = middle
-        else:
-            high = middle
+    low, high = bracket_bands(at_centre, frequency_ghz)
     candidates = [band for band in (low, high) if 0 <= band <= 31]
     best, best_distance = None, None
     for band in candidates:
@@ -288,12 +294,9 @@ def realignment(position, shift, period):
     }
 
 
-def local_slopes(position, shift):
-    """Stable point and the slopes of a finely sampled correction curve on either side of it.
-
-    position and shift as for realignment, in any order, covering the stable point only (one rising
-    zero). The slopes are straight-line fits to the samples before and after the zero; beta is their mean.
-    """
+def stable_bracket(position, shift, describe=None):
+    """position and shift sorted by position, and the index of the one rising zero between index and
+    index + 1, with two samples on each side. describe(position, shift) adds the sweep to a message."""
     position = np.asarray(position, dtype=float)
     shift = np.asarray(shift, dtype=float)
     if position.ndim != 1 or position.shape != shift.shape or position.size < 5:
@@ -302,16 +305,28 @@ def local_slopes(position, shift):
         raise measure.MeasurementError("correction curve holds a value that is not a number")
     order = np.argsort(position)
     position, shift = position[order], shift[order]
+    suffix = f"; sweep {describe(position, shift)}" if describe else ""
     if np.any(np.diff(position) <= 0):
-        raise measure.MeasurementError("positions repeat")
+        raise measure.MeasurementError("positions repeat" + suffix)
 
     rising = [index for index in range(position.size - 1) if shift[index] < 0 <= shift[index + 1]]
     falling = [index for index in range(position.size - 1) if shift[index] >= 0 > shift[index + 1]]
     if len(rising) != 1 or falling:
-        raise measure.MeasurementError(f"{len(rising)} stable and {len(falling)} unstable points in the sweep, not one stable")
+        raise measure.MeasurementError(
+            f"{len(rising)} stable and {len(falling)} unstable points in the sweep, not one stable" + suffix)
     index, = rising
     if index < 1 or index > position.size - 3:
-        raise measure.MeasurementError("need two samples on each side of the stable point")
+        raise measure.MeasurementError("need two samples on each side of the stable point" + suffix)
+    return position, shift, index
+
+
+def local_slopes(position, shift):
+    """Stable point and the slopes of a finely sampled correction curve on either side of it.
+
+    position and shift as for realignment, in any order, covering the stable point only (one rising
+    zero). The slopes are straight-line fits to the samples before and after the zero; beta is their mean.
+    """
+    position, shift, index = stable_bracket(position, shift)
     slope_before, offset_before = np.polyfit(position[:index + 1], shift[:index + 1], 1)
     slope_after, offset_after = np.polyfit(position[index + 1:], shift[index + 1:], 1)
     if not (slope_before > 0 and slope_after > 0):
@@ -417,7 +432,8 @@ def vce_range(corner, band, vctrl, strength=0, folder="runs/ring/vce"):
 # BAND TABLE
 TEMPERATURES = (-40, 27, 125)
 TABLE_VCTRL = (0.8, 1.1, 1.25, 1.4, 1.55, 1.7)
-WINDOW_POINTS = (1.1, 1.25, 1.4)  # near the accepted window's ends and centre
+WINDOW_POINTS = (1.1, 1.4)  # near the accepted window's ends
+TEMPERATURE_POWER_POINTS = (0.8, 1.7)
 BITS = 5
 SINGLE_BANDS = tuple(1 << bit for bit in range(BITS))
 POWER_BAND = 12
@@ -653,9 +669,9 @@ def band_table(corner, folder, temps=TEMPERATURES, workers=2):
     """Tuning curves of all 32 bands at the corner's process and supplies, for the loop model.
 
     Measured at the corner's own temperature: bands 0 and 31 at every point of vctrl_v, the FIT_BANDS
-    (the five single-bit bands, 7 and 24) at 1.10, 1.25 and 1.40 V, band 12 at 0.80 and 1.70 V, and the
+    (the five single-bit bands, 7 and 24) at 1.10 and 1.40 V, band 12 at 0.80 and 1.70 V, and the
     CHECKS bands, which stay out of the fit. Every other value of band_ghz is fitted (fit_weights, fit_powers). At the other
-    temperatures bands 0 and 31 are measured at every point, band 12 at 0.80, 1.25 and 1.70 V and the
+    temperatures bands 0 and 31 are measured at every point, band 12 at 0.80 and 1.70 V and the
     TEMPERATURE_CHECKS bands, and the weights of the corner's own temperature are reused. measured lists
     every simulated [band, vctrl, temp, ghz]; fit_error_pct and temp_fit_error_pct are the worst fitted
     frequency against all of them.
@@ -669,7 +685,7 @@ def band_table(corner, folder, temps=TEMPERATURES, workers=2):
     check_jobs = {own: list(CHECKS)}
     for temp in temps:
         if temp != own:
-            fit_jobs[temp] = ends_jobs + [(POWER_BAND, point) for point in (TABLE_VCTRL[0], CENTRE, TABLE_VCTRL[-1])]
+            fit_jobs[temp] = ends_jobs + [(POWER_BAND, point) for point in TEMPERATURE_POWER_POINTS]
             check_jobs[temp] = list(TEMPERATURE_CHECKS)
     jobs = [(band, point, temp, True) for temp in temps for band, point in fit_jobs[temp]]
     jobs += [(band, point, temp, False) for temp in temps for band, point in check_jobs[temp]]

@@ -218,42 +218,42 @@ C {lab_pin.sym} 2520 360 0 0 {name=l134 lab=vcp}
 C {lab_pin.sym} 2560 330 0 1 {name=l135 lab=p1}
 C {lab_pin.sym} 2560 360 0 1 {name=l136 lab=VCC}
 T {same devices as the replica} 2570 396 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 360 0 0 {name=MPsw l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 360 0 0 {name=MPsw l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 390 0 1 {name=l137 lab=vctrl}
 C {lab_pin.sym} 2780 360 0 0 {name=l138 lab=up3}
 C {lab_pin.sym} 2820 330 0 1 {name=l139 lab=xp}
 C {lab_pin.sym} 2820 360 0 1 {name=l140 lab=xp}
-T {small switches, dump and main alike so xp and xn do not move} 2830 396 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3060 360 0 0 {name=MPdm l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {small switch, 1 um, its channel charge balanced by the 1.75 um nMOS switch} 2830 396 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3060 360 0 0 {name=MPdm l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 390 0 1 {name=l141 lab=vdump}
-C {lab_pin.sym} 3040 360 0 0 {name=l142 lab=up2}
+C {lab_pin.sym} 3040 360 0 0 {name=l142 lab=up4}
 C {lab_pin.sym} 3080 330 0 1 {name=l143 lab=xp}
 C {lab_pin.sym} 3080 360 0 1 {name=l144 lab=xp}
-T {well tied to xp to avoid body effect} 3090 396 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 540 0 0 {name=MPhf l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {on up4, one gate after the main switch, so xp never floats while up turns on} 3090 396 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 540 0 0 {name=MPhf l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l145 lab=vctrl}
 C {lab_pin.sym} 180 540 0 0 {name=l146 lab=up2}
 C {lab_pin.sym} 220 510 0 1 {name=l147 lab=vctrl}
 C {lab_pin.sym} 220 540 0 1 {name=l148 lab=vctrl}
 T {half-size dummy takes back the switch charge} 230 576 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 540 0 0 {name=MNhf l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 540 0 0 {name=MNhf l=0.45e-6 w=0.875e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 510 0 1 {name=l149 lab=vctrl}
 C {lab_pin.sym} 440 540 0 0 {name=l150 lab=dn3}
 C {lab_pin.sym} 480 570 0 1 {name=l151 lab=vctrl}
 C {lab_pin.sym} 480 540 0 1 {name=l152 lab=GND}
-T {same devices as the replica} 490 576 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 540 0 0 {name=MNsw l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half-size dummy} 490 576 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 540 0 0 {name=MNsw l=0.45e-6 w=1.75e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 510 0 1 {name=l153 lab=vctrl}
 C {lab_pin.sym} 700 540 0 0 {name=l154 lab=dn2}
 C {lab_pin.sym} 740 570 0 1 {name=l155 lab=xn}
 C {lab_pin.sym} 740 540 0 1 {name=l156 lab=GND}
-T {same devices as the replica} 750 576 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 540 0 0 {name=MNdm l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.75 um, sized against the 1 um pMOS switch so the residue is nil at typical} 750 576 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 540 0 0 {name=MNdm l=0.45e-6 w=1.75e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 510 0 1 {name=l157 lab=vdump}
 C {lab_pin.sym} 960 540 0 0 {name=l158 lab=dn3}
 C {lab_pin.sym} 1000 570 0 1 {name=l159 lab=xn}
 C {lab_pin.sym} 1000 540 0 1 {name=l160 lab=GND}
-T {same devices as the replica} 1010 576 0 0 0.2 0.2 {}
+T {same size as the main switch so xn stays put} 1010 576 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 540 0 0 {name=MNc l=1e-6 w=10e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 510 0 1 {name=l161 lab=xn}
 C {lab_pin.sym} 1220 540 0 0 {name=l162 lab=vcn}
@@ -278,13 +278,13 @@ C {lab_pin.sym} 2000 540 0 0 {name=l174 lab=vcp}
 C {lab_pin.sym} 2040 510 0 1 {name=l175 lab=r1}
 C {lab_pin.sym} 2040 540 0 1 {name=l176 lab=VCC}
 T {copy of the pump branch} 2050 576 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 540 0 0 {name=MPswr l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 540 0 0 {name=MPswr l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2300 570 0 1 {name=l177 lab=vrep}
 C {lab_pin.sym} 2260 540 0 0 {name=l178 lab=GND}
 C {lab_pin.sym} 2300 510 0 1 {name=l179 lab=r2}
 C {lab_pin.sym} 2300 540 0 1 {name=l180 lab=r2}
 T {copy of the pump branch} 2310 576 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2540 540 0 0 {name=MNswr l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 540 0 0 {name=MNswr l=0.45e-6 w=1.75e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 510 0 1 {name=l181 lab=vrep}
 C {lab_pin.sym} 2520 540 0 0 {name=l182 lab=VCC}
 C {lab_pin.sym} 2560 570 0 1 {name=l183 lab=r3}
@@ -398,3 +398,16 @@ C {lab_pin.sym} 1220 900 0 0 {name=l252 lab=presetb}
 C {lab_pin.sym} 1260 870 0 1 {name=l253 lab=vpre}
 C {lab_pin.sym} 1260 900 0 1 {name=l254 lab=VCC}
 T {about 300 Ohm to settle 60 pF well inside 640 ns} 1270 936 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3320 900 0 0 {name=Mup4p l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3340 930 0 1 {name=l255 lab=up4}
+C {lab_pin.sym} 3300 900 0 0 {name=l256 lab=up3}
+C {lab_pin.sym} 3340 870 0 1 {name=l257 lab=VCC}
+C {lab_pin.sym} 3340 900 0 1 {name=l258 lab=VCC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3320 1020 0 0 {name=Mup4n l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3340 1050 0 1 {name=l259 lab=GND}
+C {lab_pin.sym} 3340 1020 0 1 {name=l260 lab=GND}
+N 3340 930 3340 990 {lab=up4}
+N 3300 900 3280 900 {lab=up3}
+N 3280 900 3280 1020 {lab=up3}
+N 3280 1020 3300 1020 {lab=up3}
+T {fourth inverter drives the up dump switch after the main switch} 3380 1056 0 0 0.2 0.2 {}

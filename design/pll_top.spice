@@ -4,7 +4,7 @@
 
 .subckt pll_top ref_in clk_out_p clk_out_n
 + band0 band1 band2 band3 band4 rs0 rs1 rs2 rs3 preset cp_en bias_en
-+ p0 p1 s0 s1 code0 code1 code2 code3 code4 mon_en cmp pe_big
++ p0 p1 s0 s1 code0 code1 code2 code3 code4 mon_en cmp pe_big fb_pfd
 + VCC VDD GND
 
 * BIAS
@@ -19,7 +19,7 @@ x_lvl_cp preset cp_en GND GND GND GND GND GND GND GND
 
 * REFERENCE PATH
 x_ref_buf ref_in ib_ref ref_p ref_n VCC VDD GND ref_buf
-x_pulse ref_p ref_n ib_rlp rl_p rl_n ctr_p ctr_n clr_p clr_n VCC GND rl_pulsegen
+x_pulse ref_p ref_n ib_rlp isig icc b0h b1h b2h b3h b4h rl_p rl_n ctr_p ctr_n clr_p clr_n VCC GND rl_pulsegen
 x_rb_rep ctr_p ctr_n ib_rb3 ctrb_p ctrb_n VCC GND ring_buf
 x_dff_rep VCC clr_p ctrb_p ctrb_n clr_p clr_n ib_dff2 refq_p refq_n VCC GND cml_dff
 x_c2c_ref refq_p refq_n ib_c2c2 ref_pfd VCC VDD GND cml2cmos

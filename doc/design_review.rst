@@ -172,15 +172,20 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - The pump's residual charge at zero offset (0.7 fC at typical, 2 fC at slow) is nulled by a static
        offset that realignment turns into a spur near -25 dBc at slow.
      - serious
-     - Not fixed yet. The residue is 0.86, 1.95 and 0.02 fC at tt, slow and fast. The switches are to move
-       below the cascodes.
+     - Partly fixed. A fourth inverter turns the up dump switch off after the main switch is on, and the
+       switches were resized. The residue is 0.00, 0.48 and -0.45 fC at tt, slow and fast. Switches below
+       the cascodes were tried in six versions and did not shield VCTRL (note on the pump's switch charge).
+       More pump current with a scaled filter is the route left.
      - ``pfd_cp`` testbench at every corner (residue and static-offset line); ``ref_spur``
    * - R25
      - The pulse generator's delay stages have fixed loads and bandgap tails, so ctr drifts from the
        realignment null with process, temperature and N.
      - serious
-     - Not fixed yet. ctr comes from a dummy AND driven by the reference, and the delay stages are still to
-       become band-loaded copies of a ring stage. The skew bench measures -19 to -31 ps at code 8.
+     - The pulse path runs through a quarter-scale copy of a ring stage with band loads switched by the
+       band bits and tails mirrored from isig and icc, and ctr through an unloaded copy, so the fixed
+       delays cancel. The nominal skew is -3.6, +5.5 and +6.4 ps at worst at tt, slow and fast over
+       N = 24 and 32 and codes 5 and 15. The trim is held to codes 5 to 15. Three samples at tt span
+       -30.8 to +11.0 ps as mean and 3 sigma, mostly from the two cml2cmos.
      - skew bench, nominal at every corner and 30 samples at tt
    * - R26
      - The top band does not reach 3.2 GHz at slow inside the VCTRL window that calibration accepts once a
@@ -207,15 +212,23 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
        settle is out of reach.
      - serious
      - The split run: settling runs on the transistor detector, pump and filter with a ring and divider
-       stand-in fitted at the corner, then ten transistor cycles from the settled state. It takes 1414 s of
-       CPU at tt and 1881 s at fast.
+       stand-in fitted at the corner, then ten transistor cycles from the settled state. The bench runs
+       the ring bench beside the power-up and open runs and the phase-step run beside the first
+       transistor run, and stops settling after two runs. When the last eight transistor cycles move by
+       more than 2 ps, they are made again with VCTRL moved by the ring's measured excess. In CI every
+       corner finishes within 50 minutes, power, pump response, settled charge and the spur are met, and
+       fast locks. At tt the first run misses the lock test by 0.02 ps; made again on a trigger over all
+       ten cycles it locks (-7.9 ps, span 0.89 ps, in CI), but that costs 17 minutes and pushed CI's spec
+       group to 87 minutes. Slow rests near -30 ps (static offset).
      - loop bench at every corner, with the CPU time of each step in its log
    * - R30
      - The detector and pump give about 1.75 times their nominal gain, because the level shifter turns off
        later the longer a pulse was high.
      - serious
-     - Fallback only: two more inverters in the reset bring the gain to 1.14, 1.08 and 1.25 times nominal,
-       and the on-time to 457 ps at tt. The shifter without memory is not built.
+     - The detector now runs on VCC, with latch shifters on ref and fb, whose delay is the same every
+       cycle and cancels, so up and dn reach the pump without a shifter and the short reset is back. The
+       gain is 1.10, 1.00 and 1.19 times nominal at tt, slow and fast, with on-times of 317, 478 and
+       226 ps. At fast the pump's own current is 22.5 uA.
      - ``pfd_cp`` testbench charge against offset, both signs, every corner; ``pump_response``
    * - R31
      - Realignment on both of stage 0's tails held a rising and a falling crossing alike, so from a +100 ps
@@ -230,7 +243,8 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
        cold.
      - serious
      - The follower's tail, pair and mirror are four times wider (40 uA tail). From cold the pump settles
-       110 ns after enable at tt and 317 ns at slow. The run at fast has not finished.
+       10, 478 and 0 ns after enable at tt, slow and fast (the fast run now powers the supplies from the
+       start, because unpowered blocks stopped its operating point).
      - ``cp`` testbench enable from cold; the logic's PUMP_WAIT register
    * - R33
      - The open runs measured the ring while the bias lines still settled after a restart, so the preset
@@ -258,8 +272,8 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - Skew, pump residue and pump mismatch add to about 32 ps of static offset, a spur near -30 dBc at the
        largest beta.
      - serious
-     - The budget is printed on the ``pfd_cp`` testbench at every corner: 57.4, 114.1 and 14.4 ps against
-       17.6 ps. Not met at tt and slow.
+     - The budget is printed on the ``pfd_cp`` testbench at every corner: 13.2, 38.9 and 34.7 ps against
+       17.6 ps. Met at tt only, because of the pump's residue at slow and fast (R24).
      - ``pfd_cp`` testbench at every corner
    * - R37
      - A linear behavioural stand-in has no hold range and no unstable point, so a split run cannot show a
@@ -267,10 +281,13 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - serious
      - The stand-in follows a table of the correction over one ring period, with its hold range and unstable
        point, and the spur is read from the last eight transistor cycles after a 2 ps settling check.
+       The transistor ring runs 17 to 29 ppm faster between pulses than the stand-in at the same VCTRL,
+       so cycles that still move are made again with VCTRL and C1 moved by what that excess needs.
      - loop bench at every corner; the stand-in test that slips through the null from a 0.3 % preset
    * - R38
      - Thirty mismatch samples over both polarities, several N and codes cost about 20 CPU hours.
      - serious
      - Samples at N = 28, code 8, from composed single-pulse runs; sweeps over N, codes and both polarities
-       with nominal devices. A sample costs about 190 s of CPU.
+       with nominal devices. A sample finds its own VCTRL on its own deck. With a secant on the null and
+       KLU restarts a sample costs 36 to 119 s of CPU and a corner 429 to 598 s in CI.
      - skew bench log (wall and CPU time); .ci/run

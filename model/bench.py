@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from bench import measure, ring, spice
+from bench import measure, spice
 from model import blocks, logic, loop, noise
 from model.parameters import Parameters
 
@@ -20,16 +20,17 @@ RAMP_N = (24, 32)
 TARGET_HZ = 5e6
 JTF_LIMITS = (4e6, 6e6)
 PEAK_LIMIT_DB = 1.0
-WHOLE_CODES = (2, 8, 15)
-FINE_CODES = (2, 5, 8, 11, 15)
-SIDE_CODES = (8,)
+JITTER_TARGET = 4e-12
+WHOLE_CODES = (5, 15)
+FINE_CODES = (5, 8, 15)
+SIDE_CODES = (5,)
+FINE_JOBS = [(28, code) for code in FINE_CODES] + [(n, code) for n in (24, 32) for code in SIDE_CODES]
 KICK_NODES = ["ph0p", "xring.es0", "xring.ec0"]
-KICK_PHASES = 20
+KICK_PHASES = 12
 KICK_CHARGE = 2e-15
 TRIM_FILE = spice.ROOT / "model" / "fitted" / "trim.json"
-FINE_SPAN = 8e-12
-NULL_BIAS = 3e-12
-WIDE_SPAN = 10e-12
+WIDE_SPAN = 8.75e-12   # the null moves a few ps with N
+WIDE_STEP = 2.5e-12
 
 
 def log(text):
@@ -43,13 +44,37 @@ def cpu_seconds():
 
 
 # BLOCK SIMULATIONS
-def simulate(corner, folder, workers):
+class Steps:
+    """Wall and CPU time of each step. The CPU is this process's and that of the ngspice runs that ended
+    during the step, so it is exact with one worker and shared among overlapping steps with more."""
+
+    def __init__(self):
+        self.rows = []
+
+    def run(self, name, function, *arguments, **keywords):
+        began, cpu_began = time.time(), cpu_seconds()
+        result = function(*arguments, **keywords)
+        row = (name, time.time() - began, cpu_seconds() - cpu_began)
+        self.rows.append(row)
+        log(f"step {name}: {row[1]:.0f} s wall, {row[2]:.0f} s CPU")
+        return result
+
+
+def simulate(corner, folder, workers, steps=None):
     """Every block simulation that the model needs at this corner, as the fitted-parameter dict."""
     folder = pathlib.Path(folder)
+    steps = steps or Steps()
     temperature = spice.supplies(corner)[2]
 
+    pool = ThreadPoolExecutor(max_workers=workers)
+    early = {}
+    if workers > 1:
+        # these need no tuning curve, so they fill the second worker while the table runs
+        early["shape"] = pool.submit(steps.run, "realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
+        early["detector"] = pool.submit(steps.run, "detector and pump", blocks.detector_table, corner,
+                                        folder / "detector")
     log("tuning curves of ring_vco with vco_vi and level_up at -40, 27 and 125 C")
-    table = blocks.tuning_table(corner, folder / "tuning", workers)
+    table = steps.run("tuning table", blocks.tuning_table, corner, folder / "tuning", workers, pool=pool)
     tuning = logic.Tuning(table["vctrl_v"], table["band_ghz_by_temp"])
     window = (table["accepted_window_v"][1] - table["accepted_window_v"][0]) / 2
     log(f"tuning table from {table['source']}: fit error {table['fit_error_pct']:.2f} % at the corner's "
@@ -64,37 +89,51 @@ def simulate(corner, folder, workers):
 
     # One pool for the rest. Jobs wait only on jobs submitted before them, so the pool cannot deadlock.
     band28, vctrl28 = lock_point(28)
-    period28 = 1 / (28 * loop.REFERENCE_HZ)
-    periods = {n: blocks.SPACING * 9 + blocks.LEAD_PERIODS + 4 for n in JTF_N}
-    periods[28] = blocks.SPACING * 16 + blocks.LEAD_PERIODS + 4
     log("realignment pulse, free ring, whole-period curves, detector and pump, device noise, charge kicks, "
         "fine realignment sweeps")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        shape_job = pool.submit(ring.pulse_shape, corner, folder / "pulse")
-        frees = {n: pool.submit(blocks.free_run, corner, *lock_point(n), folder / f"free_n{n}",
-                                blocks.SETTLE + periods[n] / (n * loop.REFERENCE_HZ)) for n in (28, 24, 32)}
+    with pool:
+        shape_future = early.get("shape") or pool.submit(steps.run, "realignment pulse", blocks.pulse_shape, corner,
+                                                         folder / "pulse")
 
-        detector_job = pool.submit(blocks.detector_table, corner, folder / "detector")
-        noise_job = pool.submit(blocks.device_noise, corner, vctrl28, folder / "noise", 1)
-        phases = (np.arange(KICK_PHASES) + 0.5) / KICK_PHASES
-        kick_jobs = [pool.submit(blocks.kicks, corner, band28, vctrl28, 8, KICK_NODES, list(phases[half::2]),
-                                 KICK_CHARGE, folder / f"kicks{half}", period28) for half in range(2)]
+        def free_job(n):
+            return steps.run(f"free ring N = {n}", blocks.free_run, corner, *lock_point(n), shape_future.result(),
+                             folder / f"free_n{n}")
+        clocks = {n: pool.submit(free_job, n) for n in JTF_N}
 
         def whole_job(code):
-            return blocks.whole_curve(corner, band28, vctrl28, code, shape_job.result(), folder / f"whole_c{code}",
-                                      frees[28].result(), period28)
-        wholes = {code: pool.submit(whole_job, code) for code in WHOLE_CODES}
+            guide = wholes[WHOLE_CODES[0]].result() if code != WHOLE_CODES[0] else None
+            return steps.run(f"whole-period curve code {code}", blocks.whole_curve, corner, band28, vctrl28, code,
+                             shape_future.result(), folder / f"whole_c{code}", clocks[28].result(),
+                             guide=guide, scale=code / WHOLE_CODES[0])
+        wholes = {}
+        for code in WHOLE_CODES:
+            wholes[code] = pool.submit(whole_job, code)
 
         def fine_job(n, code):
             band, vctrl = lock_point(n)
-            points = [(measured, wholes[measured].result()["stable"]) for measured in WHOLE_CODES]
-            # the whole-period curve bends at the null, so its bracketing zero lies a few ps late
-            stable = float(np.interp(code, *zip(*points))) - NULL_BIAS
-            span, step = (FINE_SPAN, 2e-12) if n == 28 else (WIDE_SPAN, 2.5e-12)
-            return blocks.fine_beta(corner, band, vctrl, code, shape_job.result(), folder / f"fine_n{n}_c{code}",
-                                    frees[n].result(), 1 / (n * loop.REFERENCE_HZ), stable, span=span, step=step)
-        fine_jobs = [(28, code) for code in FINE_CODES] + [(n, code) for n in (24, 32) for code in SIDE_CODES]
-        fines = {job: pool.submit(fine_job, *job) for job in fine_jobs}
+            curves = {measured: wholes[measured].result() for measured in WHOLE_CODES}
+            points = [(measured, curve["stable"]) for measured, curve in curves.items()]
+            stable = float(np.interp(code, *zip(*points)))
+            nearest = curves[min(curves, key=lambda measured: abs(measured - code))]
+            span, step = (blocks.FINE_SPAN, blocks.FINE_STEP) if n == 28 else (WIDE_SPAN, WIDE_STEP)
+            return steps.run(f"fine sweep N = {n} code {code}", blocks.fine_beta, corner, band, vctrl, code,
+                             shape_future.result(), folder / f"fine_n{n}_c{code}", clocks[n].result(), stable,
+                             nearest, span=span, step=step)
+
+        phases = (np.arange(KICK_PHASES) + 0.5) / KICK_PHASES
+
+        def kick_job(half):
+            guide = wholes[WHOLE_CODES[0]].result()
+            clock = dict(clocks[28].result(), creep_time=guide["creep"][0], creep_period=guide["creep"][1])
+            return steps.run(f"charge kicks {half + 1} of 2", blocks.kicks, corner, band28, vctrl28, 8, KICK_NODES,
+                             list(phases[half::2]), KICK_CHARGE, folder / f"kicks{half}", clock, shape_future.result())
+
+        # the kicks need only the code 5 curve, so they are queued ahead of the sweeps, which wait for both
+        noise_job = pool.submit(steps.run, "device noise", blocks.device_noise, corner, vctrl28, folder / "noise", 1)
+        kick_jobs = [pool.submit(kick_job, half) for half in range(2)]
+        fines = {job: pool.submit(fine_job, *job) for job in FINE_JOBS}
+        detector_job = early.get("detector") or pool.submit(steps.run, "detector and pump", blocks.detector_table,
+                                                            corner, folder / "detector")
 
         whole = {code: job.result() for code, job in wholes.items()}
         fines = {job: future.result() for job, future in fines.items()}
@@ -124,7 +163,16 @@ def simulate(corner, folder, workers):
         raise measure.MeasurementError("detector sweep has fewer than three offsets within 50 ps")
     slope_fc_per_ps = float(np.polyfit(offsets[near], charges[near], 1)[0])
     detector["gain_c_per_s"] = slope_fc_per_ps * 1e-15 / 1e-12
-    detector["pe_big_window_ps"] = pe_big_window(offsets, detector["pe_big"])
+    # A window wider than the sweep is taken at the sweep's end, which can only overstate lost lock in the ramps.
+    try:
+        detector["pe_big_window_ps"] = pe_big_window(offsets, detector["pe_big"])
+        detector["pe_big_window_bound"] = False
+    except measure.MeasurementError as error:
+        if "never set" not in str(error):
+            raise
+        detector["pe_big_window_ps"] = pe_big_window(offsets, detector["pe_big"], beyond_sweep=True)
+        detector["pe_big_window_bound"] = True
+        log(f"{error} within the detector's sweep; the ramps take pe_big as set beyond the sweep's end")
     if detector.get("on_time_ps") is None:
         figures = spice.figures((folder / "detector" / "deck.log").read_text())
         widths = [figures[name] for name in ("up_width_ps_0", "dn_width_ps_0") if name in figures]
@@ -170,8 +218,9 @@ def simulate(corner, folder, workers):
     }
 
 
-def pe_big_window(offsets, flags):
-    """Offsets (ps) beyond which pe_big is set, early and late, midway between the last clear and first set."""
+def pe_big_window(offsets, flags, beyond_sweep=False):
+    """Offsets (ps) beyond which pe_big is set, early and late, midway between the last clear and first set.
+    With beyond_sweep, a side on which pe_big is never set gets the sweep's last offset there."""
     early, late = None, None
     pairs = [(offset, flag) for offset, flag in zip(offsets, flags) if flag is not None]
     if len(pairs) < 3:
@@ -180,9 +229,9 @@ def pe_big_window(offsets, flags):
         side = sorted(((abs(offset), flag) for offset, flag in pairs if offset * sign >= 0))
         clear = [offset for offset, flag in side if flag < 0.5]
         set_ = [offset for offset, flag in side if flag >= 0.5 and offset > max(clear, default=0)]
-        if not set_:
+        if not set_ and not beyond_sweep:
             raise measure.MeasurementError(f"pe_big never set on the {'late' if sign > 0 else 'early'} side")
-        edge = (max(clear, default=0) + min(set_)) / 2
+        edge = (max(clear, default=0) + min(set_)) / 2 if set_ else max(clear)
         if sign < 0:
             early = edge
         else:
@@ -227,8 +276,9 @@ def reset_trim(path=TRIM_FILE):
         raise loop.ModelError(f"{path} holds no trim coefficients: {error}") from None
 
 
-def jitter_estimate(parameters, band, code, n):
-    """Integrated jitter by source (s) at one band, code and N, with the spectra."""
+def jitter_estimate(parameters, band, code, n, coherent_flicker=1.0):
+    """Integrated jitter by source (s) at one band, code and N, with the spectra. coherent_flicker
+    scales the flicker part of the noise that vco_vi and the isig mirror put on the signal tails."""
     fitted = parameters.fitted
     ring_hz = n * loop.REFERENCE_HZ
     vctrl, kvco = parameters.lock_point(band, n)
@@ -259,6 +309,8 @@ def jitter_estimate(parameters, band, code, n):
     # vco_vi and the isig mirror move all four signal tails together
     signal_mean = moments("xring.es0")[0]
     coherent = np.asarray(densities["coherent_tail_a2"])
+    coherent_white, coherent_k = noise.split_density(frequency, coherent)
+    coherent = coherent + (coherent_flicker - 1) * coherent_k / frequency
     sources["tail_and_bias"] = noise.current_to_timing(
         4 * signal_mean, lambda f: np.exp(np.interp(np.log(f), np.log(frequency), np.log(coherent))))
     sources["filter"] = noise.vctrl_to_timing(
@@ -268,6 +320,40 @@ def jitter_estimate(parameters, band, code, n):
     sources["pump"] = lambda f: pump_white * on_time * loop.PERIOD + pump_flicker / f * on_time ** 2
     sources["reference"] = True
     return noise.jitter(system, ring_hz, sources)
+
+
+def coherent_needed(parameters, band, code, n, target=JITTER_TARGET):
+    """What the noise of vco_vi and the isig mirror must fall to for the estimate to meet target.
+
+    Returns the estimate without that noise (others_ps), the share of its present flicker that meets
+    target with its white part kept (flicker_share), and the share of its whole density that meets target
+    (whole_share), with the flicker corner. A share is None when no share reaches target.
+    """
+    densities = parameters.fitted["device_noise"]
+    white, flicker = noise.split_density(densities["frequency_hz"], densities["coherent_tail_a2"])
+
+    def total(flicker_scale, white_scale=1.0):
+        saved = densities["coherent_tail_a2"]
+        densities["coherent_tail_a2"] = (np.asarray(saved) * max(white_scale, 1e-12)).tolist()
+        try:
+            return jitter_estimate(parameters, band, code, n, coherent_flicker=flicker_scale)[1]
+        finally:
+            densities["coherent_tail_a2"] = saved
+
+    def share(function):
+        if function(0.0) >= target:
+            return None
+        if function(1.0) <= target:
+            return 1.0
+        low, high = 0.0, 1.0
+        for _ in range(30):
+            middle = (low + high) / 2
+            low, high = (middle, high) if function(middle) <= target else (low, middle)
+        return low
+
+    return {"others_ps": total(0.0, 0.0) * 1e12, "corner_hz": flicker / white,
+            "flicker_share": share(lambda scale: total(scale)),
+            "whole_share": share(lambda scale: total(1.0, scale))}
 
 
 def evaluate(parameters, coefficients, folder=None, ramps=True):
@@ -298,6 +384,13 @@ def evaluate(parameters, coefficients, folder=None, ramps=True):
             worst = (total, n, frequency, dbc)
     results["jitter_rms_ps"] = worst[0] * 1e12
     results["jitter_worst_n"] = worst[1]
+    needed = coherent_needed(parameters, results["jtf"][str(worst[1])]["band"], results["jtf"][str(worst[1])]["code"],
+                             worst[1])
+    results["coherent_needed"] = needed
+    shares = {key: "out of reach" if needed[key] is None else f"{needed[key]:.3f}" for key in ("flicker_share", "whole_share")}
+    log(f"vco_vi and the isig mirror at N = {worst[1]}: flicker corner {needed['corner_hz'] / 1e6:.2f} MHz; "
+        f"{needed['others_ps']:.2f} ps without their noise; for {JITTER_TARGET * 1e12:.0f} ps their flicker must fall "
+        f"to {shares['flicker_share']} of the present, or their whole density to {shares['whole_share']}")
     results["spectra"] = {"n": worst[1], "frequency_hz": worst[2].tolist(),
                           "dbc": {name: values.tolist() for name, values in worst[3].items()}}
 
@@ -323,7 +416,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="loop model at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("MODEL_WORKERS", "4")))
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("MODEL_WORKERS", "2")))
     parser.add_argument("--fitted", help="also write the fitted parameters here")
     parser.add_argument("--from-fitted", help="skip the simulations and evaluate these fitted parameters")
     parser.add_argument("--no-ramps", action="store_true")
@@ -333,13 +426,14 @@ def main(argv=None):
     folder = pathlib.Path(arguments.dir or spice.ROOT / "runs" / "model" / arguments.corner)
     folder.mkdir(parents=True, exist_ok=True)
     began, cpu_began = time.time(), cpu_seconds()
+    steps = Steps()
 
     try:
         if arguments.from_fitted:
             fitted = json.loads(pathlib.Path(arguments.from_fitted).read_text())
             fitted.pop("results", None)
         else:
-            fitted = simulate(arguments.corner, folder, arguments.workers)
+            fitted = simulate(arguments.corner, folder, arguments.workers, steps)
             (folder / "simulated.json").write_text(json.dumps(fitted, indent=1))
         simulated = time.time()
         parameters = Parameters(fitted)
@@ -347,7 +441,8 @@ def main(argv=None):
         own = logic.fit_trim(targets)
         log(f"this corner alone would trim with a = {own[0]:g}, b = {own[1]:g}, c = {own[2]:g}")
         coefficients = own if arguments.own_trim else reset_trim()
-        results = evaluate(parameters, coefficients, folder, ramps=not arguments.no_ramps)
+        results = steps.run("model figures and ramps", evaluate, parameters, coefficients, folder,
+                            ramps=not arguments.no_ramps)
     except (spice.SimulationError, measure.MeasurementError, loop.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -356,13 +451,17 @@ def main(argv=None):
     fitted["trim_source"] = "this corner's own fit" if arguments.own_trim else "register reset values (model/fitted/trim.json)"
     fitted["trim_own"] = {"a": own[0], "b": own[1], "c": own[2]}
     fitted["trim_targets"] = [[band, n, [round(cost, 4) for cost in costs]] for band, n, costs in targets]
-    fitted["generator"] = (f"python3 -m model --corner {arguments.corner} --fitted model/fitted/{arguments.corner}.json"
-                           " (schematic netlists, block simulations at this corner)")
+    command = " ".join(["python3 -m model"] + list(sys.argv[1:] if argv is None else argv))
+    if not arguments.from_fitted:
+        fitted["simulations"] = (f"signoff sim signoff/apprel.toml model --corner {arguments.corner} ({command})"
+                                 if os.environ.get("SIGNOFF_DIR") else command) + ", schematic netlists"
+    fitted["generator"] = command
     fitted["results"] = {key: value for key, value in results.items() if key != "spectra"}
     fitted["spectra"] = results["spectra"]
     if not arguments.from_fitted:
         fitted["cpu_seconds"] = round(cpu_seconds() - cpu_began)
         fitted["wall_seconds"] = round(time.time() - began)
+        fitted["steps"] = [{"step": name, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1)} for name, wall, cpu in steps.rows]
     text = json.dumps(fitted, indent=1)
     (folder / "fitted.json").write_text(text)
     if arguments.fitted:
@@ -372,6 +471,8 @@ def main(argv=None):
     log("jitter is an estimate from simulated sensitivities and device noise; by source at N = "
         f"{results['jitter_worst_n']} (ps rms, 10 kHz to 50 MHz): "
         + ", ".join(f"{name} {value:.3f}" for name, value in results["jitter"][str(results['jitter_worst_n'])].items()))
+    for name, wall, cpu in steps.rows:
+        log(f"{name:<32} {wall:7.0f} s wall {cpu:7.0f} s CPU")
     log(f"simulations {simulated - began:.0f} s, whole bench {time.time() - began:.0f} s of wall time, "
         f"{cpu_seconds() - cpu_began:.0f} s of CPU with {arguments.workers} workers")
     print(f"jtf_bw_mhz = {results['jtf_bw_mhz']:.4f}")

@@ -8,8 +8,10 @@ from model import loop
 
 BANDS = 32
 CODES = 16
+LOWEST_CODE = 5   # realignment's stable point leaves ctr below this code
 CENTRE = 1.25
-LADDER = (0.65, 1.85)
+TAP_BASE = 0.65        # vctrl_mon's lowest tap, code 0
+TAP_STEP = 0.04
 LOCK_CYCLES = 256
 LOSS_WINDOW = 64
 LOSS_COUNT = 4
@@ -70,10 +72,8 @@ class Tuning:
 # CALIBRATION
 def sar_read(vctrl):
     """The 5-bit SAR read through vctrl_mon: the highest ladder tap at or below VCTRL."""
-    low, high = LADDER
-    step = (high - low) / (BANDS - 1)
-    code = int(np.clip(math.floor((vctrl - low) / step + 1e-9), 0, BANDS - 1))
-    return low + code * step
+    code = int(np.clip(math.floor((vctrl - TAP_BASE) / TAP_STEP + 1e-9), 0, BANDS - 1))
+    return TAP_BASE + code * TAP_STEP
 
 
 def band_search(tuning, n, temperature, window_v):
@@ -105,11 +105,12 @@ def band_search(tuning, n, temperature, window_v):
 # STRENGTH TRIM
 def trim_code(coefficients, band, n):
     a, b, c = coefficients
-    return int(np.clip(math.floor(a + b * band + c * (n - 28) + 0.5), 0, CODES - 1))
+    return int(np.clip(math.floor(a + b * band + c * (n - 28) + 0.5), LOWEST_CODE, CODES - 1))
 
 
-def fit_trim(targets, step=1 / 16):
-    """Coefficients (a, b, c), multiples of step, that bring each band and N nearest its wanted code.
+def fit_trim(targets, step=1 / 16, a_step=1 / 8):
+    """Coefficients (a, b, c) that bring each band and N nearest its wanted code, a in multiples of a_step
+    and b and c of step, as the register block holds them (1/8 and 1/32 of a code).
 
     targets is a list of (band, n, costs) with 16 costs, one for each code; the fit minimises the worst.
     """
@@ -122,13 +123,13 @@ def fit_trim(targets, step=1 / 16):
     if costs.shape[1] != CODES:
         raise loop.ModelError("each trim target needs a cost for every code")
 
-    a_values = np.arange(0, CODES, step)
+    a_values = np.arange(0, CODES, a_step)
     b_values = np.arange(-1, 1 + step / 2, step)
     c_values = np.arange(-2, 2 + step / 2, step)
     best = None
     for c_value in c_values:
         grid = a_values[:, None, None] + b_values[None, :, None] * bands[None, None, :] + c_value * offsets[None, None, :]
-        codes = np.clip(np.floor(grid + 0.5), 0, CODES - 1).astype(int)
+        codes = np.clip(np.floor(grid + 0.5), LOWEST_CODE, CODES - 1).astype(int)
         worst = costs[np.arange(len(keys))[None, None, :], codes].max(axis=2)
         # prefer small coefficients among equal costs
         worst = worst + 1e-6 * (np.abs(b_values)[None, :] + abs(c_value))

@@ -1,3 +1,4 @@
+import bisect
 import math
 
 import numpy as np
@@ -140,11 +141,21 @@ class Realignment:
         self.hold_early = float(-self.shifts.min())
         self.hold_late = float(self.shifts.max())
 
+        # the curve over one period, closed at both ends, as plain lists for a fast lookup in the ramps
+        wrapped = np.mod(self.errors, period)
+        order = np.argsort(wrapped, kind="stable")
+        ends = wrapped[order], self.shifts[order]
+        self.lookup_errors = [float(ends[0][-1] - period)] + ends[0].tolist() + [float(ends[0][0] + period)]
+        self.lookup_shifts = [float(ends[1][-1])] + ends[1].tolist() + [float(ends[1][0])]
+
     def __call__(self, error):
         if self.errors is None or abs(error) <= self.linear_span:
             return -self.beta * error
-        wrapped = (error + self.period / 2) % self.period - self.period / 2
-        return float(np.interp(wrapped, self.errors, self.shifts, period=self.period))
+        wrapped = error % self.period
+        errors, shifts = self.lookup_errors, self.lookup_shifts
+        index = min(max(bisect.bisect_right(errors, wrapped) - 1, 0), len(errors) - 2)
+        share = (wrapped - errors[index]) / (errors[index + 1] - errors[index])
+        return shifts[index] + share * (shifts[index + 1] - shifts[index])
 
 
 # PHASE STEP

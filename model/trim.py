@@ -36,7 +36,7 @@ def main(argv=None):
         print(error, file=sys.stderr)
         return 1
     found = {"a": a, "b": b, "c": c, "corners": corners,
-             "law": "rs = a + b x band + c x (N - 28), rounded to the nearest code, held to 0 to 15",
+             "law": "rs = a + b x band + c x (N - 28), rounded to the nearest code, held to 5 to 15",
              "generator": "python3 -m model.trim " + " ".join(f"model/fitted/{corner}.json" for corner in corners)}
     pathlib.Path(arguments.out).write_text(json.dumps(found, indent=1) + "\n")
     print(f"a = {a:g}, b = {b:g}, c = {c:g} over {', '.join(corners)}")

@@ -54,9 +54,9 @@ module apprel_regs (
         if (!rst_n) begin
             start        <= 1'b0;
             ratio        <= 8'd28;
-            trim_a       <= 8'sd36;
+            trim_a       <= 8'sd52;
             trim_b       <= 8'sd0;
-            trim_c       <= 8'sd0;
+            trim_c       <= -8'sd2;
             pump_wait    <= 8'd25;
             monitor_wait <= 8'd24;
             window_low   <= 5'd10;

@@ -46,6 +46,7 @@ module apprel_seq (
     localparam logic [3:0] S_FINAL_PRESET = 4'd7;
     localparam logic [3:0] S_SERVICE      = 4'd8;
     localparam logic [3:0] S_FAIL         = 4'd9;
+    localparam logic [3:0] S_ACQUIRE      = 4'd10;
 
     localparam int BIAS_CYCLES   = 2048;
     localparam int PRESET_CYCLES = 64;
@@ -117,7 +118,8 @@ module apprel_seq (
     assign ratio_distance   = (ratio_latched >= 6'd28) ? 3'(ratio_latched - 6'd28) : 3'(6'd28 - ratio_latched);
     assign ratio_addend     = (ratio_latched >= 6'd28) ? 14'(c_latched) : -14'(c_latched);
     assign strength_rounded = 9'((strength_sum + 14'sd16) >>> 5);
-    assign strength = (strength_rounded < 9'sd0)  ? 4'd0 :
+    // Codes below 5 are never used, because realignment's stable point moves away from ctr there.
+    assign strength = (strength_rounded < 9'sd5)  ? 4'd5 :
                       (strength_rounded > 9'sd15) ? 4'd15 : strength_rounded[3:0];
 
     // DIVIDER CODE
@@ -287,8 +289,20 @@ module apprel_seq (
                     if (timer == PRESET_CYCLES - 1) begin
                         timer  <= '0;
                         preset <= 1'b0;
-                        rs     <= strength;
-                        state  <= S_SERVICE;
+                        state  <= S_ACQUIRE;
+                    end else begin
+                        timer <= timer + 11'd1;
+                    end
+                end
+
+                // The pump acquires the frequency alone before realignment is enabled. Realignment
+                // removes beta of every cycle's error, so it hides a frequency error from pe_big and
+                // the detector and slows the pump's acquisition.
+                S_ACQUIRE: begin
+                    if (timer == RUN_CYCLES - 1) begin
+                        timer <= '0;
+                        rs    <= strength;
+                        state <= S_SERVICE;
                     end else begin
                         timer <= timer + 11'd1;
                     end

@@ -63,10 +63,11 @@ def test_centre_window_none_when_no_band_reaches():
 def test_strength_law():
     assert model.strength_code(64, 4, -8, 13, 28) == 10
     assert model.strength_code(64, 4, -8, 13, 32) == 9
-    assert model.strength_code(64, -32, 0, 31, 28) == 0
+    assert model.strength_code(64, -32, 0, 31, 28) == 5
     assert model.strength_code(127, 127, 0, 31, 28) == 15
-    assert model.strength_code(4, 0, 0, 0, 28) == 1
-    assert model.strength_code(3, 0, 0, 0, 28) == 0
+    assert model.strength_code(44, 0, 0, 0, 28) == 6
+    assert model.strength_code(43, 0, 0, 0, 28) == 5
+    assert model.strength_code(4, 0, 0, 0, 28) == 5
 
 
 def test_taps_and_divider():

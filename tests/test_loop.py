@@ -180,11 +180,12 @@ def test_split_top_keeps_the_detector_and_replaces_the_ring():
     text, nets = loop.split_top(loop.TOP.read_text(), {"ib_psc": 16e3, "ib_vco": 16e3})
     assert ".subckt pll_split " in text and ".ends pll_split" in text
     instances = {line.split()[0] for line in text.splitlines() if line.startswith("x_")}
-    assert instances == set(loop.SPLIT_BLOCKS) | {"x_ring"}
+    assert instances == set(loop.SPLIT_BLOCKS) | {"x_ring", "x_ring_input"}
     assert "xd_ib_psc ib_psc ib_psc GND GND sg13_hv_nmos" in text
     assert "xd_ib_vco" not in text
     assert "xw_ph0p" not in text and "xw_fb_pfd fb_pfd" in text
     assert "ring_divider {params}" in text
+    assert "x_ring_input rl_p rl_n rs0h rs1h rs2h rs3h isig VCC GND ring_input" in text
 
 
 # RIGHT SIGN OF THE CORRECTION
@@ -302,3 +303,340 @@ def test_retimed_delay_follows_the_polarity():
     assert loop.retimed_delay(waves, 1.2, 1) == pytest.approx(205e-12, abs=0.5e-12)
     waves = open_waves(-1)
     assert loop.retimed_delay(waves, 1.2, -1) == pytest.approx(205e-12, abs=0.5e-12)
+
+
+# PORTS
+
+def test_port_list_matches_pll_top():
+    header = next(line for line in loop.statements(loop.TOP.read_text()) if line.startswith(".subckt pll_top "))
+    ports = header.split()[2:]
+    assert ports == [port if port != "0" else "GND" for port in loop.top_ports()]
+    assert "fb_pfd" in ports
+
+
+def test_feedback_clock_is_probed_at_the_top():
+    assert loop.probe("fb_pfd") == "v(fb_pfd)"
+    assert loop.probe("ref_pfd") == "v(x_top.ref_pfd)"
+
+
+# STAND-IN EDGE
+
+def test_rise_time_of_a_known_edge():
+    waves = open_waves()
+    retimed = waves["fbq_p"] - waves["fbq_n"]
+    # a 20 ps linear ramp crosses 20 % to 80 % in 12 ps
+    assert loop.rise_time(waves["time"], retimed, 30.0e-9) == pytest.approx(12e-12, abs=0.2e-12)
+    assert loop.loop_delays(waves, 1.2, 31.0e-9)["edge"] == pytest.approx(12e-12, abs=0.2e-12)
+    falling = loop.loop_delays(open_waves(-1), 1.2, 31.0e-9)
+    assert falling["edge"] == pytest.approx(12e-12, abs=0.2e-12)
+
+
+def test_rise_time_needs_a_whole_edge():
+    waves = open_waves()
+    retimed = waves["fbq_p"] - waves["fbq_n"]
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.rise_time(waves["time"], -retimed, 30.0e-9)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.rise_time(waves["time"], retimed, 27.05e-9)
+
+
+def test_steepness_gives_the_flop_rise_time():
+    fit = {"edge": 43.5e-12, "centre": 2.8, "ratio": 28}
+    steepness = loop.steepness(fit)
+    time = np.linspace(-200e-12, 200e-12, 40001)
+    divided = fit["centre"] * 1e9 * time / fit["ratio"]
+    edge = np.tanh(steepness * np.sin(2 * np.pi * divided))
+    assert loop.rise_time(time, edge, 0.0, span=190e-12) == pytest.approx(43.5e-12, rel=0.02)
+
+
+# SETTLING ITERATION
+
+def test_next_error_from_one_run_uses_the_pump_slope_of_its_side():
+    # early side: nominal charge, so a charge of +40 ps at -5 ps asks for -45 ps
+    assert loop.next_error([(-5e-12, 40e-12)], 2.0) == pytest.approx(-45e-12)
+    # late side: the step run's gain ratio
+    assert loop.next_error([(-5e-12, -20e-12)], 2.0) == pytest.approx(5e-12)
+
+
+def test_next_error_finds_the_null_of_a_straight_charge_curve():
+    null = -33e-12
+
+    def charge(error):
+        return 1.3 * (error - null)
+
+    points = [(error, charge(error)) for error in (-5e-12, -60e-12)]
+    assert loop.next_error(points, 2.0) == pytest.approx(null, abs=1e-15)
+    # bracketing pairs win over the last two runs
+    points.append((-70e-12, charge(-70e-12)))
+    assert loop.next_error(points, 2.0) == pytest.approx(null, abs=1e-15)
+
+
+def test_next_error_needs_a_run():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.next_error([], 2.0)
+
+
+# PHASE STEP AGAINST THE MODEL
+
+def test_step_mismatch_known_answer():
+    steady = np.array([-33.0, -33.1, -33.2, -33.3, -33.4, -33.5]) * 1e-12
+    model = 10e-12 * 0.75 ** np.arange(5)
+    stepped = steady.copy()
+    stepped[:5] += model
+    stepped[2] += 1.5e-12
+    assert loop.step_mismatch(stepped, steady, model, 10e-12) == pytest.approx(15.0)
+    assert loop.step_mismatch(stepped, steady, model, -10e-12) == pytest.approx(15.0)
+
+
+def test_step_mismatch_of_the_wrong_sign_is_large():
+    steady = np.zeros(5)
+    model = 10e-12 * 0.75 ** np.arange(5)
+    assert loop.step_mismatch(steady - model, steady, model, 10e-12) == pytest.approx(200.0)
+    # a run whose own steady drift is left in fails too
+    assert loop.step_mismatch(model + 5e-12, np.zeros(5), model, 10e-12) == pytest.approx(50.0)
+
+
+def test_step_mismatch_without_inputs_fails():
+    model = 10e-12 * 0.75 ** np.arange(5)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.step_mismatch(np.zeros(3), np.zeros(5), model, 10e-12)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.step_mismatch(np.zeros(5), np.zeros(5), model, 0.0)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.step_mismatch(np.zeros(5), np.zeros(5), model[:1], 10e-12)
+    broken = np.zeros(5)
+    broken[1] = np.nan
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.step_mismatch(broken, np.zeros(5), model, 10e-12)
+
+
+def test_model_gets_the_bench_tuning_and_curve():
+    import bench.ring as ring
+
+    position = np.arange(8) / 8 * 357e-12
+    shift = 17e-12 * np.sin(2 * np.pi * (position / 357e-12 - 0.1))
+    fit = {"band": 13, "strength": 8, "ratio": 28, "gain": 0.6, "realignment": ring.realignment(position, shift, 357e-12),
+           "curve": {"position": list(position), "shift": list(shift), "period": 357e-12}}
+    fitted = {"vctrl_v": [1.0, 1.2, 1.4], "band_ghz_by_temp": {"27": [[1.0, 2.0, 3.0]] * 32},
+              "beta_by_code": [0.1] * 16, "beta_ratio_by_n": {"24": 0.9, "28": 1.0, "32": 1.2},
+              "realignment_curves": {"4": {}}}
+    changed = loop.model_fitted(fitted, fit, 1.3)
+    assert changed["band_ghz_by_temp"]["27"][13] == pytest.approx([2.62, 2.74, 2.86])
+    assert changed["band_ghz_by_temp"]["27"][12] == [1.0, 2.0, 3.0]
+    assert changed["beta_by_code"][8] == pytest.approx(fit["realignment"]["beta"])
+    assert list(changed["realignment_curves"]) == ["8"]
+    assert changed["realignment_curves"]["8"]["shift_ps"] == pytest.approx(shift * 1e12)
+    assert fitted["beta_by_code"][8] == 0.1
+
+
+def test_split_top_keeps_what_a_banded_pulse_generator_needs():
+    text = "\n".join(line for line in loop.TOP.read_text().splitlines() if not line.startswith("x_pulse "))
+    text = text.replace("* REFERENCE PATH\n", "* REFERENCE PATH\nx_pulse ref_p ref_n ib_rlp isig icc b0h b1h\n"
+                        "+ b2h b3h b4h rl_p rl_n ctr_p ctr_n clr_p clr_n VCC GND rl_pulsegen\n")
+    split, nets = loop.split_top(text, {})
+    lines = split.splitlines()
+    assert any(line.startswith("x_lvl band0 ") and " b0h " in line for line in lines)
+    assert any(line.startswith("x_pulse ") and " isig icc b0h b1h b2h b3h b4h " in line for line in lines)
+    assert {"b0h", "b4h", "isig", "icc"} <= nets
+    assert "xw_b0h b0h GND cparasitic C=4f" in lines
+    assert any(line.startswith("x_ring isig icc ") for line in lines)
+
+
+def test_next_preset_follows_the_runs_once_two_are_known():
+    fit = stand_in_fit()
+    assert loop.next_preset(fit, -20e-12, [(-5e-12, 10e-12)], [1.25]) == pytest.approx(
+        loop.operating_point(fit, -20e-12)[2])
+    points = [(-10e-12, 30e-12), (-90e-12, 5e-12)]
+    presets = [1.245, 1.255]
+    assert loop.next_preset(fit, -98e-12, points, presets) == pytest.approx(1.256)
+    # a pair of runs with VCTRL rising along with the error is not followed
+    assert loop.next_preset(fit, -98e-12, points, presets[::-1]) == pytest.approx(
+        loop.operating_point(fit, -98e-12)[2])
+
+
+def test_model_response_without_fitted_parameters_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "FITTED", tmp_path)
+    fit = {"band": 13, "strength": 8, "ratio": 28, "gain": 0.6, "curve_period": 357e-12,
+           "realignment": {"stable": 30e-12, "beta": 0.2, "hold_early": 17e-12, "hold_late": 17e-12}}
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.model_response("slow", fit, 1.25, 10e-12, 5, 40e-12)
+
+
+def test_response_step_stays_inside_the_hold_range_and_heads_for_zero():
+    fit = {"realignment": {"hold_early": 16.4e-12, "hold_late": 17.2e-12}}
+    assert loop.response_step(fit, -40e-12) == pytest.approx(8.2e-12)
+    assert loop.response_step(fit, 5e-12) == pytest.approx(-8.2e-12)
+    fit = {"realignment": {"hold_early": 30e-12, "hold_late": 25e-12}}
+    assert loop.response_step(fit, -1e-12) == pytest.approx(10e-12)
+
+
+# EXIT STATUS
+
+def test_report_prints_what_was_measured_and_exits_zero_without_the_spur(capsys):
+    errors = np.array([-10.8, -10.2, -10.7, -11.3, -12.0, -12.6, -13.2, -13.8, -14.3, -14.7, -15.1]) * 1e-12
+    figures = {"locked": 0, "spur_dbc": None, "power_mw": 39.8655, "pump_gain_ratio": 1.58623,
+               "step_mismatch_pct": 19.2169}
+    lines = []
+    assert loop.report(figures, errors, {}, lines.append) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["locked = 0", "power_mw = 39.8655", "pump_gain_ratio = 1.58623", "step_mismatch_pct = 19.2169"]
+    assert len(lines) == 1 and "spur_dbc not read" in lines[0] and "2.1 ps" in lines[0]
+
+
+def test_report_of_a_settled_run_says_nothing_more(capsys):
+    figures = {"locked": 1, "spur_dbc": -41.5, "step_mismatch_pct": 3.0}
+    lines = []
+    assert loop.report(figures, np.full(11, -12e-12), {}, lines.append) == 0
+    assert "spur_dbc = -41.5" in capsys.readouterr().out
+    assert lines == []
+
+
+def test_report_without_a_fitted_model_leaves_out_only_the_mismatch(capsys):
+    figures = {"locked": 1, "spur_dbc": -41.5, "step_mismatch_pct": None}
+    lines = []
+    response = {"failure": "no fitted model parameters for slow", "missing": True}
+    assert loop.report(figures, np.full(11, -12e-12), response, lines.append) == 0
+    assert "step_mismatch_pct" not in capsys.readouterr().out
+    assert len(lines) == 1 and "no fitted model parameters" in lines[0]
+
+
+def test_report_fails_when_the_model_comparison_could_not_be_made(capsys):
+    figures = {"locked": 1, "spur_dbc": -41.5, "step_mismatch_pct": None}
+    response = {"failure": "model: the ring slips", "missing": False}
+    assert loop.report(figures, np.full(11, -12e-12), response, lambda text: None) == 1
+    assert "loop bench failed" in capsys.readouterr().err
+
+
+def test_ring_between_pulses_of_a_known_run():
+    time = np.arange(0, 32e-9, 2e-12)
+    pulse = np.zeros_like(time)
+    for centre in (5e-9, 15e-9, 25e-9):
+        pulse[np.abs(time - centre) < 40e-12] = 1.0
+    frequency = 2.8e9 * (1 + 50e-6 * (time > 15e-9))
+    phase = np.cumsum(frequency) * 2e-12
+    waves = {"time": time, "ph0p": np.sin(2 * np.pi * phase), "ph0n": -np.sin(2 * np.pi * phase),
+             "rl_p": 0.6 * pulse - 0.3, "rl_n": np.zeros_like(time), "vctrl": 1.25 + 1e-3 * time / 32e-9}
+    found, control = loop.between_pulses(waves, 1e-9)
+    assert found / 2.8e9 - 1 == pytest.approx([0.0, 50e-6], abs=2e-6)
+    assert control == pytest.approx([1.25 + 1e-3 * 10 / 32, 1.25 + 1e-3 * 20 / 32], abs=1e-6)
+
+
+def test_ring_between_pulses_needs_two_pulses():
+    time = np.arange(0, 12e-9, 2e-12)
+    pulse = (np.abs(time - 5e-9) < 40e-12).astype(float)
+    waves = {"time": time, "ph0p": np.sin(2 * np.pi * 2.8e9 * time), "ph0n": -np.sin(2 * np.pi * 2.8e9 * time),
+             "rl_p": 0.6 * pulse - 0.3, "rl_n": np.zeros_like(time), "vctrl": np.full_like(time, 1.25)}
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.between_pulses(waves, 1e-9)
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+@pytest.mark.parametrize("fitted", [True, False])
+@pytest.mark.parametrize("moving", [False, True])
+def test_split_run_order_and_the_runs_alongside(tmp_path, monkeypatch, jobs, fitted, moving):
+    calls, errors, vctrls = [], {}, {}
+    position, shift, period = sine_curve(null=0.1)
+    _, table = loop.correction_table(position, shift, period)
+    monkeypatch.setattr(loop, "FITTED", tmp_path)
+    if fitted:
+        (tmp_path / "tt.json").write_text("{}")
+
+    def power_up(corner, settings, folder, log):
+        calls.append("power-up")
+        return "state", 2.8e9
+
+    def open_run(corner, settings, folder, log):
+        calls.append("open")
+        return 2.8e9, {"fb_pfd": None}
+
+    def transistor_cycles(corner, settings, fit, feedback, settled, folder, log, step=0.0, cycles=None):
+        calls.append(folder.name)
+        errors[folder.name] = settled["error"]
+        vctrls[folder.name] = settled["vctrl"]
+        return {"name": folder.name}, 0.0, {"delay": step, "name": folder.name}
+
+    def comparisons(waves, vdd, after):
+        if moving and waves["name"] == "transistors":
+            return np.linspace(-10e-12, -20e-12, 11), None, None
+        return np.full(11, after), None, None
+
+    def positions(waves, after):
+        if moving and waves["name"] == "transistors":
+            return 0.1 * period + np.linspace(0, 5e-12, 11)
+        return np.full(11, 40e-12)
+
+    def model_response(corner, fit, vctrl, step, cycles, position):
+        if not fitted:
+            raise loop.measure.MeasurementError("no fitted model parameters")
+        return np.zeros(cycles), tmp_path / "tt.json", 0.0
+
+    monkeypatch.setattr(loop, "power_up", power_up)
+    monkeypatch.setattr(loop, "open_run", open_run)
+    monkeypatch.setattr(loop, "ring_bench_fit", lambda *arguments: calls.append("ring bench") or {"gain": 0.6})
+    monkeypatch.setattr(loop, "edges", lambda waves, name, vdd: np.array([3e-9, 13e-9]))
+    monkeypatch.setattr(loop, "fit_stand_in", lambda corner, settings, frequency, waves, found, log: dict(
+        found, realignment={"hold_early": 16e-12, "hold_late": 18e-12}, table=table, curve_period=period))
+    monkeypatch.setattr(loop, "settle", lambda *arguments: {"settled": {"error": -12e-12, "vctrl": 1.294}})
+    monkeypatch.setattr(loop, "transistor_cycles", transistor_cycles)
+    monkeypatch.setattr(loop, "comparisons", comparisons)
+    monkeypatch.setattr(loop, "positions", positions)
+    monkeypatch.setattr(loop, "model_response", model_response)
+    settings = {"ratio": 28, "strength": 8, "band": 13, "vctrl": 1.294, "jobs": jobs, "max_step": 7e-12,
+                "cycles": 10, "step": 100e-12}
+    waves, run, fit, record = loop.split_run("tt", settings, tmp_path, lambda text: None)
+
+    final = "transistors1" if moving else "transistors"
+    assert waves == {"name": final}
+    assert sorted(calls) == sorted(["power-up", "open", "ring bench", "transistors"] + ["transistors1"] * moving
+                                   + ["phase_step"] * fitted)
+    assert calls.index("power-up") < calls.index("open")
+    assert calls.index("transistors") > max(calls.index("open"), calls.index("ring bench"))
+    if moving:
+        assert calls[-1] == "transistors1"
+    assert settings["max_step"] == 7e-12
+    assert record["moved"] == moving
+    if moving:
+        # ahead of the curve, so VCTRL falls and the error stays
+        assert vctrls["transistors1"] < 1.294
+        assert errors["transistors1"] == -12e-12
+    # the phase step starts from the first run's state, which is its baseline
+    assert vctrls.get("phase_step", 1.294) == vctrls["transistors"] == 1.294
+    response = record["response"]
+    if fitted:
+        first = np.linspace(-10e-12, -20e-12, 11) if moving else np.zeros(11)
+        assert response["step"] == pytest.approx(8e-12)
+        assert response["steady"] == pytest.approx(first)
+        assert response["stepped"] - response["steady"] == pytest.approx(np.full(11, 8e-12) - first)
+    else:
+        assert response["missing"] and "no fitted" in response["failure"]
+
+
+def test_cpu_note_says_when_runs_overlap(monkeypatch):
+    assert loop.cpu(12.4) == "12 s of CPU"
+    monkeypatch.setattr(loop, "OVERLAP", True)
+    assert loop.cpu(12.6) == "13 s of CPU, runs alongside included"
+
+
+def test_vctrl_correction_of_a_ring_running_ahead():
+    position, shift, period = sine_curve(null=0.1)
+    _, table = loop.correction_table(position, shift, period)
+    start = 0.14 * period
+    excess = loop.table_value(table, 0.14) * period + 0.5e-12
+    where = [start]
+    for _ in range(10):
+        where.append(where[-1] + excess - loop.table_value(table, where[-1] / period) * period)
+    assert loop.excess_per_cycle(where, table, period) == pytest.approx(excess, abs=1e-16)
+    # 0.5 ps a 10 ns period is 50 ppm of the ring, which 0.6 GHz/V takes back with about -233 uV
+    change = loop.vctrl_correction(where, table, period, 0.6)
+    assert change == pytest.approx(-0.5e-12 / period / 10e-9 / 0.6e9, rel=1e-6)
+    assert change == pytest.approx(-233e-6, rel=0.01)
+    assert loop.vctrl_correction([start] * 6, table, period, 0.6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vctrl_correction_needs_enough_positions():
+    position, shift, period = sine_curve()
+    _, table = loop.correction_table(position, shift, period)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.vctrl_correction([40e-12, 41e-12, 42e-12], table, period, 0.6)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.vctrl_correction([40e-12, np.nan, 42e-12, 43e-12, 44e-12, 45e-12], table, period, 0.6)

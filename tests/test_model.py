@@ -80,6 +80,28 @@ def test_realignment_curve_holds_its_range():
     assert curve(-90e-12) == pytest.approx(17e-12, rel=0.05)
 
 
+
+def test_realignment_lookup_is_linear_and_wraps_the_period():
+    period = 360e-12
+    position = np.array([0, 40, 90, 130, 180, 220, 270, 310]) * 1e-12
+    shift = np.array([2, -3, -6, -9, 7, 5, 4, 3]) * 1e-12
+    curve = loop.Realignment(0.2, period, position, shift, stable=20e-12)
+
+    # error = stable - position, so the pulse at 90 ps sees -70 ps and the one at 40 ps sees -20 ps
+    assert curve(-70e-12) * 1e12 == pytest.approx(-6)
+    assert curve(-45e-12) * 1e12 == pytest.approx(-4.5)
+    assert curve(-45e-12 + 2 * period) * 1e12 == pytest.approx(-4.5)
+    assert curve(50e-12) * 1e12 == pytest.approx(2.6)
+
+    # from the last sample (160 ps) to the first one a period on (200 ps)
+    assert curve(180e-12) * 1e12 == pytest.approx(6)
+    assert curve(-180e-12) * 1e12 == pytest.approx(6)
+    for error in np.linspace(-400e-12, 400e-12, 97):
+        if abs(error) > curve.linear_span:
+            wrapped = (error + period / 2) % period - period / 2
+            expected = np.interp(wrapped, curve.errors, curve.shifts, period=period)
+            assert curve(error) * 1e12 == pytest.approx(expected * 1e12, abs=1e-9)
+
 # NOISE
 def test_sensitivity_moments_of_a_known_curve():
     phase = (np.arange(40) + 0.5) / 40

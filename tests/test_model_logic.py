@@ -45,8 +45,10 @@ def test_search_sets_cal_fail_out_of_range_and_follows_temperature():
 
 def test_sar_read_steps_through_the_ladder():
     assert logic.sar_read(0.60) == pytest.approx(0.65)
-    assert logic.sar_read(1.25) == pytest.approx(0.65 + 15 * 1.2 / 31)
-    assert logic.sar_read(2.0) == pytest.approx(1.85)
+    assert logic.sar_read(1.25) == pytest.approx(1.25)
+    assert logic.sar_read(1.2899) == pytest.approx(1.25)
+    assert logic.sar_read(1.29) == pytest.approx(1.29)
+    assert logic.sar_read(2.0) == pytest.approx(1.89)
 
 
 def test_tuning_table_of_the_wrong_shape_fails():
@@ -61,14 +63,15 @@ def test_trim_fit_recovers_a_known_law():
     targets = []
     for n in range(24, 33):
         for band in (20 - n // 2, 23 - n // 2):
-            wanted = 3 + 0.5 * band - 1 * (n - 28)
+            wanted = 8 + 0.25 * band - 0.5 * (n - 28)
             targets.append((band, n, [abs(code - wanted) for code in range(16)]))
     a, b, c = logic.fit_trim(targets)
     for band, n, costs in targets:
         assert costs[logic.trim_code((a, b, c), band, n)] <= 0.5
     assert b > 0 and c < 0
+    assert (8 * a) % 1 == 0 and (32 * b) % 1 == 0 and (32 * c) % 1 == 0
     assert logic.trim_code((20, 0, 0), 3, 28) == 15
-    assert logic.trim_code((-3, 0, 0), 3, 28) == 0
+    assert logic.trim_code((-3, 0, 0), 3, 28) == 5
 
 
 # LOCK DETECTION
@@ -100,6 +103,10 @@ def test_pe_big_window_midway_on_each_side():
     assert pe_big_window(offsets, [1, 0, 0, 0, 0, 0, 1, 1, 1]) == [175.0, 75.0]
     with pytest.raises(measure.MeasurementError):
         pe_big_window(offsets, [0] * 9)
+    assert pe_big_window(offsets, [0] * 9, beyond_sweep=True) == [200, 200]
+    assert pe_big_window(offsets, [0, 0, 0, 0, 0, 0, 0, 1, 1], beyond_sweep=True) == [200, 125.0]
+    with pytest.raises(measure.MeasurementError):
+        pe_big_window(offsets, [None] * 9, beyond_sweep=True)
 
 
 # EDGE SHIFTS
@@ -200,3 +207,145 @@ def test_ramp_counts_every_cycle_after_cal_fail():
     found = ramp_case(fitted(), n=50)
     assert found["cal_fail"] and found["unlocked"] == found["cycles"]
 
+
+
+# REALIGNMENT SWEEPS
+def kinked(position, stable=20e-12, before=0.18, after=0.22):
+    position = np.asarray(position)
+    return np.where(position < stable, before, after) * (position - stable)
+
+
+def test_sweep_with_one_stable_point_gives_both_slopes():
+    position = np.arange(8, 33, 2.0) * 1e-12
+    found = blocks.sweep_slopes(position[::-1], kinked(position)[::-1])
+    assert found["before"] == pytest.approx(0.18, rel=1e-6)
+    assert found["after"] == pytest.approx(0.22, rel=1e-6)
+    assert found["beta"] == pytest.approx(0.20, rel=1e-6)
+    assert found["stable"] == pytest.approx(20e-12, abs=0.01e-12)
+
+
+def test_sweep_with_two_stable_points_or_none_fails_with_its_data():
+    position = np.arange(8, 33, 2.0) * 1e-12
+    shift = kinked(position)
+    twice = shift.copy()
+    twice[9] = -0.1e-12
+    with pytest.raises(measure.MeasurementError, match=r"2 stable and 1 unstable.*26.00 ps: -0.100 ps"):
+        blocks.sweep_slopes(position, twice)
+    with pytest.raises(measure.MeasurementError, match="0 stable and 0 unstable"):
+        blocks.sweep_slopes(position, shift + 10e-12)
+    with pytest.raises(measure.MeasurementError, match="0 stable and 1 unstable"):
+        blocks.sweep_slopes(position, -shift)
+
+
+
+def test_a_wiggle_next_to_the_null_is_set_aside():
+    position = np.array([3.2, 4.6, 7.9, 11.2, 11.7, 12.5, 13.5, 14.4, 17.5, 21.2, 23.7, 27.7]) * 1e-12
+    shift = np.array([-1.76, -1.31, -0.58, -0.02, 0.05, -0.05, 0.17, 0.33, 0.53, 0.52, 0.75, 0.70]) * 1e-12
+    found = blocks.sweep_slopes(position, shift)
+    assert 11.19e-12 <= found["stable"] <= 13.5e-12
+    assert found["before"] == pytest.approx(0.21, abs=0.02)
+    assert found["after"] == pytest.approx(0.056, abs=0.01)
+
+    # a second crossing more than 2.5 ps away, or one that reaches past 0.1 ps, is no wiggle
+    far = shift.copy()
+    far[[5, 7]] = (0.05e-12, -0.05e-12)
+    with pytest.raises(measure.MeasurementError, match="2 stable and 1 unstable"):
+        blocks.sweep_slopes(position, far)
+    deep = shift.copy()
+    deep[5] = -0.3e-12
+    with pytest.raises(measure.MeasurementError, match="2 stable and 1 unstable"):
+        blocks.sweep_slopes(position, deep)
+
+def test_sweep_with_garbled_input_fails():
+    position = np.arange(8, 33, 2.0) * 1e-12
+    shift = kinked(position)
+    with pytest.raises(measure.MeasurementError):
+        blocks.sweep_slopes(position[:-1], shift)
+    garbled = shift.copy()
+    garbled[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        blocks.sweep_slopes(position, garbled)
+    with pytest.raises(measure.MeasurementError, match="two samples on each side"):
+        blocks.sweep_slopes(position, kinked(position, stable=9e-12))
+
+
+def test_whole_period_curve_without_a_stable_point_fails_with_its_data():
+    period = 357e-12
+    position = np.arange(12) * period / 12
+    shift = 17e-12 * np.sin(2 * np.pi * (position - 24e-12) / period)
+    assert blocks.whole_period(position, shift, period)["stable"] == pytest.approx(24e-12, abs=2e-12)
+    with pytest.raises(measure.MeasurementError, match=r"0 stable points.*29.75 ps"):
+        blocks.whole_period(position, shift - 30e-12, period)
+
+
+def test_positions_across_the_crossing_do_not_wrap():
+    period = 357e-12
+    edges = 1.5e-9 + np.arange(120) * period
+    offsets = [-4e-12, 2e-12, -2e-12, 4e-12]
+    events = [edges[8 + 6 * index] + offset for index, offset in enumerate(offsets)]
+    positions, shifts = blocks.train_shifts(edges, events, period, offsets)
+    assert positions == pytest.approx(offsets, abs=1e-15)
+    wrapped, _ = blocks.train_shifts(edges, events, period)
+    assert wrapped[0] == pytest.approx(period - 4e-12, abs=1e-15)
+
+
+def test_pulses_keep_their_spacing_whatever_their_offset():
+    clock = {"last": 5e-9, "period": 357e-12}
+    offsets = blocks.interleaved([index * 357e-12 / 12 for index in range(12)])
+    times = np.array(blocks.placed(clock, 7, offsets))
+    assert np.diff(times).min() > 6 * 357e-12
+    assert np.diff(times).max() < 8 * 357e-12
+    residue = np.mod(times - clock["last"] - offsets + clock["period"] / 2, clock["period"]) - clock["period"] / 2
+    assert residue == pytest.approx(0, abs=1e-15)
+    moved = np.array(blocks.placed(clock, 7, offsets, moves=[1e-12] * 12))
+    assert moved - times == pytest.approx(np.arange(12) * 1e-12, abs=1e-15)
+
+
+def test_recorded_pulse_must_be_one_clean_pulse():
+    time = np.linspace(-150e-12, 400e-12, 111)
+    rl_n = np.full(time.size, 1.67)
+    rl_p = 1.37 + 0.5 * np.exp(-(time / 20e-12) ** 2)
+    assert blocks.checked_shape({"time": time, "rl_p": rl_p, "rl_n": rl_n})
+    start_up = rl_p.copy()
+    start_up[:40] = np.linspace(0.29, 1.37, 40)
+    with pytest.raises(measure.MeasurementError, match="not one clean pulse"):
+        blocks.checked_shape({"time": time, "rl_p": start_up, "rl_n": rl_n})
+    second = rl_p + 0.5 * np.exp(-((time - 250e-12) / 20e-12) ** 2)
+    with pytest.raises(measure.MeasurementError, match="2 rises"):
+        blocks.checked_shape({"time": time, "rl_p": second, "rl_n": rl_n})
+
+
+def test_predicted_crossings_follow_the_creep_of_the_period():
+    period = 357e-12
+    clock = {"last": 6e-9, "period": period}
+    plain = blocks.predicted_crossings(clock, 20e-9)
+    assert np.diff(plain) == pytest.approx(period, abs=1e-18)
+    assert plain[0] < blocks.SETTLE + period and plain[-1] > 20e-9
+    creeping = dict(clock, creep_time=[5e-9, 10e-9, 30e-9], creep_period=[357.0e-12, 357.2e-12, 357.4e-12])
+    found = blocks.predicted_crossings(creeping, 20e-9)
+    late = found[found > 6e-9]
+    assert late[1] - late[0] == pytest.approx(period, rel=1e-9)
+    steps = np.diff(found[found > 11e-9])
+    assert steps.min() > period * 357.2 / 357.04 and steps.max() < period * 357.32 / 357.04
+
+
+def test_sweep_with_two_pulses_close_together_still_gives_slopes():
+    position = np.array([8.77, 12.47, 13.91, 14.81, 17.18, 22.39, 22.42]) * 1e-12
+    shift = kinked(position, stable=17.6e-12, before=0.2, after=0.14)
+    shift[-1] += 0.03e-12
+    found = blocks.sweep_slopes(position, shift)
+    assert found["before"] == pytest.approx(0.2, rel=0.01)
+    assert found["after"] == pytest.approx(0.14, rel=0.05)
+    assert found["stable"] == pytest.approx(17.6e-12, abs=0.1e-12)
+
+
+def test_trim_code_held_to_the_used_codes():
+    assert logic.trim_code((0, 0, 0), 10, 28) == 5
+    assert logic.trim_code((6, 0, 0), 10, 28) == 6
+    assert logic.trim_code((20, 0, 0), 10, 28) == 15
+
+
+def test_tuning_points_are_read_over_eight_edges_at_the_slowest_rate():
+    assert blocks.read_stop(0) == pytest.approx(2.2e-9)
+    assert blocks.read_stop(12) == pytest.approx(1.0e-9 + 8 / (1.4e9 * 5 / 1.66))
+    assert blocks.read_stop(31) == pytest.approx(3.2e-9)

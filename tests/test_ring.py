@@ -205,6 +205,27 @@ def test_fitted_curves_reproduce_a_band_kept_out_of_the_fit():
     assert np.all(np.diff(table[:, 3]) < 0)
 
 
+def test_band_table_from_the_window_ends_reproduces_every_band(monkeypatch, tmp_path):
+    runs = []
+
+    def tuning_point(corner, band, vctrl, folder, temp=None):
+        runs.append((band, vctrl, temp))
+        scale = 1 - 0.002 * ((temp if temp is not None else 27) - 27)
+        share = (ring.bits(band) @ WEIGHTS) ** POWER
+        return scale / (fastest_period(vctrl) + added_period(vctrl) * share)
+
+    monkeypatch.setattr(ring, "tuning_point", tuning_point)
+    table = ring.band_table("tt", tmp_path, workers=1)
+    assert len(runs) == len(set(runs)) == 64
+    assert {vctrl for band, vctrl, temp in runs if band in ring.FIT_BANDS and temp is None} == set(ring.WINDOW_POINTS)
+    points = np.array(ring.TABLE_VCTRL)
+    for temp in (-40, 27, 125):
+        shares = np.array([ring.bits(band) @ WEIGHTS for band in range(32)])[:, None] ** POWER
+        expected = (1 - 0.002 * (temp - 27)) / (fastest_period(points)[None, :] + added_period(points)[None, :] * shares)
+        assert np.array(table["band_ghz_by_temp"][str(temp)]) == pytest.approx(expected, rel=1e-3)
+    assert table["fit_error_pct"] < 0.1 and table["temp_fit_error_pct"] < 0.1
+
+
 def test_missing_or_garbled_bands_fail():
     samples = synthetic()
     with pytest.raises(measure.MeasurementError, match="single-bit"):
@@ -308,3 +329,17 @@ def test_pulse_after_the_start_up_glitches():
     with pytest.raises(measure.MeasurementError):
         ring.pulse_centre(time[time < 10e-9], difference[time < 10e-9], np.zeros(int((time < 10e-9).sum())),
                           after=ring.PULSE_SKIP)
+
+
+def test_bracket_bands_finds_the_adjacent_pair():
+    asked = []
+
+    def at_centre(band):
+        asked.append(band)
+        return 4.5 - 0.1 * band
+
+    assert ring.bracket_bands(at_centre, 2.85) == (16, 17)
+    assert ring.bracket_bands(at_centre, 2.75) == (17, 18)
+    assert ring.bracket_bands(at_centre, 9.0) == (0, 1)
+    assert ring.bracket_bands(at_centre, 0.1) == (30, 31)
+    assert len(asked) <= 4 * 5

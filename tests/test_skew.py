@@ -1,9 +1,11 @@
+import pathlib
 import re
+import tomllib
 
 import numpy as np
 import pytest
 
-from bench import measure, skew
+from bench import measure, skew, spice
 
 PS = 1e-12
 STABLE = 23.8 * PS
@@ -42,6 +44,19 @@ def test_missing_or_extra_detector_edge_fails(reference, feedback):
 def test_detector_edge_that_is_not_a_number_fails():
     with pytest.raises(measure.MeasurementError):
         skew.detector_skew([np.nan], [1e-9])
+
+
+# STAGE DELAYS
+
+def test_chain_takes_each_stage_after_the_one_before():
+    times = [[1.0e-9, 2.02e-9], [0.5e-9, 2.10e-9, 3.0e-9], [2.35e-9]]
+    assert skew.chain(times, 2.0e-9) == pytest.approx([20 * PS, 80 * PS, 250 * PS])
+
+
+def test_chain_with_a_missing_stage_reads_not_a_number_after_it():
+    delays = skew.chain([[2.02e-9], [], [2.35e-9]], 2.0e-9)
+    assert delays[0] == pytest.approx(20 * PS)
+    assert np.isnan(delays[1]) and np.isnan(delays[2])
 
 
 # NULL
@@ -88,18 +103,38 @@ def test_garbled_null_points_fail(rows):
 
 # SEARCH
 
-def test_secant_step_lands_on_a_straight_curve():
+def test_secant_step_aims_past_the_zero_of_a_straight_curve():
     rows = [(40 * PS, 0.2 * (40 - 24) * PS, 0.0), (30 * PS, 0.2 * (30 - 24) * PS, 0.0)]
-    assert skew.next_position(rows, 0.5) == pytest.approx(24 * PS)
+    assert skew.next_position(rows, 0.5) == pytest.approx(24 * PS - skew.PAST_NULL)
+    rows = [(10 * PS, 0.2 * (10 - 24) * PS, 0.0), (20 * PS, 0.2 * (20 - 24) * PS, 0.0)]
+    assert skew.next_position(rows, 0.5) == pytest.approx(24 * PS + skew.PAST_NULL)
 
 
 def test_first_step_uses_the_guessed_beta():
-    assert skew.next_position([(30 * PS, 2 * PS, 0.0)], 0.2) == pytest.approx(20 * PS)
+    assert skew.next_position([(30 * PS, 2 * PS, 0.0)], 0.2) == pytest.approx(20 * PS - skew.PAST_NULL)
 
 
 def test_close_point_steps_across_the_zero():
     assert skew.next_position([(24 * PS, 0.05 * PS, 0.0)], 0.2) == pytest.approx(24 * PS - skew.SIDE_STEP)
     assert skew.next_position([(24 * PS, -0.05 * PS, 0.0)], 0.2) == pytest.approx(24 * PS + skew.SIDE_STEP)
+
+
+def test_good_guess_brackets_the_null_in_two_runs():
+    rows = points([22 * PS])
+    rows += points([skew.next_position(rows, BEFORE)])
+    assert skew.converged(rows)
+    assert skew.null(rows)["stable"] == pytest.approx(STABLE, abs=0.4 * PS)
+
+
+def test_wide_bracket_is_not_converged():
+    rows = points([STABLE - 3 * PS, STABLE + 3 * PS])
+    assert not skew.converged(rows)
+    assert skew.converged(rows + points([STABLE + 0.9 * PS]))
+
+
+def test_wide_bracket_with_one_end_on_the_null_is_converged():
+    assert skew.converged(points([STABLE - 0.3 * PS, STABLE + 5 * PS]))
+    assert not skew.converged(points([STABLE - 0.3 * PS, STABLE - 0.1 * PS]))
 
 
 def test_search_on_a_kinked_curve_converges():
@@ -111,7 +146,43 @@ def test_search_on_a_kinked_curve_converges():
             break
         position = skew.next_position(rows, 0.2)
     assert skew.converged(rows)
-    assert skew.null(rows)["stable"] == pytest.approx(STABLE, abs=0.2 * PS)
+    assert len(rows) <= 4
+    assert skew.null(rows)["stable"] == pytest.approx(STABLE, abs=0.4 * PS)
+
+
+# FIRST GUESS
+
+def result(ratio, strength, stable, beta=0.2):
+    return {"ratio": ratio, "strength": strength, "stable": stable * PS, "beta": beta,
+            "period": 1 / (ratio * skew.REFERENCE_HZ)}
+
+
+START = {"stable": 33.0 * PS, "beta": 0.2, "latency": 380 * PS}
+
+
+def test_first_case_of_a_corner_scales_its_start():
+    stable, beta = skew.guess([], 32, 15, 1 / 3.2e9, START)
+    assert stable == pytest.approx((33 * PS + 10 * skew.STABLE_PER_CODE) * 24 / 32)
+    assert beta == pytest.approx(0.2 * 3 * 32 / 24)
+    assert skew.guess([], 24, 5, 1 / 2.4e9, START) == pytest.approx((33 * PS, 0.2))
+
+
+def test_other_code_moves_the_stable_point_and_scales_the_start_beta():
+    stable, beta = skew.guess([result(24, 5, 30.0, 0.11)], 24, 15, 1 / 2.4e9, START)
+    assert stable == pytest.approx(30 * PS + 10 * skew.STABLE_PER_CODE)
+    assert beta == pytest.approx(0.2 * 3)
+
+
+def test_every_corner_of_the_specification_has_a_start():
+    corners = {entry["name"] for entry in tomllib.loads(spice.LIMITS.read_text())["corner"]}
+    assert corners <= set(skew.CORNER_STARTS)
+
+
+def test_other_ratio_scales_with_the_period_and_takes_the_code_beta():
+    results = [result(24, 5, 32.0, 0.17), result(24, 15, 35.0, 0.38)]
+    stable, beta = skew.guess(results, 32, 15, 1 / 3.2e9, START)
+    assert stable == pytest.approx(35 * PS * 24 / 32)
+    assert beta == pytest.approx(0.38 * 32 / 24)
 
 
 # WORST CASE AND CLOSED RUN
@@ -145,10 +216,15 @@ def test_short_closed_run_fails():
 
 # DECK
 
+PULSE_PORTS = "ref_p ref_n ibias isig icc b0 b1 b2 b3 b4 rl_p rl_n ctr_p ctr_n clr_p clr_n VCC GND"
+
+
 @pytest.fixture
 def stub_cells(tmp_path):
     for name in skew.CELLS:
-        (tmp_path / f"{name}.spice").write_text(f".subckt {name} a b\nr1 a b 1k\n.ends\n")
+        ports = PULSE_PORTS if name == "rl_pulsegen" else "a b"
+        first, second = ports.split()[:2]
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} {ports}\nr1 {first} {second} 1k\n.ends\n")
     return tmp_path
 
 
@@ -174,8 +250,224 @@ def test_deck_sets_band_code_and_vctrl(stub_cells):
     assert "x_pfd ref_pfd fb_pfd" in text
 
 
+def test_pulse_generator_takes_the_ring_bias_and_band(stub_cells):
+    case = {"band": 13, "strength": 8, "vctrl": 1.27, "ratio": 28, "cells": stub_cells}
+    text = skew.deck("tt", case, {"stage": "measure", "reference": "0", "tc": "0", "start": "", "stop": 1e-9})
+    assert ("x_pulse ref_p ref_n ib_rlp isig icc b0h b1h b2h b3h b4h rl_p rl_n ctr_p ctr_n clr_p clr_n VCC 0 "
+            "rl_pulsegen") in text.splitlines()
+
+
+def test_instance_follows_the_port_order():
+    cells = ".subckt blk out in VCC GND\nr1 in out 1k\n.ends\n"
+    line = skew.instance("x1", "blk", cells, {"in": "a", "out": "b", "VCC": "VCC", "GND": "0"})
+    assert line == "x1 b a VCC 0 blk"
+
+
+def test_instance_with_an_unknown_port_fails():
+    with pytest.raises(spice.SimulationError, match="spare"):
+        skew.instance("x1", "blk", ".subckt blk in spare\n.ends\n", {"in": "a"})
+
+
+def test_instance_of_a_missing_cell_fails():
+    with pytest.raises(spice.SimulationError, match="no subcircuit"):
+        skew.instance("x1", "blk", ".subckt other in\n.ends\n", {"in": "a"})
+
+
+def test_failed_klu_run_is_repeated_with_the_default_solver(stub_cells, monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, timeout=3600):
+        decks.append(text)
+        if len(decks) == 1:
+            raise spice.SimulationError("timestep too small")
+        (pathlib.Path(folder) / "skew.dat").write_text("0 2.3 0 2.1\n1e-12 2.2 1e-12 2.2\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    case = {"band": 13, "strength": 8, "vctrl": 1.27, "ratio": 28, "cells": stub_cells}
+    tmp_path.joinpath("run").mkdir()
+    skew.simulate("tt", case, {"stage": "other", "reference": "0", "tc": "0", "start": "", "stop": 1e-9},
+                  tmp_path / "run")
+    assert "klu" in decks[0] and "klu" not in decks[1]
+
+
 def test_only_band_switch_drains_are_released():
     state = ".ic v(x_ring.x2n4) = 2.11\n.ic v(x_ring.x0p1) = 2.08\n.ic v(ph0p) = 2.35\n.ic v(x_ring.erl) = 0.85\n"
     lines = skew.released(state).splitlines()
     assert lines == [".ic v(x_ring.x2n4) = 0", ".ic v(x_ring.x0p1) = 0", ".ic v(ph0p) = 2.35",
                      ".ic v(x_ring.erl) = 0.85"]
+
+
+# VCTRL ON THE DECK
+
+TARGET = 2.8e9
+GAIN = 0.55e9
+
+
+def ring_at(vctrl, centre=1.31):
+    """Frequency of a ring that runs at N x 100 MHz at centre, with a straight tuning curve."""
+    return TARGET + GAIN * (vctrl - centre)
+
+
+def test_first_vctrl_step_uses_the_guessed_gain():
+    assert skew.next_vctrl([(1.25, 2.73e9)], TARGET, gain=0.7e9) == pytest.approx(1.35)
+
+
+def test_secant_vctrl_step_lands_on_a_straight_curve():
+    points = [(1.25, ring_at(1.25)), (1.36, ring_at(1.36))]
+    assert skew.next_vctrl(points, TARGET, GAIN * 1.5) == pytest.approx(1.31)
+
+
+def test_fast_ring_lowers_vctrl():
+    assert skew.next_vctrl([(1.25, 2.9e9)], TARGET, GAIN) < 1.25
+
+
+def test_falling_tuning_curve_falls_back_to_the_guessed_gain():
+    points = [(1.25, 2.70e9), (1.35, 2.69e9)]
+    assert skew.next_vctrl(points, TARGET, gain=0.5e9) == pytest.approx(1.35 + 0.11e9 / 0.5e9)
+
+
+@pytest.mark.parametrize("points", [[], [(1.25,)], [(1.25, np.nan)]])
+def test_garbled_vctrl_points_fail(points):
+    with pytest.raises(measure.MeasurementError):
+        skew.next_vctrl(points, TARGET, GAIN)
+
+
+def test_vctrl_step_without_a_gain_fails():
+    with pytest.raises(measure.MeasurementError):
+        skew.next_vctrl([(1.25, 2.73e9)], TARGET, 0.0)
+
+
+def fake_warm(tmp_path, monkeypatch, centre):
+    runs = []
+
+    def warm_run(corner, case, folder):
+        runs.append(case["vctrl"])
+        state = pathlib.Path(folder) / "warm" / "state.ic"
+        state.parent.mkdir(parents=True, exist_ok=True)
+        state.write_text(f".ic v(vctrl) = {case['vctrl']}\n")
+        return ring_at(case["vctrl"], centre)
+
+    monkeypatch.setattr(skew, "warm_run", warm_run)
+    return runs
+
+
+def test_sample_finds_its_own_vctrl(tmp_path, monkeypatch):
+    runs = fake_warm(tmp_path, monkeypatch, centre=1.14)
+    case = {"ratio": 28, "vctrl": 1.25}
+    state = skew.warm_state("tt", case, tmp_path / "n28_c8", lambda text: None)
+    assert case["vctrl"] == pytest.approx(1.14, abs=0.005 * TARGET / GAIN)
+    assert len(runs) <= 3
+    assert state == f".ic v(vctrl) = {case['vctrl']}\n"
+    assert case["frequency"] == pytest.approx(TARGET, rel=skew.TUNE_TOLERANCE)
+    assert case["warm"] == tmp_path / "n28_c8" / f"tune{len(runs) - 1}"
+
+
+def test_ring_that_does_not_tune_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(skew, "warm_run", lambda corner, case, folder: 2.5e9)
+    with pytest.raises(spice.SimulationError, match="from N x 100 MHz"):
+        skew.warm_state("tt", {"ratio": 28, "vctrl": 1.25}, tmp_path, lambda text: None)
+
+
+# STATE FOR ANOTHER CODE
+
+SETTLED = (".ic v(vcc) = 2.5\n.ic v(rs0h) = 2.5\n.ic v(x_ring.erl) = 0.8512\n.ic v(ph0p) = 2.3\n"
+           ".ic v(x_ring.x0n0) = 1.9605\n.ic v(refq_p) = 2.3823\n")
+SETTLED_OTHER = (".ic v(vcc) = 2.5\n.ic v(rs0h) = 0\n.ic v(x_ring.erl) = 0.8233\n.ic v(ph0p) = 2.3\n"
+                 ".ic v(x_ring.x0n0) = 1.9579\n.ic v(refq_p) = 2.6188\n")
+WARM_STATE = (".ic v(vcc) = 2.5\n.ic v(rs0h) = 2.49\n.ic v(x_ring.erl) = 0.8508\n.ic v(ph0p) = 2.41\n"
+              ".ic v(x_ring.x0n0) = 0.0951\n.ic v(refq_p) = 2.3824\n")
+
+
+def test_other_code_takes_only_the_nodes_that_the_code_moves():
+    state, moved = skew.recoded(WARM_STATE, SETTLED, SETTLED_OTHER)
+    assert moved == ["rs0h", "x_ring.erl"]
+    assert skew.ic_values(state) == {"vcc": 2.5, "rs0h": 0.0, "x_ring.erl": 0.8233, "ph0p": 2.41,
+                                     "x_ring.x0n0": 0.0951, "refq_p": 2.3824}
+
+
+def test_code_that_moves_a_ring_phase_fails():
+    with pytest.raises(spice.SimulationError, match="ph0p"):
+        skew.recoded(WARM_STATE, SETTLED, SETTLED_OTHER.replace("v(ph0p) = 2.3", "v(ph0p) = 2.2"))
+
+
+@pytest.mark.parametrize("other", ["", ".ic v(vcc) = 2.5\n"])
+def test_garbled_settled_state_fails(other):
+    with pytest.raises(spice.SimulationError):
+        skew.recoded(WARM_STATE, SETTLED, other)
+    with pytest.raises(spice.SimulationError):
+        skew.recoded(other, SETTLED, SETTLED_OTHER)
+
+
+def test_second_code_settles_on_the_first_code_ramp_first(monkeypatch):
+    ramps = []
+
+    def simulate(corner, case, run, folder):
+        ramps.append(run["ramp"])
+        return {}
+
+    monkeypatch.setattr(skew, "simulate", simulate)
+    assert skew.settle("tt", {}, "unused", (skew.RAMPS[1],) + skew.RAMPS) == skew.RAMPS[1]
+    assert ramps == [skew.RAMPS[1]]
+
+
+# BAND AND VCTRL TO START
+
+def fake_bands(monkeypatch, runs):
+    """Ring testbench whose band b runs at 4.5 / (1 + 0.05 b) GHz at 1.25 V."""
+    def tuning_point(corner, band, vctrl, folder, temp=None):
+        runs.append(band)
+        return 4.5 / (1 + 0.05 * band)
+
+    monkeypatch.setattr(skew.ring, "tuning_point", tuning_point)
+
+
+def test_start_takes_the_band_nearest_in_frequency(monkeypatch, tmp_path):
+    runs = []
+    fake_bands(monkeypatch, runs)
+    band, vctrl, ghz = skew.start_point("tt", 24, tmp_path, {})
+    assert band == 18
+    assert ghz == pytest.approx(4.5 / 1.9)
+    assert vctrl == pytest.approx(1.25 + np.log(2.4 / ghz) / skew.RELATIVE_GAIN)
+    assert len(runs) == len(set(runs)) <= 6
+
+
+def test_start_reuses_cached_bands_and_takes_the_deck_offset(monkeypatch, tmp_path):
+    runs = []
+    fake_bands(monkeypatch, runs)
+    centre = {}
+    skew.start_point("tt", 24, tmp_path, centre)
+    count = len(runs)
+    band, vctrl, ghz = skew.start_point("tt", 32, tmp_path, centre, offset=0.02)
+    assert band == 8
+    assert vctrl == pytest.approx(1.25 + (np.log(3.2 / ghz) - 0.02) / skew.RELATIVE_GAIN)
+    assert len(runs) - count < 5
+
+
+def test_start_without_a_band_near_the_target_fails(monkeypatch, tmp_path):
+    fake_bands(monkeypatch, [])
+    with pytest.raises(spice.SimulationError, match="no band"):
+        skew.start_point("tt", 60, tmp_path, {})
+
+
+def test_settling_run_retries_with_a_slower_ramp(monkeypatch):
+    ramps = []
+
+    def simulate(corner, case, run, folder):
+        ramps.append(run["ramp"])
+        if len(ramps) == 1:
+            raise spice.SimulationError("Timestep too small")
+        return {}
+
+    monkeypatch.setattr(skew, "simulate", simulate)
+    skew.settle("tt", {}, "unused")
+    assert ramps == list(skew.RAMPS[:2])
+
+
+def test_settling_run_that_always_fails_raises(monkeypatch):
+    def simulate(corner, case, run, folder):
+        raise spice.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(skew, "simulate", simulate)
+    with pytest.raises(spice.SimulationError):
+        skew.settle("tt", {}, "unused")

@@ -1,6 +1,6 @@
 .subckt ring_divider isig icc vctrl rl_p rl_n fbq_p fbq_n VCC VDD GND
 .param centre=2.8 gain=0.6 vnominal=1.25 ratio=28 delay=0.1 first=3 reference=10 offset=0
-+ idle=-0.3 peak=0.3 weight=0.05 polarity=1 vsig=1.5 vcc_load=1.5 ivcc=0 ivdd=0
++ idle=-0.3 peak=0.3 weight=0.05 polarity=1 steepness=117 vsig=1.5 vcc_load=1.5 ivcc=0 ivdd=0
 
 * Correction per pulse in ring cycles (positive: edges later) against the pulse centre's position
 * after the rising crossing, in cycles. The bench replaces this line with the table of its corner.
@@ -39,8 +39,10 @@ Rkick kick GND 1g
 
 * DIVIDER
 * The retimed feedback edge follows the ring's rising crossing by delay (ns), once every ratio cycles.
+* Steepness sets the edge's rise time, which the bench matches to the flop's own. The feedback
+* cml2cmos stopped settling runs with a time step too small when a sharper edge fell in one time step.
 Bdivided divided GND V=({centre}*time*1e9+{offset}+V(theta)+V(kick)-V(freq)*{delay})/{ratio}
-Bfeedback feedback GND V={polarity}*tanh(117*sin(2*pi*V(divided)))
+Bfeedback feedback GND V={polarity}*tanh({steepness}*sin(2*pi*V(divided)))
 Vcommon VCC common 0.15
 Efbq_p fbq_p common feedback GND 0.15
 Efbq_n fbq_n common feedback GND -0.15

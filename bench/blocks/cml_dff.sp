@@ -19,7 +19,7 @@ Vcc_bias vcc_bias 0 {vcc}
 Vdd_bias vdd_bias 0 {vdd}
 
 * BIAS
-Xbias vdd_bias sp ibp ibf ibb sp sp ibrb sp sp ibt ibr sp ibkt ibkr sp sp sp iref_cp vbg vcc_bias vdd_bias 0 bias
+Xbias vdd_bias ibv ibp ibf ibb sp sp ibrb sp sp ibt ibr sp ibkt ibkr sp sp sp iref_cp vbg vcc_bias vdd_bias 0 bias
 XMsp sp sp 0 0 sg13_hv_nmos w=10e-6 l=1e-6 ng=1 m=9
 XMcp iref_cp iref_cp 0 0 sg13_hv_nmos w=4e-6 l=1e-6 ng=1 m=1
 Cvbg vbg 0 20f
@@ -44,12 +44,30 @@ Xt tq_n tq_p ck_p ck_n vcc vcc ibt tq_p tq_n vcct 0 cml_dff
 Ikick tq_n 0 PULSE(0 0.3m 1.2n 20p 20p 60p 1)
 Xkt tq_p tq_n ibkt tq_cmos vcc vdd 0 cml2cmos
 
+* RING BIAS AND BAND FOR THE PULSE GENERATOR'S REPLICA STAGES
+* vco_vi at VCTRL 1.3 V through the loop filter, loaded by the ring's mirror inputs (isig 7 x 2 um, icc 7 x 1 um)
+* and on the bias block's steady supply, so that the operating point settles its mirror gate. The band bits
+* put a ring near 3.2 GHz: band 9 at typical, 2 at slow and 17 at fast.
+.param band={vcc < 2.45 ? 2 : (vcc > 2.55 ? 17 : 9)}
+Vctrl c1 0 1.3
+Xlpf vctrl c1 0 lpf
+Xvi vctrl ibv isig icc vcc_bias 0 vco_vi
+XMrs isig isig 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 m=7
+XMrc icc icc 0 0 sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 m=7
+Vb0 b0h 0 {(floor(band/1)-2*floor(band/2))*vcc}
+Vb1 b1h 0 {(floor(band/2)-2*floor(band/4))*vcc}
+Vb2 b2h 0 {(floor(band/4)-2*floor(band/8))*vcc}
+Vb3 b3h 0 {(floor(band/8)-2*floor(band/16))*vcc}
+Vb4 b4h 0 {(floor(band/16)-2*floor(band/32))*vcc}
+Xw_isig isig 0 cparasitic C=15f
+Xw_icc icc 0 cparasitic C=15f
+
 * REPLICA FLOP IN THE REFERENCE PATH
 * D_p at VCC, D_n and the clear from rl_pulsegen, clock from ctr through its ring_buf, all from the reference
 Vref src 0 PULSE(0 {vdd} 1n {edge} {edge} {per/2-edge} {per})
 Rref src ref_in 50
 Xref ref_in ibf ref_p ref_n vcc vdd 0 ref_buf
-Xpg ref_p ref_n ibp rl_p rl_n ctr_p ctr_n clr_p clr_n vcc 0 rl_pulsegen
+Xpg ref_p ref_n ibp isig icc b0h b1h b2h b3h b4h rl_p rl_n ctr_p ctr_n clr_p clr_n vcc 0 rl_pulsegen
 * realignment pair bases of ring stage 0, estimated at 30 fF a side
 Crp rl_p 0 30f
 Crn rl_n 0 30f

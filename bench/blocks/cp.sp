@@ -1,13 +1,14 @@
 * cp: up and dn currents, dump follower drive, enable from cold, and the preset of the filter from vmid
 
 * SUPPLIES
-* The pumps of the DC sweeps run from VCC and VDD. The pumps of the transient run from VCCT and VDDT,
-* which are at zero for the DC operating point and ramp from zero in 1 us in the transient, so those
-* pumps start from cold and stay out of the sweeps' operating points.
+* The pumps of the DC sweeps run from VCC and VDD, those of the transient from VCCT and VDDT.
+* VCCT and VDDT are up from the start, and the transient's pumps start cold with their bias blocks off.
+* With VCCT and VDDT at zero in the operating point, the unpowered blocks left the fast corner's operating
+* point without a solution (gmin and source stepping failed on the powered bandgap).
 VCC VCC 0 {vcc}
 VDD VDD 0 {vdd}
-VCCT VCCT 0 dc 0 pwl(0 0 1u {vcc})
-VDDT VDDT 0 dc 0 pwl(0 0 1u {vdd})
+VCCT VCCT 0 {vcc}
+VDDT VDDT 0 {vdd}
 Ven_bias en_bias 0 {vdd}
 Ven_cold en_cold 0 pwl(0 0 1.5u 0 1.6u {vdd})
 Vload bload 0 1

@@ -6,12 +6,16 @@ ref_buf testbench, 100 MHz CMOS reference into the pulse generator, its replica 
 * The blocks' supplies ramp from zero in 0.5 ns, ahead of the first reference edge, because the operating
 * point with the bias block fails on full supplies. The bias block sits on its own steady supplies so that
 * the operating point solves its loop.
+* The ring, vco_vi, level_up and the ring's buffers sit on a steady supply (vcco), so that the operating
+* point settles vco_vi's mirror gate. From a ramp it takes over 100 ns, and rl_pulsegen's replica stages
+* mirror their tails from isig and icc.
 Vcc vcc 0 PWL(0 0 0.5n {vcc})
 Vdd vdd 0 PWL(0 0 0.5n {vdd})
 Vccp vccp 0 PWL(0 0 0.5n {vcc})
 Vccr vccr 0 PWL(0 0 0.5n {vcc})
 Vddr vddr 0 PWL(0 0 0.5n {vdd})
 Vcc_bias vcc_bias 0 {vcc}
+Vcco vcco 0 {vcc}
 Vdd_bias vdd_bias 0 {vdd}
 
 * BIAS
@@ -26,7 +30,7 @@ Rref src ref_in 50
 Xref ref_in ib_ref ref_p ref_n vccr vddr 0 ref_buf
 
 * PULSE GENERATOR
-Xpg ref_p ref_n ib_rlp rl_p rl_n ctr_p ctr_n clr_p clr_n vccp 0 rl_pulsegen
+Xpg ref_p ref_n ib_rlp isig icc b0h b1h b2h b3h b4h rl_p rl_n ctr_p ctr_n clr_p clr_n vccp 0 rl_pulsegen
 
 * REPLICA PATH
 * ctr into the replica ring_buf and flop, clr into the flop's clear and d_n, q to the detector's converter
@@ -49,12 +53,12 @@ Vb2 band2 0 {b2*vdd}
 Vb3 band3 0 {b3*vdd}
 Vb4 band4 0 {b4*vdd}
 Vs3 rs3 0 {vdd}
-Xlvl band0 band1 band2 band3 band4 0 0 0 rs3 0 b0h b1h b2h b3h b4h rs0h rs1h rs2h rs3h spare0h vcc vdd 0 level_up
-Xvi vctrl ib_vco isig icc vcc 0 vco_vi
-Xring isig icc b0h b1h b2h b3h b4h rl_p rl_n rs0h rs1h rs2h rs3h ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcc 0 ring_vco
-Xrb_ret ph0p ph0n ib_rb0 retclk_p retclk_n vcc 0 ring_buf
-Xrb_psc ph1p ph1n ib_rb1 pscclk_p pscclk_n vcc 0 ring_buf
-Xrb_out ph3p ph3n ib_rb2 outclk_p outclk_n vcc 0 ring_buf
+Xlvl band0 band1 band2 band3 band4 0 0 0 rs3 0 b0h b1h b2h b3h b4h rs0h rs1h rs2h rs3h spare0h vcco vdd 0 level_up
+Xvi vctrl ib_vco isig icc vcco 0 vco_vi
+Xring isig icc b0h b1h b2h b3h b4h rl_p rl_n rs0h rs1h rs2h rs3h ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vcco 0 ring_vco
+Xrb_ret ph0p ph0n ib_rb0 retclk_p retclk_n vcco 0 ring_buf
+Xrb_psc ph1p ph1n ib_rb1 pscclk_p pscclk_n vcco 0 ring_buf
+Xrb_out ph3p ph3n ib_rb2 outclk_p outclk_n vcco 0 ring_buf
 * the flop, prescaler and output buffer behind the ring buffers, an estimated 20 fF each
 Cret_p retclk_p 0 20f
 Cret_n retclk_n 0 20f

@@ -20,6 +20,7 @@ PE_WINDOW_NS = 0.15
 MONITOR_SETTLE_CYCLES = 18   # 175 ns, the slowest tap step at typical
 BAND_COUNT = 32
 STRENGTH_CODES = 16
+LOWEST_STRENGTH = 5   # trim clamp, as in the sequencer
 
 
 class CornerDataError(ValueError):
@@ -123,7 +124,7 @@ def centre_window(data, ratio):
 def strength_code(a, b, c, band, ratio):
     """rs from the trim registers: a in 1/8 code, b and c in 1/32 code."""
     total = 4 * a + b * band + c * (ratio - 28)
-    return min(max(math.floor((total + 16) / 32), 0), STRENGTH_CODES - 1)
+    return min(max(math.floor((total + 16) / 32), LOWEST_STRENGTH), STRENGTH_CODES - 1)
 
 
 def tap_v(code):

@@ -17,6 +17,11 @@ The figures below come from `make crossings` (`python3 -m bench.crossings`), whi
 takes over 15 minutes at fast) and the older detector testbench (`pfd.sp`, replaced by `pfd_cp.sp`) were left
 out of this run.
 
+After the detector, the pump and rl_pulsegen were redrawn, the five testbenches that contain them were run
+again on the new netlists with `python3 -m bench.crossings --jobs 1 --decks
+pfd_cp,cml_dff,ref_buf,replica_path,rl_pulsegen`. Rows from that second run are marked (2) below. The
+other rows come from the first run and were not repeated.
+
 ## Results
 
 Every testbench ran to the end at every crossing, and none stopped with a simulator error. The divider counts
@@ -26,26 +31,35 @@ Every testbench ran to the end at every crossing, and none stopped with a simula
 |---|---|---|---|---|---|
 | Bias start from enable, -40 C (us) | 0.93 | 1.15 | 0.79 | 0.93 | 0.94 |
 | Bias ib_vco at 27 C (uA) | 50.4 | 46.1 | 55.8 | 56.6 | 45.5 |
-| Pump residue at zero offset (fC) | 0.86 | 1.26 | 1.37 | 2.82 | -0.44 |
-| Detector and pump gain, per nominal | 1.14 | 1.06 | 1.27 | 1.32 | 0.98 |
-| Detector on-time (ps) | 457 | 587 | 467 | 680 | 333 |
-| Static offset, against 17.6 ps (ps) | 57.4 | 78.6 | 83.1 | 157.7 | 35.5 |
+| Pump residue at zero offset (fC) (2) | 0.00 | 0.15 | 0.39 | 0.69 | -0.49 |
+| Detector and pump gain, per nominal (2) | 1.10 | 1.00 | 1.20 | 1.22 | 1.00 |
+| Detector on-time (ps) (2) | 317 | 322 | 388 | 478 | 226 |
+| Static offset, against 17.6 ps (ps) (2) | 13.2 | 20.9 | 33.2 | 49.2 | 36.9 |
 | Divider tc path margin (ps) | 823 | 411 | 893 | 643 | 938 |
 | Ring at band 16, 1.25 V (GHz) | 2.53 | 2.19 | 2.95 | 2.78 | 2.22 |
 | Ring swing (mV) | 262 | 256 | 249 | 241 | 289 |
-| rl_pulsegen ctr minus pulse centre (ps) | -4.9 | -3.5 | -6.5 | -10.2 | -0.7 |
+| rl_pulsegen ctr minus pulse centre (ps) (2) | -25.7 | -24.0 | -21.5 | -27.5 | -27.8 |
+| rl_pulsegen pulse width (ps) (2) | 53.3 | 59.2 | 50.3 | 60.3 | 49.5 |
+| rl_pulsegen power (mW) (2) | 3.91 | 3.28 | 3.99 | 3.94 | 4.00 |
+| Replica cml_dff clr_n device, lowest Vce (V) (2) | 0.21 | 0.25 | 0.12 | 0.14 | 0.22 |
+| Replica cml_dff asserted clear over the high clock (mV) (2) | 81 | -15 | 101 | 100 | 68 |
 | cml2cmos rising delay (ps) | 215 | 474 | 184 | 270 | 185 |
-| Reference path, replica flop to ref_pfd (ps) | 196 | 446 | 169 | 247 | 170 |
+| Reference path, replica flop to ref_pfd (ps) (2) | 196 | 447 | 169 | 247 | 170 |
 | cmos2cml swing (mV) | 242 | 208 | 237 | 193 | 255 |
 | out_buf swing (mV) | 292 | 287 | 225 | 198 | 385 |
 | vctrl_mon worst tap settling (ns) | 112 | 117 | 119 | 121 | 157 |
 
 ## Findings
 
-- The pump's residue at zero offset is largest with slow devices and low-resistance passives (2.8 fC), and the
-  static offset there is nine times the 17.6 ps budget. The static-offset budget is unmet at every corner but
-  fast already, so this crossing adds no new failure, but it is the case that the pump's switch rework must be
-  checked against. It stays in `signoff/pending` under the static-offset row.
+- The redrawn pump's residue at zero offset is largest with slow devices and low-resistance passives
+  (0.69 fC), and the static offset there is 49.2 ps, 2.8 times the 17.6 ps budget. Only tt meets the budget,
+  as at the specification's corners, so this crossing adds no new kind of failure, but it is the case that
+  more pump current with a scaled filter must be checked against. It stays in `signoff/pending` under the
+  static-offset row.
+- At slow_cold the replica cml_dff's asserted clear never rises above the high clock (by -15 mV, against
+  68 mV or more elsewhere). The replica path testbench still clears the flop there (pulse to q 57 ps, q
+  every 9.994 ns), but with no level margin left. We have not yet studied how it clears. This joins the clear
+  pair's saturation in `signoff/pending`.
 - cml2cmos is 2.2 times slower at slow_cold than at tt, and the reference and feedback paths to the detector
   each grow by about 250 ps. Both paths use the same converter, so the detector's null moves by their
   difference only. The cml_dff testbench's converter, which follows a flop toggling at 1.6 GHz, reaches only

@@ -12,15 +12,23 @@ vdump of a second pump is held 200 mV below or above its vctrl, and the current 
 |---|---|---|
 | tt, before | 6.5 / 10.0 / 10.2 | 9.5 / 10.1 / 10.4 |
 | tt | 26.0 / 40.0 / 40.8 | 38.0 / 40.4 / 41.4 |
-| slow | 23.8 / 33.5 / 33.9 | 31.7 / 33.8 / 35.0 |
+| slow | 23.8 / 33.5 / 33.9 | 31.7 / 33.8 / 35.6 |
+| fast | 31.3 / 46.0 / 47.0 | 44.1 / 46.4 / 47.6 |
 
 ## Enable from cold
 
-The testbench follows the sequencer. The supplies ramp from zero in 1 us with the filter discharged, the pump's own bias block is enabled at 1.5 us, preset rises at 5 us and en rises 640 ns (64 reference cycles) later, both through level_up. vmid comes from vctrl_mon at code 15. The settling time is taken when vdump and vrep both stay within 5 mV of vctrl.
+The testbench follows the sequencer. The filter starts discharged and the pump's own bias block off, the bias block is enabled at 1.5 us, preset rises at 5 us and en rises 640 ns (64 reference cycles) later, both through level_up. vmid comes from vctrl_mon at code 15. The settling time is taken when vdump and vrep both stay within 5 mV of vctrl.
 
 | Corner | Settled after preset (ns) | Settled after en (ns) | vctrl at 8 us (V) |
 |---|---|---|---|
-| tt | 750 | 110 | 1.252 |
-| slow | 957 | 317 | 1.262 |
+| tt | 650 | 10 | 1.252 |
+| slow | 1118 | 478 | 1.262 |
+| fast | 470 | 0 (settled before en) | 1.244 |
 
-The fast corner has not been run to the end on this testbench yet. The preset switches move vctrl from 0 V to vmid in about 700 ns through the filter's 60 pF. Below about 1.0 V the nMOS pairs of the follower and the replica amplifier run out of headroom, so vdump and vrep stay up to 0.7 V below vctrl. vdump catches up as soon as vctrl passes 1.0 V, and vrep settles about 250 ns later at typical. en has no effect on the switches while preset is high, so the wait that the sequencer needs is set by the preset and is counted from its rising edge.
+These come from the cp testbench with the present switches (`python3 -m bench.spice bench/blocks/cp.sp --corner C --cells bias,vctrl_mon,level_up,cp,lpf`, schematic). The previous revision (2 um pMOS and 1 um nMOS switches, supplies ramped from zero) settled 750 ns after preset at typical and 957 ns at slow, and had no fast figure.
+
+The preset switches move vctrl from 0 V to vmid in about 700 ns through the filter's 60 pF. Below about 1.0 V the nMOS pairs of the follower and the replica amplifier run out of headroom, so vdump and vrep stay up to 0.7 V below vctrl. vdump catches up as soon as vctrl passes 1.0 V, and vrep settles about 250 ns later at typical. en has no effect on the switches while preset is high, so the wait that the sequencer needs is set by the preset and is counted from its rising edge.
+
+## Fast corner operating point
+
+The testbench first ramped VCCT and VDDT from zero, so the transient's blocks sat unpowered in the operating point. At fast (-40 C) that operating point had no solution: gmin and source stepping failed on the powered bandgap of the DC part after several minutes, and the run never reached the transient. Without the unpowered blocks the same operating point converged at once. VCCT and VDDT are now up from the start, and the cold pump starts with its bias block off and its filter discharged, which is the state the sequencer leaves it in at 1.5 us. The whole testbench now runs at fast in about 5 minutes.

@@ -33,22 +33,23 @@ Every case checks its own sequence timing from the recorded outputs: 2048 cycles
 
 ## Results
 
-`signoff sim signoff/apprel.toml rtl --corner tt` gives `rtl.failures = 0` and `rtl.reset_unknowns = 0` on Icarus 13. The whole bench takes about 40 s of CPU. The search chose the band nearest the centre in every lock case. With the reference stopped, lock was cleared 108 ns after the last reference edge (10.8 feedback cycles, two of them in the synchroniser), and lock returned 1032 cycles after the reference came back. With the ring drifting slow, lock was cleared 95 cycles after VCTRL passed 1.81 V, since the upper tap is read every other monitor compare.
+`signoff sim signoff/apprel.toml rtl --corner tt` gives `rtl.failures = 0` and `rtl.reset_unknowns = 0` on Icarus 13. The whole bench takes about 40 s of CPU. Every case ran on the model's fitted files of this revision (model/fitted/tt.json, slow.json and fast.json). The search chose the band nearest the centre in every lock case. With the reference stopped, lock was cleared 107 ns after the last reference edge (10.7 feedback cycles, two of them in the synchroniser), and lock returned 1012 cycles after the reference came back. With the ring drifting slow, lock was cleared 85 cycles after VCTRL passed 1.81 V, since the upper tap is read every other monitor compare.
 
 | Corner | N | Band | VCTRL at lock (model) | rs | Cycles from start to lock |
 |---|---|---|---|---|---|
-| tt | 24 | 18 | 1.268 V | 11 | 6864 |
-| tt | 28 | 13 | 1.274 V | 10 | 6866 |
-| tt | 32 | 9 | 1.275 V | 8 | 6869 |
-| slow | 24 | 10 | 1.311 V | 10 | 7100 |
-| slow | 28 | 5 | 1.287 V | 9 | 6899 |
-| slow | 32 | 1 | 1.318 V | 7 | 7185 |
-| fast | 24 | 27 | 1.239 V | 12 | 6862 |
-| fast | 28 | 21 | 1.226 V | 11 | 6865 |
-| fast | 32 | 17 | 1.290 V | 9 | 6960 |
+| tt | 24 | 18 | 1.277 V | 11 | 7366 |
+| tt | 28 | 13 | 1.277 V | 10 | 7366 |
+| tt | 32 | 9 | 1.283 V | 8 | 7366 |
+| slow | 24 | 10 | 1.258 V | 10 | 7366 |
+| slow | 28 | 5 | 1.213 V | 9 | 7366 |
+| slow | 32 | 1 | 1.231 V | 7 | 7366 |
+| fast | 24 | 25 | 1.195 V | 12 | 7366 |
+| fast | 28 | 20 | 1.247 V | 11 | 7366 |
+| fast | 32 | 16 | 1.301 V | 9 | 7366 |
 
 These figures come from the cycle model with the schematic's tuning curves, not from a transistor run. The planted fault tests/faults/search_inverted.patch, which inverts the search decision, makes 16 of the 17 cases fail (all but calibration_fails). A MONITOR_WAIT of 16 cycles makes the search read stale taps and fail calibration, and a flop left out of reset is counted by the reset test.
 
 ## What failed
 
 - Every search preset after the first lasted 63 cycles. STEP_PRESET raised preset on its own first cycle and counted 64 from there. The sequence check found it in every case. preset and the next band are now set on the transition into STEP_PRESET, and the preset lasts 64 cycles.
+- lock_fast_24 failed on the loop model's fit at fast: 300 cycles after lock the plant's ring ran at 2.4075 GHz, 0.3 % from 2.40 GHz, which is the case's bound. The case programs a = 8, b = 0.125 and c = -0.25 codes, which gives code 12 at fast, where the fit's beta is 0.44. The sequencer enabled realignment at the trimmed code as soon as the final preset ended, with the ring still 1 % fast. Realignment removes beta of each cycle's error, so a ring that drifts d a cycle sits (1 - beta) / beta x d from the null. The pump sees only that, and its path closed on N x fref with a time constant of about 600 cycles, while the phase error (95 ps after 100 cycles) stayed inside the 150 ps lock window and lock was set 260 cycles after the preset. The sequencer now runs the pump alone for 512 cycles (ACQUIRE) before it enables realignment, as the architecture's conventional mode intends. In the plant the ring then reaches 2.4000 GHz within 300 cycles and the case passes. The case itself is unchanged. The trim that the sequencer uses is held to codes 5 to 15 (see the note on the skew bench), and the fitted coefficients stay well inside that range.

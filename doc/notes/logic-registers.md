@@ -24,9 +24,9 @@ The control logic (`apprel_ctrl`, rtl/) runs on the 100 MHz reference. It holds 
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0 | bit 0 start |
 | 0x1 | RATIO | rw | 28 | N |
-| 0x2 | TRIM_A | rw | 36 | a, signed, 1/8 code (reset value 4.5 codes, fitted by the loop model at tt) |
+| 0x2 | TRIM_A | rw | 52 | a, signed, 1/8 code (reset value 6.5 codes) |
 | 0x3 | TRIM_B | rw | 0 | b, signed, 1/32 code per band |
-| 0x4 | TRIM_C | rw | 0 | c, signed, 1/32 code per unit of N - 28 |
+| 0x4 | TRIM_C | rw | -2 | c, signed, 1/32 code per unit of N - 28 (reset value -0.0625 codes) |
 | 0x5 | PUMP_WAIT | rw | 25 | pump settling after cp_en, in units of 8 cycles (2.0 us) |
 | 0x6 | MONITOR_WAIT | rw | 24 | cycles from a tap change to the sample of cmp |
 | 0x7 | WINDOW_LOW | rw | 10 | lowest accepted SAR code (1.05 V) |
@@ -41,7 +41,7 @@ Unused addresses read 0.
 
 - Setting start latches N and the trim coefficients and runs the whole sequence. Clearing it returns the sequencer to idle from any state, with bias, monitor, pump, preset and realignment off and lock cleared. cal_fail stays set until the next start.
 - Writes to RATIO are ignored while start is set. A value outside 24 to 32 sets cfg_error, and a start written while it stands is refused (CTRL reads back 0), so nothing starts.
-- The reset values of a, b and c come from the loop model's fit at tt (a = 4.5, b = c = 0, so code 5), until it is refitted with every corner. rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 0 to 15.
+- The reset values of a, b and c are the loop model's trim, fitted over every band and N that the search returns at tt, slow and fast (model/fitted/trim.json). rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 5 to 15, which gives code 7 for N = 24 to 28 and code 6 for N = 29 to 32.
 - PUMP_WAIT resets to 2.0 us. The pump settles 110 ns after enable at tt and 317 ns at slow on the cp testbench, which has not finished at fast.
 - MONITOR_WAIT covers 18 cycles of tap settling plus the two synchroniser flops, with 4 cycles to spare. The slowest tap step settles in 112, 150 and 128 ns at tt, slow and fast (vctrl_mon testbench), and in 157 ns in the crossing runs. The bench fails calibration at 16.
 - SAR code c means VCTRL between 0.65 + 0.04c and 0.69 + 0.04c V. The window registers reset to codes 10 and 19, so a band is accepted when VCTRL settles between 1.05 and 1.45 V. The window holds the largest band step (188 mV at slow) with room for adjacent bands to overlap by more than 3 % inside it.
@@ -58,26 +58,27 @@ Unused addresses read 0.
 | STEP_RUN | 5 | cp_en | 512 cycles |
 | STEP_READ | 6 | cp_en, code from the SAR | 5-bit read, about 5 x (MONITOR_WAIT + 1) cycles |
 | FINAL_PRESET | 7 | preset, cp_en, chosen band | 64 cycles |
+| ACQUIRE | 10 | cp_en, chosen band | 512 cycles |
 | SERVICE | 8 | cp_en, rs = trim | start cleared |
 | FAIL | 9 | bias_en, mon_en, cal_fail | start cleared |
 
-Realignment stays off (rs = 0) until SERVICE. A search step is 64 + 512 + 127 = 703 cycles with the reset values, and the search takes five or six steps. The first four steps run the usual binary search over the band bits, keeping a bit when VCTRL reads below the centre tap (code 15, 1.25 V), which means the ring is too fast. The fifth step's band and its neighbour on the other side of the centre are then both read, and the one whose code lies nearer 1.25 V is chosen. When the fifth band is 0 or 31 with no neighbour on that side, it is taken alone. The chosen code must lie within WINDOW_LOW to WINDOW_HIGH, otherwise cal_fail is set and the pump is turned off.
+Realignment stays off (rs = 0) until SERVICE. In ACQUIRE the pump alone brings the ring from the preset level to N x fref. Realignment removes beta of every cycle's phase error, so with realignment on a frequency error shows as a phase error of only (1 - beta) / beta of its drift per cycle. The pump then sees too little of it and pe_big may stay clear while the ring is still off frequency. In the logic bench at fast, N = 24, code 12 (beta = 0.44), the ring left the preset 1 % fast, sat 95 ps from the null after 100 cycles, well inside the lock window, and closed on N x fref with a time constant of about 600 cycles. The pump alone brings it within 0.01 % in 300 cycles. A search step is 64 + 512 + 127 = 703 cycles with the reset values, and the search takes five or six steps. The first four steps run the usual binary search over the band bits, keeping a bit when VCTRL reads below the centre tap (code 15, 1.25 V), which means the ring is too fast. The fifth step's band and its neighbour on the other side of the centre are then both read, and the one whose code lies nearer 1.25 V is chosen. When the fifth band is 0 or 31 with no neighbour on that side, it is taken alone. The chosen code must lie within WINDOW_LOW to WINDOW_HIGH, otherwise cal_fail is set and the pump is turned off.
 
 In SERVICE the monitor compares VCTRL with code 1 (0.69 V) and code 29 (1.81 V) in turn, the nearest taps outside 0.70 to 1.80 V. Lock is set after 256 consecutive cycles with pe_big clear. It is cleared, and detection starts again with the band held, when pe_big was set in four of the last 64 cycles, or when the last reading of either tap has been outside for 64 cycles.
 
 ```
-cycle        0       2048   2112     2313                                  6531    6595       ~6864
-state        BIAS    PRESET PUMP     STEP_PRESET, STEP_RUN, STEP_READ x 6   FINAL   SERVICE
-bias_en  ____/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
-preset   ____________/^^^^^^^^^^^^^^^^^^^^\____________/^^^\__ ... _/^^^\____/^^^^^\____________
-cp_en    ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+cycle        0       2048   2112     2313                                  6531    6595     7107      ~7376
+state        BIAS    PRESET PUMP     STEP_PRESET, STEP_RUN, STEP_READ x 6   FINAL   ACQUIRE  SERVICE
+bias_en  ____/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+preset   ____________/^^^^^^^^^^^^^^^^^^^^\____________/^^^\__ ... _/^^^\____/^^^^^\____________________
+cp_en    ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 band     16  16  16  16  16  16  16  16 | trial of each step          | chosen, held from here
-code     15 ...............................  SAR read at the end of each run | 1, 29, 1, 29 ...
-rs       0 ..................................................................... | trim
-lock     ____________________________________________________________________________________/^^^^
+code     15 ...............................  SAR read at the end of each run | held ....| 1, 29, 1, 29 ...
+rs       0 ............................................................................. | trim
+lock     ____________________________________________________________________________________________/^^^^
 ```
 
-Cycles are counted from the rise of bias_en, two cycles after the write of start, with the reset values of every register and a search of six steps. The lock edge is from the bench at the typical corner with N = 24 to 32. It comes about 270 cycles after SERVICE (256 clean cycles and the synchroniser) when the loop needs no acquisition, and later when the preset leaves VCTRL further from its final value.
+Cycles are counted from the rise of bias_en, two cycles after the write of start, with the reset values of every register and a search of six steps. The lock edge comes about 270 cycles after SERVICE (256 clean cycles and the synchroniser), since the pump has acquired the frequency in ACQUIRE.
 
 ## Reference monitor
 

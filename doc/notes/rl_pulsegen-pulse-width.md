@@ -1,6 +1,6 @@
 # Realignment pulse width
 
-The pulse is the reference AND the inverse of the reference delayed by one replica stage (d1). The stage has a signal pair and a cross-coupled pair on separate tails in the ring's 3 to 1 ratio, at 150 uA in all with 2.0 kOhm loads. The reference drives the upper pair of the AND directly. d1 reaches the lower pair through a pair of light followers, and their delay adds to the stage delay, so one stage is enough for the width. The AND drives the ring's realignment bases through followers of 150 uA each.
+The pulse is the output of the pulse path's quarter ring stage (d0, see the note on ctr) AND its inverse delayed by one more stage (d1). d1 has a signal pair and a cross-coupled pair on separate tails in the ring's 3 to 1 ratio, at 150 uA in all with 2.0 kOhm loads, biased from the bandgap, so the width does not follow the band. d0 drives the upper pair of the AND directly. d1 reaches the lower pair through a pair of light followers, and their delay adds to the stage delay, so one stage is enough for the width. The AND drives the ring's realignment bases through followers of 150 uA each.
 
 ## What failed
 
@@ -18,6 +18,18 @@ The followers moved to the delayed side, the stage current rose to 173 uA and th
 | fast | 42 | 0.16 |
 
 Figures are from the rl_pulsegen testbench on the schematic, with 30 fF per side on rl. The peak stays below the 0.25 V of the earlier design, because the output followers now run at half the current and the pulse is shorter than their slope into 30 fF. If the ring's strength calibration assumed the old amplitude, it must be repeated with this pulse.
+
+## Driven through the replica stage
+
+With d0 in front, the AND and d1 see d0's slower edge in place of the reference buffer's. On the testbench at typical (ring near 3.2 GHz, settled vco_vi) the width went from 54.9 to 53.3 ps, the peak stayed at 0.189 V, and the pulse comes 46 ps later after the reference (64.3 ps against 18.4 ps).
+
+| Corner | Width (ps) | Peak rl_p - rl_n (V) | Reference to pulse (ps) | ctr after the pulse centre (ps) | Supply current (mA) |
+|---|---|---|---|---|---|
+| tt | 53.3 | 0.189 | 64.3 | -25.7 | 1.57 |
+| slow | 74.8 | 0.190 | 82.3 | -31.9 | 1.37 |
+| fast | 39.2 | 0.183 | 52.0 | -22.2 | 1.83 |
+
+These come from `python3 -m bench.spice bench/blocks/rl_pulsegen.sp --corner CORNER --cells ref_buf,rl_pulsegen,ring_buf,cml_dff,cml2cmos,bias,ring_vco,vco_vi,level_up,lpf` on the schematic (runs/pulse/tb2_tt, runs/pulse/decks/rl_pulsegen_slow and _fast). The model takes the pulse from this testbench, so its beta follows the new record, and the strength trim's fit must be repeated with it. The table above came from the testbench before its ring was biased (see the note on ctr), with 30 fF in place of the ring's realignment pairs.
 
 ## Clear
 

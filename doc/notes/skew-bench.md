@@ -11,7 +11,7 @@ The deck keeps the blocks of pll_top that set the two edges, with the wire loads
 - the retimer cml_dff on ph0's ring_buf and cml2cmos to fb_pfd
 - the PFD as the load of both detector inputs, and level_up for the band and strength bits
 
-VCTRL comes from an ideal source and every bias line from an ideal 50 uA source, as on the block testbenches. The prescaler, counter and first divider flop are left out. The counter's terminal count is replaced by a CMOS pulse through cmos2cml into the retimer's D. It rises half a ring period before the crossing that the retimer samples, so one retimed edge a reference cycle reaches fb_pfd. The prescaler clock buffer and the output buffer each drive 20 fF, as on the ring testbench.
+VCTRL comes from an ideal source and every bias line from an ideal 50 uA source, as on the block testbenches. rl_pulsegen takes isig, icc and the band bits from the ring's own nets. The prescaler, counter and first divider flop are left out. The counter's terminal count is replaced by a CMOS pulse through cmos2cml into the retimer's D. It rises three quarters of a ring period before the crossing that the retimer samples, so one retimed edge a reference cycle reaches fb_pfd, and after cmos2cml's delay D reaches the flop about half a period ahead. The prescaler clock buffer and the output buffer each drive 20 fF, as on the ring testbench.
 
 The stand-in for the divider is equal to it within 0.6 ps. The retimer path, from the sampled rising crossing of ph0 to fb_pfd, takes 247.2 ps on this bench (N = 28, code 8). The closed transistor loop gives 246.7 to 247.0 ps over its last cycles, read from the saved waveforms of the loop bench runs at typical (runs/loop/tt_p100 and tt_m60b).
 
@@ -19,81 +19,91 @@ The stand-in for the divider is equal to it within 0.6 ps. The retimer path, fro
 
 We compose the skew from short open runs rather than wait for a closed run to settle. A closed run at code 2 (beta 0.06) needs about 50 reference cycles, and its result moves with the ring's frequency error (a 0.5 ps error a cycle shifts the stable point by 0.5 ps / beta).
 
-1. The deck settles from a supply ramp, then the ring is started and runs for 10 ns. The node voltages at the end are the start of every later run of the case.
-2. A free run gives ph0's rising crossings with no reference edge.
-3. Each pulsed run places one reference edge so that the realignment pulse centre lands at a position after a chosen ph0 crossing. It gives the shift of the ring's edges three to five periods later against the free run, and the skew at the detector inputs from that same pulse.
-4. A secant search moves the position until two positions bracket the zero of the shift and one of them lies within 0.15 ps of it. The stable point is interpolated between that pair, and so is the skew.
-5. At every corner, two more pulses land a quarter period before and after the stable point (starts half a ring period apart). Each must move the ring towards the stable point, or the bench fails.
+1. For each N the band is chosen on the ring testbench. The bands are bisected on their frequency at 1.25 V, and of the two that bracket N x 100 MHz we take the nearer on a relative gain of 0.21 per volt, which also gives VCTRL to start, corrected by the offset between the deck and that estimate. The first N takes the offset that this bench found at the corner before (+0.1 % at typical, -1.6 % at slow, +3.6 % at fast), the second N the first one's.
+2. The deck settles from a supply ramp, then the ring is started and runs for 4.5 ns. If the ring is more than 0.5 % from N x 100 MHz over the last 2.5 ns, VCTRL takes a secant step and both runs are repeated, up to four warm runs in all. The node voltages at the end of the last warm run start every later run at that N.
+3. The second code uses the first code's warm state, with the nodes that the code moves taken from a settling run at the second code on the same ramp. Only the code's sources, level_up and ring_vco are taken, because the replica flop and the detector can settle either way in a settling run (at fast the replica flop came out set at code 15 and cleared at code 5), and only where the warm run has not moved the node (the band switch drains). Between codes 5 and 15 that is 14 nodes, mostly level_up's outputs and the realignment DAC. The bench fails if a ring phase, isig, icc or VCTRL moves.
+4. A free run gives ph0's rising crossings with no reference edge.
+5. Each pulsed run places one reference edge so that the realignment pulse centre lands at a position after a chosen ph0 crossing. It gives the shift of the ring's third to fifth edges after that crossing against the free run, and the skew at the detector inputs from that same pulse.
+6. A secant search moves the position until two positions bracket the zero of the shift, and the stable point and the skew are interpolated between that pair. The first position and beta come from the cases already measured at the corner (the stable point scaled with the ring period between N, 0.3 ps more a code), or for the first case from the corner's start values at N = 24 and code 5, which hold this bench's own earlier results and the latency from the reference edge to the pulse centre. Each step aims 1 ps past the predicted zero, so two runs usually bracket it. One more run is taken while the bracket is wider than 4 ps and neither end lies within 0.15 ps of shift of the zero, because the curve bends at the stable point. A pulse that lands more than 5 ps from where it was asked is placed again with the latency it has just shown. Stale start values therefore cost runs but do not move the figures.
+7. At every corner, two more pulses land a quarter period before and after the stable point (starts half a ring period apart). Each must move the ring's third edge towards the stable point, or the bench fails.
 
-The stable point of a closed loop is where each pulse leaves the ring where it was, so the skew read with the pulse at that position is the closed loop's own. The ring's frequency error does not enter, because the shift is measured against the same ring running free. A mismatch sample therefore needs no preset of its own. It measures its null and its detector reading in the same runs and takes their difference. Its VCTRL comes from the ring testbench under the same seed, but that deck draws the mismatch in another order, so the sample's ring on this deck runs a few percent from N x 100 MHz (-2.4 % and +0.8 % in the first two samples). The stable point moves by about 0.2 ps for each percent of frequency (6 ps from N = 24 to 32 at code 8).
+The stable point of a closed loop is where each pulse leaves the ring where it was, so the skew read with the pulse at that position is the closed loop's own. The ring's frequency error does not enter, because the shift is measured against the same ring running free.
 
-Every run of a case uses the same devices in the same order, so that a mismatch sample draws the same values in each run (signoff's header sets the seed, and the kit draws mismatch as each device is read).
+A mismatch sample measures N = 28, code 8 and band 13 only, with no quarter-period starts. It starts from the nominal case's VCTRL on this deck and its stable point as the earlier bench found them (1.2766 V, 23.8 ps), and finds its own VCTRL in one to three warm runs, so it takes nothing from a deck that draws mismatch in another order. Every run of a sample uses the same devices in the same order, so that it draws the same values in each run (signoff's header sets the seed, and the kit draws mismatch as each device is read). Besides the skew, a sample prints the stable point, ctr's lead on the pulse centre, both paths and the delay of each stage in them (ring_buf, cml_dff, cml2cmos), so that the spread can be traced.
+
+## Solver and time step
+
+With the default solver the operating point under `.ic` took 23 s of a 45 s free run at typical, in dynamic gmin stepping. The measured and warm runs use `.option noopiter klu gminsteps=20`, which reaches the same point in 4 s by spice3 gmin stepping, and a free run then costs 26 s. The ph0 crossings of the two agree within 1 fs. A run that fails this way is repeated once with the default solver (runs/pulse/prof/op).
+
+The measured runs take at most 3 ps a step, against 2 ps before. At typical (N = 24, code 15, two pulses 3 ps apart around the stable point) this moved the shift by 0.03 ps and the detector reading by 0.03 ps, and the interpolated skew by 0.05 ps (runs/pulse/prof/st2 and st3). The warm run takes 6 ps a step, about 70 a ring period at 2.4 GHz, because only its frequency and its end state are used.
 
 ## Closed check
 
-A closed run at typical (N = 28, code 8, 8 reference cycles) started with the pulse on the composed stable point, the reference period set to 28 ring periods of the free run. The detector read -23.36, -22.94, -23.38, -23.97, -24.53, -25.02, -25.43, -25.78 and -26.08 ps. The ring ran 0.48 ps a cycle slow in the first cycle and 0.55 ps a cycle fast at the end, against the reference. Its frequency keeps moving by about 40 ppm over the run. We take this to be vco_vi's mirror gate (about 4 pF on 25 uA), which settles over hundreds of ns, but that has not been checked. Removing that frequency error through beta (0.234) gives -23.42 ps, against -23.36 ps composed. The run took 378 s of CPU.
+A closed run at typical (N = 28, code 8, 8 reference cycles) starts with the pulse on the composed stable point and the reference period set to 28 ring periods of the free run. After the bench's 4.5 ns warm run the ring's period still grows by about 450 ppm a reference cycle, too much to remove through beta, so the closed check takes a 10 ns warm run (`python3 -m bench.skew --corner tt --ratios 28 --codes 8 --closed 8 --warm 10 --dir runs/pulse/closed10_tt`). The detector then read -2.03, -1.40, -1.66, -2.12, -2.57, -2.97, -3.31, -3.59 and -3.83 ps, with the ring 0.37 ps a cycle fast at the end. Removing that frequency error through beta (0.201) gives -1.77 ps. The composed skew is -2.02 ps from the same 10 ns warm state and -1.33 ps from the bench's own (runs/pulse/closed_tt), so the closed run lies between the two. The closed run took 257 s of CPU.
 
 ## Hazards in the settling run
 
 The supply ramp charges the drains of the band switches that are off to about 2.1 V through their coupling capacitors, and nothing discharges them within a run. The ring then sees less load and runs 1.6 % fast (2.826 GHz instead of 2.778 GHz at VCTRL 1.2409 V, band 13). The bench returns those drains to ground before the ring is started, which agrees with the operating point of the ring testbench and with the leakage on silicon.
 
+The feedback cml2cmos (x_c2c_fb, device xqgn) stops some settling runs with a time step too small: at slow and fast, and in one of three mismatch samples at typical. The settling run therefore uses a truncation tolerance of 1 (trtol) and, after a failure, repeats with a 20 ns and then a 40 ns supply ramp. Each of the failing runs we kept passes with trtol alone. The settled state does not depend on the ramp.
+
+With D half a ring period ahead at the CMOS source, cmos2cml's delay brought D close to the retimer's setup time at slow and N = 32. The retimer path then read 340.4 ps against 330.7 ps with D three quarters of a period ahead, and the skew 16.8 ps against 7.0 ps (both with the replica stages' first sizing). The bench now places D three quarters of a period ahead.
+
 ## Results
 
-All figures come from the schematic (`python3 -m bench.skew --corner CORNER`, netlists copied from build/ at the start of the runs). Positions are the pulse centre after ph0's rising crossing at the stable point. Paths are ctr to ref_pfd and the sampled crossing to fb_pfd. The quarter-period starts moved the ring towards the stable point in every case.
+All figures come from the schematic with rl_pulsegen's replica stages (see the note on ctr against the realignment null), from `signoff sim signoff/apprel.toml skew --corner CORNER --samples 0 -j 1 --out runs/pulse/CORNER` for slow and fast, and from the nominal run of `signoff sim signoff/apprel.toml skew --corner tt --samples 3 -j 1 --out runs/pulse/samples` for typical. Positions are the pulse centre after ph0's rising crossing at the stable point. The quarter-period starts moved the ring towards the stable point in every case. The last column is the earlier bench in the last CI run (clean clone, schematic, same netlists).
 
-Typical, N = 24, 28 and 32, codes 2, 8 and 15:
+| Corner | N | Band, VCTRL on the deck | Code | Stable point (ps) | ctr lead (ps) | beta | Skew (ps) | Earlier bench (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 24 | 18, 1.2714 V | 5 | 25.65 | 29.88 | 0.109 | -0.47 | -1.00 |
+| tt | 24 | | 15 | 27.86 | 30.20 | 0.284 | -2.93 | -3.58 |
+| tt | 32 | 9, 1.2638 V | 5 | 18.84 | 25.18 | 0.144 | +2.81 | +2.15 |
+| tt | 32 | | 15 | 21.75 | 25.50 | 0.353 | -0.64 | -1.39 |
+| slow | 24 | 10, 1.3123 V | 5 | 32.85 | 35.95 | 0.174 | -1.81 | -2.52 |
+| slow | 24 | | 15 | 34.90 | 36.54 | 0.384 | -4.74 | -5.51 |
+| slow | 32 | 1, 1.3206 V | 5 | 23.43 | 30.40 | 0.196 | +6.25 | +5.43 |
+| slow | 32 | | 15 | 26.88 | 30.99 | 0.389 | +1.70 | +0.78 |
+| fast | 24 | 25, 1.0458 V | 5 | 17.76 | 26.51 | 0.072 | +5.42 | +5.44 |
+| fast | 24 | | 15 | 20.95 | 26.68 | 0.177 | +2.16 | +1.87 |
+| fast | 32 | 15, 1.0361 V | 5 | 11.83 | 22.01 | 0.105 | +6.88 | +6.40 |
+| fast | 32 | | 15 | 16.09 | 22.19 | 0.255 | +2.40 | +1.94 |
 
-| N | Band, VCTRL | Code | Stable point (ps) | beta | Skew (ps) |
-|---|---|---|---|---|---|
-| 24 | 18, 1.27257 V | 2 | 13.53 | 0.063 | -13.71 |
-| 24 | | 8 | 27.44 | 0.169 | -27.65 |
-| 24 | | 15 | 27.67 | 0.283 | -28.07 |
-| 28 | 13, 1.27657 V | 2 | 10.84 | 0.071 | -10.27 |
-| 28 | | 8 | 23.83 | 0.217 | -23.35 |
-| 28 | | 15 | 24.29 | 0.341 | -24.12 |
-| 32 | 9, 1.27354 V | 2 | 8.86 | 0.073 | -6.52 |
-| 32 | | 8 | 21.12 | 0.236 | -18.94 |
-| 32 | | 15 | 21.76 | 0.348 | -19.99 |
+The worst case is -2.93 ps at typical (N = 24, code 15), +6.25 ps at slow (N = 32, code 5) and +6.88 ps at fast (N = 32, code 5). At slow the worst case moved from N = 24, code 15 (-5.51 ps) to N = 32, code 5, because every figure moved up by about 0.8 ps.
 
-The worst case at typical is -28.07 ps (N = 24, code 15), and only N = 32 at code 2 lies within the specification's 10 ps.
+### Where the figures moved
 
-At typical, ctr crosses 5.3 to 5.8 ps before the pulse centre, while the ring's rising crossing sits 8.9 to 27.7 ps before it. The replica path from ctr to ref_pfd takes 252.6 ps at every N and code, and the retimer path from the crossing to fb_pfd takes 246.4 to 249.4 ps. The skew is therefore the distance between ctr and the stable point, plus 3 to 6 ps of path difference, and ctr would have to come about 20 ps earlier at code 8 to centre it. The note on ctr against the realignment null gives ctr 19.8 ps before the pulse centre on the rl_pulsegen testbench, with 30 fF on each realignment output. In place, loaded by stage 0's realignment pairs and the wiring, the pulse centre comes about 14 ps earlier against ctr, and that difference has not been traced yet.
+Against the earlier bench the skew reads 0.5 to 0.9 ps higher at typical and slow and up to 0.5 ps higher at fast. The stable points agree within 0.2 ps, except 0.5 ps at fast, N = 24, code 5, where beta is only 0.07, and the retimer paths agree within 0.3 ps. The change is in the replica path, from ctr to ref_pfd, which now takes 254.0 ps at typical, 335.2 ps at slow and 203.2 ps at fast, against 254.9, 336.2 and 203.9 ps. The reference path now rises about 4.8 ns after the clear of the warm run instead of about 10 ns. Its state at the restart differs from the earlier one in the thermal nodes of its HBTs (up to 1 K in the replica ring_buf and cml_dff) and in the cleared flop's latch nodes (24 mV), and in nothing else on that path by more than 5 mV. The nominal case of the samples (N = 28, code 8, typical) read -2.02 ps with a 10 ns warm run and -1.33 ps with the bench's own, and ctr to ref_pfd 254.96 ps against 254.02 ps. In the loop the reference falls 5 ns before it rises, so neither history is that of the loop, and the closed check lands between them. We take about 0.5 ps as the bench's own uncertainty from this. The 3 ps time step adds 0.05 ps and the shorter search under 0.1 ps (N = 32, code 5 at typical read +2.84 ps from a 1.5 ps bracket in a four-run search, runs/pulse/t2_tt, and +2.81 ps from three runs).
 
-Slow and fast, code 8 only (the runs were cut to the extremes of N, and at fast to N = 24, for time):
+The bench sweeps codes 5 and 15. The stable point moves by about 2 ps between codes 5 and 8 and by under 1 ps between 8 and 15, but by about 13 ps between 2 and 8 (with the earlier circuit at typical), which would put code 2 near +11 ps at N = 24. The strength trim must therefore keep to codes 5 to 15.
 
-| Corner | N | Band, VCTRL | Ring on this deck | Stable point (ps) | beta | ctr before centre (ps) | Skew (ps) |
+The replica path takes the same time at every N and code. The retimer path takes 1 to 7 ps less. Most of that difference is in the flops (36.4 ps for the cleared replica flop clocked by ctr against 31.8 ps for the retimer at typical, N = 28, code 8), and the buffers and converters agree within 0.5 ps.
+
+At the fast corner the ring on this deck runs 3.6 % faster than the estimate from the ring testbench, and at slow 1.6 % slower. The bench starts each corner's first N from that offset and the second N from the first one's, so most cases need one warm run.
+
+## Mismatch samples
+
+Three samples at typical (N = 28, code 8, band 13), from `signoff sim signoff/apprel.toml skew --corner tt --samples 3 -j 1 --out runs/pulse/samples`. Paths run from ctr and from the sampled crossing to the detector inputs, and each stage difference is retimer minus replica. The nominal row is the same case without mismatch from `python3 -m bench.skew --corner tt --ratios 28 --codes 8 --closed 8 --dir runs/pulse/closed_tt` (its composed part), and the earlier bench gave -10.27, -16.62 and -2.70 ps for the same seeds in CI.
+
+| Seed | VCTRL (V) | Stable point (ps) | ctr lead (ps) | Buffers (ps) | Flops (ps) | Converters (ps) | Skew (ps) |
 |---|---|---|---|---|---|---|---|
-| slow | 24 | 10, 1.24227 V | -1.56 % | 35.92 | 0.232 | 9.86 | -30.72 |
-| slow | 32 | 1, 1.25328 V | -1.14 % | 26.94 | 0.258 | 9.86 | -10.20 |
-| fast | 24 | 25, 1.22319 V | +4.63 % | 18.44 | 0.142 | 3.47 | -19.15 |
+| none | 1.2703 | 23.92 | 27.29 | +0.17 | -4.60 | -0.32 | -1.33 |
+| 1 | 1.3706 | 25.87 | 26.65 | -0.91 | -5.18 | -4.15 | -9.51 |
+| 2 | 1.1984 | 27.02 | 26.25 | +0.70 | -4.31 | -11.53 | -15.90 |
+| 3 | 1.2766 | 22.15 | 26.98 | +1.37 | -5.42 | -2.93 | -2.10 |
 
-Mismatch samples at typical (N = 28, code 8, band 13), run by `signoff sim signoff/apprel.toml skew -j 1 --corner tt --samples 2` with the sweep cut to N = 28 and code 8 for the check:
+The three samples give a mean of -9.2 ps and a sigma of 6.9 ps, and signoff reads mean plus and minus 3 sigma, -29.9 to +11.5 ps. All three lie below the nominal figure, mostly through the converters. Three samples bound the sigma only loosely, but the 30 samples that ran in CI gave 9.5 ps.
 
-| Seed | VCTRL (V) | Ring on this deck | Stable point (ps) | ctr before centre (ps) | ctr to ref_pfd (ps) | Crossing to fb_pfd (ps) | Skew (ps) |
-|---|---|---|---|---|---|---|---|
-| none | 1.27657 | -0.02 % | 23.83 | 5.52 | 252.62 | 247.21 | -23.35 |
-| 1 | 1.14190 | -2.40 % | 24.49 | 7.35 | 265.33 | 256.47 | -25.89 |
-| 2 | 1.33565 | +0.80 % | 24.17 | 7.92 | 262.23 | 247.39 | -30.94 |
-
-Mismatch moves the two detector paths by about 10 ps against each other, which is larger than its effect on the stable point (under 1 ps). Two samples give no sigma worth quoting.
-
-At slow the replica path takes 332.8 ps. The retimer path takes 327.9 ps at N = 24 and 339.6 ps at N = 32, where the ring period is 316 ps. The 12 ps between the two may come from the stand-in rather than the retimer, because the retimer's D is moved half a ring period ahead of the sampled crossing by the CMOS source, and at slow the cmos2cml delay may bring it close to the flop's setup time. This must be checked before the slow figure at N = 32 is trusted, for example by moving D three quarters of a period ahead.
-
-The ring on this deck runs 1.1 to 1.6 % slow at the slow corner and 3.9 to 4.6 % fast at the fast corner against the VCTRL that the ring testbench finds, and within 0.1 % at typical. The cause has not been found. The composed skew does not depend on it (the stable point moves about 6 ps over the whole range of N), and the bench fails only when the ring is more than 5 % from N x 100 MHz.
+The two cml2cmos copies set most of the spread, then the stable point (2.5 ps, from the ring and the pulse's own devices), the two ring_buf copies (1.2 ps), the flops (0.6 ps) and ctr (0.4 ps). The converters take about 205 ps at typical, and a small offset in their input pair or latch moves an edge that slow by several ps. To bring 3 sigma within 10 ps, the spread must fall to about 3.3 ps: the converters' share to about 1.5 ps (a third, so roughly nine times the area of the devices that set their switching point, or a faster converter), with the stable point near 2 ps. A comparison of the two edges before the conversion, on VCC, would remove the converters from the spread altogether.
 
 ## Cost
 
-| Run | CPU (s) | Wall (s) |
+CPU time of one job on a loaded machine (about seven other ngspice jobs on eight cores), from the runs above.
+
+| Run | CPU (s) | Earlier bench in CI (s) |
 |---|---|---|
-| Band and VCTRL for N = 24, 28 and 32, typical | 483 | 490 |
-| One case with the capture check, typical | 139 to 235 | 140 to 238 |
-| Whole sweep, typical, one job | 2208 | 2230 |
-| Band and VCTRL for N = 24 and 32, slow | 610 | 617 |
-| Whole run, slow, one job | 1110 | 1127 |
-| Closed check, 8 cycles | 378 | |
-| One case, fast, with VCTRL search | 229 | 231 |
-| signoff, one case and two samples, one core | 661 | 676 |
+| typical, four cases | 386 | 1538 |
+| slow, four cases | 351 | 1981 |
+| fast, four cases | 414 | 1444 |
+| mismatch sample | 62 to 88 | 130 to 330 |
 
-A case costs a settling run (3 s), a warm run (33 s), a free run (20 s) and three to seven pulsed runs of about 20 s each. Under signoff with four jobs the typical sweep should take about 14 minutes of wall time, most of it in the band search, which runs one ring testbench after another. A mismatch sample costs the VCTRL search (about 30 s) and one case without the capture check, about 2.5 minutes of CPU in all.
-
-A supply ramp of 1 ns stops with a time step too small in the feedback cml2cmos at the fast corner, so the ramp takes 5 ns. The typical and slow figures above were taken with the 1 ns ramp, which settles to the same state within the 150 ns run.
+A corner spends 20 to 30 s a ratio on the band (five to six ring testbench runs), 15 to 20 s on each warm run with its settling run, and 50 to 95 s on each case (the second code's settling run, the free run, two or three pulsed runs and the two starts). A sample takes one or two warm runs, the free run and two pulsed runs. Before this bench, the band and VCTRL search on the ring testbench alone cost 270 to 660 s a corner, and the operating point under `.ic` half of every pulsed run.
