@@ -9,16 +9,43 @@ from model import loop
 BANDS = 32
 CODES = 16
 LOWEST_CODE = 5   # realignment's stable point leaves ctr below this code
-CENTRE = 1.25
+RAMP_C_PER_S = 10e3
+TEMPERATURES = (-40.0, 27.0, 125.0)
+
+# LADDER, WINDOW AND LIMITS
+# The RTL holds the same values as localparams and register reset values, and a test compares them.
 TAP_BASE = 0.65        # vctrl_mon's lowest tap, code 0
 TAP_STEP = 0.04
+SAR_CODES = 32
+CENTRE_CODE = 15       # also the preset level
+WINDOW_CODES = (10, 19)  # accepted SAR codes, VCTRL from 1.05 to 1.45 V
+# The ladder has no tap at 0.70 or 1.80 V, so the limits are the nearest taps outside them.
+LOSS_CODES = (1, 29)
+
+# SEQUENCE AND LOCK DETECTION (reference cycles)
+BIAS_CYCLES = 2048
+PRESET_CYCLES = 64
+RUN_CYCLES = 512
 LOCK_CYCLES = 256
 LOSS_WINDOW = 64
 LOSS_COUNT = 4
-VCTRL_LIMITS = (0.70, 1.80)
 VCTRL_CYCLES = 64
-RAMP_C_PER_S = 10e3
-TEMPERATURES = (-40.0, 27.0, 125.0)
+
+# REFERENCE MONITOR
+TOGGLE_CYCLES = 4      # reference cycles between toggle changes
+SILENT_LIMIT = 16      # feedback cycles without a toggle change before ref_lost
+SYNC_STAGES = 2
+
+
+def tap_v(code):
+    if not 0 <= code < SAR_CODES:
+        raise loop.ModelError(f"tap code {code} out of range")
+    return round(TAP_BASE + code * TAP_STEP, 6)
+
+
+TAPS = tuple(tap_v(code) for code in range(SAR_CODES))
+CENTRE = tap_v(CENTRE_CODE)
+VCTRL_LIMITS = (tap_v(LOSS_CODES[0]), tap_v(LOSS_CODES[1]))
 
 
 # TUNING CURVES
@@ -62,6 +89,13 @@ class Tuning:
             raise loop.ModelError(f"band {band} does not rise with VCTRL at {temperature} C")
         return float(np.interp(target_hz, curve, self.vctrl))
 
+    def extended(self, band, vctrl, temperature):
+        """Frequency along the table and, beyond its ends, along the end segments, as the cycle runs use it."""
+        curve = self.curve(band, temperature)
+        index = int(min(max(np.searchsorted(self.vctrl, vctrl) - 1, 0), self.vctrl.size - 2))
+        slope = (curve[index + 1] - curve[index]) / (self.vctrl[index + 1] - self.vctrl[index])
+        return float(curve[index] + slope * (vctrl - self.vctrl[index]))
+
     def gain(self, band, vctrl, temperature):
         curve = self.curve(band, temperature)
         slopes = np.diff(curve) / np.diff(self.vctrl)
@@ -70,36 +104,56 @@ class Tuning:
 
 
 # CALIBRATION
+def sar_code(vctrl):
+    """The 5-bit SAR result through vctrl_mon: the highest tap that VCTRL is above, or 0."""
+    return max(bisect.bisect_left(TAPS, vctrl) - 1, 0)
+
+
 def sar_read(vctrl):
-    """The 5-bit SAR read through vctrl_mon: the highest ladder tap at or below VCTRL."""
-    code = int(np.clip(math.floor((vctrl - TAP_BASE) / TAP_STEP + 1e-9), 0, BANDS - 1))
-    return TAP_BASE + code * TAP_STEP
+    return TAPS[sar_code(vctrl)]
 
 
-def band_search(tuning, n, temperature, window_v):
-    """Binary search over the bands, then the last band or its neighbour, whichever reads nearer the centre.
+def window_codes(window_v):
+    """SAR codes that the centre window of half-width window_v accepts, as the RTL's window registers hold them."""
+    low = min(code for code in range(SAR_CODES) if TAPS[code] >= CENTRE - window_v - 1e-9)
+    high = max(code for code in range(SAR_CODES) if TAPS[code] < CENTRE + window_v - 1e-9)
+    return low, high
 
-    Returns (band, vctrl read, accepted). The result is accepted only with VCTRL inside window_v of the centre.
+
+def centre_distance(code):
+    """Twice the distance of a code's middle from the centre, in codes, as the sequencer compares them."""
+    return abs(2 * code - (2 * CENTRE_CODE - 1))
+
+
+def band_search(tuning, n, temperature, window_v, read=None):
+    """The sequencer's band search on the settled VCTRL of each trial band.
+
+    A binary search from band 16 keeps a bit while VCTRL reads below the centre tap. The last band read
+    is then compared with its neighbour on the side that VCTRL points to, and the neighbour is taken only
+    when it reads strictly nearer the centre. read(band) may give the SAR code in place of the settled
+    VCTRL. Returns (band, tap read, accepted).
     """
     target = n * loop.REFERENCE_HZ
+    if read is None:
+        def read(band):
+            return sar_code(tuning.settled_vctrl(band, target, temperature))
 
-    def read(band):
-        return sar_read(tuning.settled_vctrl(band, target, temperature))
-
-    # bands slow down as the code rises, so a low VCTRL asks for a higher code
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        if read(trial) <= CENTRE:
-            band = trial
-    last = read(band)
-    neighbour = band + 1 if last <= CENTRE else band - 1
-    choices = [band]
+    # bands slow down as the code rises, so a low VCTRL asks for a higher band
+    result, trial = 0, BANDS // 2
+    for step in range(4):
+        if read(trial) < CENTRE_CODE:
+            result = trial
+        trial = result | (BANDS // 4 >> step)
+    code = read(trial)
+    too_fast = code < CENTRE_CODE
+    neighbour = trial + 1 if too_fast else trial - 1
+    chosen, chosen_code = trial, code
     if 0 <= neighbour < BANDS:
-        choices.append(neighbour)
-    best = min(choices, key=lambda choice: (abs(read(choice) - CENTRE), choice))
-    value = read(best)
-    return best, value, abs(value - CENTRE) <= window_v
+        other = read(neighbour)
+        if centre_distance(other) < centre_distance(code):
+            chosen, chosen_code = neighbour, other
+    low, high = window_codes(window_v)
+    return chosen, TAPS[chosen_code], low <= chosen_code <= high
 
 
 # STRENGTH TRIM
@@ -151,7 +205,8 @@ class LockDetector:
         self.excursions = 0
 
     def update(self, pe_big, vctrl):
-        outside = not VCTRL_LIMITS[0] <= vctrl <= VCTRL_LIMITS[1]
+        # the logic reads below the low tap as outside, and the high tap itself as inside
+        outside = not VCTRL_LIMITS[0] < vctrl <= VCTRL_LIMITS[1]
         self.outside_run = self.outside_run + 1 if outside else 0
         if self.outside_run == VCTRL_CYCLES:
             self.excursions += 1
@@ -217,7 +272,7 @@ def run_cycles(tuning, band, n, realignment, detector, window_ps, temperatures, 
 
 
 def ramp(tuning, n, start, stop, window_v, coefficients, realignment_for, detector, window_ps, settle=4096,
-         rate=RAMP_C_PER_S):
+         rate=RAMP_C_PER_S, filter_values=None):
     """Calibrate at one temperature, lock, then ramp to the other at rate (C/s).
 
     realignment_for(code) gives the realignment curve of a code. Returns a dict with the band, code,
@@ -236,14 +291,117 @@ def ramp(tuning, n, start, stop, window_v, coefficients, realignment_for, detect
     settled = tuning.settled_vctrl(band, n * loop.REFERENCE_HZ, start)
 
     # acquisition at the calibration temperature, then the ramp
-    _, _, last = run_cycles(tuning, band, n, correct, detector, window_ps, [start] * settle, settled)
+    _, _, last = run_cycles(tuning, band, n, correct, detector, window_ps, [start] * settle, settled,
+                            filter_values=filter_values)
     error, state_v, state_c, locked = last
     if not locked:
         result.update(code=code, cal_fail=False, unlocked=cycles, band_changes=0, acquired=False)
         return result
     temperatures = start + (stop - start) * (np.arange(cycles) + 1) / cycles
     unlocked, losses, last = run_cycles(tuning, band, n, correct, detector, window_ps, temperatures.tolist(),
-                                        state_v, error, state_c, locked=True)
+                                        state_v, error, state_c, filter_values=filter_values, locked=True)
     result.update(code=code, cal_fail=False, unlocked=unlocked, band_changes=losses, acquired=True,
                   end_vctrl=last[1])
     return result
+
+
+# ANALOG TOP
+PUMP_RANGE_V = (0.2, 2.3)    # VCTRL beyond these leaves a pump source out of saturation
+MONITOR_SETTLE_CYCLES = 18   # vctrl_mon's slowest tap step, 150 ns at slow, and a cycle of margin each side
+
+
+def divider_ratio(p_code, s_code):
+    return 4 * (p_code + 6) + s_code
+
+
+class AnalogTop:
+    """Pump, filter, ring, divider and vctrl_mon of one corner's fit, one reference cycle a step.
+
+    step() takes the logic's outputs as they stand after a reference edge and gives cmp and pe_big for the
+    next edge. error is the feedback edge's time after the next reference edge (s), and the arithmetic of
+    an edge and a period is that of run_cycles. With no reference the detector holds its down current.
+    """
+
+    def __init__(self, parameters, temperature=None, filter_values=None):
+        self.parameters = parameters
+        self.tuning = parameters.tuning
+        self.temperature = parameters.temperature if temperature is None else temperature
+        filter_values = filter_values or parameters.filter_values or (loop.R1, loop.C1, loop.C2)
+        phi, gamma, b = loop.filter_step(loop.PERIOD, *filter_values)
+        self.phi = phi
+        self.gamma_row = gamma[0] / loop.PERIOD
+        self.charge_step = b[0]
+        self.early, self.late = (value * 1e-12 for value in parameters.pe_big_ps)
+        self.vctrl = 0.0
+        self.c1 = 0.0
+        self.error = 0.0
+        self.frequency = 0.0
+        self.ratio = divider_ratio(0, 0)
+        self.code = None
+        self.tap = TAPS[0]
+        self.code_age = 0
+        self.pe_big = False
+        self.cmp = False
+        self.scale = 1.0   # ring frequency factor, which a testbench moves to stand for drift
+        self.corrections = {}
+
+    def correction(self, code):
+        key = (code, self.ratio)
+        if key not in self.corrections:
+            self.corrections[key] = self.parameters.realignment(code, self.ratio)
+        return self.corrections[key]
+
+    def feedback_period(self):
+        """Divided ring period (s), or None with the ring stopped."""
+        return self.ratio / self.frequency if self.frequency > 0 else None
+
+    def step(self, controls, reference=True):
+        self.ratio = divider_ratio(controls["p"], controls["s"])
+        if not controls["bias_en"]:
+            self.frequency = 0.0
+            self.pe_big = self.cmp = False
+            return self.cmp, self.pe_big
+
+        # DETECTOR, PUMP AND REALIGNMENT AT THE EDGE
+        charge = 0.0
+        if reference:
+            self.pe_big = self.error < -self.early or self.error > self.late
+            if controls["cp_en"]:
+                charge = self.parameters.detector(self.error)
+            if controls["rs"]:
+                self.error += self.correction(controls["rs"])(self.error)
+        else:
+            self.pe_big = False
+            if controls["cp_en"]:
+                charge = -self.parameters.gain * loop.PERIOD
+        if controls["preset"]:
+            level = CENTRE if controls["mon_en"] else 0.0
+            self.vctrl = self.c1 = level
+        else:
+            self.vctrl += self.charge_step * charge
+
+        # RING OVER THE PERIOD
+        mean_vctrl = self.gamma_row[0] * self.vctrl + self.gamma_row[1] * self.c1
+        ring = self.scale * self.tuning.extended(controls["band"], mean_vctrl, self.temperature)
+        self.frequency = max(ring, 1.0)
+        self.error += self.ratio / self.frequency - loop.PERIOD
+        # the detector slips a cycle once the edges are a whole period apart
+        self.error = math.fmod(self.error, loop.PERIOD)
+        if not controls["preset"]:
+            self.vctrl, self.c1 = (self.phi[0][0] * self.vctrl + self.phi[0][1] * self.c1,
+                                   self.phi[1][0] * self.vctrl + self.phi[1][1] * self.c1)
+            self.vctrl = min(max(self.vctrl, PUMP_RANGE_V[0]), PUMP_RANGE_V[1])
+            self.c1 = min(max(self.c1, PUMP_RANGE_V[0]), PUMP_RANGE_V[1])
+
+        # MONITOR
+        # Until the new tap has settled the comparator still sees the old one.
+        if controls["code"] != self.code:
+            if self.code is None:
+                self.tap = TAPS[controls["code"]]
+            self.code = controls["code"]
+            self.code_age = 0
+        self.code_age += 1
+        if self.code_age > MONITOR_SETTLE_CYCLES:
+            self.tap = TAPS[self.code]
+        self.cmp = bool(controls["mon_en"]) and self.vctrl > self.tap
+        return self.cmp, self.pe_big

@@ -55,6 +55,7 @@ module apprel_ctrl (
     logic              vctrl_out;
     logic              locked;
     logic [3:0]        state;
+    logic [1:0]        toggle_count;
     logic              ref_toggle;
 
     // RESETS
@@ -102,6 +103,7 @@ module apprel_ctrl (
         .trim_b          (trim_b),
         .trim_c          (trim_c),
         .pump_wait       (pump_wait),
+        .ref_lost        (ref_lost_sync),
         .window_low      (window_low),
         .window_high     (window_high),
         .sar_start       (sar_start),
@@ -151,17 +153,23 @@ module apprel_ctrl (
     );
 
     // REFERENCE MONITOR
+    // The toggle changes every four reference cycles, because the feedback clock that samples it is
+    // phase-aligned with the reference in lock. The monitor runs whenever the bias is on.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)
-            ref_toggle <= 1'b0;
-        else
-            ref_toggle <= !ref_toggle;
+        if (!ref_rst_n) begin
+            toggle_count <= '0;
+            ref_toggle   <= 1'b0;
+        end else begin
+            toggle_count <= toggle_count + 2'd1;
+            if (toggle_count == 2'd3)
+                ref_toggle <= !ref_toggle;
+        end
     end
 
     apprel_refmon ref_monitor (
         .fb_clk     (fb_clk),
         .rst_n      (fb_rst_n),
-        .enable     (in_service),
+        .enable     (bias_en),
         .ref_toggle (ref_toggle),
         .ref_lost   (ref_lost)
     );

@@ -44,6 +44,15 @@ module apprel_regs (
     localparam logic [3:0] ADDR_VCTRL_CODE   = 4'hC;
     localparam logic [3:0] ADDR_STATE        = 4'hD;
 
+    localparam logic [7:0]        RATIO_RESET        = 8'd28;
+    localparam logic signed [7:0] TRIM_A_RESET       = 8'sd52;  // 1/8 code
+    localparam logic signed [7:0] TRIM_B_RESET       = 8'sd0;   // 1/32 code a band
+    localparam logic signed [7:0] TRIM_C_RESET       = -8'sd2;  // 1/32 code a unit of N
+    localparam logic [7:0]        PUMP_WAIT_RESET    = 8'd25;   // 8 cycles a unit
+    localparam logic [7:0]        MONITOR_WAIT_RESET = 8'd24;
+    localparam logic [4:0]        WINDOW_LOW_RESET   = 5'd10;   // 1.05 V
+    localparam logic [4:0]        WINDOW_HIGH_RESET  = 5'd19;   // 1.41 V, so VCTRL up to 1.45 V
+
     logic ratio_legal;
 
     assign ratio_legal = (ratio >= 8'd24) && (ratio <= 8'd32);
@@ -53,14 +62,14 @@ module apprel_regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start        <= 1'b0;
-            ratio        <= 8'd28;
-            trim_a       <= 8'sd52;
-            trim_b       <= 8'sd0;
-            trim_c       <= -8'sd2;
-            pump_wait    <= 8'd25;
-            monitor_wait <= 8'd24;
-            window_low   <= 5'd10;
-            window_high  <= 5'd19;
+            ratio        <= RATIO_RESET;
+            trim_a       <= TRIM_A_RESET;
+            trim_b       <= TRIM_B_RESET;
+            trim_c       <= TRIM_C_RESET;
+            pump_wait    <= PUMP_WAIT_RESET;
+            monitor_wait <= MONITOR_WAIT_RESET;
+            window_low   <= WINDOW_LOW_RESET;
+            window_high  <= WINDOW_HIGH_RESET;
         end else if (reg_we) begin
             case (reg_addr)
                 // An illegal N refuses the start, so the sequence never begins on it.

@@ -8,6 +8,7 @@ module apprel_seq (
     input  logic signed [7:0] trim_b,
     input  logic signed [7:0] trim_c,
     input  logic [7:0]        pump_wait,
+    input  logic              ref_lost,       // synchronised
     input  logic [4:0]        window_low,
     input  logic [4:0]        window_high,
 
@@ -52,9 +53,13 @@ module apprel_seq (
     localparam int PRESET_CYCLES = 64;
     localparam int RUN_CYCLES    = 512;
 
-    localparam logic [4:0] CENTRE_CODE = 5'd15;    // tap at 1.25 V
-    localparam logic [4:0] LOSS_LOW_CODE  = 5'd1;  // 0.69 V
-    localparam logic [4:0] LOSS_HIGH_CODE = 5'd29; // 1.81 V
+    localparam logic [4:0] FIRST_BAND     = 5'd16;
+    localparam logic [4:0] CENTRE_CODE    = 5'd15;  // tap at 1.25 V
+    localparam logic [5:0] CENTRE_TWICE   = {CENTRE_CODE, 1'b0} - 6'd1;
+    localparam logic [4:0] LOSS_LOW_CODE  = 5'd1;   // 0.69 V
+    localparam logic [4:0] LOSS_HIGH_CODE = 5'd29;  // 1.81 V
+    localparam logic [3:0] LOWEST_STRENGTH  = 4'd5;
+    localparam logic [3:0] HIGHEST_STRENGTH = 4'd15;
 
     logic [10:0]       timer;
     logic [2:0]        step;
@@ -69,6 +74,7 @@ module apprel_seq (
     logic              check_high;
     logic              below_low;
     logic              above_high;
+    logic              searching;
 
     // SEARCH DECISIONS
     logic       too_fast;
@@ -79,10 +85,15 @@ module apprel_seq (
     logic [4:0] chosen_code;
     logic       chosen_inside;
 
+    // Twice the distance from the middle of a code's step to the centre tap, which is the middle of
+    // code 14.5, so a read of 14 and one of 15 tie.
     function automatic logic [5:0] centre_distance(input logic [4:0] code);
         logic [5:0] twice;
         twice = {code, 1'b0};
-        return (twice > 6'd29) ? twice - 6'd29 : 6'd29 - twice;
+        if (twice > CENTRE_TWICE)
+            centre_distance = twice - CENTRE_TWICE;
+        else
+            centre_distance = CENTRE_TWICE - twice;
     endfunction
 
     always_comb begin
@@ -116,11 +127,12 @@ module apprel_seq (
     logic [3:0]         strength;
 
     assign ratio_distance   = (ratio_latched >= 6'd28) ? 3'(ratio_latched - 6'd28) : 3'(6'd28 - ratio_latched);
-    assign ratio_addend     = (ratio_latched >= 6'd28) ? 14'(c_latched) : -14'(c_latched);
+    assign ratio_addend     = (ratio_latched >= 6'd28) ? 14'(c_latched) : -(14'(c_latched));
     assign strength_rounded = 9'((strength_sum + 14'sd16) >>> 5);
     // Codes below 5 are never used, because realignment's stable point moves away from ctr there.
-    assign strength = (strength_rounded < 9'sd5)  ? 4'd5 :
-                      (strength_rounded > 9'sd15) ? 4'd15 : strength_rounded[3:0];
+    assign strength = (strength_rounded < $signed({5'd0, LOWEST_STRENGTH}))  ? LOWEST_STRENGTH :
+                      (strength_rounded > $signed({5'd0, HIGHEST_STRENGTH})) ? HIGHEST_STRENGTH :
+                      strength_rounded[3:0];
 
     // DIVIDER CODE
     logic [3:0] prescale;
@@ -129,6 +141,7 @@ module apprel_seq (
     assign p          = prescale[1:0];
     assign s          = ratio_latched[1:0];
     assign in_service = (state == S_SERVICE);
+    assign searching  = (state == S_STEP_PRESET) || (state == S_STEP_RUN) || (state == S_STEP_READ);
     assign vctrl_out  = below_low || above_high;
 
     // SEQUENCE
@@ -137,7 +150,7 @@ module apprel_seq (
             state           <= S_IDLE;
             timer           <= '0;
             step            <= '0;
-            trial           <= 5'd16;
+            trial           <= FIRST_BAND;
             result          <= '0;
             tested_band     <= '0;
             tested_code     <= '0;
@@ -149,7 +162,7 @@ module apprel_seq (
             mon_en          <= 1'b0;
             preset          <= 1'b0;
             cp_en           <= 1'b0;
-            band            <= 5'd16;
+            band            <= FIRST_BAND;
             rs              <= '0;
             cal_fail        <= 1'b0;
             sar_start       <= 1'b0;
@@ -172,6 +185,17 @@ module apprel_seq (
             sar_start  <= 1'b0;
             below_low  <= 1'b0;
             above_high <= 1'b0;
+        end else if (ref_lost && searching) begin
+            // A read taken after a loss of reference sees VCTRL pumped to its floor, so the search
+            // starts again from the first band once the reference is back.
+            state     <= S_STEP_PRESET;
+            timer     <= '0;
+            step      <= '0;
+            trial     <= FIRST_BAND;
+            result    <= '0;
+            band      <= FIRST_BAND;
+            preset    <= 1'b1;
+            sar_start <= 1'b0;
         end else begin
             sar_start <= 1'b0;
 
@@ -185,9 +209,9 @@ module apprel_seq (
                     bias_en       <= 1'b1;
                     mon_en        <= 1'b1;
                     step          <= '0;
-                    trial         <= 5'd16;
+                    trial         <= FIRST_BAND;
                     result        <= '0;
-                    band          <= 5'd16;
+                    band          <= FIRST_BAND;
                     timer         <= '0;
                     state         <= S_BIAS;
                 end
@@ -223,8 +247,11 @@ module apprel_seq (
                     end
                 end
 
+                // A conversion still running from before a restart ends inside the preset.
                 S_STEP_PRESET: begin
-                    if (timer == PRESET_CYCLES - 1) begin
+                    if (sar_busy) begin
+                        timer <= '0;
+                    end else if (timer == PRESET_CYCLES - 1) begin
                         timer  <= '0;
                         preset <= 1'b0;
                         state  <= S_STEP_RUN;
@@ -299,7 +326,9 @@ module apprel_seq (
                 // removes beta of every cycle's error, so it hides a frequency error from pe_big and
                 // the detector and slows the pump's acquisition.
                 S_ACQUIRE: begin
-                    if (timer == RUN_CYCLES - 1) begin
+                    if (ref_lost) begin
+                        timer <= '0;
+                    end else if (timer == RUN_CYCLES - 1) begin
                         timer <= '0;
                         rs    <= strength;
                         state <= S_SERVICE;

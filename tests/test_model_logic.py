@@ -44,11 +44,77 @@ def test_search_sets_cal_fail_out_of_range_and_follows_temperature():
 
 
 def test_sar_read_steps_through_the_ladder():
-    assert logic.sar_read(0.60) == pytest.approx(0.65)
-    assert logic.sar_read(1.25) == pytest.approx(1.25)
-    assert logic.sar_read(1.2899) == pytest.approx(1.25)
-    assert logic.sar_read(1.29) == pytest.approx(1.29)
-    assert logic.sar_read(2.0) == pytest.approx(1.89)
+    # the comparator decides high only with VCTRL above the tap
+    assert logic.sar_code(0.60) == 0
+    assert logic.sar_code(1.25) == 14
+    assert logic.sar_code(1.2501) == 15
+    assert logic.sar_code(1.2899) == 15
+    assert logic.sar_code(1.2901) == 16
+    assert logic.sar_code(2.0) == 31
+    assert logic.sar_read(1.2899) == 1.25
+    assert logic.sar_read(0.60) == 0.65
+
+
+def test_ladder_window_and_limits():
+    assert logic.CENTRE == 1.25
+    assert logic.TAPS[0] == 0.65 and logic.TAPS[31] == 1.89
+    assert logic.window_codes(0.2) == (10, 19)
+    assert logic.window_codes(0.14) == (12, 18)
+    assert logic.VCTRL_LIMITS == (0.69, 1.81)
+    assert logic.centre_distance(14) == logic.centre_distance(15) == 1
+    assert logic.centre_distance(12) == 5 and logic.centre_distance(18) == 7
+    with pytest.raises(loop.ModelError):
+        logic.tap_v(32)
+
+
+def search_on(codes, window_v=0.2):
+    """The search on SAR codes given per band, and the bands it read in order."""
+    reads = []
+
+    def read(band):
+        reads.append(band)
+        return codes[band]
+
+    return logic.band_search(None, 28, 27.0, window_v, read=read), reads
+
+
+def test_search_follows_the_sequencer_step_by_step():
+    # band 12 reads 14 (too fast), band 13 reads 17: the binary search keeps 12, then 13 is further
+    codes = [max(0, min(31, 14 + 3 * (band - 12))) for band in range(32)]
+    (band, read, accepted), reads = search_on(codes)
+    assert reads == [16, 8, 12, 14, 13, 12]
+    assert (band, read, accepted) == (12, logic.TAPS[14], True)
+
+    # a neighbour that reads as near as the last band does not replace it
+    codes[12] = 13
+    codes[13] = 16
+    (band, _, _), _ = search_on(codes)
+    assert band == 13
+    codes[12] = 14
+    codes[13] = 15
+    (band, _, _), _ = search_on(codes)
+    assert band == 13
+    codes[13] = 16
+    codes[12] = 13
+    (band, _, _), reads = search_on(codes)
+    assert band == 13 and reads[-1] == 12
+
+
+def test_search_ends_and_window():
+    (band, _, accepted), reads = search_on([3] * 32)
+    assert band == 31 and reads == [16, 24, 28, 30, 31] and not accepted
+    # band 0 reads no nearer than band 1, so band 1 stays
+    (band, _, accepted), reads = search_on([29] * 32)
+    assert band == 1 and reads == [16, 8, 4, 2, 1, 0] and not accepted
+    (band, _, accepted), reads = search_on([29] + [30] * 31)
+    assert band == 0 and not accepted
+    codes = [9 if band < 20 else 19 for band in range(32)]
+    (band, read, accepted), reads = search_on(codes)
+    assert reads == [16, 24, 20, 18, 19, 20]
+    assert band == 20 and read == logic.TAPS[19] and accepted
+    codes = [9 if band < 20 else 20 for band in range(32)]
+    (band, read, accepted), _ = search_on(codes)
+    assert band == 19 and read == logic.TAPS[9] and not accepted
 
 
 def test_tuning_table_of_the_wrong_shape_fails():
@@ -90,9 +156,14 @@ def test_lock_lost_after_64_cycles_outside_the_limits():
     detector = logic.LockDetector()
     for _ in range(256):
         detector.update(False, 1.25)
-    states = [detector.update(False, 1.81) for _ in range(64)]
+    assert all(detector.update(False, 1.81) for _ in range(100))
+    states = [detector.update(False, 1.82) for _ in range(64)]
     assert states[62] and not states[63]
     assert detector.excursions == 1
+    low = logic.LockDetector(locked=True)
+    assert all(low.update(False, 0.70) for _ in range(100))
+    states = [low.update(False, 0.69) for _ in range(64)]
+    assert states[62] and not states[63]
 
 
 # DETECTOR WINDOW
@@ -349,3 +420,116 @@ def test_tuning_points_are_read_over_eight_edges_at_the_slowest_rate():
     assert blocks.read_stop(0) == pytest.approx(2.2e-9)
     assert blocks.read_stop(12) == pytest.approx(1.0e-9 + 8 / (1.4e9 * 5 / 1.66))
     assert blocks.read_stop(31) == pytest.approx(3.2e-9)
+
+
+# ANALOG TOP
+def controls(**changes):
+    values = {"bias_en": 1, "mon_en": 1, "preset": 0, "cp_en": 1, "band": 12, "rs": 0, "code": 15, "p": 1, "s": 0}
+    values.update(changes)
+    return values
+
+
+def test_top_preset_needs_the_monitor():
+    top = logic.AnalogTop(Parameters(fitted()))
+    top.step(controls(preset=1))
+    assert top.vctrl == top.c1 == 1.25
+    top.step(controls(preset=1, mon_en=0))
+    assert top.vctrl == 0.0
+    assert top.step(controls(bias_en=0)) == (False, False) and top.feedback_period() is None
+
+
+def test_top_ring_error_and_pump_sign():
+    parameters = Parameters(fitted())
+    top = logic.AnalogTop(parameters)
+    top.step(controls(preset=1, band=13, cp_en=0))
+    slow = parameters.tuning.extended(13, 1.25, 27.0)
+    assert top.frequency == pytest.approx(slow)
+    assert top.error == pytest.approx(28 / slow - 10e-9)
+    assert top.feedback_period() == pytest.approx(28 / slow)
+    late = top.error
+    top.step(controls(band=13))
+    assert top.pe_big
+    assert top.vctrl > 1.25
+    assert top.c1 > 1.25
+
+    fast = logic.AnalogTop(parameters)
+    fast.step(controls(preset=1, band=11, cp_en=0))
+    fast.step(controls(band=11))
+    assert fast.error < 0 < late and fast.vctrl < 1.25
+
+
+def test_top_realignment_removes_beta_of_the_error():
+    parameters = Parameters(fitted())
+    top = logic.AnalogTop(parameters)
+    top.step(controls(preset=1, band=12, cp_en=0))
+    top.error = 5e-12
+    ring = top.error
+    top.step(controls(preset=1, band=12, cp_en=0, rs=8))
+    drift = 28 / parameters.tuning.extended(12, 1.25, 27.0) - 10e-9
+    assert top.error - drift == pytest.approx(ring * (1 - parameters.beta(8, 28)), rel=1e-6)
+
+
+def test_top_detector_slips_a_cycle():
+    top = logic.AnalogTop(Parameters(fitted()))
+    top.step(controls(preset=1, band=0, cp_en=0))
+    for _ in range(20):
+        top.step(controls(preset=1, band=0, cp_en=0))
+        assert -10e-9 < top.error < 0
+
+
+def test_top_without_reference_pumps_down_at_full_current():
+    parameters = Parameters(fitted())
+    top = logic.AnalogTop(parameters)
+    top.step(controls(preset=1))
+    top.step(controls(), reference=False)
+    assert not top.pe_big
+    charge = top.vctrl * loop.C2 + top.c1 * loop.C1
+    assert charge == pytest.approx(1.25 * (loop.C1 + loop.C2) - parameters.gain * 10e-9, rel=1e-12)
+    assert top.vctrl < top.c1 < 1.25
+    for _ in range(400):
+        top.step(controls(), reference=False)
+    assert top.vctrl == logic.PUMP_RANGE_V[0]
+
+
+def test_top_monitor_sees_the_old_tap_while_settling():
+    top = logic.AnalogTop(Parameters(fitted()))
+    for _ in range(30):
+        top.step(controls(preset=1, code=0))
+    decisions = [top.step(controls(preset=1, code=31))[0] for _ in range(25)]
+    settle = logic.MONITOR_SETTLE_CYCLES
+    assert decisions == [True] * settle + [False] * (25 - settle)
+    assert top.step(controls(preset=1, code=14))[0] is False
+    assert not top.step(controls(preset=1, mon_en=0, code=0))[0]
+
+
+def test_top_follows_run_cycles_in_service():
+    parameters = Parameters(fitted())
+    band, n, code = 12, 28, 8
+    vctrl = parameters.lock_point(band, n)[0] + 0.01
+    correct = parameters.realignment(code, n)
+    _, _, (error, state_v, state_c, _) = logic.run_cycles(
+        parameters.tuning, band, n, correct, parameters.detector, parameters.pe_big_ps, [27.0] * 300, vctrl, 30e-12)
+    top = logic.AnalogTop(parameters)
+    top.vctrl = top.c1 = vctrl
+    top.error = 30e-12
+    for _ in range(300):
+        top.step(controls(band=band, rs=code))
+    assert top.vctrl == pytest.approx(state_v, abs=1e-9)
+    assert top.c1 == pytest.approx(state_c, abs=1e-9)
+    assert top.error == pytest.approx(error, abs=1e-15)
+    assert abs(vctrl - state_v) > 1e-3
+
+
+def test_top_search_reads_agree_with_the_settled_model():
+    """576 cycles of preset and run leave every band's VCTRL on the model's settled value."""
+    parameters = Parameters(fitted())
+    top = logic.AnalogTop(parameters)
+    for n in (24, 28, 32):
+        p_code, s_code = divmod(n, 4)
+
+        def read(band):
+            for cycle in range(logic.PRESET_CYCLES + logic.RUN_CYCLES):
+                top.step(controls(band=band, preset=int(cycle < logic.PRESET_CYCLES), p=p_code - 6, s=s_code))
+            return logic.sar_code(top.vctrl)
+
+        assert logic.band_search(None, n, 27.0, parameters.window_v, read=read) == parameters.search(n)

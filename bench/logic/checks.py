@@ -1,8 +1,6 @@
 import xml.etree.ElementTree as ElementTree
 
-BIAS_CYCLES = 2048
-PRESET_CYCLES = 64
-RUN_CYCLES = 512
+from model.logic import BIAS_CYCLES, PRESET_CYCLES, RUN_CYCLES
 
 
 def rises(log, key):

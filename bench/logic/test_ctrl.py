@@ -1,8 +1,10 @@
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from bench.logic import checks
-from bench.logic import plant as model
+from bench.logic import plant
+from model import logic, loop
 
 # REGISTER MAP
 CTRL = 0x0
@@ -16,6 +18,7 @@ BAND = 0xA
 STATE = 0xD
 
 STATE_IDLE = 0
+STATE_STEP_PRESET = 4
 SEARCH_STATES = (4, 5, 6)
 
 # Trim written before each start: a = 8 codes, b = +1/8 code a band, c = -1/4 code a unit of N
@@ -23,23 +26,32 @@ TRIM = (64, 4, -8)
 
 SEARCH_CYCLES = 9000
 LOCK_CYCLES = 6000
+REFERENCE_PS = round(loop.PERIOD * 1e12)
+LOST_FEEDBACK_CYCLES = 20   # silent limit, synchroniser and the toggle's last change before the stop
+LONG_LOSS_CYCLES = 300
 CONTROLS = ("bias_en", "mon_en", "preset", "cp_en", "band", "rs", "code", "p", "s")
 
 
-def scaled(data, scale):
-    return data | {"band_ghz": [[value * scale for value in row] for row in data["band_ghz"]]}
-
-
 class Harness:
-    """Reference clock, feedback clock and the cycle model of the analog top around the RTL."""
+    """Reference clock, feedback clock and the model's analog top around the RTL.
+
+    The plant steps on each falling reference edge. Feedback edges lie on a grid of the divided ring
+    period through the plant's edge error at the next reference edge, so in lock they sit on the
+    reference edges, as the detector holds them.
+    """
 
     def __init__(self, dut, corner, frequency_scale=1.0):
         self.dut = dut
-        self.data = scaled(model.load_corner(model.corner_path(corner)), frequency_scale)
-        self.plant = model.Plant(self.data)
+        self.model = plant.parameters(plant.load_fit(corner), frequency_scale)
+        self.top = logic.AnalogTop(self.model)
         self.reference_running = True
         self.pe_big_forced = None
+        self.feedback_anchor_ps = 0.0
+        self.feedback_period_ps = None
+        self.feedback_edges = 0
+        self.edges_at_reference = 0   # feedback edges up to the last reference edge
         self.log = []
+        self.mark = 0
 
     async def start(self):
         dut = self.dut
@@ -62,37 +74,43 @@ class Harness:
 
     async def reference(self):
         dut = self.dut
+        half = REFERENCE_PS // 2
         while True:
             if self.reference_running:
                 dut.ref_clk.value = 1
-            await Timer(5, unit="ns")
+                self.edges_at_reference = self.feedback_edges
+            await Timer(half, unit="ps")
             dut.ref_clk.value = 0
             row = self.controls()
-            cmp, pe_big = self.plant.step(row, self.reference_running)
+            cmp, pe_big = self.top.step(row, self.reference_running)
             if self.pe_big_forced is not None:
                 pe_big = self.pe_big_forced(len(self.log))
             dut.cmp.value = int(cmp)
             dut.pe_big.value = int(pe_big)
+            period = self.top.feedback_period()
+            self.feedback_period_ps = None if period is None else period * 1e12
+            self.feedback_anchor_ps = get_sim_time(unit="ps") + half + self.top.error * 1e12
             row.update(lock=int(dut.lock.value), cal_fail=int(dut.cal_fail.value),
-                       ref_lost=int(dut.ref_lost.value), vctrl=self.plant.vctrl,
-                       frequency=self.plant.frequency, error_ns=self.plant.error_ns,
-                       reference=self.reference_running)
+                       ref_lost=int(dut.ref_lost.value), vctrl=self.top.vctrl, frequency=self.top.frequency,
+                       error=self.top.error, reference=self.reference_running)
             self.log.append(row)
-            await Timer(5, unit="ns")
+            await Timer(half, unit="ps")
 
     async def feedback(self):
         dut = self.dut
         while True:
-            period = self.plant.feedback_period_ns()
+            period = self.feedback_period_ps
             if period is None:
                 dut.fb_clk.value = 0
-                await Timer(10, unit="ns")
+                await Timer(REFERENCE_PS, unit="ps")
                 continue
-            half = max(round(period * 500), 100)
+            now = get_sim_time(unit="ps")
+            edge = max(round(plant.next_feedback_edge_ps(self.feedback_anchor_ps, period, now)), now + 1)
+            await Timer(edge - now, unit="ps")
             dut.fb_clk.value = 1
-            await Timer(half, unit="ps")
+            self.feedback_edges += 1
+            await Timer(max(round(period / 2), 1), unit="ps")
             dut.fb_clk.value = 0
-            await Timer(half, unit="ps")
 
     async def cycles(self, count):
         for _ in range(count):
@@ -146,27 +164,29 @@ async def expect_lock(harness, ratio, limit=SEARCH_CYCLES + LOCK_CYCLES):
     await harness.cycles(300)
     expect(int(dut.lock.value), "lock lost within 300 cycles")
 
-    # FREQUENCY AND BAND
-    target = ratio / model.REFERENCE_PERIOD_NS
-    plant = harness.plant
-    expect(plant.ratio == ratio, f"divider code gives N = {plant.ratio}, not {ratio}")
+    # FREQUENCY AND PHASE
+    top = harness.top
+    target = ratio * loop.REFERENCE_HZ
+    expect(top.ratio == ratio, f"divider code gives N = {top.ratio}, not {ratio}")
     # Realignment holds the phase, so the free-running ring may sit slightly off N x fref while the
     # pump's slow path finishes.
-    expect(abs(plant.frequency / target - 1) < 3e-3, f"ring at {plant.frequency:.4f} GHz, not {target:.2f}")
-    expect(abs(plant.error_ns) < model.PE_WINDOW_NS, f"phase error {plant.error_ns:.3f} ns in lock")
+    expect(abs(top.frequency / target - 1) < 3e-3, f"ring at {top.frequency / 1e9:.4f} GHz, not {target / 1e9:.2f}")
+    early, late = harness.model.pe_big_ps
+    expect(-early < top.error * 1e12 < late, f"phase error {top.error * 1e12:.1f} ps in lock")
+
+    # BAND AGAINST THE MODEL'S SEARCH
     band = int(dut.band.value)
-    window = model.centre_window(harness.data, ratio)
-    settled = window["settled"].get(band)
-    expect(settled is not None and window["low"] <= settled <= window["high"],
-           f"band {band} settles at {settled} V, outside {window['low']:.3f} to {window['high']:.3f} V "
-           f"(band {window['band']} is nearest the centre)")
-    worse = abs(settled - model.CENTRE_V) - abs(window["vctrl"] - model.CENTRE_V)
-    expect(worse <= model.SAR_STEP_V, f"band {band} is {worse * 1e3:.0f} mV further from the centre than "
-           f"band {window['band']}")
+    wanted, read, accepted = plant.expected_search(harness.model, ratio)
+    settled = plant.settled_vctrl(harness.model, band, ratio)
+    expect(accepted, f"the model's search fails calibration at N = {ratio}, the logic locked in band {band}")
+    expect(band == wanted, f"band {band} (settles at {settled:.3f} V), the model's search gives band {wanted} "
+           f"(reads {read:.2f} V)")
+    low, high = (logic.TAPS[code] for code in logic.WINDOW_CODES)
+    expect(low <= settled < high + logic.TAP_STEP, f"band {band} settles at {settled:.3f} V, outside the window")
     expect(await harness.read(BAND) == band, "BAND read-back differs from the band output")
 
     # STRENGTH AND SEQUENCE
-    expected = model.strength_code(*TRIM, band, ratio)
+    expected = plant.strength_code(TRIM, band, ratio)
     expect(int(dut.rs.value) == expected, f"rs = {int(dut.rs.value)}, trim law gives {expected}")
     expect(await harness.read(STATUS) & 0x1, "STATUS shows no lock")
     pump_wait = await harness.read(PUMP_WAIT) * 8
@@ -175,6 +195,30 @@ async def expect_lock(harness, ratio, limit=SEARCH_CYCLES + LOCK_CYCLES):
     dut._log.info("N = %d locked in band %d (settles at %.3f V), rs = %d, %d cycles after start", ratio, band,
                   settled, expected, lock_cycles)
     return band
+
+
+async def stop_reference(harness, cycles):
+    """Stop the reference for a number of its cycles; ref_lost must be set within the monitor's limit.
+
+    Returns the log row at which ref_lost was seen and the feedback edges after the last reference edge
+    until then. No reference edge falls while it is stopped, so the wait is timed.
+    """
+    dut = harness.dut
+    harness.reference_running = False
+    waited_ps = 0
+    while not int(dut.ref_lost.value):
+        if harness.feedback_edges - harness.edges_at_reference > LOST_FEEDBACK_CYCLES:
+            break
+        await Timer(100, unit="ps")
+        waited_ps += 100
+    edges = harness.feedback_edges - harness.edges_at_reference
+    expect(int(dut.ref_lost.value), f"ref_lost not set {LOST_FEEDBACK_CYCLES} feedback cycles after the "
+           "last reference edge")
+    expect(not int(dut.lock.value), "lock set with ref_lost")
+    seen = len(harness.log)
+    await Timer(max(cycles * REFERENCE_PS - waited_ps, 100), unit="ps")
+    harness.reference_running = True
+    return seen, edges
 
 
 # LOCK AT EVERY CORNER
@@ -189,7 +233,7 @@ def lock_case(corner, ratio):
     return case
 
 
-for _corner in ("tt", "slow", "fast"):
+for _corner in plant.CORNERS:
     for _ratio in (24, 28, 32):
         _name = f"lock_{_corner}_{_ratio}"
         globals()[_name] = cocotb.test(name=_name)(lock_case(_corner, _ratio))
@@ -199,27 +243,18 @@ for _corner in ("tt", "slow", "fast"):
 
 @cocotb.test()
 async def band_boundary(dut):
-    """The ring scaled so that N x fref falls halfway between two bands at the centre."""
+    """The ring scaled so that N x fref settles two adjacent bands equally far from the centre."""
     ratio = 28
-    data = model.load_corner(model.corner_path("tt"))
-    low, high = 0.9, 1.1
-    for _ in range(40):
-        scale = 0.5 * (low + high)
-        window = model.centre_window(scaled(data, scale), ratio)
-        below = [volts for volts in window["settled"].values() if volts <= model.CENTRE_V]
-        above = [volts for volts in window["settled"].values() if volts > model.CENTRE_V]
-        if model.CENTRE_V - max(below) > min(above) - model.CENTRE_V:
-            high = scale
-        else:
-            low = scale
+    scale = plant.boundary_scale(plant.load_fit("tt"), ratio)
     harness = Harness(dut, "tt", frequency_scale=scale)
-    dut._log.info("ring scaled by %.5f", scale)
+    settled = [plant.settled_vctrl(harness.model, band, ratio) for band in range(logic.BANDS)]
+    nearest = min(range(logic.BANDS), key=lambda band: abs(settled[band] - logic.CENTRE))
+    dut._log.info("ring scaled by %.5f, band %d settles at %.3f V", scale, nearest, settled[nearest])
     await harness.start()
     await harness.configure(ratio)
     await harness.start_sequence()
     band = await expect_lock(harness, ratio)
-    window = model.centre_window(harness.data, ratio)
-    expect(abs(band - window["band"]) <= 1, f"band {band} is not beside the centre band {window['band']}")
+    expect(abs(band - nearest) <= 1, f"band {band} is not beside the centre band {nearest}")
 
 
 # CALIBRATION THAT CANNOT SUCCEED
@@ -229,7 +264,7 @@ async def calibration_fails(dut):
     """At slow with the ring at 0.8 of its schematic, no band reaches 3.2 GHz."""
     ratio = 32
     harness = Harness(dut, "slow", frequency_scale=0.8)
-    expect(model.centre_window(harness.data, ratio) is None, "the scaled ring still reaches N x fref")
+    expect(not plant.expected_search(harness.model, ratio)[2], "the model's search still accepts the scaled ring")
     await harness.start()
     await harness.configure(ratio)
     await harness.start_sequence()
@@ -243,8 +278,7 @@ async def calibration_fails(dut):
 
 # REFERENCE LOST AND RETURNED
 
-@cocotb.test()
-async def reference_lost(dut):
+async def lost_in_service(dut, cycles):
     ratio = 28
     harness = Harness(dut, "tt")
     await harness.start()
@@ -252,24 +286,12 @@ async def reference_lost(dut):
     await harness.start_sequence()
     band = await expect_lock(harness, ratio)
 
-    # REFERENCE STOPS
-    harness.reference_running = False
     stopped = len(harness.log)
-    feedback_period = harness.plant.feedback_period_ns()
-    waited_ns = 0
-    while int(dut.lock.value) and waited_ns < 12 * feedback_period:
-        await Timer(1, unit="ns")
-        waited_ns += 1
-    expect(not int(dut.lock.value), "lock still set 12 feedback cycles after the reference stopped")
-    dut._log.info("lock cleared %d ns (%.1f feedback cycles) after the last reference edge", waited_ns + 5,
-                  (waited_ns + 5) / feedback_period)
-    await Timer(round(12 * feedback_period * 1000), unit="ps")
-    expect(int(dut.ref_lost.value), "ref_lost not set 12 feedback cycles after the reference stopped")
-    await Timer(300, unit="ns")
-    expect(not any(row["lock"] for row in harness.log[stopped + 12:]), "lock set while the reference was away")
+    seen, edges = await stop_reference(harness, cycles)
+    dut._log.info("ref_lost %d feedback edges after the last reference edge, VCTRL %.3f V at the return",
+                  edges, harness.top.vctrl)
+    expect(not any(row["lock"] for row in harness.log[seen:]), "lock set while the reference was away")
 
-    # REFERENCE RETURNS
-    harness.reference_running = True
     returned = len(harness.log)
     waited = await harness.until(lambda: not int(dut.ref_lost.value), 50)
     expect(waited is not None, "ref_lost still set 50 cycles after the reference returned")
@@ -277,7 +299,44 @@ async def reference_lost(dut):
     expect(waited is not None, f"no lock {LOCK_CYCLES} cycles after the reference returned")
     bands = {row["band"] for row in harness.log[stopped:]}
     expect(bands == {band}, f"band moved from {band} to {sorted(bands)}")
+    expect(not any(row["preset"] for row in harness.log[stopped:]), "preset in service after the return")
     dut._log.info("relocked %d cycles after the reference returned", len(harness.log) - returned)
+
+
+@cocotb.test()
+async def reference_lost(dut):
+    await lost_in_service(dut, 42)
+
+
+@cocotb.test()
+async def reference_lost_long(dut):
+    """Long enough for the pump to take VCTRL to its floor."""
+    await lost_in_service(dut, LONG_LOSS_CYCLES)
+
+
+@cocotb.test()
+async def reference_lost_in_search(dut):
+    """The reference stops for 3 us just before the third search read, and the search starts again."""
+    ratio = 28
+    harness = Harness(dut, "tt")
+    await harness.start()
+    await harness.configure(ratio)
+    await harness.start_sequence()
+    waited = await harness.until(lambda: len(checks.falls(harness.since_start(), "preset")) >= 3, SEARCH_CYCLES)
+    expect(waited is not None, "the third search step never ran")
+    await harness.cycles(logic.RUN_CYCLES - 20)
+    state = await harness.read(STATE)
+    expect(state in SEARCH_STATES, f"sequencer in state {state}, not in the search")
+
+    seen, edges = await stop_reference(harness, LONG_LOSS_CYCLES)
+    floor = harness.top.vctrl
+    expect(floor < logic.TAPS[logic.WINDOW_CODES[0]], f"VCTRL at {floor:.3f} V after the loss, still in the window")
+    waited = await harness.until(lambda: int(dut.preset.value) and int(dut.band.value) == 16, 20)
+    expect(waited is not None, "the search did not return to its first band after the reference came back")
+    expect(await harness.read(STATE) == STATE_STEP_PRESET, "the search did not restart from the preset")
+    dut._log.info("ref_lost %d feedback edges after the last reference edge, VCTRL %.3f V at the return",
+                  edges, floor)
+    await expect_lock(harness, ratio)
 
 
 # LOSS OF LOCK
@@ -318,20 +377,22 @@ async def loss_on_vctrl(dut):
     band = await expect_lock(harness, ratio)
 
     harness.pe_big_forced = lambda cycle: False
+    limit = logic.VCTRL_LIMITS[1]
     outside = None
-    for step in range(400):
-        harness.plant.frequency_scale *= 0.9995
+    for _ in range(400):
+        harness.top.scale *= 0.9995
         await harness.cycles(5)
-        if outside is None and harness.plant.vctrl > model.tap_v(29):
+        if outside is None and harness.top.vctrl > limit:
             outside = len(harness.log)
         if not int(dut.lock.value):
             break
-    expect(outside is not None, "VCTRL never passed the upper limit")
+    expect(outside is not None, f"VCTRL never passed the upper limit of {limit} V")
     dropped = len(harness.log)
     expect(not int(dut.lock.value), "lock kept with VCTRL outside the limits")
     delay = dropped - outside
-    dut._log.info("lock cleared %d cycles after VCTRL passed 1.81 V", delay)
-    expect(64 <= delay <= 64 + 120, f"lock cleared {delay} cycles after VCTRL passed the limit")
+    dut._log.info("lock cleared %d cycles after VCTRL passed %.2f V", delay, limit)
+    expect(logic.VCTRL_CYCLES <= delay <= logic.VCTRL_CYCLES + 120,
+           f"lock cleared {delay} cycles after VCTRL passed the limit")
     expect(int(dut.band.value) == band, "band changed in service")
 
 
@@ -369,7 +430,7 @@ async def reset_in_search(dut):
     await harness.start()
     await harness.configure(ratio)
     await harness.start_sequence()
-    await harness.cycles(checks.BIAS_CYCLES + 1800)
+    await harness.cycles(logic.BIAS_CYCLES + 1800)
     state = await harness.read(STATE)
     expect(state in SEARCH_STATES, f"sequencer in state {state}, not in the search, when reset")
 
