@@ -9,7 +9,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all setup netlists loop crossings test check signoff clean
+.PHONY: all setup netlists loop crossings flow test check signoff clean
 
 all: netlists
 
@@ -25,11 +25,15 @@ build/%.spice: design/%.sch tools/netlist.sh
 
 # LOCKED LOOP, TYPICAL CORNER
 loop: setup netlists
-	$(PYTHON) -m bench.loop --corner tt --dir runs/loop/tt --plot doc/lock_transient.png
+	$(PYTHON) -m bench.loop --corner tt --dir runs/loop/tt --plot runs/loop/tt/lock_transient.png
 
 # BLOCK TESTBENCHES AT THE CROSSING CORNERS, OUTSIDE CI
 crossings: setup netlists
 	$(PYTHON) -m bench.crossings --dir runs/crossings --jobs 2 --out runs/crossings/results.md
+
+# CONTROL LOGIC THROUGH THE STOCK FLOW, WITH ITS LAYOUT PICTURE
+flow:
+	$(PYTHON) -m bench.flow --dir build/flow --picture doc/logic_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
