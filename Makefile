@@ -9,7 +9,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all setup netlists loop crossings flow test check signoff clean
+.PHONY: all setup netlists loop crossings flow fits trim test check signoff clean
 
 all: netlists
 
@@ -30,6 +30,15 @@ loop: setup netlists
 # BLOCK TESTBENCHES AT THE CROSSING CORNERS, OUTSIDE CI
 crossings: setup netlists
 	$(PYTHON) -m bench.crossings --dir runs/crossings --jobs 2 --out runs/crossings/results.md
+
+# MODEL FITS AT EVERY CORNER AND THE TRIM'S RESET VALUES, OUTSIDE CI
+fits: setup netlists
+	for corner in tt slow fast; do \
+	  $(PYTHON) -m model jtf --full --corner $$corner --dir runs/model/full_$$corner --fitted model/fitted/$$corner.json || exit 1; \
+	done
+
+trim: setup netlists
+	$(PYTHON) -m model.trim
 
 # CONTROL LOGIC THROUGH THE STOCK FLOW, WITH ITS LAYOUT PICTURE
 flow:

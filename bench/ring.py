@@ -29,7 +29,15 @@ def guess_ghz(band):
     return 5.0 / (1 + 0.055 * band)
 
 
-def deck(corner, band, vctrl, strength, stop, step):
+def deck(corner, band, vctrl, strength, stop, step, probes=None, realignment=None, sources=(), commands=None,
+         temp=None):
+    """The ring deck at one band, VCTRL and strength code.
+
+    probes (node names) replace the deck's measurements by one transient that writes them to ring.dat,
+    and commands replace the whole control block. realignment gives the values of the Vrp and Vrn
+    sources (for example a PWL of a recorded pulse), sources are extra element lines, and temp sets
+    the temperature in place of the corner's.
+    """
     text = DECK.read_text()
     title, _, body = text.partition("\n")
     body = re.sub(r"(?m)^\.param band=.*$", f".param band={band} vctrl={vctrl:.6f} strength={strength}", body)
@@ -38,6 +46,30 @@ def deck(corner, band, vctrl, strength, stop, step):
 
     # the deck's own count of edges fails on a short run, and the frequency is taken from ring.dat here
     body = "\n".join(line for line in body.splitlines() if not re.search(r"t_first|t_last|frequency_ghz", line))
+
+    # REALIGNMENT SOURCES AND EXTRA ELEMENTS
+    if realignment is not None:
+        for (name, node), value in zip((("Vrp", "rp"), ("Vrn", "rn")), realignment):
+            body, count = re.subn(rf"(?m)^{name} {node} 0 .*$", lambda _: f"{name} {node} 0 {value}", body)
+            if count != 1:
+                raise spice.SimulationError(f"ring deck has no source {name}")
+    if sources:
+        if "* START-UP KICK" not in body:
+            raise spice.SimulationError("ring deck has no start-up kick to place sources before")
+        body = body.replace("* START-UP KICK", "\n".join(sources) + "\n* START-UP KICK", 1)
+
+    # CONTROL BLOCK
+    if probes is not None or commands is not None:
+        lines = list(commands) if commands is not None else [
+            f"tran {step:.4g} {stop:.4g}", "wrdata ring.dat " + " ".join(f"v({node})" for node in probes)]
+        body, count = re.subn(r"(?s)\n\.control\n.*?\n\.endc",
+                              lambda _: "\n.control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc", body)
+        if count != 1:
+            raise spice.SimulationError("ring deck has no control block")
+
+    # a later .temp line overrides the header's, while .option temp does not
+    if temp is not None:
+        body = body.replace("\n.control", f"\n.temp {temp:g}\n.control", 1)
     return f"{title}\n{spice.header(corner)}\n{ring_cells()}\n{body}"
 
 
@@ -166,10 +198,18 @@ def pulse_centre(time, rl_p, rl_n, after=0.0):
     return (rises[0] + falls[0]) / 2
 
 
-def pulse_shape(corner, folder="runs/ring/pulse"):
-    """rl_p and rl_n of one pulse of rl_pulsegen fed by ref_buf, with time from the pulse centre."""
+def pulse_shape(corner, folder="runs/ring/pulse", stop=None):
+    """rl_p and rl_n of one pulse of rl_pulsegen fed by ref_buf, with time from the pulse centre.
+    With stop, the run ends there and the deck's own measurements, which need the whole run, are left out."""
     text = PULSEGEN_DECK.read_text()
     title, _, body = text.partition("\n")
+    if stop is not None:
+        step = re.search(r"(?m)^tran (\S+) ", body)
+        written = re.search(r"(?m)^wrdata pulse\.txt .*$", body)
+        if step is None or written is None:
+            raise spice.SimulationError("rl_pulsegen deck has no transient or no pulse record")
+        lines = ["set num_threads=1", f"tran {step.group(1)} {stop:.4g}", written.group(0)]
+        body = re.sub(r"(?s)\n\.control\n.*?\n\.endc", lambda _: "\n.control\n" + "\n".join(lines) + "\n.endc", body)
     spice.run(f"{title}\n{spice.header(corner)}\n{ring_cells(PULSEGEN_CELLS)}\n{body}", folder)
     data = np.loadtxt(pathlib.Path(folder) / "pulse.txt", ndmin=2)
     time, rl_p, rl_n = data[:, 0], data[:, 1], data[:, 3]
@@ -459,15 +499,10 @@ def bits(band):
     return np.array([(band >> bit) & 1 for bit in range(BITS)], dtype=float)
 
 
-def tuning_deck(corner, band, vctrl, temp=None):
+def tuning_deck(corner, band, vctrl, temp=None, commands=None):
     """Short free-running deck read over a fixed stretch of time, so every band sees the same settling."""
     step = 1e-9 / guess_ghz(band) / STEPS_PER_CYCLE
-    text = deck(corner, band, vctrl, 0, READ_TO + 0.1e-9, step)
-
-    # a later .temp line overrides the header's, while .option temp does not
-    if temp is not None:
-        text = text.replace("\n.control", f"\n.temp {temp:g}\n.control", 1)
-    return text
+    return deck(corner, band, vctrl, 0, READ_TO + 0.1e-9, step, commands=commands, temp=temp)
 
 
 def tuning_point(corner, band, vctrl, folder, temp=None):
@@ -814,7 +849,8 @@ def ring_rows(corner, folder, workers):
     """The ring rows of one corner: band table, coverage inside the accepted window, fit errors."""
     folder = pathlib.Path(folder)
     started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = band_table(corner, folder, workers=workers)
+    # the rows are read at the corner's own temperature, and the model measures its own tables
+    table = band_table(corner, folder, temps=(), workers=workers)
     (folder / "band_table.json").write_text(json.dumps(table, indent=1))
     found = coverage(table)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -834,7 +870,8 @@ def ring_rows(corner, folder, workers):
     print(f"window_high_v = {high:.4f}")
     print(f"band_step_mv = {table['band_step_v'] * 1e3:.2f}")
     print(f"fit_error_pct = {table['fit_error_pct']:.3f}")
-    print(f"temp_fit_error_pct = {table['temp_fit_error_pct']:.3f}")
+    if len(table["band_ghz_by_temp"]) > 1:
+        print(f"temp_fit_error_pct = {table['temp_fit_error_pct']:.3f}")
     print(f"cpu_s = {seconds:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
     worst = max(table["fit_error_pct"], table["temp_fit_error_pct"])

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import tomllib
 
 import numpy as np
@@ -23,6 +24,9 @@ LIBRARIES = {
     "dio": ("cornerDIO.lib",),
 }
 PASSIVE_SECTIONS = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPED = threading.Event()
 FAILURES = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|no convergence|aborted).*$")
 
 
@@ -96,17 +100,37 @@ def run(deck, folder, timeout=3600):
     shutil.copy(kit_models() / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with RUNNING_LOCK:
+        if STOPPED.is_set():
+            raise SimulationError(f"not started in {folder}: the bench has stopped")
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, env=environment)
+        RUNNING.add(process)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env=environment)
+        stdout, stderr = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
         raise SimulationError(f"ngspice ran past {timeout} s in {folder}") from None
-    log = done.stdout + done.stderr
+    finally:
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
+    log = stdout + stderr
     (folder / "deck.log").write_text(log)
+    if STOPPED.is_set():
+        raise SimulationError(f"ngspice stopped in {folder}: the bench has stopped")
     failures = [match.group(0) for match in FAILURES.finditer(log) if "warning" not in match.group(0).lower()]
-    if done.returncode != 0 or failures:
-        raise SimulationError(f"ngspice failed in {folder}: " + "; ".join(failures[:3] or [f"exit {done.returncode}"]))
+    if process.returncode != 0 or failures:
+        raise SimulationError(f"ngspice failed in {folder}: " + "; ".join(failures[:3] or [f"exit {process.returncode}"]))
     return log
+
+
+def stop_all():
+    """Stop every ngspice run of this process and refuse new ones, after a failure that ends the bench."""
+    with RUNNING_LOCK:
+        STOPPED.set()
+        for process in RUNNING:
+            process.kill()
 
 
 def figures(log):

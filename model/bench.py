@@ -6,12 +6,13 @@ import pathlib
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
 from bench import measure, spice
-from model import blocks, logic, loop, noise
+from model import blocks, logic, loop, noise, parameters
+from model import detector as model_detector
 from model.parameters import Parameters
 
 N_VALUES = list(range(24, 33))
@@ -21,16 +22,11 @@ TARGET_HZ = 5e6
 JTF_LIMITS = (4e6, 6e6)
 PEAK_LIMIT_DB = 1.0
 JITTER_TARGET = 4e-12
-WHOLE_CODES = (5, 15)
-FINE_CODES = (5, 8, 15)
-SIDE_CODES = (5,)
-FINE_JOBS = [(28, code) for code in FINE_CODES] + [(n, code) for n in (24, 32) for code in SIDE_CODES]
 KICK_NODES = ["ph0p", "xring.es0", "xring.ec0"]
 KICK_PHASES = 12
 KICK_CHARGE = 2e-15
 TRIM_FILE = spice.ROOT / "model" / "fitted" / "trim.json"
-WIDE_SPAN = 8.75e-12   # the null moves a few ps with N
-WIDE_STEP = 2.5e-12
+FULL_CODES = (5, 10, 15)
 
 
 def log(text):
@@ -60,162 +56,217 @@ class Steps:
         return result
 
 
-def simulate(corner, folder, workers, steps=None):
-    """Every block simulation that the model needs at this corner, as the fitted-parameter dict."""
+class Jobs:
+    """A pool whose queued jobs are cancelled, and whose running ngspice jobs are stopped, at the first
+    failure. A job may wait only on jobs submitted before it, so the pool cannot deadlock."""
+
+    def __init__(self, workers, steps):
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.steps = steps
+        self.futures = []
+        self.failure = None
+
+    def submit(self, name, function, *arguments, **keywords):
+        future = self.pool.submit(self.steps.run, name, function, *arguments, **keywords)
+        self.futures.append(future)
+        future.add_done_callback(self.check)
+        return future
+
+    def check(self, future):
+        """Stop everything as soon as a job fails, not when its result is next asked for."""
+        if not future.cancelled() and future.exception() is not None:
+            if self.failure is None:
+                self.failure = future.exception()
+            self.stop()
+
+    def wait(self):
+        for future in as_completed(list(self.futures)):
+            future.result()
+
+    def stop(self):
+        for future in self.futures:
+            future.cancel()
+        spice.stop_all()
+        self.pool.shutdown(wait=False, cancel_futures=True)
+
+
+def simulate(corner, folder, workers, coefficients, steps=None, full=False):
+    """The block simulations that the jitter-transfer rows need at this corner, as a fit.
+
+    With full, the fit also holds what the trim fit, the logic bench and the loop bench read: tuning
+    tables at -40, 27 and 125 C, beta at FULL_CODES at N = 28, the detector's whole table and a
+    whole-period realignment curve.
+    """
     folder = pathlib.Path(folder)
     steps = steps or Steps()
     temperature = spice.supplies(corner)[2]
+    jobs = Jobs(workers, steps)
+    try:
+        return simulated(corner, folder, temperature, coefficients, jobs, full)
+    except BaseException as error:
+        jobs.stop()
+        if jobs.failure is not None and jobs.failure is not error:
+            raise jobs.failure from None
+        raise
+    finally:
+        jobs.pool.shutdown(wait=True, cancel_futures=True)
 
-    pool = ThreadPoolExecutor(max_workers=workers)
-    early = {}
-    if workers > 1:
-        # these need no tuning curve, so they fill the second worker while the table runs
-        early["shape"] = pool.submit(steps.run, "realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
-        early["detector"] = pool.submit(steps.run, "detector and pump", blocks.detector_table, corner,
-                                        folder / "detector")
-    log("tuning curves of ring_vco with vco_vi and level_up at -40, 27 and 125 C")
-    table = steps.run("tuning table", blocks.tuning_table, corner, folder / "tuning", workers, pool=pool)
+
+def simulated(corner, folder, temperature, coefficients, jobs, full):
+    text = spice.cells(blocks.ALL_BLOCKS)
+    netlist = parameters.netlist_hash(text)
+    shape_job = jobs.submit("realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
+    filter_job = jobs.submit("filter operating point", blocks.filter_values, corner, folder / "filter")
+    if full:
+        detector_job = jobs.submit("detector and pump", blocks.detector_table, corner, folder / "detector")
+    else:
+        detector_job = jobs.submit("detector and pump", blocks.detector_table, corner, folder / "detector",
+                                   blocks.DETECTOR_OFFSETS_PS, blocks.DETECTOR_STEP)
+
+    temperatures = logic.TEMPERATURES if full else ()
+    log("tuning table of ring_vco with vco_vi and level_up at "
+        + (", ".join(f"{value:g}" for value in sorted(set(temperatures) | {temperature})) + " C"))
+    table = jobs.steps.run("tuning table", blocks.tuning_table, corner, folder / "tuning", pool=jobs.pool,
+                           temperatures=temperatures)
     tuning = logic.Tuning(table["vctrl_v"], table["band_ghz_by_temp"])
     window = (table["accepted_window_v"][1] - table["accepted_window_v"][0]) / 2
-    log(f"tuning table from {table['source']}: fit error {table['fit_error_pct']:.2f} % at the corner's "
-        f"temperature, {table['temp_fit_error_pct']:.2f} % at the others; centre window +-{window * 1e3:.0f} mV")
+    log(f"tuning table: fit error {table['fit_error_pct']:.2f} % at {temperature:g} C; centre window "
+        f"+-{window * 1e3:.0f} mV")
+
     search = {n: logic.band_search(tuning, n, temperature, window) for n in N_VALUES}
+    points = {}
     for n, (band, read, accepted) in search.items():
-        log(f"N = {n}: band {band}, VCTRL read {read:.3f} V, {'accepted' if accepted else 'cal_fail'}")
+        vctrl = tuning.settled_vctrl(band, n * loop.REFERENCE_HZ, temperature)
+        points[n] = {"band": band, "vctrl": vctrl, "read": read, "accepted": accepted,
+                     "kvco_hz_per_v": tuning.gain(band, vctrl, temperature),
+                     "code": logic.trim_code(coefficients, band, n)}
+        log(f"N = {n}: band {band}, VCTRL {vctrl:.3f} V (read {read:.3f} V, "
+            f"{'accepted' if accepted else 'cal_fail'}), trim code {points[n]['code']}")
 
-    def lock_point(n):
-        band = search[n][0]
-        return band, tuning.settled_vctrl(band, n * loop.REFERENCE_HZ, temperature)
+    # BETA AT THE TRIMMED CODES
+    measured = [(n, points[n]["code"]) for n in JTF_N]
+    if full:
+        measured += [(28, code) for code in FULL_CODES if (28, code) not in measured]
+    clocks = {}
+    for n in sorted({n for n, _ in measured}):
+        clocks[n] = jobs.submit(f"free ring N = {n}", lambda n=n: blocks.free_run(
+            corner, points[n]["band"], points[n]["vctrl"], shape_job.result(), folder / f"free_n{n}"))
+    betas = {}
+    for n, code in measured:
+        betas[(n, code)] = jobs.submit(f"beta N = {n} code {code}", lambda n=n, code=code: blocks.fine_beta(
+            corner, points[n]["band"], points[n]["vctrl"], code, shape_job.result(), folder / f"beta_n{n}_c{code}",
+            clocks[n].result()))
+    whole_job = None
+    if full:
+        code28 = points[28]["code"]
 
-    # One pool for the rest. Jobs wait only on jobs submitted before them, so the pool cannot deadlock.
-    band28, vctrl28 = lock_point(28)
-    log("realignment pulse, free ring, whole-period curves, detector and pump, device noise, charge kicks, "
-        "fine realignment sweeps")
-    with pool:
-        shape_future = early.get("shape") or pool.submit(steps.run, "realignment pulse", blocks.pulse_shape, corner,
-                                                         folder / "pulse")
+        def whole():
+            found = betas[(28, code28)].result()
+            guide = {"position": [found["stable"] + offset for offset in (-60e-12, 60e-12)],
+                     "shift": [-60e-12 * found["beta"], 60e-12 * found["beta"]]}
+            return blocks.whole_curve(corner, points[28]["band"], points[28]["vctrl"], code28, shape_job.result(),
+                                      folder / f"whole_c{code28}", clocks[28].result(), guide=guide)
+        whole_job = jobs.submit(f"whole-period curve code {code28}", whole)
+    jobs.wait()
 
-        def free_job(n):
-            return steps.run(f"free ring N = {n}", blocks.free_run, corner, *lock_point(n), shape_future.result(),
-                             folder / f"free_n{n}")
-        clocks = {n: pool.submit(free_job, n) for n in JTF_N}
+    # RESULTS
+    detector = detector_job.result()
+    detector["gain_c_per_s"] = model_detector.gain(detector["offset_ps"], detector["charge_fc"])
+    if full:
+        offsets_ps, flags = np.array(detector["offset_ps"]), detector["pe_big"]
+        try:
+            detector["pe_big_window_ps"] = pe_big_window(offsets_ps, flags)
+            detector["pe_big_window_bound"] = False
+        except measure.MeasurementError as error:
+            if "never set" not in str(error):
+                raise
+            detector["pe_big_window_ps"] = pe_big_window(offsets_ps, flags, beyond_sweep=True)
+            detector["pe_big_window_bound"] = True
+    log(f"detector and pump: {detector['gain_c_per_s'] * 1e6:.2f} fC/ns from "
+        + ", ".join(f"{charge:+.2f} fC at {offset:+.0f} ps" for offset, charge in
+                    zip(detector["offset_ps"], detector["charge_fc"])))
+    filters = filter_job.result()
+    log(f"lpf: R1 {filters['r1_ohm'] / 1e3:.3f} kOhm, C1 {filters['c1_f'] * 1e12:.3f} pF, "
+        f"C2 {filters['c2_f'] * 1e12:.4f} pF")
+    found = {job: future.result() for job, future in betas.items()}
+    for (n, code), beta in found.items():
+        log(f"beta at N = {n}, code {code}: {beta['beta']:.4f} ({beta['before']:.4f} before and {beta['after']:.4f} "
+            f"after the stable point at {beta['stable'] * 1e12:.2f} ps, {beta['tries']} fine sweep(s))")
 
-        def whole_job(code):
-            guide = wholes[WHOLE_CODES[0]].result() if code != WHOLE_CODES[0] else None
-            return steps.run(f"whole-period curve code {code}", blocks.whole_curve, corner, band28, vctrl28, code,
-                             shape_future.result(), folder / f"whole_c{code}", clocks[28].result(),
-                             guide=guide, scale=code / WHOLE_CODES[0])
-        wholes = {}
-        for code in WHOLE_CODES:
-            wholes[code] = pool.submit(whole_job, code)
-
-        def fine_job(n, code):
-            band, vctrl = lock_point(n)
-            curves = {measured: wholes[measured].result() for measured in WHOLE_CODES}
-            points = [(measured, curve["stable"]) for measured, curve in curves.items()]
-            stable = float(np.interp(code, *zip(*points)))
-            nearest = curves[min(curves, key=lambda measured: abs(measured - code))]
-            span, step = (blocks.FINE_SPAN, blocks.FINE_STEP) if n == 28 else (WIDE_SPAN, WIDE_STEP)
-            return steps.run(f"fine sweep N = {n} code {code}", blocks.fine_beta, corner, band, vctrl, code,
-                             shape_future.result(), folder / f"fine_n{n}_c{code}", clocks[n].result(), stable,
-                             nearest, span=span, step=step)
-
-        phases = (np.arange(KICK_PHASES) + 0.5) / KICK_PHASES
-
-        def kick_job(half):
-            guide = wholes[WHOLE_CODES[0]].result()
-            clock = dict(clocks[28].result(), creep_time=guide["creep"][0], creep_period=guide["creep"][1])
-            return steps.run(f"charge kicks {half + 1} of 2", blocks.kicks, corner, band28, vctrl28, 8, KICK_NODES,
-                             list(phases[half::2]), KICK_CHARGE, folder / f"kicks{half}", clock, shape_future.result())
-
-        # the kicks need only the code 5 curve, so they are queued ahead of the sweeps, which wait for both
-        noise_job = pool.submit(steps.run, "device noise", blocks.device_noise, corner, vctrl28, folder / "noise", 1)
-        kick_jobs = [pool.submit(kick_job, half) for half in range(2)]
-        fines = {job: pool.submit(fine_job, *job) for job in FINE_JOBS}
-        detector_job = early.get("detector") or pool.submit(steps.run, "detector and pump", blocks.detector_table,
-                                                            corner, folder / "detector")
-
-        whole = {code: job.result() for code, job in wholes.items()}
-        fines = {job: future.result() for job, future in fines.items()}
-        results = {"detector": detector_job.result(), "noise": noise_job.result(),
-                   **{("kicks", half): job.result() for half, job in enumerate(kick_jobs)}}
-
-    for code, curve in whole.items():
-        log(f"whole-period curve, code {code}: stable {curve['stable'] * 1e12:.1f} ps, beta {curve['beta']:.3f}, "
-            f"hold {curve['hold_early'] * 1e12:.1f} ps early, {curve['hold_late'] * 1e12:.1f} ps late")
-
-    # codes between the measured ones are interpolated, and code 0 carries no realignment current
-    measured = [0] + list(FINE_CODES)
-    values = [0.0] + [fines[(28, code)]["beta"] for code in FINE_CODES]
-    beta_by_code = [float(np.interp(code, measured, values)) for code in range(logic.CODES)]
-    ratios = {"28": 1.0}
-    for n in (24, 32):
-        ratios[str(n)] = float(np.mean([fines[(n, code)]["beta"] / fines[(28, code)]["beta"] for code in SIDE_CODES]))
-    log("beta by code at N = 28: " + " ".join(f"{value:.3f}" for value in beta_by_code))
-    log(f"beta at N = 24 and 32 against N = 28: {ratios['24']:.3f}, {ratios['32']:.3f}")
-
-    # detector gain from the offsets within 50 ps, and the pe_big window
-    detector = results["detector"]
-    offsets = np.array(detector["offset_ps"])
-    charges = np.array(detector["charge_fc"])
-    near = np.abs(offsets) <= 50
-    if near.sum() < 3:
-        raise measure.MeasurementError("detector sweep has fewer than three offsets within 50 ps")
-    slope_fc_per_ps = float(np.polyfit(offsets[near], charges[near], 1)[0])
-    detector["gain_c_per_s"] = slope_fc_per_ps * 1e-15 / 1e-12
-    # A window wider than the sweep is taken at the sweep's end, which can only overstate lost lock in the ramps.
-    try:
-        detector["pe_big_window_ps"] = pe_big_window(offsets, detector["pe_big"])
-        detector["pe_big_window_bound"] = False
-    except measure.MeasurementError as error:
-        if "never set" not in str(error):
-            raise
-        detector["pe_big_window_ps"] = pe_big_window(offsets, detector["pe_big"], beyond_sweep=True)
-        detector["pe_big_window_bound"] = True
-        log(f"{error} within the detector's sweep; the ramps take pe_big as set beyond the sweep's end")
-    if detector.get("on_time_ps") is None:
-        figures = spice.figures((folder / "detector" / "deck.log").read_text())
-        widths = [figures[name] for name in ("up_width_ps_0", "dn_width_ps_0") if name in figures]
-        if not widths:
-            raise measure.MeasurementError("detector deck printed no on-time")
-        detector["on_time_ps"] = max(widths)
-    log(f"detector and pump: {slope_fc_per_ps * 1e3:.1f} fC/ns near zero, {np.interp(0, offsets, charges):+.2f} fC "
-        f"at zero, pe_big beyond {detector['pe_big_window_ps'][0]:.0f} ps early and "
-        f"{detector['pe_big_window_ps'][1]:.0f} ps late, on-time {detector['on_time_ps']:.0f} ps")
-
-    kicks = {node: {"phase": [], "seconds_per_coulomb": []} for node in KICK_NODES}
-    for half in range(2):
-        for node in KICK_NODES:
-            for key in ("phase", "seconds_per_coulomb"):
-                kicks[node][key] += results[("kicks", half)][node][key]
-
-    return {
+    fitted = {
         "corner": corner,
         "temperature_c": temperature,
+        "netlist_hash": netlist,
+        "filter": filters,
         "vctrl_v": table["vctrl_v"],
         "band_ghz_by_temp": table["band_ghz_by_temp"],
-        "band_ghz": table["band_ghz_by_temp"][str(int(temperature))] if str(int(temperature)) in table["band_ghz_by_temp"]
-        else table["band_ghz_by_temp"][min(table["band_ghz_by_temp"], key=lambda key: abs(float(key) - temperature))],
+        "band_ghz": table["band_ghz_by_temp"][str(int(round(temperature)))],
         "tuning_source": table["source"],
         "tuning_checks": {key: table[key] for key in ("band_step_v", "fit_error_pct", "temp_fit_error_pct")},
         "window_v": [logic.CENTRE - window, logic.CENTRE + window],
         "kvco_ghz_per_v": table["kvco_ghz_per_v"],
-        "beta_by_code": beta_by_code,
-        "beta_ratio_by_n": ratios,
-        "beta_measured": {f"n{n}_c{code}": {"beta": found["beta"], "stable_ps": found["stable"] * 1e12,
-                                              "before": found["before"], "after": found["after"]}
-                          for (n, code), found in fines.items()},
-        "realignment_curves": {str(code): {"beta": curve["beta"], "stable_ps": curve["stable"] * 1e12,
-                                           "hold_early_ps": curve["hold_early"] * 1e12,
-                                           "hold_late_ps": curve["hold_late"] * 1e12,
-                                           "period_ps": curve["period"] * 1e12,
-                                           "position_ps": (np.array(curve["position"]) * 1e12).round(3).tolist(),
-                                           "shift_ps": (np.array(curve["shift"]) * 1e12).round(4).tolist()}
-                               for code, curve in whole.items()},
+        "lock_points": {str(n): point for n, point in points.items()},
+        "beta_measured": {f"n{n}_c{code}": {"n": n, "code": code, "beta": beta["beta"],
+                                             "stable_ps": beta["stable"] * 1e12, "before": beta["before"],
+                                             "after": beta["after"]}
+                          for (n, code), beta in found.items()},
         "detector": detector,
-        "sensitivity": {"band": band28, "vctrl": vctrl28, "charge_c": KICK_CHARGE, "nodes": kicks},
-        "device_noise": results["noise"],
     }
+    fitted.update(beta_model(found))
+    if whole_job is not None:
+        curve = whole_job.result()
+        fitted["realignment_curves"] = {str(points[28]["code"]): {
+            "beta": curve["beta"], "stable_ps": curve["stable"] * 1e12,
+            "hold_early_ps": curve["hold_early"] * 1e12, "hold_late_ps": curve["hold_late"] * 1e12,
+            "period_ps": curve["period"] * 1e12,
+            "position_ps": (np.array(curve["position"]) * 1e12).round(3).tolist(),
+            "shift_ps": (np.array(curve["shift"]) * 1e12).round(4).tolist()}}
+    return fitted
+
+
+def beta_model(found):
+    """beta_by_code at N = 28, linear between the measured codes and through zero at code 0, and the
+    ratio of each other N's measured beta to it at the same code."""
+    at28 = sorted((code, beta["beta"]) for (n, code), beta in found.items() if n == 28)
+    if not at28:
+        raise measure.MeasurementError("no beta measured at N = 28")
+    codes = [0] + [code for code, _ in at28]
+    values = [0.0] + [value for _, value in at28]
+    if len(codes) > 2:
+        by_code = np.interp(range(logic.CODES), codes, values)
+    else:
+        by_code = np.arange(logic.CODES) * values[1] / codes[1]
+    by_code = np.clip(by_code, 0.0, 0.99)
+    ratios = {"28": 1.0}
+    for (n, code), beta in found.items():
+        if n != 28:
+            ratios[str(n)] = beta["beta"] / float(by_code[code])
+    return {"beta_by_code": by_code.tolist(), "beta_ratio_by_n": ratios}
+
+
+def jtf_rows(fitted):
+    """Bandwidth (Hz) and peaking (dB) at each N of JTF_N from its measured beta at its trimmed code."""
+    filters = parameters.filter_of(fitted)
+    gain = fitted["detector"]["gain_c_per_s"]
+    if not gain > 0:
+        raise loop.ModelError("detector gain must be positive: a late ring edge charges VCTRL")
+    rows = {}
+    for n in JTF_N:
+        point = fitted["lock_points"][str(n)]
+        key = f"n{n}_c{point['code']}"
+        if key not in fitted["beta_measured"]:
+            raise loop.ModelError(f"no beta measured at N = {n}, code {point['code']}")
+        beta = fitted["beta_measured"][key]["beta"]
+        system = loop.linear_system(beta, gain, point["kvco_hz_per_v"], n * loop.REFERENCE_HZ, filter_values=filters)
+        bandwidth, peak = loop.bandwidth_and_peaking(system[0], system[1])
+        rows[n] = {"band": point["band"], "code": point["code"], "beta": beta, "bw_mhz": bandwidth / 1e6,
+                   "peak_db": peak}
+    return rows
+
+
+def worst_rows(rows):
+    worst_bw = max(rows.values(), key=lambda row: abs(math.log(row["bw_mhz"] * 1e6 / TARGET_HZ)))
+    return worst_bw["bw_mhz"], max(row["peak_db"] for row in rows.values())
 
 
 def pe_big_window(offsets, flags, beyond_sweep=False):
@@ -264,16 +315,23 @@ def trim_targets(parameters):
     return targets
 
 
-def reset_trim(path=TRIM_FILE):
-    """The trim law's coefficients as the register block resets them."""
+def reset_trim(path=TRIM_FILE, netlists=None):
+    """The trim law's coefficients as the register block resets them.
+
+    They are the register's values whatever the netlists, so a trim fitted to other netlists is still
+    judged, with a note in the log; the trim command itself refuses fits of other netlists.
+    """
     path = pathlib.Path(path)
     if not path.exists():
         raise loop.ModelError(f"no trim coefficients at {path}; make them with python3 -m model.trim")
     try:
         found = json.loads(path.read_text())
-        return float(found["a"]), float(found["b"]), float(found["c"])
+        coefficients = float(found["a"]), float(found["b"]), float(found["c"])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise loop.ModelError(f"{path} holds no trim coefficients: {error}") from None
+    if netlists is not None and found.get("netlist_hash") != netlists:
+        log(f"{path.name} was fitted to other netlists than these; its values are judged as the register's reset values")
+    return coefficients
 
 
 def jitter_estimate(parameters, band, code, n, coherent_flicker=1.0):
@@ -412,75 +470,82 @@ def evaluate(parameters, coefficients, folder=None, ramps=True):
     return results
 
 
+def trim_costs(fitted):
+    """Cost of every code at each N's band, from a full fit's beta model, for the trim fit."""
+    by_code = np.asarray(fitted["beta_by_code"], dtype=float)
+    ratios = fitted["beta_ratio_by_n"]
+    known = sorted(int(key) for key in ratios)
+    filters = parameters.filter_of(fitted)
+    gain = fitted["detector"]["gain_c_per_s"]
+    targets = []
+    for n in N_VALUES:
+        point = fitted["lock_points"][str(n)]
+        scale = float(np.interp(n, known, [ratios[str(key)] for key in known]))
+        costs = []
+        for code in range(logic.CODES):
+            system = loop.linear_system(by_code[code] * scale, gain, point["kvco_hz_per_v"], n * loop.REFERENCE_HZ,
+                                        filter_values=filters)
+            try:
+                costs.append(round(jtf_cost(*loop.bandwidth_and_peaking(system[0], system[1])), 4))
+            except loop.ModelError:
+                costs.append(100.0)
+        targets.append([point["band"], n, costs])
+    return targets
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="loop model at one corner")
+    parser = argparse.ArgumentParser(description="jitter transfer of the loop model at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--workers", type=int, default=int(os.environ.get("MODEL_WORKERS", "2")))
-    parser.add_argument("--fitted", help="also write the fitted parameters here")
-    parser.add_argument("--from-fitted", help="skip the simulations and evaluate these fitted parameters")
-    parser.add_argument("--no-ramps", action="store_true")
-    parser.add_argument("--own-trim", action="store_true",
-                        help="evaluate with this corner's own best trim rather than the register reset values")
+    parser.add_argument("--trim", default=str(TRIM_FILE), help="trim coefficients (the register reset values)")
+    parser.add_argument("--full", action="store_true",
+                        help="also simulate what the trim fit, the logic bench and the loop bench read")
+    parser.add_argument("--fitted", help="also write the fit here")
     arguments = parser.parse_args(argv)
     folder = pathlib.Path(arguments.dir or spice.ROOT / "runs" / "model" / arguments.corner)
     folder.mkdir(parents=True, exist_ok=True)
     began, cpu_began = time.time(), cpu_seconds()
     steps = Steps()
+    command = " ".join(["python3 -m model jtf"] + list(sys.argv[1:] if argv is None else argv))
 
     try:
-        if arguments.from_fitted:
-            fitted = json.loads(pathlib.Path(arguments.from_fitted).read_text())
-            fitted.pop("results", None)
-        else:
-            fitted = simulate(arguments.corner, folder, arguments.workers, steps)
-            (folder / "simulated.json").write_text(json.dumps(fitted, indent=1))
-        simulated = time.time()
-        parameters = Parameters(fitted)
-        targets = trim_targets(parameters)
-        own = logic.fit_trim(targets)
-        log(f"this corner alone would trim with a = {own[0]:g}, b = {own[1]:g}, c = {own[2]:g}")
-        coefficients = own if arguments.own_trim else reset_trim()
-        results = steps.run("model figures and ramps", evaluate, parameters, coefficients, folder,
-                            ramps=not arguments.no_ramps)
+        coefficients = reset_trim(arguments.trim, parameters.netlist_hash(spice.cells(blocks.ALL_BLOCKS)))
+        log(f"trim rs = {coefficients[0]:g} + {coefficients[1]:g} x band + {coefficients[2]:g} x (N - 28), "
+            f"rounded, {logic.LOWEST_CODE} to {logic.CODES - 1}")
+        fitted = simulate(arguments.corner, folder, arguments.workers, coefficients, steps, full=arguments.full)
+        rows = jtf_rows(fitted)
+        if arguments.full:
+            fitted["trim_targets"] = trim_costs(fitted)
     except (spice.SimulationError, measure.MeasurementError, loop.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    fitted["trim"] = results["trim"]
-    fitted["trim_source"] = "this corner's own fit" if arguments.own_trim else "register reset values (model/fitted/trim.json)"
-    fitted["trim_own"] = {"a": own[0], "b": own[1], "c": own[2]}
-    fitted["trim_targets"] = [[band, n, [round(cost, 4) for cost in costs]] for band, n, costs in targets]
-    command = " ".join(["python3 -m model"] + list(sys.argv[1:] if argv is None else argv))
-    if not arguments.from_fitted:
-        fitted["simulations"] = (f"signoff sim signoff/apprel.toml model --corner {arguments.corner} ({command})"
-                                 if os.environ.get("SIGNOFF_DIR") else command) + ", schematic netlists"
-    fitted["generator"] = command
-    fitted["results"] = {key: value for key, value in results.items() if key != "spectra"}
-    fitted["spectra"] = results["spectra"]
-    if not arguments.from_fitted:
-        fitted["cpu_seconds"] = round(cpu_seconds() - cpu_began)
-        fitted["wall_seconds"] = round(time.time() - began)
-        fitted["steps"] = [{"step": name, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1)} for name, wall, cpu in steps.rows]
+    bandwidth, peak = worst_rows(rows)
+    for n, row in rows.items():
+        log(f"N = {n}: band {row['band']}, code {row['code']}, beta {row['beta']:.4f}, bandwidth {row['bw_mhz']:.3f} MHz, "
+            f"peaking {row['peak_db']:.3f} dB")
+    fitted["trim"] = {"a": coefficients[0], "b": coefficients[1], "c": coefficients[2]}
+    fitted["results"] = {"jtf": {str(n): row for n, row in rows.items()}, "jtf_bw_mhz": bandwidth,
+                         "jtf_peak_db": peak}
+    fitted["generator"] = (f"signoff sim signoff/apprel.toml model --corner {arguments.corner} ({command})"
+                           if os.environ.get("SIGNOFF_DIR") else command) + ", schematic netlists"
+    fitted["cpu_seconds"] = round(cpu_seconds() - cpu_began)
+    fitted["wall_seconds"] = round(time.time() - began)
+    fitted["steps"] = [{"step": name, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1)} for name, wall, cpu in steps.rows]
     text = json.dumps(fitted, indent=1)
     (folder / "fitted.json").write_text(text)
     if arguments.fitted:
         pathlib.Path(arguments.fitted).write_text(text + "\n")
 
-    log(f"trim rs = {coefficients[0]:g} + {coefficients[1]:g} x band + {coefficients[2]:g} x (N - 28), rounded, 0 to 15")
-    log("jitter is an estimate from simulated sensitivities and device noise; by source at N = "
-        f"{results['jitter_worst_n']} (ps rms, 10 kHz to 50 MHz): "
-        + ", ".join(f"{name} {value:.3f}" for name, value in results["jitter"][str(results['jitter_worst_n'])].items()))
     for name, wall, cpu in steps.rows:
         log(f"{name:<32} {wall:7.0f} s wall {cpu:7.0f} s CPU")
-    log(f"simulations {simulated - began:.0f} s, whole bench {time.time() - began:.0f} s of wall time, "
-        f"{cpu_seconds() - cpu_began:.0f} s of CPU with {arguments.workers} workers")
-    print(f"jtf_bw_mhz = {results['jtf_bw_mhz']:.4f}")
-    print(f"jtf_peak_db = {results['jtf_peak_db']:.4f}")
-    print(f"jitter_rms_ps = {results['jitter_rms_ps']:.4f}")
-    if "ramp_unlocked_cycles" in results:
-        print(f"ramp_unlocked_cycles = {results['ramp_unlocked_cycles']}")
-        print(f"ramp_band_changes = {results['ramp_band_changes']}")
+    log(f"whole bench {time.time() - began:.0f} s of wall time, {cpu_seconds() - cpu_began:.0f} s of CPU with "
+        f"{arguments.workers} workers")
+    print(f"jtf_bw_mhz = {bandwidth:.4f}")
+    print(f"jtf_peak_db = {peak:.4f}")
+    print(f"cpu_s = {cpu_seconds() - cpu_began:.1f}")
+    print(f"wall_s = {time.time() - began:.1f}")
     return 0
 
 

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bench import measure, ring, spice
+from model import detector
 
 ALL_BLOCKS = ["ring_vco", "vco_vi", "rl_pulsegen", "ref_buf", "ring_buf", "presc45", "swallow_cnt", "cml_dff",
               "cml2cmos", "cmos2cml", "level_up", "pfd", "cp", "lpf", "vctrl_mon", "bias", "out_buf"]
@@ -14,17 +15,22 @@ TEMPERATURES = (-40, 27, 125)
 SETTLE = 1.5e-9
 LEAD_PERIODS = 8       # free periods before the first pulse, for the ring's own period
 FREE_PERIODS = 6
-WHOLE_SPACING = 6      # ring periods from one pulse to the next
-FINE_SPACING = 5
+SPACING = 8            # ring periods from one pulse to the next
 WHOLE_POINTS = 12
+CLEAR = 1 / 16         # share of a period that a pulse keeps from the crossing it is timed from
+SEARCH_GUESS = 20e-12  # expected stable point after ph0's crossing; 7 to 33 ps were measured
+SEARCH_OFFSETS = (-8e-12, 8e-12)
+FINE_OFFSETS = (-7e-12, -3.5e-12, 0.0, 3.5e-12, 7e-12)
+FINE_TRIES = 3
+BETA_GUESS = 0.2
 FINE_SPAN = 7e-12
-FINE_STEP = 2e-12
+FINE_STEP = 3.5e-12
 AFTER = 2.5            # ring periods after a pulse before its edges count
 WIGGLE_SPAN = 2.5e-12
 WIGGLE_LEVEL = 0.1e-12
 STEP = 3e-12
+RING_PROBES = ["ph0p", "ph0n", "rl_p", "rl_n"]
 TUNING_STEPS = 30
-DETECTOR_MAX_STEP = "8p"
 IDLE_MIN_V = 0.1       # the realignment pair must idle at least this far off
 IDLE_MATCH_V = 0.02
 PULSE_RECORD = 2.5e-9  # of the rl_pulsegen deck after its first reference period
@@ -32,15 +38,15 @@ KICK_STEPS = 120       # time steps a ring period for the sensitivity runs
 KICK_SPACING = 5
 
 
-def retried(text, folder):
-    """Run a deck; after a time step too small, run it once more with a step 20 % shorter."""
+def retried(make, folder):
+    """Run the deck that make(1.0) builds; after a time step too small, run make(0.8), whose step is
+    20 % shorter."""
     try:
-        return spice.run(text, folder)
+        return spice.run(make(1.0), folder)
     except spice.SimulationError as error:
         if "too small" not in str(error):
             raise
-    shorter = re.sub(r"(?m)^tran ([0-9.eE+-]+) ", lambda match: f"tran {0.8 * float(match.group(1)):.4g} ", text)
-    return spice.run(shorter, folder)
+    return spice.run(make(0.8), folder)
 
 
 # TUNING CURVES
@@ -62,7 +68,6 @@ def tuning_group(corner, points, folder, temp=None):
     point. The band bits and VCTRL are changed with alter between the transients.
     """
     vdd = spice.supplies(corner)[0]
-    text = ring.tuning_deck(corner, *points[0], temp)
     commands, stops = [], []
     for index, (band, vctrl) in enumerate(points):
         step = 1e-9 / ring.guess_ghz(band) / TUNING_STEPS
@@ -70,10 +75,7 @@ def tuning_group(corner, points, folder, temp=None):
         commands += [f"alter Vb{bit} dc={level * vdd:g}" for bit, level in enumerate(ring.bits(band))]
         commands += [f"alter Vctrl dc={vctrl:.6f}", f"tran {step:.4g} {stops[-1] + 0.1e-9:.4g}",
                      f"wrdata ring{index}.dat v(ph0p) v(ph0n)", "destroy all"]
-    text, replaced = re.subn(r"(?s)set num_threads=1\n.*?\n\.endc", lambda _: "set num_threads=1\n" + "\n".join(commands) + "\n.endc", text)
-    if replaced != 1:
-        raise spice.SimulationError("tuning deck has no control block")
-    log = spice.run(text, folder)
+    log = spice.run(ring.tuning_deck(corner, *points[0], temp, commands=commands), folder)
     simulated = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)
     wanted = spice.supplies(corner)[2] if temp is None else temp
     if len(simulated) != len(points) or any(abs(float(value) - wanted) > 0.01 for value in simulated):
@@ -108,7 +110,7 @@ def tuning_table(corner, folder, workers=4, temperatures=TEMPERATURES, pool=None
         if temp == own:
             fit = ends_jobs + [(band, ring.CENTRE) for band in ring.FIT_BANDS] + \
                 [(ring.POWER_BAND, ring.TABLE_VCTRL[0]), (ring.POWER_BAND, ring.TABLE_VCTRL[-1])]
-            checks = list(ring.CHECKS[:1]) + list(ring.CHECKS[2:3])
+            checks = list(ring.CHECKS[:1])
         else:
             fit = ends_jobs + [(ring.POWER_BAND, point) for point in (ring.TABLE_VCTRL[0], ring.CENTRE, ring.TABLE_VCTRL[-1])]
             checks = list(ring.TEMPERATURE_CHECKS[:1])
@@ -181,62 +183,56 @@ def checked_shape(shape):
 
 def pulse_shape(corner, folder):
     """ring.pulse_shape with the rl_pulsegen deck cut short after the pulse that it records."""
-    text = ring.PULSEGEN_DECK.read_text()
-    stop = ring.PULSE_SKIP + PULSE_RECORD
-    text = re.sub(r"(?m)^tran (\S+) (\S+)\s*$",
-                  lambda match: f"tran {match.group(1)} {min(stop, spice_seconds(match.group(2))):.4g}", text)
-
-    # the deck's own measurements reach past the shortened run and would fail it
-    text = re.sub(r"(?im)^(meas|let|echo|print)\b.*\n", "", text)
-    title, _, body = text.partition("\n")
-    spice.run(f"{title}\n{spice.header(corner)}\n{ring.ring_cells(ring.PULSEGEN_CELLS)}\n{body}", folder)
-    data = np.loadtxt(pathlib.Path(folder) / "pulse.txt", ndmin=2)
-    time, rl_p, rl_n = data[:, 0], data[:, 1], data[:, 3]
-    centre = ring.pulse_centre(time, rl_p, rl_n, after=ring.PULSE_SKIP)
-    keep = (time >= centre - ring.PULSE_BEFORE) & (time <= centre + ring.PULSE_AFTER)
-    if time[-1] < centre + ring.PULSE_AFTER:
-        raise measure.MeasurementError(f"rl_pulsegen record in {folder} ends before the pulse has")
-    return checked_shape({"time": time[keep] - centre, "rl_p": rl_p[keep], "rl_n": rl_n[keep]})
+    shape = ring.pulse_shape(corner, folder, stop=ring.PULSE_SKIP + PULSE_RECORD)
+    return checked_shape(shape)
 
 
-def spice_seconds(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+def realignment_sources(shape, centres=()):
+    """Values of the Vrp and Vrn sources: the recorded pulse's idle levels, and the pulse at each centre."""
+    if not len(centres):
+        return [f"DC {shape['rl_p'][0]:.6f}", f"DC {shape['rl_n'][0]:.6f}"]
+    values = []
+    for levels in (shape["rl_p"], shape["rl_n"]):
+        points = [(0.0, levels[0])]
+        for centre in centres:
+            points += [(centre + when, level) for when, level in zip(shape["time"], levels)]
+        values.append("PWL(\n" + "\n".join(f"+ {when:.6e} {level:.6f}" for when, level in points) + " )")
+    return values
 
 
-def idle_deck(corner, band, vctrl, code, stop, shape, step=STEP):
-    """Ring deck with the realignment inputs held at the recorded pulse's idle levels."""
-    text = ring.deck(corner, band, vctrl, code, stop, step)
-    text = text.replace("wrdata ring.dat v(ph0p) v(ph0n) v(isig) v(icc)",
-                        "wrdata ring.dat v(ph0p) v(ph0n) v(rl_p) v(rl_n)")
-    for source, node, values in (("Vrp", "rp", shape["rl_p"]), ("Vrn", "rn", shape["rl_n"])):
-        text, replaced = re.subn(rf"(?m)^{source} {node} 0 .*$", f"{source} {node} 0 DC {values[0]:.6f}", text)
-        if replaced != 1:
-            raise spice.SimulationError(f"ring deck has no idle source {source}")
-    return text
+def idle_deck(corner, band, vctrl, code, stop, shape, step=STEP, centres=(), sources=()):
+    """Ring deck with the realignment inputs at the recorded pulse's idle levels, or pulsed at centres."""
+    return ring.deck(corner, band, vctrl, code, stop, step, probes=RING_PROBES,
+                     realignment=realignment_sources(shape, centres), sources=sources)
 
 
 def free_run(corner, band, vctrl, shape, folder, periods=FREE_PERIODS):
-    """Last rising ph0 crossing and period of a short free run, which place the pulses of later runs."""
+    """Rising ph0 crossings of a free run of the pulse-train deck, and its period from the last of them.
+
+    The pulse trains run the same deck with the same step, so their crossings up to the first pulse are
+    these, and each slot is counted in crossings from here.
+    """
     guess = 1e-9 / ring.guess_ghz(band)
-    text = idle_deck(corner, band, vctrl, 0, SETTLE + (LEAD_PERIODS + periods) * guess, shape)
-    retried(text, folder)
-    waves = spice.waveforms(pathlib.Path(folder) / "ring.dat", ["ph0p", "ph0n", "rl_p", "rl_n"])
+    stop = SETTLE + (LEAD_PERIODS + periods) * guess
+    retried(lambda scale: idle_deck(corner, band, vctrl, 0, stop, shape, STEP * scale), folder)
+    waves = spice.waveforms(pathlib.Path(folder) / "ring.dat", RING_PROBES)
     edges = measure.crossings(waves["time"], waves["ph0p"] - waves["ph0n"])
-    late = edges[edges > SETTLE][-6:]
-    if late.size < 4:
+    late = edges[edges > SETTLE]
+    if late.size < LEAD_PERIODS:
         raise spice.SimulationError(f"free ring in {folder} gives {late.size} edges after {SETTLE * 1e9:g} ns")
-    period = float(np.polyfit(np.arange(late.size), late, 1)[0])
-    return {"last": float(late[-1]), "period": period}
+    period = float(np.polyfit(np.arange(6), late[-6:], 1)[0])
+    return {"last": float(late[-1]), "period": period, "crossings": late.tolist()}
 
 
 def predicted_crossings(clock, until):
-    """Rising ph0 crossings of the free ring up to a time, from its last measured crossing and period.
-    Where the clock has the ring's period against time from a longer run, the period follows its creep
-    from the clock's last crossing on."""
+    """Rising ph0 crossings of the free ring up to a time: the measured ones where the clock has them
+    (else whole periods back from its last one), then whole periods on from the last one. Where the
+    clock has the ring's period against time from a longer run, the period follows that creep."""
     period = clock["period"]
-    before = clock["last"] - period * np.arange(int((clock["last"] - SETTLE) / period) + 2, 0, -1)
+    if "crossings" in clock:
+        before = np.asarray(clock["crossings"], dtype=float)[:-1]
+    else:
+        before = clock["last"] - period * np.arange(int((clock["last"] - SETTLE) / period) + 2, 0, -1)
     times = [clock["last"]]
     if clock.get("creep_time"):
         reference = np.interp(clock["last"], clock["creep_time"], clock["creep_period"])
@@ -247,12 +243,8 @@ def predicted_crossings(clock, until):
 
 
 def placed(clock, spacing, offsets, moves=None):
-    """Pulse times: each pulse lands at its offset after a predicted crossing, in the ring period that
-    ends at its slot, so that two pulses lie at least spacing - 1 periods apart.
-
-    moves, when given, is the expected shift of the ring's edges after each pulse, which moves every
-    later crossing.
-    """
+    """Pulse times of the earlier sweeps: each pulse lands at its offset after a predicted crossing, in
+    the ring period that ends at its slot. slot_times replaces it."""
     period = clock["period"]
     crossings = predicted_crossings(clock, SETTLE + (LEAD_PERIODS + spacing * len(offsets)) * period)
     times, moved = [], 0.0
@@ -260,6 +252,22 @@ def placed(clock, spacing, offsets, moves=None):
         slot = SETTLE + (LEAD_PERIODS + spacing * index) * period
         anchor = crossings[crossings + moved <= slot - offset][-1] + moved
         times.append(float(anchor + offset))
+        if moves is not None:
+            moved += moves[index]
+    return times
+
+
+def slot_times(clock, offsets, spacing=SPACING, moves=None):
+    """Pulse centres: pulse k lands at its offset from crossing LEAD_PERIODS + k x spacing of the free ring,
+    counted in measured or predicted crossings, and moved by the shifts expected from the pulses before it."""
+    first = np.searchsorted(predicted_crossings(clock, SETTLE), SETTLE, side="right")
+    last_index = first + LEAD_PERIODS + spacing * len(offsets)
+    crossings = predicted_crossings(clock, clock["last"] + (last_index + 2) * clock["period"])
+    if crossings.size <= last_index:
+        raise measure.MeasurementError("too few ring crossings to place the pulses")
+    moved, times = 0.0, []
+    for index, offset in enumerate(offsets):
+        times.append(float(crossings[first + LEAD_PERIODS + spacing * index] + moved + offset))
         if moves is not None:
             moved += moves[index]
     return times
@@ -290,14 +298,26 @@ def creep(edges, events, period):
     return times, periods
 
 
+def unwrapped(position, expected, period):
+    """A position moved by whole periods to within half a period of the expected one. One that lands
+    within CLEAR of a period of that window's ends could belong to either crossing, and fails."""
+    position = expected + (position - expected + period / 2) % period - period / 2
+    if abs(position - expected) > period / 2 - CLEAR * period:
+        raise measure.MeasurementError(
+            f"pulse at {position * 1e12:.2f} ps lies within a sixteenth of a period of the crossing it is "
+            f"timed from, half a period from the expected {expected * 1e12:.2f} ps")
+    return position
+
+
 def train_shifts(edges, events, period, offsets=None):
     """Shift (s, positive: later) of the ring's edges across each event, and the event's position after
-    the crossing before it.
+    the ring's crossing before it.
 
     The edges on either side of an event are fitted with their own period, because the free ring's
     period still creeps by a few hundred ppm over tens of ns, and the gap is bridged with the mean of
-    the two periods. With offsets, each position is taken within half a period of its intended offset,
-    so a sweep across ph0's crossing does not wrap.
+    the two periods. The position is taken from the crossings that the edges before the event predict,
+    since the crossing next to a pulse is already moved by it. With offsets, each position is unwrapped
+    about its offset, so a sweep across ph0's crossing does not wrap.
     """
     edges = np.asarray(edges, dtype=float)
     trains = train_windows(edges, events, period)
@@ -310,39 +330,31 @@ def train_shifts(edges, events, period, offsets=None):
         count = round((start_after - last_before) / slope_before)
         predicted = last_before + count * (slope_before + slope_after) / 2
         shifts.append(float(start_after - predicted))
-        position = float(event - edges[edges < event][-1])
-        if offsets is not None:
-            position = offsets[index] + (position - offsets[index] + period / 2) % period - period / 2
-        positions.append(position)
+        position = float(event - last_before) % slope_before
+        expected = offsets[index] if offsets is not None else position
+        positions.append(unwrapped(position, expected, slope_before))
     return np.array(positions), np.array(shifts)
 
 
-def pulse_train(corner, band, vctrl, code, offsets, shape, folder, clock, spacing, moves=None):
-    """Pulses at offsets (s) after predicted ph0 rising crossings of one transient, spacing periods apart.
+def pulse_train(corner, band, vctrl, code, offsets, shape, folder, clock, spacing=SPACING, moves=None):
+    """Pulses at offsets (s) from the free ring's crossings, spacing periods apart, in one transient.
 
-    Returns the measured position of each pulse after the crossing it was aimed at, the shift of the
-    ring's edges that it caused (positive: later), the ring's period and the creep of its period.
+    Returns each pulse's measured position after the crossing before it (unwrapped about its offset),
+    the shift of the ring's edges that it caused (positive: later), the ring's period and the creep of
+    its period.
     """
     count = len(offsets)
-    period_guess = clock["period"]
-    stop = SETTLE + (LEAD_PERIODS + spacing * count + 1) * period_guess
-    text = idle_deck(corner, band, vctrl, code, stop, shape)
-    centres = placed(clock, spacing, offsets, moves)
-    for source, node, values in (("Vrp", "rp", shape["rl_p"]), ("Vrn", "rn", shape["rl_n"])):
-        points = [(0.0, values[0])]
-        for centre in centres:
-            points += [(centre + when, value) for when, value in zip(shape["time"], values)]
-        pairs = "\n".join(f"+ {when:.6e} {value:.6f}" for when, value in points)
-        text = re.sub(rf"(?m)^{source} {node} 0 DC .*$", f"{source} {node} 0 PWL(\n{pairs} )", text)
-    retried(text, folder)
-    waves = spice.waveforms(pathlib.Path(folder) / "ring.dat", ["ph0p", "ph0n", "rl_p", "rl_n"])
+    centres = slot_times(clock, offsets, spacing, moves)
+    stop = centres[-1] + (AFTER + 4) * clock["period"]
+    retried(lambda scale: idle_deck(corner, band, vctrl, code, stop, shape, STEP * scale, centres=centres), folder)
+    waves = spice.waveforms(pathlib.Path(folder) / "ring.dat", RING_PROBES)
     edges = measure.crossings(waves["time"], waves["ph0p"] - waves["ph0n"])
     pulse_rises = measure.crossings(waves["time"], waves["rl_p"] - waves["rl_n"], edge="rise")
     pulse_falls = measure.crossings(waves["time"], waves["rl_p"] - waves["rl_n"], edge="fall")
     if pulse_rises.size != count or pulse_falls.size != count:
         raise spice.SimulationError(f"{pulse_rises.size} pulses in {folder}, not {count}")
     measured = (pulse_rises + pulse_falls) / 2
-    lead = edges[(edges > SETTLE) & (edges < measured[0])]
+    lead = edges[(edges > SETTLE) & (edges < measured[0] - 0.3 * clock["period"])]
     if lead.size < 5:
         raise measure.MeasurementError(f"{lead.size} ring edges before the first pulse in {folder}")
     period = 1 / measure.frequency(lead[-5:])
@@ -375,21 +387,20 @@ def whole_period(position, shift, period):
 
 
 def whole_curve(corner, band, vctrl, code, shape, folder, clock, points=WHOLE_POINTS, guide=None, scale=1.0):
-    """Correction over one ring period, with the pulses placed on the free ring's predicted crossings.
+    """Correction over one ring period, with every pulse at least CLEAR of a period from the crossing.
 
-    A steady progression of positions would not do, because realignment pulls the ring onto the pulse
-    train. The interleaved order keeps the ring's own drift from the free run small. guide, the curve
-    of a weaker code, predicts the creep of the ring's period and, times scale, each pulse's shift, which
-    at the strongest codes reaches a sixth of a period.
+    The interleaved order keeps the ring's own drift from the free run small. guide, a curve already
+    measured, predicts each pulse's shift (times scale), which at the strongest codes reaches a sixth
+    of a period.
     """
     period = clock["period"]
-    offsets = interleaved([index * period / points for index in range(points)])
+    usable = (1 - 2 * CLEAR) * period
+    offsets = interleaved([CLEAR * period + index * usable / (points - 1) for index in range(points)])
     moves = None
     if guide:
         moves = scale * np.interp(offsets, guide["position"], guide["shift"], period=period)
-        clock = dict(clock, creep_time=guide["creep"][0], creep_period=guide["creep"][1])
     positions, shifts, period, drift = pulse_train(corner, band, vctrl, code, offsets, shape, folder, clock,
-                                                   WHOLE_SPACING, moves)
+                                                   SPACING, moves)
     found = whole_period(positions, shifts, period)
     found.update(position=positions.tolist(), shift=shifts.tolist(), period=period, creep=drift)
     return found
@@ -431,8 +442,7 @@ def sweep_slopes(position, shift):
     table = curve_table(position, shift)
 
     # The curve has a kink at the stable point, so each side gets its own slope through a common zero,
-    # which is searched between the bracketing pair. Two pulses that land close together then still
-    # give a slope.
+    # which is searched between the bracketing pair.
     best = None
     for zero in np.linspace(position[index], position[index + 1], 101):
         slopes, residual = [], 0.0
@@ -449,78 +459,120 @@ def sweep_slopes(position, shift):
     return {"stable": stable, "before": slope_before, "after": slope_after, "beta": (slope_before + slope_after) / 2}
 
 
-def fine_beta(corner, band, vctrl, code, shape, folder, clock, stable, curve, span=FINE_SPAN, step=FINE_STEP):
-    """beta from a fine sweep around the expected stable point.
+def secant_zero(position, shift, limit):
+    """Where a rising correction crosses zero: between the pair that brackets a rising zero, or else by
+    the secant through the two samples nearest zero, moved at most limit from the nearer of them.
+    Returns the zero and the slope used."""
+    position = np.asarray(position, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    if position.size < 2 or position.shape != shift.shape or not np.all(np.isfinite(shift)):
+        raise measure.MeasurementError("secant search needs two or more finite samples")
+    order = np.argsort(position)
+    position, shift = position[order], shift[order]
+    for index in range(position.size - 1):
+        if shift[index] < 0 <= shift[index + 1] and position[index + 1] > position[index]:
+            slope = (shift[index + 1] - shift[index]) / (position[index + 1] - position[index])
+            return float(position[index] - shift[index] / slope), float(slope)
+    nearest = np.argsort(np.abs(shift))[:2]
+    (p0, p1), (s0, s1) = position[nearest], shift[nearest]
+    if p0 == p1 or not (s1 - s0) / (p1 - p0) > 0:
+        raise measure.MeasurementError(f"correction does not rise between its samples; {curve_table(position, shift)}")
+    slope = (s1 - s0) / (p1 - p0)
+    zero = p0 - s0 / slope
+    return float(np.clip(zero, p0 - limit, p0 + limit)), float(slope)
 
-    curve, the whole-period curve of a near code, predicts each pulse's shift and the creep of the
-    ring's period over the transient, so the sweep keeps its spacing. The creep comes from the slow
-    settling of vco_vi's bias and adds several ps over a sweep.
+
+def sides(position, shift, zero):
+    """Samples below and above a zero."""
+    position = np.asarray(position, dtype=float)
+    return int(np.sum(position < zero)), int(np.sum(position > zero))
+
+
+def fine_beta(corner, band, vctrl, code, shape, folder, clock, stable=SEARCH_GUESS, curve=None, span=FINE_SPAN,
+              step=FINE_STEP, beta_guess=BETA_GUESS):
+    """beta at one band, code and N from a fine sweep across the stable point, centred by a secant search.
+
+    The search puts SEARCH_OFFSETS about stable (the expected stable point after ph0's crossing) and
+    takes the secant zero. The sweep then puts FINE_OFFSETS about that zero and must find two samples
+    on each side of its own zero; otherwise it is centred again from all samples so far, at most
+    FINE_TRIES times. Each pulse's expected shift, from beta_guess or the search's slope, moves the
+    later slots. span and step are kept for callers of the former sweep and are not used.
     """
+    folder = pathlib.Path(folder)
     if curve:
-        clock = dict(clock, creep_time=curve["creep"][0], creep_period=curve["creep"][1])
+        stable = curve.get("stable", stable)
+    period = clock["period"]
 
-    def sweep(centre, where):
-        offsets = interleaved(list(centre + np.arange(-span, span + step / 2, step)))
-        moves = np.interp(offsets, curve["position"], curve["shift"], period=clock["period"]) if curve else None
-        return pulse_train(corner, band, vctrl, code, offsets, shape, where, clock, FINE_SPACING, moves)[:3]
+    def train(centre, offsets, slope, where):
+        aimed = interleaved([centre + offset for offset in offsets])
+        moves = [slope * (offset - centre) for offset in aimed]
+        return pulse_train(corner, band, vctrl, code, aimed, shape, where, clock, SPACING, moves)[:3]
 
-    # The whole-period curve's zero is interpolated across a gap of about 30 ps, and where the curve
-    # bends sharply at the null (fast corner) it can miss by more than the sweep's span. A sweep whose
-    # shifts all have one sign, or whose zero lies at its end, is then followed by one more around the
-    # side that holds the null, and the two are taken together.
-    positions, shifts, period = sweep(stable, folder)
-    try:
-        found = sweep_slopes(positions, shifts)
-    except measure.MeasurementError:
-        order = np.argsort(positions)
-        crossing = np.flatnonzero(np.diff(np.sign(shifts[order])) > 0)
-        if np.all(shifts > 0):
-            centre = positions.min() - span
-        elif np.all(shifts < 0):
-            centre = positions.max() + span
-        elif crossing.size:
-            centre = positions[order][crossing[0]]
-        else:
-            raise
-        more_positions, more_shifts, _ = sweep(centre, pathlib.Path(folder) / "again")
-        positions = np.concatenate([positions, more_positions])
-        shifts = np.concatenate([shifts, more_shifts])
-        found = sweep_slopes(positions, shifts)
-    found.update(position=positions.tolist(), shift=shifts.tolist(), period=period)
-    return found
+    positions, shifts, period = train(stable, SEARCH_OFFSETS, beta_guess, folder / "search")
+    searched = {"position": positions.tolist(), "shift": shifts.tolist()}
+    centre, slope = secant_zero(positions, shifts, period / 8)
+    all_positions, all_shifts = list(positions), list(shifts)
+    for attempt in range(FINE_TRIES):
+        positions, shifts, period = train(centre, FINE_OFFSETS, min(max(slope, 0.02), 0.8), folder / f"fine{attempt}")
+        all_positions += list(positions)
+        all_shifts += list(shifts)
+        zero, slope = secant_zero(positions, shifts, period / 8)
+        below, above = sides(positions, shifts, zero)
+        if below >= 2 and above >= 2:
+            found = sweep_slopes(positions, shifts)
+            found.update(position=positions.tolist(), shift=shifts.tolist(), period=period, centre=centre,
+                         search=searched, tries=attempt + 1)
+            return found
+        centre, slope = secant_zero(all_positions, all_shifts, period / 8)
+    raise measure.MeasurementError(
+        f"fine sweep in {folder} left fewer than two samples on a side of the stable point after {FINE_TRIES} "
+        f"centrings; samples {curve_table(all_positions, all_shifts)}")
 
 
 # DETECTOR AND PUMP
-def detector_table(corner, folder):
-    """Charge per comparison (C) against feedback delay (s), and the offsets at which pe_big is set."""
-    deck = spice.ROOT / "bench" / "blocks" / "pfd_cp.sp"
-    if not deck.exists():
-        deck = spice.ROOT / "bench" / "blocks" / "pfd.sp"
-    title, _, body = deck.read_text().partition("\n")
+DETECTOR_OFFSETS_PS = (-50, 0, 50)
+DETECTOR_STEP = 4e-12  # at 8 ps the short deck stops at slow with a time step too small at its first late edge
+DETECTOR_TABLE_PS = (-150, -100, -50, 0, 50, 100, 150)
 
-    # Twice the deck's 4 ps largest step halves its cost and moves the charge slope near zero by about 5 %.
-    body = re.sub(r"(?m)^(tran \S+ \S+ 0) 4p\s*$", rf"\1 {DETECTOR_MAX_STEP}", body)
-    log = spice.run(f"{title}\n{spice.header(corner)}\n{spice.cells(ALL_BLOCKS)}\n{body}", folder)
+
+def detector_table(corner, folder, offsets_ps=DETECTOR_TABLE_PS, max_step=detector.MAX_STEP):
+    """Charge per comparison (fC) against feedback delay (ps), with pe_big at each offset."""
+    return detector.run(corner, offsets_ps, folder, max_step)
+
+
+# FILTER
+FILTER_DECK = """* lpf at its operating point: R1 from 0.1 V across it, C1 and C2 from their current at 1 MHz
+Vv vctrl 0 DC {high} AC 1
+Vc c1 0 DC {low} AC 1
+Xlpf vctrl c1 0 lpf
+.control
+set num_threads=1
+op
+let r1_ohm = 0.1 / abs(i(Vv))
+echo "r1_ohm = $&r1_ohm"
+ac lin 1 1meg 1meg
+let c2_f = abs(imag(i(Vv))) / (2 * pi * 1e6)
+let c1_f = abs(imag(i(Vc))) / (2 * pi * 1e6)
+echo "c1_f = $&c1_f"
+echo "c2_f = $&c2_f"
+.endc
+.end
+"""
+
+
+def filter_values(corner, folder, vctrl=1.25):
+    """R1 (Ohm), C1 and C2 (F) of lpf at the corner and temperature, about a VCTRL."""
+    text = FILTER_DECK.format(high=f"{vctrl + 0.05:.4f}", low=f"{vctrl - 0.05:.4f}")
+    title, _, body = text.partition("\n")
+    log = spice.run(f"{title}\n{spice.header(corner)}\n{spice.cells(['lpf'])}\n{body}", folder)
     figures = spice.figures(log)
-    rows = []
-    for name, value in figures.items():
-        match = re.fullmatch(r"charge_fc_(?:([mp])(\d+)|0)", name)
-        if not match:
-            continue
-        offset = 0.0 if match.group(2) is None else (-1 if match.group(1) == "m" else 1) * float(match.group(2))
-        flag = figures.get(name.replace("charge_fc", "pe_big"))
-        rows.append((offset, value, flag))
-    rows.sort()
-    if len(rows) != len({offset for offset, _, _ in rows}):
-        raise spice.SimulationError(f"detector deck in {folder} printed one offset twice")
-    if len(rows) < 5 or 0.0 not in [offset for offset, _, _ in rows]:
-        raise spice.SimulationError(f"detector deck in {folder} printed {len(rows)} charges, not a sweep through zero")
-    return {"deck": deck.name,
-            "on_time_ps": figures.get("on_time_ps"),
-            "offset_ps": [offset for offset, _, _ in rows],
-            "charge_fc": [value for _, value, _ in rows],
-            "pe_big": [flag for _, _, flag in rows],
-            "source_log": f"{pathlib.Path(folder).name}/deck.log"}
+    missing = [name for name in ("r1_ohm", "c1_f", "c2_f") if name not in figures]
+    if missing:
+        raise spice.SimulationError(f"filter deck in {folder} printed no {', '.join(missing)}")
+    found = {name: figures[name] for name in ("r1_ohm", "c1_f", "c2_f")}
+    if not all(value > 0 for value in found.values()):
+        raise measure.MeasurementError(f"filter deck in {folder} gave {found}")
+    return found
 
 
 # SENSITIVITY
@@ -536,7 +588,6 @@ def kicks(corner, band, vctrl, code, nodes, phases, charge, folder, clock, shape
     schedule = [(node, phase) for phase in phases for node in nodes]
     period = clock["period"]
     stop = SETTLE + (LEAD_PERIODS + KICK_SPACING * len(schedule) + 1) * period
-    text = idle_deck(corner, band, vctrl, code, stop, shape, period / KICK_STEPS)
     crossings = predicted_crossings(clock, stop)
     width = 1e-12
     times = []
@@ -550,8 +601,8 @@ def kicks(corner, band, vctrl, code, nodes, phases, charge, folder, clock, shape
             if target == node:
                 points += [f"{start:.6e} 0", f"{start + width:.6e} {charge / width:.6e}", f"{start + 2 * width:.6e} 0"]
         sources.append(f"Ik_{node.replace('.', '_')} 0 {node} PWL({' '.join(points)})")
-    text = text.replace("* START-UP KICK", "\n".join(sources) + "\n* START-UP KICK")
-    retried(text, folder)
+    retried(lambda scale: idle_deck(corner, band, vctrl, code, stop, shape, scale * period / KICK_STEPS,
+                                    sources=sources), folder)
     waves = spice.waveforms(pathlib.Path(folder) / "ring.dat", ["ph0p", "ph0n", "rl_p", "rl_n"])
     edges = measure.crossings(waves["time"], waves["ph0p"] - waves["ph0n"])
     lead = edges[(edges > SETTLE) & (edges < times[0])]

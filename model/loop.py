@@ -173,7 +173,7 @@ def step_response(start, cycles, realign=True, step_ps=None, tuning=None, detect
     ring_hz = n * REFERENCE_HZ
     beta = start["beta"] if realign else 0.0
     error = (start["step_ps"] if step_ps is None else step_ps) * 1e-12
-    phi, gamma, b = filter_step()
+    phi, gamma, b = filter_step(PERIOD, *(start.get("filter") or (R1, C1, C2)))
     state = np.array([start["vctrl"], start.get("c1", start["vctrl"])], dtype=float)
     locked = state[0]
     correct = start.get("realignment") if realign else None

@@ -1,13 +1,104 @@
 import bisect
+import hashlib
 import json
 import pathlib
 
 import numpy as np
 
+from bench import spice
 from model import logic, loop
+
+CELLS = ["ring_vco", "vco_vi", "rl_pulsegen", "ref_buf", "ring_buf", "presc45", "swallow_cnt", "cml_dff",
+         "cml2cmos", "cmos2cml", "level_up", "pfd", "cp", "lpf", "vctrl_mon", "bias", "out_buf"]
+FITTED = spice.ROOT / "model" / "fitted"
 
 REQUIRED = ("corner", "temperature_c", "vctrl_v", "band_ghz_by_temp", "beta_by_code", "beta_ratio_by_n",
             "realignment_curves", "detector", "window_v")
+
+
+# NETLISTS
+def netlist_hash(text=None, cells=CELLS):
+    """SHA-256 of the named cells' subcircuits, in the order of cells, without comment or blank lines.
+
+    text is a netlist holding the subcircuits (signoff's, or the block netlists joined); without it the
+    block netlists in build/ are read. Comments are dropped because xschem writes the schematic's
+    absolute path into them, and CI runs from another folder.
+    """
+    if text is None:
+        parts = []
+        for cell in cells:
+            path = spice.BUILD / f"{cell}.spice"
+            if not path.exists():
+                raise loop.ModelError(f"{path} is missing; run make netlists")
+            parts.append(path.read_text())
+        text = "\n".join(parts)
+    # SPICE is case-blind, and signoff joins continuation lines and names the subcircuit after .ends
+    lines = []
+    for line in text.splitlines():
+        line = line.strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    blocks, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1:
+            current = words[1]
+            blocks[current] = []
+        if words[0] == ".ends":
+            words = [".ends"]
+        if current is not None:
+            blocks[current].append(" ".join(words))
+        if words[0] == ".ends":
+            current = None
+    missing = [cell for cell in cells if cell.lower() not in blocks]
+    if missing:
+        raise loop.ModelError(f"the netlist has no subcircuit {', '.join(missing)}")
+    digest = hashlib.sha256()
+    for cell in cells:
+        digest.update(("\n".join(blocks[cell.lower()]) + "\n").encode())
+    return digest.hexdigest()
+
+
+def checked_hash(fitted, name, text=None):
+    """Refuse a stored fit whose netlists differ from the present ones."""
+    stored = fitted.get("netlist_hash") if isinstance(fitted, dict) else None
+    if not stored:
+        raise loop.ModelError(f"{name} records no netlist hash; regenerate it")
+    present = netlist_hash(text)
+    if stored != present:
+        raise loop.ModelError(f"{name} was fitted to other netlists ({stored[:12]} against {present[:12]} now); "
+                              "regenerate it")
+    return fitted
+
+
+def load_fitted(corner, folder=None, text=None):
+    """A corner's committed fit as a dict, refused when missing, garbled or made from other netlists."""
+    path = pathlib.Path(folder or FITTED) / f"{corner}.json"
+    if not path.exists():
+        raise loop.ModelError(f"no fitted parameters at {path}")
+    try:
+        fitted = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise loop.ModelError(f"{path} is not JSON: {error}") from None
+    return checked_hash(fitted, path.name, text)
+
+
+def filter_of(fitted):
+    """(R1, C1, C2) of a fit's measured filter, or None when it has none."""
+    found = fitted.get("filter")
+    if found is None:
+        return None
+    try:
+        values = tuple(float(found[key]) for key in ("r1_ohm", "c1_f", "c2_f"))
+    except (KeyError, TypeError, ValueError):
+        raise loop.ModelError(f"filter values {found} need r1_ohm, c1_f and c2_f") from None
+    if not all(value > 0 for value in values):
+        raise loop.ModelError(f"filter values {found} must be positive")
+    return values
 
 
 class Parameters:
@@ -46,6 +137,7 @@ class Parameters:
         if not low < logic.CENTRE < high:
             raise loop.ModelError(f"centre window {low} to {high} V does not hold the centre")
         self.window_v = (high - low) / 2
+        self.filter_values = filter_of(fitted)
 
     @classmethod
     def load(cls, path):
@@ -88,7 +180,7 @@ class Parameters:
     def system(self, band, code, n, realign=True):
         vctrl, kvco = self.lock_point(band, n)
         beta = self.beta(code, n) if realign else 0.0
-        return loop.linear_system(beta, self.gain, kvco, n * loop.REFERENCE_HZ)
+        return loop.linear_system(beta, self.gain, kvco, n * loop.REFERENCE_HZ, filter_values=self.filter_values)
 
     def jtf(self, band, code, n):
         a_matrix, b_reference, _, _ = self.system(band, code, n)
@@ -119,6 +211,7 @@ def phase_step(fitted, n, band, code, vctrl, step_ps, cycles, realign=True, c1=N
         "kvco_hz_per_v": parameters.tuning.gain(band, vctrl, temperature),
         "detector_gain": parameters.gain,
         "realignment": parameters.realignment(code, n),
+        "filter": parameters.filter_values,
     }
     return loop.step_response(start, cycles, realign=realign,
                               tuning=lambda value: parameters.tuning.frequency(band, value, temperature),

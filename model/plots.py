@@ -17,9 +17,8 @@ LABELS = {"ring_white": "ring, white", "ring_flicker": "ring tails, flicker", "t
           "filter": "filter R1", "pump": "pump", "reference": "reference (assumed profile)"}
 
 
-def jitter_transfer(fitted, path):
+def jitter_transfer(fitted, path, coefficients):
     parameters = Parameters(fitted)
-    coefficients = (fitted["trim"]["a"], fitted["trim"]["b"], fitted["trim"]["c"])
     frequency = np.geomspace(1e4, 0.5 / loop.PERIOD, 400)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for n in (24, 28, 32):
@@ -34,7 +33,7 @@ def jitter_transfer(fitted, path):
     axes.set_ylim(-20, 3)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("jitter transfer (dB)")
-    axes.set_title(f"Loop model, {fitted['corner']}, after strength trim (schematic)", fontsize=9)
+    axes.set_title(f"Loop model, {fitted['corner']} full fit, trim reset values (schematic)", fontsize=9)
     axes.legend(fontsize=7, loc="lower left")
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
@@ -66,11 +65,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="jitter transfer and phase noise plots")
     parser.add_argument("fitted", nargs="?", default=str(ROOT / "model" / "fitted" / "tt.json"))
     parser.add_argument("--jtf", default=str(ROOT / "doc" / "jitter_transfer.png"))
-    parser.add_argument("--noise", default=str(ROOT / "doc" / "phase_noise.png"))
+    parser.add_argument("--trim", default=str(ROOT / "model" / "fitted" / "trim.json"))
+    parser.add_argument("--noise", help="also plot the phase noise of a fit that holds the jitter spectra")
     arguments = parser.parse_args(argv)
     fitted = json.loads(pathlib.Path(arguments.fitted).read_text())
-    jitter_transfer(fitted, arguments.jtf)
-    phase_noise(fitted, arguments.noise)
+    trim = json.loads(pathlib.Path(arguments.trim).read_text())
+    jitter_transfer(fitted, arguments.jtf, (trim["a"], trim["b"], trim["c"]))
+    if arguments.noise:
+        if "spectra" not in fitted:
+            print(f"{arguments.fitted} holds no jitter spectra", file=sys.stderr)
+            return 1
+        phase_noise(fitted, arguments.noise)
     return 0
 
 

@@ -45,9 +45,9 @@ module apprel_regs (
     localparam logic [3:0] ADDR_STATE        = 4'hD;
 
     localparam logic [7:0]        RATIO_RESET        = 8'd28;
-    localparam logic signed [7:0] TRIM_A_RESET       = 8'sd52;  // 1/8 code
-    localparam logic signed [7:0] TRIM_B_RESET       = 8'sd0;   // 1/32 code a band
-    localparam logic signed [7:0] TRIM_C_RESET       = -8'sd2;  // 1/32 code a unit of N
+    localparam logic signed [7:0] TRIM_A_RESET       = 8'sd51;  // 1/8 code
+    localparam logic signed [7:0] TRIM_B_RESET       = 8'sd6;   // 1/32 code a band
+    localparam logic signed [7:0] TRIM_C_RESET       = 8'sd0;   // 1/32 code a unit of N
     localparam logic [7:0]        PUMP_WAIT_RESET    = 8'd25;   // 8 cycles a unit
     localparam logic [7:0]        MONITOR_WAIT_RESET = 8'd24;
     localparam logic [4:0]        WINDOW_LOW_RESET   = 5'd10;   // 1.05 V

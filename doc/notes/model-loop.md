@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (model/) is a sampled model with one update per reference cycle. Every parameter except the filter comes from block simulations that the model bench runs at the corner in hand, on the schematic netlists. The filter's drawn values are the only numbers typed in: R1 = 12 kOhm, C1 = 60 pF, C2 = 1.5 pF.
+The loop model (model/) is a sampled model with one update per reference cycle. Every parameter comes from block simulations at the corner in hand, on the schematic netlists, the filter's R1, C1 and C2 included, which come from lpf at its operating point (12.00 kOhm, 59.99 pF and 1.514 pF at tt). The model bench and its full fit are described in the note on the jitter-transfer bench, and the tables below of the earlier bench, which made every row in one run, are kept as its record.
 
 ## Equations
 
@@ -31,7 +31,7 @@ The model repeats the logic's sequence as the architecture defines it:
 - Strength trim is rs = a + b x band + c x (N - 28), rounded to the nearest code and held to 5 to 15. The coefficients are the register block's reset values, so one set serves every corner. They are fitted over every band and N from 24 to 32 that the search returns at tt, slow and fast, minimising the worst distance of the bandwidth from 5 MHz with a penalty outside 4 to 6 MHz or above 1 dB of peaking. a moves in steps of 1/8 and b and c in steps of 1/16, which the register block holds exactly.
 - The pump acquires the frequency alone for 512 cycles, then realignment is enabled at the trimmed code. Lock is declared after 256 cycles with pe_big clear. It is lost on four pe_big cycles within 64, or on VCTRL outside 0.70 to 1.80 V for 64 cycles.
 
-## Parameters from the blocks
+## Parameters from the blocks (earlier bench)
 
 | Parameter | Simulation | Notes |
 |---|---|---|
@@ -48,7 +48,7 @@ A sweep places several pulses in one transient at 3 ps time steps, on the crossi
 
 A fine sweep must hold exactly one rising zero and no falling one, with two samples on each side; a whole-period curve must hold exactly one stable point a period. Otherwise the bench stops and prints the sweep (position and shift of every pulse). Two more zeros within 2.5 ps of the first, with the samples between them within 0.1 ps of zero, are taken as the simulator's scatter on a flat side, and those samples are set aside.
 
-## Stops of the bench
+## Stops of the earlier bench
 
 Four stops were seen, three on the netlists of the previous runs.
 
@@ -79,7 +79,7 @@ After calibration at -40 or 125 C, the loop starts from the settled VCTRL, where
 
 `model.parameters.phase_step(fitted, n, band, code, vctrl, step_ps, cycles, realign=True)` gives the model's edge error (ps, positive when the feedback is late) at each reference edge after a phase step, from the given band, code and VCTRL, with realignment on or off. It runs the nonlinear cycle: the band's tuning curve, the whole-period realignment curve and the detector's measured charge. The loop bench compares it with the transistor loop from the same start.
 
-## Results
+## Results of the earlier bench
 
 All figures below come from the model fitted to the schematic netlists in build/ of this revision. The block simulations are those of `signoff sim signoff/apprel.toml model --corner C --out runs/model/final_C` (bench command `python3 -m model --workers 2`). At fast the first run stopped on a wiggle next to a null (see Stops of the bench), and the figures come from its rerun (runs/model/final_fast2). The trim was then fitted over all three corners (`python3 -m model.trim model/fitted/tt.json model/fitted/slow.json model/fitted/fast.json`), and every corner was evaluated with it from its own simulations (`python3 -m model --corner C --from-fitted model/fitted/C.json --fitted model/fitted/C.json`, logs in runs/model/final_C_trimmed.log). model/fitted/C.json names both commands.
 
@@ -123,11 +123,11 @@ The noise through the shared mirror is the output noise of the chain that ends i
 
 At slow, calibrated at 125 C for N = 32 (band 1, code 6), the loop leaves lock on the ramp to -40 C for 727255 cycles. The ring speeds up beyond what VCTRL can take back, and another band would be needed once.
 
-## Planted fault
+## Planted fault in the earlier bench
 
 The fault swaps the strength units MUI2 and MUI3 of ring_vco (m = 4 and 8), so code 5 carries nine units instead of five, code 8 four instead of eight and code 15 all fifteen. On a patched copy of the tree (runs/model/fault_tree2, netlisted with `make netlists`), `signoff sim signoff/apprel.toml model --corner tt --out ../fault_tt2` measured beta = 0.237, 0.127 and 0.376 at codes 5, 8 and 15 (0.148, 0.216 and 0.365 clean). With the previous reset trim that run gave 3.15 MHz at N = 24. Evaluated with the trim above from the same simulations (runs/model/fault_tt2_trimmed.log), code 7 at N = 24 gives 3.74 MHz (4.04 and 5.35 MHz at N = 28 and 32), so jtf_bandwidth fails, while the clean typical run gives 4.31 MHz with the same trim and passes. The trim is not fitted again under the fault, because its coefficients are the register block's reset values.
 
-## Run time
+## Run time of the earlier bench
 
 Each step's wall and CPU time is printed in the bench's log, with the total CPU of the bench (ngspice and Python) at its end. The bench runs two workers, so two ngspice jobs run at once: the realignment pulse and the detector run beside the tuning table, and the kicks and the noise are queued ahead of the fine sweeps, which wait for both whole-period curves. The total CPU is exact with any number of workers. A step's own CPU is exact only with one worker, so the table gives each step's wall time, which with one ngspice job to a step is about its CPU.
 
@@ -163,8 +163,8 @@ The levers that would have paid did not hold the figures, or did not pay:
 
 ## Limits of the model
 
-- beta at codes between the three measured ones (5, 8 and 15, with code 0 at zero) is interpolated, and beta at other N is scaled by the ratio measured at code 5.
-- beta is the mean of the slopes on either side of the null within about 7 ps of it. The curve bends at the null, and at the fast corner the late side is nearly flat, so beta depends on the span of the sweep and on where its pulses land around the null, by up to 11 % at code 8 (see Run time).
-- The realignment curve of a code is the whole-period curve of the nearer of codes 5 and 15, scaled to its beta.
+- The jitter-transfer rows use beta measured at each N's trimmed code. In the full fit, beta at codes between the measured ones (5, 10, 15 and the trimmed code at N = 28, with code 0 at zero) is interpolated, and beta at other N is scaled by the ratio measured at that N's trimmed code.
+- beta is the mean of the slopes on either side of the null within 7 ps of it. The curve bends at the null, so beta depends on where the pulses land about it. The secant centring puts every sweep's pulses at the same distances from its own null.
+- The realignment curve of a code is the whole-period curve at the trimmed code at N = 28, scaled to its beta.
 - The pump's charge is taken as an impulse at the reference edge, which the 300 ps on-time against 18 ns for R1 C2 allows.
 - beta and the detector are taken at the corner's own temperature during the ramp.

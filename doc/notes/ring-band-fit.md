@@ -53,3 +53,5 @@ The same refit of the planted fault's CI runs (b3h and b4h swapped) reads a leas
 The bench itself at tt (`signoff sim signoff/apprel.toml ring --corner tt -j 1 --out runs/pulse/ring_tt`, schematic) gave the same fmin and fmax, a least overlap of 4.806 % and a fit error of 0.44 % in 417 s of CPU, against 443 s for 73 points in CI. The machine ran about seven other ngspice jobs at the time, which makes each run about a fifth slower than alone.
 
 A run costs about 5.5 s alone, of which the transient is 3.8 s, so five minutes a corner would need about 50 points. Fitting the weights at 1.25 V only (59 points) moved the least overlap by up to 0.07 points at slow. Reading the frequency up to 2.2 or 2.5 ns instead of 3.2 ns moved single bands by up to 0.2 %, because the period still settles after 1 ns. Sizing each run's time step on an estimate of its own frequency (56 steps a cycle) took the tt run to 336 s, but moved single points by up to 700 ppm and the least overlap to 4.694 % (runs/pulse/ring_tt_steps). The bench keeps 60 steps a cycle on the rough guess.
+
+The ring bench now simulates its corner's own temperature only, where its rows are read, and the tables at the other temperatures come from the model's full fit.
