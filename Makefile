@@ -9,7 +9,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all setup netlists loop crossings flow fits trim test check signoff clean
+.PHONY: all setup netlists loop crossings flow fits trim skew-sweep detector-paths test check signoff clean
 
 all: netlists
 
@@ -39,6 +39,14 @@ fits: setup netlists
 
 trim: setup netlists
 	$(PYTHON) -m model.trim
+
+# SKEW AT EVERY N AND TRIMMED CODE, AND THE DETECTOR PATHS UNDER MISMATCH, OUTSIDE CI
+# Results are recorded in doc/skew_sweep.md and doc/detector_paths_mc.md.
+skew-sweep: setup netlists
+	$(PYTHON) -m bench.skew --corner tt --ratios 24,25,26,27,28,29,30,31,32 --codes trim-all --dir runs/skew_sweep/tt
+
+detector-paths: setup netlists
+	$(PYTHON) -m bench.detector_paths --corner tt --seeds 200 --jobs 2 --dir runs/detector_paths/tt
 
 # CONTROL LOGIC THROUGH THE STOCK FLOW, WITH ITS LAYOUT PICTURE
 flow:

@@ -1,6 +1,7 @@
 """Realignment skew at the detector inputs, with the pump off and VCTRL held."""
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -11,6 +12,7 @@ import time as clock
 import numpy as np
 
 from bench import measure, ring, spice
+from model import logic
 
 ROOT = spice.ROOT
 CELLS = ["ring_vco", "vco_vi", "level_up", "ring_buf", "ref_buf", "rl_pulsegen", "cml_dff", "cml2cmos", "cmos2cml",
@@ -74,6 +76,10 @@ BAND_SWITCH = re.compile(r"^\.ic v\(x_ring\.x[0-3][pn][0-4]\) ")
 SAVED = ["ph0p", "ph0n", "ref_pfd", "fb_pfd", "rl_p", "rl_n", "ctr_p", "ctr_n", "ctrb_p", "ctrb_n", "refq_p", "refq_n",
          "retclk_p", "retclk_n", "fbq_p", "fbq_n"]
 
+# TRIMMED CODES
+RATIOS = range(24, 33)
+TRIM_FILE = ROOT / "model" / "fitted" / "trim.json"  # the register block's reset values
+
 # Stable point (pulse centre after ph0's rising crossing), beta and the latency from the reference source
 # edge to the pulse centre at N = 24 and code 5, and the log of the deck's frequency over the ring
 # testbench's estimate, from this bench at each corner. They only start the first case of a corner, and a
@@ -85,13 +91,19 @@ CORNER_STARTS = {
 }
 STABLE_PER_CODE = 0.3e-12
 
-# The nominal case of a mismatch sample (N = 28, code 8, band 13 at typical): VCTRL on this deck and the
-# stable point. They only start the sample's own search.
-SAMPLE_START = {"vctrl": 1.2766, "stable": 23.8e-12, "beta": 0.21}
+# VCTRL on this deck, stable point and beta of a sample's case without mismatch, from the full sweep at
+# typical. They only start the sample's own search, and a case not listed starts from the corner's start.
+SAMPLE_STARTS = {
+    (24, 10): {"vctrl": 1.27136, "stable": 28.09e-12, "beta": 0.216},
+}
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
+
+
+def log(text):
+    print(text, flush=True)
 
 
 # DECK
@@ -226,12 +238,14 @@ def cpu_seconds():
 
 # RUNS
 def simulate(corner, case, run, folder):
-    """One run; a measured or warm run that fails with KLU is repeated once with the default solver."""
+    """One run; a measured or warm run that fails with KLU is repeated once with the default solver, and
+    the failure is logged."""
     try:
         spice.run(deck(corner, case, run), folder)
-    except spice.SimulationError:
+    except spice.SimulationError as error:
         if run["stage"] == "settle" or "solver" in run:
             raise
+        log(f"# retried: {error}; repeated once with the default solver")
         spice.run(deck(corner, case, dict(run, solver="")), folder)
     return spice.waveforms(pathlib.Path(folder) / "skew.dat", SAVED if run["stage"] == "measure" else ["ph0p", "ph0n"])
 
@@ -252,14 +266,22 @@ def settle(corner, case, folder, ramps=RAMPS):
     state at the end of the run does not depend on the ramp, but the detector's latch and the pulse
     generator's delay chain can."""
     vdd, _, _ = spice.supplies(corner)
-    for ramp in ramps:
+    for index, ramp in enumerate(ramps):
         try:
             simulate(corner, case, {"stage": "settle", "reference": f"PWL(0 0 {ramp:.3e} {vdd})", "tc": "0",
                                     "ramp": ramp}, folder)
             return ramp
         except spice.SimulationError as error:
             failure = error
+            if index + 1 < len(ramps):
+                log(f"# retried: settling run on a {ramp * 1e9:.0f} ns ramp failed ({error}); repeated on a "
+                    f"{ramps[index + 1] * 1e9:.0f} ns ramp")
     raise failure
+
+
+def ramps_from(ramp):
+    """The ramp that passed for another code, then only the longer ones."""
+    return (ramp,) + tuple(longer for longer in RAMPS if longer > ramp)
 
 
 def warm_run(corner, case, folder):
@@ -510,6 +532,69 @@ def converged(points):
                for left, right in zip(rows, rows[1:]))
 
 
+def trim_codes(coefficients, bands, ratios=RATIOS):
+    """Every code that the trim law gives over the ratios and the bands from the lowest to the highest
+    given, in order. The law is linear in band and N, so the bands found at the two ends of N bound it."""
+    bands = [int(band) for band in bands]
+    if not bands or not all(0 <= band < 32 for band in bands):
+        raise measure.MeasurementError("the trim's codes need one or more bands from 0 to 31")
+    return sorted({logic.trim_code(coefficients, band, ratio) for ratio in ratios
+                   for band in range(min(bands), max(bands) + 1)})
+
+
+def trim_law(path):
+    """(a, b, c) of the trim law from the model's fitted coefficients."""
+    path = pathlib.Path(path)
+    try:
+        found = json.loads(path.read_text())
+        coefficients = tuple(float(found[key]) for key in "abc")
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise measure.MeasurementError(f"no trim law in {path}: {error}") from None
+    if not all(np.isfinite(coefficients)):
+        raise measure.MeasurementError(f"trim law in {path} holds a value that is not a number")
+    return coefficients
+
+
+def swept_codes(request, coefficients, bands):
+    """Codes to sweep: the two ends of the trim's codes (trim), every one of them (trim-all), or a list."""
+    if request in ("trim", "trim-all"):
+        codes = trim_codes(coefficients, bands)
+        return codes if request == "trim-all" else sorted({codes[0], codes[-1]})
+    try:
+        codes = [int(value) for value in request.split(",")]
+    except ValueError:
+        raise measure.MeasurementError(f"codes {request!r} are neither trim, trim-all nor a list") from None
+    if not codes or not all(0 <= code < 16 for code in codes):
+        raise measure.MeasurementError(f"codes {request!r} lie outside 0 to 15")
+    return codes
+
+
+def worst_case(results):
+    """The result whose skew has the largest magnitude."""
+    value = worst([result["skew"] for result in results])
+    return next(result for result in results if result["skew"] == value)
+
+
+def figures(results, seeded):
+    """(name, value) of every printed figure: the worst skew, and for a sample the parts of its skew.
+    Times are in seconds and VCTRL in volts."""
+    found = worst_case(results)
+    printed = [("skew_ps", found["skew"])]
+    if not seeded:
+        return printed
+    if len(results) != 1:
+        raise measure.MeasurementError(f"a sample measures one case, not {len(results)}")
+    paths = found["paths"]
+    printed += [("stable_ps", found["stable"]), ("ctr_lead_ps", -paths["ctr_after_centre"]),
+                ("replica_ps", paths["replica"]), ("retimer_ps", paths["retimer"])]
+    printed += [(f"{path}_{stage}_ps", paths[f"{path}_{stage}"]) for path in ("replica", "retimer")
+                for stage in ("buffer", "flop", "converter")]
+    missing = [name for name, value in printed if not np.isfinite(value)]
+    if missing:
+        raise measure.MeasurementError(f"the sample gives no {', '.join(missing)}")
+    return printed + [("vctrl_v", found["vctrl"])]
+
+
 def worst(values):
     """The value of largest magnitude."""
     values = np.asarray(values, dtype=float)
@@ -596,8 +681,8 @@ def measure_case(corner, case, state, folder, log, start, polarity=True, closed=
             if np.sign(shift) != side:
                 raise measure.MeasurementError(f"realignment moves a {name} start away from the stable point")
 
-    result = dict(found, period=period, ratio=case["ratio"], strength=case["strength"], vctrl=case["vctrl"],
-                  paths=paths, runs=len(points), latency=latency)
+    result = dict(found, period=period, ratio=case["ratio"], strength=case["strength"], band=case["band"],
+                  vctrl=case["vctrl"], paths=paths, runs=len(points), latency=latency)
     if closed:
         result["closed"] = closed_run(corner, case, state, free, target, found, latency, closed, folder / "closed",
                                       log)
@@ -620,7 +705,7 @@ def measure_ratio(corner, point, codes, folder, log, results, first_start, polar
         case = dict(first, strength=code)
         where = folder / f"n{point['ratio']}_c{code}"
         if code != codes[0]:
-            ramp = settle(corner, case, where / "settle", (first["ramp"],) + RAMPS)
+            ramp = settle(corner, case, where / "settle", ramps_from(first["ramp"]))
             if ramp != first["ramp"]:
                 log(f"# {where.name}: settled on a {ramp * 1e9:.0f} ns ramp, code {codes[0]} on "
                     f"{first['ramp'] * 1e9:.0f} ns")
@@ -698,9 +783,12 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "runs" / "skew")))
     parser.add_argument("--ratios", default="24,32")
-    parser.add_argument("--codes", default="5,15")
+    parser.add_argument("--codes", default="trim",
+                        help="trim (the two ends of the codes that the trim law gives over N = 24 to 32 and the "
+                             "bands found), trim-all (every one of them) or a list")
     parser.add_argument("--band", type=int, help="band for every ratio (default: chosen on the ring testbench)")
-    parser.add_argument("--sample", default="28,8,13", help="ratio, code and band of a mismatch sample")
+    parser.add_argument("--sample", default="24,10,18", help="ratio, code and band of a mismatch sample")
+    parser.add_argument("--trim", default=str(TRIM_FILE), help="trim law's coefficients")
     parser.add_argument("--seeded", action="store_true", default=bool(os.environ.get("SIGNOFF_SEED")),
                         help="run as a mismatch sample (set when signoff gives a seed)")
     parser.add_argument("--closed", type=int, default=0, help="reference cycles of a closed check run")
@@ -714,32 +802,47 @@ def main():
     folder = pathlib.Path(arguments.dir)
     folder.mkdir(parents=True, exist_ok=True)
 
-    def log(text):
-        print(text, flush=True)
-
     before, started = cpu_seconds(), clock.time()
     results = []
     try:
         if arguments.seeded:
             ratio, code, band = (int(value) for value in arguments.sample.split(","))
-            point = {"ratio": ratio, "band": band, "vctrl": SAMPLE_START["vctrl"]}
-            start = (SAMPLE_START["stable"], SAMPLE_START["beta"])
+            known = SAMPLE_STARTS.get((ratio, code))
+            if known:
+                point = {"ratio": ratio, "band": band, "vctrl": known["vctrl"]}
+                start = (known["stable"], known["beta"])
+            else:
+                _, vctrl, _ = start_point(arguments.corner, ratio, folder / f"n{ratio}", {})
+                point = {"ratio": ratio, "band": band, "vctrl": vctrl}
+                start = guess([], ratio, code, 1 / (ratio * REFERENCE_HZ), CORNER_STARTS["tt"])
+            log(f"# sample: N {ratio}, code {code}, band {band}, VCTRL {point['vctrl']:.5f} V to start")
             results, _ = measure_ratio(arguments.corner, point, [code], folder, log, [], CORNER_STARTS["tt"],
                                        polarity=False, closed=arguments.closed, start=start)
         else:
             ratios = [int(value) for value in arguments.ratios.split(",")]
-            codes = [int(value) for value in arguments.codes.split(",")]
             starts = CORNER_STARTS.get(arguments.corner, CORNER_STARTS["tt"])
             centre, offset = {}, starts["offset"]
+
+            # BANDS AND CODES
+            bands = {}
             for ratio in ratios:
                 spent = cpu_seconds()
-                band, vctrl, ghz = start_point(arguments.corner, ratio, folder / f"n{ratio}", centre, offset)
-                if arguments.band is not None:
-                    band = arguments.band
-                log(f"# N {ratio}: band {band} ({ghz:.4f} GHz at {ring.CENTRE} V on the ring testbench), VCTRL "
-                    f"{vctrl:.5f} V to start, {cpu_seconds() - spent:.0f} s of CPU")
-                found, first = measure_ratio(arguments.corner, {"ratio": ratio, "band": band, "vctrl": vctrl}, codes,
-                                             folder, log, results, starts, closed=arguments.closed)
+                band, _, ghz = start_point(arguments.corner, ratio, folder / f"n{ratio}", centre)
+                bands[ratio] = band if arguments.band is None else arguments.band
+                log(f"# N {ratio}: band {bands[ratio]} ({ghz:.4f} GHz at {ring.CENTRE} V on the ring testbench), "
+                    f"{cpu_seconds() - spent:.0f} s of CPU")
+            coefficients = trim_law(arguments.trim)
+            codes = swept_codes(arguments.codes, coefficients, list(bands.values()))
+            trimmed = trim_codes(coefficients, list(bands.values()))
+            log(f"# trim law a = {coefficients[0]:g}, b = {coefficients[1]:g}, c = {coefficients[2]:g} gives codes "
+                f"{trimmed[0]} to {trimmed[-1]} over N = {RATIOS[0]} to {RATIOS[-1]} and bands "
+                f"{min(bands.values())} to {max(bands.values())}; sweeping codes {', '.join(map(str, codes))}")
+
+            for ratio in ratios:
+                _, vctrl, ghz = start_point(arguments.corner, ratio, folder / f"n{ratio}", centre, offset)
+                log(f"# N {ratio}: VCTRL {vctrl:.5f} V to start")
+                found, first = measure_ratio(arguments.corner, {"ratio": ratio, "band": bands[ratio], "vctrl": vctrl},
+                                             codes, folder, log, results, starts, closed=arguments.closed)
                 results += found
                 estimate = ghz * 1e9 * np.exp(RELATIVE_GAIN * (first["vctrl"] - ring.CENTRE))
                 offset = float(np.log(first["frequency"] / estimate))
@@ -748,27 +851,23 @@ def main():
         return 1
 
     for result in results:
-        line = (f"# N {result['ratio']}, code {result['strength']}: skew {result['skew'] * 1e12:+.2f} ps, "
-                f"stable point {result['stable'] * 1e12:.2f} ps, beta {result['beta']:.3f}, "
-                f"VCTRL {result['vctrl']:.5f} V, {result['runs']} null runs")
+        line = (f"# N {result['ratio']}, band {result['band']}, code {result['strength']}: "
+                f"skew {result['skew'] * 1e12:+.2f} ps, stable point {result['stable'] * 1e12:.2f} ps, "
+                f"beta {result['beta']:.3f}, VCTRL {result['vctrl']:.5f} V, {result['runs']} null runs")
         if "closed" in result:
             line += f", closed run {result['closed'] * 1e12:+.2f} ps"
         log(line)
     log(f"# whole bench: {cpu_seconds() - before:.0f} s of CPU, {clock.time() - started:.0f} s wall")
-    print(f"skew_ps = {worst([result['skew'] for result in results]) * 1e12:.3f}")
-    if arguments.seeded:
-        # parts of the sample's skew, for the spread
-        result, = results
-        print(f"stable_ps = {result['stable'] * 1e12:.3f}")
-        print(f"ctr_lead_ps = {-result['paths']['ctr_after_centre'] * 1e12:.3f}")
-        print(f"replica_ps = {result['paths']['replica'] * 1e12:.3f}")
-        print(f"retimer_ps = {result['paths']['retimer'] * 1e12:.3f}")
-        for path in ("replica", "retimer"):
-            for stage in ("buffer", "flop", "converter"):
-                value = result["paths"][f"{path}_{stage}"]
-                if np.isfinite(value):
-                    print(f"{path}_{stage}_ps = {value * 1e12:.3f}")
-        print(f"vctrl_v = {result['vctrl']:.5f}")
+    try:
+        printed = figures(results, arguments.seeded)
+    except measure.MeasurementError as error:
+        print(f"skew bench failed: {error}", file=sys.stderr)
+        return 1
+    found = worst_case(results)
+    log(f"# worst case: N {found['ratio']}, band {found['band']}, code {found['strength']}, "
+        f"{found['skew'] * 1e12:+.2f} ps")
+    for name, value in printed:
+        print(f"{name} = {value:.5f}" if name == "vctrl_v" else f"{name} = {value * 1e12:.3f}")
     return 0
 
 

@@ -5,7 +5,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from bench import measure, skew, spice
+from bench import detector_paths, measure, skew, spice
 
 PS = 1e-12
 STABLE = 23.8 * PS
@@ -399,6 +399,12 @@ def test_garbled_settled_state_fails(other):
         skew.recoded(other, SETTLED, SETTLED_OTHER)
 
 
+def test_second_code_tries_no_ramp_twice():
+    assert skew.ramps_from(skew.RAMPS[0]) == skew.RAMPS
+    assert skew.ramps_from(skew.RAMPS[1]) == skew.RAMPS[1:]
+    assert skew.ramps_from(skew.RAMPS[-1]) == skew.RAMPS[-1:]
+
+
 def test_second_code_settles_on_the_first_code_ramp_first(monkeypatch):
     ramps = []
 
@@ -471,3 +477,214 @@ def test_settling_run_that_always_fails_raises(monkeypatch):
     monkeypatch.setattr(skew, "simulate", simulate)
     with pytest.raises(spice.SimulationError):
         skew.settle("tt", {}, "unused")
+
+
+# TRIMMED CODES
+
+LAW = (6.5, 0.0, -0.0625)
+
+
+def test_reset_law_gives_codes_six_and_seven():
+    assert skew.trim_codes(LAW, [18, 9]) == [6, 7]
+    assert skew.swept_codes("trim", LAW, [18, 9]) == [6, 7]
+
+
+def test_band_term_widens_the_codes_over_the_bands_found():
+    law = (7.0, 0.25, 0.0)
+    assert skew.trim_codes(law, [2, 10]) == [8, 9, 10]
+    assert skew.trim_codes(law, [10, 2]) == [8, 9, 10]
+    assert skew.swept_codes("trim", law, [10, 2]) == [8, 10]
+    assert skew.swept_codes("trim-all", law, [2, 10]) == [8, 9, 10]
+
+
+def test_trim_codes_are_held_to_five_to_fifteen():
+    assert skew.trim_codes((2.0, 0.0, 0.0), [9]) == [5]
+    assert skew.trim_codes((14.0, 0.0, 0.5), [9]) == [12, 13, 14, 15]
+    assert skew.swept_codes("trim", (2.0, 0.0, 0.0), [9]) == [5]
+
+
+def test_listed_codes_are_kept_in_order():
+    assert skew.swept_codes("15,5", LAW, [9]) == [15, 5]
+
+
+@pytest.mark.parametrize("request_text", ["", "five", "5,16", "trims"])
+def test_garbled_codes_fail(request_text):
+    with pytest.raises(measure.MeasurementError):
+        skew.swept_codes(request_text, LAW, [9])
+
+
+@pytest.mark.parametrize("bands", [[], [32], [-1, 4]])
+def test_trim_codes_without_a_band_fail(bands):
+    with pytest.raises(measure.MeasurementError):
+        skew.trim_codes(LAW, bands)
+
+
+def test_trim_law_is_read_from_the_fitted_file(tmp_path):
+    path = tmp_path / "trim.json"
+    path.write_text('{"a": 6.5, "b": 0.0, "c": -0.0625}\n')
+    assert skew.trim_law(path) == LAW
+
+
+@pytest.mark.parametrize("text", [None, "", '{"a": 6.5, "b": 0.0}', '{"a": "x", "b": 0, "c": 0}', "[1, 2, 3]",
+                                  '{"a": NaN, "b": 0, "c": 0}'])
+def test_missing_or_garbled_trim_law_fails(tmp_path, text):
+    path = tmp_path / "trim.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        skew.trim_law(path)
+
+
+# PRINTED FIGURES
+
+def case_result(ratio, strength, skew_ps, stable_ps=25.0):
+    paths = {"ctr_after_centre": -27e-12, "replica": 254e-12, "retimer": 247e-12,
+             **{f"{path}_{stage}": 30e-12 for path in ("replica", "retimer")
+                for stage in ("buffer", "flop", "converter")}}
+    return {"ratio": ratio, "strength": strength, "skew": skew_ps * PS, "stable": stable_ps * PS, "vctrl": 1.27,
+            "paths": paths}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_is_the_largest_magnitude_in_either_order(order):
+    results = [case_result(24, 7, -2.9), case_result(32, 6, 6.3), case_result(32, 7, -4.0)][::order]
+    found = skew.worst_case(results)
+    assert (found["ratio"], found["strength"]) == (32, 6)
+    assert skew.figures(results, seeded=False) == [("skew_ps", pytest.approx(6.3 * PS))]
+
+
+def test_negative_worst_case_keeps_its_sign():
+    results = [case_result(24, 7, -6.3), case_result(32, 6, 2.9)]
+    for order in (results, results[::-1]):
+        assert skew.worst_case(order)["skew"] == pytest.approx(-6.3 * PS)
+
+
+def test_sample_prints_its_parts():
+    printed = dict(skew.figures([case_result(24, 7, -2.9)], seeded=True))
+    assert printed["skew_ps"] == pytest.approx(-2.9 * PS)
+    assert printed["ctr_lead_ps"] == pytest.approx(27e-12)
+    assert printed["retimer_converter_ps"] == pytest.approx(30e-12)
+    assert printed["vctrl_v"] == pytest.approx(1.27)
+
+
+def test_sample_with_a_missing_part_fails():
+    result = case_result(24, 7, -2.9)
+    result["paths"]["retimer_converter"] = float("nan")
+    with pytest.raises(measure.MeasurementError, match="retimer_converter_ps"):
+        skew.figures([result], seeded=True)
+
+
+def test_no_case_or_a_skew_that_is_not_a_number_fails():
+    with pytest.raises(measure.MeasurementError):
+        skew.figures([], seeded=False)
+    with pytest.raises(measure.MeasurementError):
+        skew.figures([case_result(24, 7, float("nan"))], seeded=False)
+    with pytest.raises(measure.MeasurementError):
+        skew.figures([case_result(24, 7, 1.0), case_result(32, 7, 2.0)], seeded=True)
+
+
+# RETRIES ARE LOGGED
+
+def test_klu_retry_is_logged(stub_cells, monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def run(text, folder, timeout=3600):
+        calls.append(text)
+        if len(calls) == 1:
+            raise spice.SimulationError("ngspice failed in x: timestep too small")
+        (pathlib.Path(folder) / "skew.dat").write_text("0 2.3 0 2.1\n1e-12 2.2 1e-12 2.2\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    case = {"band": 13, "strength": 8, "vctrl": 1.27, "ratio": 28, "cells": stub_cells}
+    tmp_path.joinpath("run").mkdir()
+    skew.simulate("tt", case, {"stage": "warm", "reference": "0", "tc": "0", "start": "", "stop": 1e-9},
+                  tmp_path / "run")
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("# retried: ") and "timestep too small" in lines[0]
+
+
+def test_ramp_retry_is_logged_and_a_last_failure_raises(monkeypatch, capsys):
+    def simulate(corner, case, run, folder):
+        raise spice.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(skew, "simulate", simulate)
+    with pytest.raises(spice.SimulationError):
+        skew.settle("tt", {}, "unused")
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == len(skew.RAMPS) - 1
+    assert all(line.startswith("# retried: settling run on a ") for line in lines)
+    assert "5 ns ramp" in lines[0] and "20 ns ramp" in lines[0]
+
+
+# DETECTOR PATHS ALONE
+
+
+def test_mismatch_header_swaps_the_sections_and_sets_the_seed():
+    text = detector_paths.mismatch_header("tt", 17)
+    sections = re.findall(r"(?m)^\.lib \S+ (\S+)$", text)
+    assert sections == ["mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch",
+                        "hbt_typ_mismatch", "dio_tt"]
+    assert text.splitlines()[-1] == ".option seed=17"
+
+
+def test_seed_zero_is_the_corner_without_mismatch():
+    text = detector_paths.mismatch_header("tt", 0)
+    assert "_mismatch" not in text and "seed" not in text
+
+
+def path_waves(ref_delays, fb_delays, vdd=1.2):
+    """Linear edges: the clock crosses at the measured edge, each stage crosses its delay later."""
+    time = np.linspace(0, 5e-9, 50001)
+    waves = {"time": time}
+
+    def ramp(at, low, high):
+        return low + (high - low) * np.clip((time - at) / 20e-12 + 0.5, 0, 1)
+
+    clock = detector_paths.MEASURED_CLOCK
+    waves["clk_p"], waves["clk_n"] = ramp(clock, -0.1, 0.1), np.zeros_like(time)
+    for path, (buffer, flop, converter) in (("ref", ref_delays), ("fb", fb_delays)):
+        waves[f"ck_{path}_p"], waves[f"ck_{path}_n"] = ramp(clock + buffer, -0.1, 0.1), np.zeros_like(time)
+        waves[f"q_{path}_p"], waves[f"q_{path}_n"] = ramp(clock + buffer + flop, -0.1, 0.1), np.zeros_like(time)
+        waves[f"{path}_pfd"] = ramp(clock + buffer + flop + converter, 0, vdd)
+    return waves
+
+
+def test_path_delays_and_difference_known_answer():
+    waves = path_waves((9e-12, 32e-12, 209e-12), (10e-12, 30e-12, 215e-12))
+    found = detector_paths.delays(waves, 1.2)
+    assert found["ref_converter"] == pytest.approx(209e-12, abs=0.05 * PS)
+    assert found["fb_flop"] == pytest.approx(30e-12, abs=0.05 * PS)
+    difference = detector_paths.differences(found)
+    assert difference["buffer"] == pytest.approx(1 * PS, abs=0.05 * PS)
+    assert difference["flop"] == pytest.approx(-2 * PS, abs=0.05 * PS)
+    assert difference["total"] == pytest.approx(5 * PS, abs=0.1 * PS)
+
+
+def test_swapped_paths_change_the_sign():
+    forward = detector_paths.differences(detector_paths.delays(path_waves((9e-12, 32e-12, 209e-12),
+                                                                         (9e-12, 32e-12, 215e-12)), 1.2))
+    backward = detector_paths.differences(detector_paths.delays(path_waves((9e-12, 32e-12, 215e-12),
+                                                                          (9e-12, 32e-12, 209e-12)), 1.2))
+    assert forward["total"] == pytest.approx(6 * PS, abs=0.1 * PS)
+    assert backward["total"] == pytest.approx(-6 * PS, abs=0.1 * PS)
+
+
+def test_path_without_a_converter_edge_fails():
+    waves = path_waves((9e-12, 32e-12, 209e-12), (9e-12, 32e-12, 215e-12))
+    waves["fb_pfd"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasurementError, match="fb_converter"):
+        detector_paths.delays(waves, 1.2)
+
+
+def test_spread_known_answer():
+    rows = [{"total": value * PS} for value in (-2.0, 0.0, 2.0, 4.0)]
+    (mean, sigma), = detector_paths.spread(rows).values()
+    assert mean == pytest.approx(1 * PS)
+    assert sigma == pytest.approx(np.std([-2, 0, 2, 4], ddof=1) * PS)
+
+
+@pytest.mark.parametrize("rows", [[], [{"total": 1e-12}], [{"total": 1e-12}, {"total": np.nan}]])
+def test_spread_of_too_few_or_garbled_seeds_fails(rows):
+    with pytest.raises(measure.MeasurementError):
+        detector_paths.spread(rows)

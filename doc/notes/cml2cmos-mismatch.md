@@ -71,6 +71,10 @@ Attempt 3 in the row (`signoff sim signoff/apprel.toml skew --corner tt -j 2`, 3
 
 The converters still give 5.1 ps, and the rest gives about 4.6 ps, which alone would put 3 sigma near 14 ps. Meeting the row therefore needs both a converter spread near 1.5 ps and a smaller spread in the stable point, ctr, the flops and the buffers. A comparison of the two edges before conversion, on VCC, would remove the converters from the spread. The flop offsets would remain.
 
+## Both paths under mismatch
+
+A Monte Carlo of the two detector paths alone, each a ring_buf, a cml_dff and the present cml2cmos from one clock and one data edge, gives a sigma of 9.38 ps for the converters' difference over 199 seeds at typical, against 1.05 ps for the buffers and 1.44 ps for the flops (whole path 9.63 ps, schematic, runs/skew/paths_mc). This is recorded in "Mismatch of the two detector paths". It agrees with the 8.1 ps of the converter-pair deck within the 20 seeds' uncertainty.
+
 ## Delay and power
 
 On the cml2cmos testbench (800 MHz from the retimer flops, bias from the bias block, schematic, `python3 -m bench.spice bench/blocks/cml2cmos.sp --corner CORNER --cells cml2cmos,cml_dff,cmos2cml,ring_buf,pfd,bias`) attempt 3 is faster at every corner and draws about 0.5 mW more at typical. The three copies add about 1.5 mW, which puts the loop's 39.9 mW of the last typical run near 41.4 mW, inside its 45 mW.

@@ -27,15 +27,33 @@ We compose the skew from short open runs rather than wait for a closed run to se
 6. A secant search moves the position until two positions bracket the zero of the shift, and the stable point and the skew are interpolated between that pair. The first position and beta come from the cases already measured at the corner (the stable point scaled with the ring period between N, 0.3 ps more a code), or for the first case from the corner's start values at N = 24 and code 5, which hold this bench's own earlier results and the latency from the reference edge to the pulse centre. Each step aims 1 ps past the predicted zero, so two runs usually bracket it. One more run is taken while the bracket is wider than 4 ps and neither end lies within 0.15 ps of shift of the zero, because the curve bends at the stable point. A pulse that lands more than 5 ps from where it was asked is placed again with the latency it has just shown. Stale start values therefore cost runs but do not move the figures.
 7. At every corner, two more pulses land a quarter period before and after the stable point (starts half a ring period apart). Each must move the ring's third edge towards the stable point, or the bench fails.
 
+At a corner the bench runs N = 24 and 32 at the two ends of the codes that the strength trim uses. It finds the bands of both N first, and takes the codes from the trim law's register reset values (model/fitted/trim.json) over N = 24 to 32 and every band between the two it found. The law is linear in band and N, so those bands bound it. With a = 6.375, b = 0.1875 and c = 0 the trim gives codes 8 to 10 at typical (bands 9 to 18), 7 to 8 at slow (bands 1 to 10) and 9 to 11 at fast (bands 15 to 25). A law refitted to other coefficients moves the codes with it, and the log names the law and the codes. The full sweep over every N at typical is recorded in "Realignment skew over every N and trimmed code".
+
 The stable point of a closed loop is where each pulse leaves the ring where it was, so the skew read with the pulse at that position is the closed loop's own. The ring's frequency error does not enter, because the shift is measured against the same ring running free.
 
-A mismatch sample measures N = 28, code 8 and band 13 only, with no quarter-period starts. It starts from the nominal case's VCTRL on this deck and its stable point as the earlier bench found them (1.2766 V, 23.8 ps), and finds its own VCTRL in one to three warm runs, so it takes nothing from a deck that draws mismatch in another order. Every run of a sample uses the same devices in the same order, so that it draws the same values in each run (signoff's header sets the seed, and the kit draws mismatch as each device is read). Besides the skew, a sample prints the stable point, ctr's lead on the pulse centre, both paths and the delay of each stage in them (ring_buf, cml_dff, cml2cmos), so that the spread can be traced.
+A mismatch sample measures the worst case of the full sweep at typical (N = 24, code 10, band 18), with no quarter-period starts. It starts from that case's VCTRL on this deck and its stable point without mismatch (1.2714 V, 28.09 ps) and finds its own VCTRL in one to four warm runs, so its ring runs at N x 100 MHz with its own mismatch and it takes nothing from a deck that draws mismatch in another order. No frequency gate ends a sample. It fails only when four warm runs leave the ring more than 0.5 % off, and the 30 samples below needed one to three. Every run of a sample uses the same devices in the same order, so that it draws the same values in each run (signoff's header sets the seed, and the kit draws mismatch as each device is read). Besides the skew, a sample prints the stable point, ctr's lead on the pulse centre, both paths and the delay of each stage in them (ring_buf, cml_dff, cml2cmos), so that the spread can be traced.
 
 ## Solver and time step
 
-With the default solver the operating point under `.ic` took 23 s of a 45 s free run at typical, in dynamic gmin stepping. The measured and warm runs use `.option noopiter klu gminsteps=20`, which reaches the same point in 4 s by spice3 gmin stepping, and a free run then costs 26 s. The ph0 crossings of the two agree within 1 fs. A run that fails this way is repeated once with the default solver (runs/pulse/prof/op).
+With the default solver the operating point under `.ic` took 23 s of a 45 s free run at typical, in dynamic gmin stepping. The measured and warm runs use `.option noopiter klu gminsteps=20`, which reaches the same point in 4 s by spice3 gmin stepping, and a free run then costs 26 s. The ph0 crossings of the two agree within 1 fs. A run that fails this way is repeated once with the default solver (runs/pulse/prof/op), and the bench logs the failure (see the note on repeated runs of the skew bench).
 
 The measured runs take at most 3 ps a step, against 2 ps before. At typical (N = 24, code 15, two pulses 3 ps apart around the stable point) this moved the shift by 0.03 ps and the detector reading by 0.03 ps, and the interpolated skew by 0.05 ps (runs/pulse/prof/st2 and st3). The warm run takes 6 ps a step, about 70 a ring period at 2.4 GHz, because only its frequency and its end state are used.
+
+We tried 6 ps a step in the measured runs too, which is 52 steps a ring period at 3.2 GHz. It cut a corner's CPU by about a fifth and moved the figures by up to 0.29 ps, within the 0.5 ps allowed, but that is most of the bench's own uncertainty, and the bench already runs in about a third of its 12 minutes a corner. The measured runs therefore keep 3 ps.
+
+| Corner, N, code | 3 ps (ps) | 6 ps (ps) | Difference (ps) |
+|---|---|---|---|
+| tt, 24, 8 | -2.73 | -2.85 | -0.12 |
+| tt, 24, 10 | -3.00 | -3.12 | -0.12 |
+| tt, 32, 8 | +0.33 | +0.36 | +0.03 |
+| tt, 32, 10 | -0.20 | -0.15 | +0.05 |
+| slow, 24, 7 | -3.68 | -3.97 | -0.29 |
+| slow, 24, 8 | -4.35 | -4.60 | -0.25 |
+| slow, 32, 7 | +4.05 | +4.09 | +0.04 |
+| slow, 32, 8 | +3.16 | +3.19 | +0.03 |
+| CPU, tt and slow (s) | 246 and 241 | 195 and 193 | |
+
+The 3 ps figures at typical come from the full sweep (runs/skew/sweep2_tt) and at slow from `signoff sim signoff/apprel.toml skew --corner slow --samples 0 -j 1 --out runs/skew/slow`. The 6 ps figures come from `python3 -m bench.skew --corner CORNER --ratios 24,32 --codes trim --step 6` (runs/skew/step6_tt and step6_slow). The CPU at 3 ps is that of the corner runs runs/skew/tt (codes 6 and 7) and runs/skew/slow. All are schematic.
 
 ## Closed check
 
@@ -45,11 +63,34 @@ A closed run at typical (N = 28, code 8, 8 reference cycles) starts with the pul
 
 The supply ramp charges the drains of the band switches that are off to about 2.1 V through their coupling capacitors, and nothing discharges them within a run. The ring then sees less load and runs 1.6 % fast (2.826 GHz instead of 2.778 GHz at VCTRL 1.2409 V, band 13). The bench returns those drains to ground before the ring is started, which agrees with the operating point of the ring testbench and with the leakage on silicon.
 
-The feedback cml2cmos (x_c2c_fb, device xqgn) stops some settling runs with a time step too small: at slow and fast, and in one of three mismatch samples at typical. The settling run therefore uses a truncation tolerance of 1 (trtol) and, after a failure, repeats with a 20 ns and then a 40 ns supply ramp. Each of the failing runs we kept passes with trtol alone. The settled state does not depend on the ramp.
+The feedback cml2cmos (x_c2c_fb, device xqgn) stops some settling runs with a time step too small: at slow and fast, and in one of three mismatch samples at typical. The settling run therefore uses a truncation tolerance of 1 (trtol) and, after a failure, repeats with a 20 ns and then a 40 ns supply ramp. Each of the failing runs we kept passes with trtol alone. The settled state does not depend on the ramp. Every repeat is now printed, and signoff gives a run that prints one no value (see the note on repeated runs of the skew bench). With the codes of the present trim law both slow and fast repeat a settling run, so realign_skew_corners has no value at those corners until the stops in xqgn are removed.
 
 With D half a ring period ahead at the CMOS source, cmos2cml's delay brought D close to the retimer's setup time at slow and N = 32. The retimer path then read 340.4 ps against 330.7 ps with D three quarters of a period ahead, and the skew 16.8 ps against 7.0 ps (both with the replica stages' first sizing). The bench now places D three quarters of a period ahead.
 
-## Results
+## Results at the trimmed codes
+
+The figures come from the schematic, from `signoff sim signoff/apprel.toml skew --corner CORNER --samples 0 -j 1 --out runs/skew/CORNER` for slow and fast and from the nominal run of `signoff sim signoff/apprel.toml skew --corner tt --samples 30 -j 2 --out runs/skew/tt30` for typical, with the trim law a = 6.375, b = 0.1875, c = 0. The quarter-period starts moved the ring towards the stable point in every case.
+
+| Corner | N | Band, VCTRL on the deck | Code | Stable point (ps) | ctr lead (ps) | beta | Replica, retimer path (ps) | Skew (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 24 | 18, 1.2714 V | 8 | 27.86 | 29.99 | 0.175 | 254.02, 249.21 | -2.73 |
+| tt | 24 | | 10 | 28.10 | 30.05 | 0.212 | 254.02, 249.01 | -3.01 |
+| tt | 32 | 9, 1.2638 V | 8 | 21.20 | 25.28 | 0.218 | 254.01, 250.18 | +0.32 |
+| tt | 32 | | 10 | 21.61 | 25.35 | 0.270 | 254.01, 249.96 | -0.21 |
+| slow | 24 | 10, 1.3123 V | 7 | 34.61 | 36.09 | 0.222 | 335.25, 330.15 | -3.68 |
+| slow | 24 | | 8 | 35.20 | 36.15 | 0.246 | 335.25, 330.03 | -4.35 |
+| slow | 32 | 1, 1.3206 V | 7 | 25.47 | 30.53 | 0.228 | 335.24, 334.13 | +4.05 |
+| slow | 32 | | 8 | 26.23 | 30.60 | 0.250 | 335.24, 334.15 | +3.16 |
+| fast | 24 | 25, 1.0458 V | 9 | 20.47 | 26.59 | 0.122 | 203.22, 199.74 | +2.62 |
+| fast | 24 | | 11 | 20.78 | 26.62 | 0.149 | 203.22, 199.61 | +2.29 |
+| fast | 32 | 15, 1.0362 V | 9 | 15.09 | 22.09 | 0.156 | 203.19, 199.72 | +3.55 |
+| fast | 32 | | 11 | 15.58 | 22.12 | 0.210 | 203.19, 199.57 | +3.02 |
+
+The worst case is -3.01 ps at typical (N = 24, code 10), -4.35 ps at slow (N = 24, code 8) and +3.55 ps at fast (N = 32, code 9), all within the row's 10 ps. signoff took the typical figure and gave slow and fast no value, because each repeated a settling run (slow at N = 24, code 8 and N = 32, code 7 on the 5 ns ramp, fast at N = 24, code 11 on the 5 and 20 ns ramps). The worst cases of the trimmed codes lie 1.9 to 3.3 ps inside those of codes 5 and 15 below at slow and fast. Between the trimmed codes the skew moves by 0.3 to 0.9 ps, and with N by up to 7.7 ps at slow.
+
+With the earlier law (a = 6.5, b = 0, c = -0.0625) the trim gives codes 6 and 7 at every corner. The typical corner then read -1.53 and -2.07 ps at N = 24 and +1.69 and +1.07 ps at N = 32, in 246 s of CPU and 263 s of wall time (`signoff sim signoff/apprel.toml skew --corner tt --samples 2 -j 1 --out runs/skew/tt`).
+
+## Results at codes 5 and 15
 
 All figures come from the schematic with rl_pulsegen's replica stages (see the note on ctr against the realignment null), from `signoff sim signoff/apprel.toml skew --corner CORNER --samples 0 -j 1 --out runs/pulse/CORNER` for slow and fast, and from the nominal run of `signoff sim signoff/apprel.toml skew --corner tt --samples 3 -j 1 --out runs/pulse/samples` for typical. Positions are the pulse centre after ph0's rising crossing at the stable point. The quarter-period starts moved the ring towards the stable point in every case. The last column is the earlier bench in the last CI run (clean clone, schematic, same netlists).
 
@@ -80,7 +121,22 @@ The replica path takes the same time at every N and code. The retimer path takes
 
 At the fast corner the ring on this deck runs 3.6 % faster than the estimate from the ring testbench, and at slow 1.6 % slower. The bench starts each corner's first N from that offset and the second N from the first one's, so most cases need one warm run.
 
-## Mismatch samples
+## Mismatch samples at the worst case
+
+30 samples at typical (N = 24, code 10, band 18), from `signoff sim signoff/apprel.toml skew --corner tt --samples 30 -j 2 --out runs/skew/tt30`, schematic. Every sample gave a figure and none repeated a run. Each ring ended within 0.5 % of 2.4 GHz (-0.30 to +0.49 %) after one to three warm runs, at VCTRL from 1.102 to 1.518 V. Stage differences are retimer minus replica.
+
+| Part of the skew | Mean (ps) | Sigma (ps) |
+|---|---|---|
+| Skew | -4.46 | 9.44 |
+| Converters | -2.08 | 8.40 |
+| Flops | -4.76 | 1.57 |
+| Buffers | +0.67 | 2.01 |
+| Stable point | 28.50 | 2.52 |
+| ctr lead on the pulse centre | 30.23 | 2.55 |
+
+The samples range from -28.84 ps (seed 6) to +19.83 ps (seed 17), and signoff reads mean and 3 sigma as -32.77 to +23.86 ps, so realign_skew is missed. The converters carry most of the spread, as they do in the Monte Carlo of the two detector paths alone (9.38 ps over 199 seeds, recorded in "Mismatch of the two detector paths"). The mean lies 1.5 ps below the nominal -3.01 ps, within its standard error of 1.7 ps.
+
+## Mismatch samples at N = 28, code 8
 
 Three samples at typical (N = 28, code 8, band 13), from `signoff sim signoff/apprel.toml skew --corner tt --samples 3 -j 1 --out runs/pulse/samples`. Paths run from ctr and from the sampled crossing to the detector inputs, and each stage difference is retimer minus replica. The nominal row is the same case without mismatch from `python3 -m bench.skew --corner tt --ratios 28 --codes 8 --closed 8 --dir runs/pulse/closed_tt` (its composed part), and the earlier bench gave -10.27, -16.62 and -2.70 ps for the same seeds in CI.
 
@@ -101,9 +157,15 @@ CPU time of one job on a loaded machine (about seven other ngspice jobs on eight
 
 | Run | CPU (s) | Earlier bench in CI (s) |
 |---|---|---|
+| typical, codes 8 and 10 (runs/skew/tt30) | 222 | |
+| slow, codes 7 and 8 (runs/skew/slow) | 241 | |
+| fast, codes 9 and 11 (runs/skew/fast) | 305 | |
+| mismatch sample, N = 24, code 10 (runs/skew/tt30) | 38 to 67, mean 50 | |
 | typical, four cases | 386 | 1538 |
 | slow, four cases | 351 | 1981 |
 | fast, four cases | 414 | 1444 |
 | mismatch sample | 62 to 88 | 130 to 330 |
+
+The first five rows ran on a loaded machine (eight cores shared with other jobs), and the wall time was within 3 % of the CPU time in each. Fast took longer through its repeated settling runs and a second warm run at N = 32. The budget of the architecture is 12 minutes a corner and 2 a sample. The older rows follow.
 
 A corner spends 20 to 30 s a ratio on the band (five to six ring testbench runs), 15 to 20 s on each warm run with its settling run, and 50 to 95 s on each case (the second code's settling run, the free run, two or three pulsed runs and the two starts). A sample takes one or two warm runs, the free run and two pulsed runs. Before this bench, the band and VCTRL search on the ring testbench alone cost 270 to 660 s a corner, and the operating point under `.ic` half of every pulsed run.
