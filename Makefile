@@ -9,7 +9,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all setup netlists loop crossings flow fits trim skew-sweep detector-paths test check signoff clean
+.PHONY: all setup netlists loop crossings flow fits trim jitter-sweep skew-sweep detector-paths test check signoff clean
 
 all: netlists
 
@@ -39,6 +39,12 @@ fits: setup netlists
 
 trim: setup netlists
 	$(PYTHON) -m model.trim
+
+# JITTER AT N = 24, 28 AND 32, EVERY CORNER, OUTSIDE CI
+jitter-sweep: setup netlists
+	for corner in tt slow fast; do \
+	  $(PYTHON) -m model jitter --corner $$corner --n 24 28 32 --dir runs/jitter-sweep/$$corner || exit 1; \
+	done
 
 # SKEW AT EVERY N AND TRIMMED CODE, AND THE DETECTOR PATHS UNDER MISMATCH, OUTSIDE CI
 # Results are recorded in doc/skew_sweep.md and doc/detector_paths_mc.md.
