@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import sys
 
 from bench import spice
@@ -66,31 +67,32 @@ def main(argv=None):
 
     ratios = [int(item) for item in arguments.n.split(",")]
     base = pathlib.Path(arguments.dir) / arguments.corner
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     errors = 0
-    failed = 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         runs = {n_div: pool.submit(simulate, n_div, arguments.fin, arguments.corner, base / f"n{n_div}")
                 for n_div in ratios}
         for n_div in ratios:
             try:
                 found = runs[n_div].result()
+                count, right = judge(n_div, found)
+                if count is None:
+                    raise spice.SimulationError("no terminal-count period measured")
             except spice.SimulationError as error:
+                # the queued ratios would only add to CI's time once the bench has failed
+                for queued in runs.values():
+                    queued.cancel()
+                spice.stop_all()
                 print(f"N = {n_div}: {error}", file=sys.stderr)
-                errors += 1
-                failed += 1
-                continue
-            count, right = judge(n_div, found)
-            if count is None:
-                print(f"N = {n_div}: no terminal-count period measured", file=sys.stderr)
-                failed += 1
-            else:
-                print(f"count_{n_div} = {count:.3f}")
+                return 1
+            print(f"count_{n_div} = {count:.3f}")
             for name in ("presc_delay_ps", "tc_path_ps", "path_margin_ps", "mc_path_ps", "mc_margin_ps"):
                 if name in found:
                     print(f"{name}_{n_div} = {found[name]:.1f}")
             errors += not right
     print(f"count_errors = {errors}")
-    return 1 if failed else 0
+    print(f"# {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.0f} s of CPU", flush=True)
+    return 0
 
 
 if __name__ == "__main__":

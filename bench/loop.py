@@ -7,7 +7,7 @@ import pathlib
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from time import monotonic
 
 import numpy as np
@@ -71,15 +71,20 @@ SPLIT_SAVED = ["ref_pfd", "fb_pfd", "vctrl", "c1", "up", "dn", "rl_p", "rl_n", "
 # pulse generator's xq19, 191 ps after a falling reference edge, so every run takes 11 ps
 SPLIT_STEP = 11e-12
 BIAS_LOAD_AMPS = 50e-6
-STEP_CYCLES = 8
+STEP_CYCLES = 7   # pumped cycles 1 to PUMP_CYCLES and the comparison that ends the last
+# The early step run starts this far before the expected settled error. Much further and its pulse nears the
+# correction curve's unstable point, half a ring period from the stable one
+EARLY_STEP = 60e-12
 SETTLING_CYCLES = 11
 SETTLING_RUNS = 2  # each run costs 200 to 900 s, and the whole bench must fit CI
 SETTLE_TAIL = 10
 SETTLED_CHARGE = 1e-12   # on-time
-# Correction curve samples in sixteenths of the ring period after the crossing: every sixteenth over the
-# stretch that the settling runs and the transistor cycles reach (the stable point to about 110 ps late
-# at every corner), and no more than needed elsewhere, which only the step run crosses
-CURVE_SAMPLES = [-1, 0, 1, 2, 3, 4, 5, 8, 11.5]
+# Correction curve samples in sixteenths of the ring period after the crossing: every half sixteenth over
+# the stretch that the settling runs and the transistor cycles reach (the stable point to about 110 ps late
+# at every corner), and at most two sixteenths apart elsewhere, which only the step runs cross
+CURVE_SAMPLES = [-1, 0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 5, 6.5, 8, 9.5, 11.5, 13.5]
+CURVE_SPACING = 6   # ring periods from one pulse to the next
+CURVE_GUIDE_POINTS = 8
 EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 RESPONSE_STEP = 10e-12
 RESPONSE_CYCLES = 5
@@ -517,8 +522,11 @@ def ring_gain(corner, settings, folder, log):
 
 
 def ring_bench_fit(corner, settings, folder, log):
-    """Ring bench gain and correction curve at the band, preset VCTRL and strength code in use."""
+    """Ring bench gain and correction curve at the band, preset VCTRL and strength code in use. The curve
+    comes from one transient with a pulse at every sample position, with rl_pulsegen's own pulse at this
+    corner."""
     import bench.ring as ring
+    from model import blocks
 
     folder = pathlib.Path(folder)
     period = 1 / (settings["ratio"] * REFERENCE_HZ)
@@ -530,16 +538,29 @@ def ring_bench_fit(corner, settings, folder, log):
     try:
         found = {"gain": settings.get("gain") or ring_gain(corner, settings, folder, log)}
         before = cpu_seconds()
-        curve = ring.correction_curve(corner, settings["band"], settings["vctrl"], settings["strength"],
-                                      folder / "curve", offsets=[sample * period / 16 for sample in CURVE_SAMPLES],
-                                      workers=1)
+        shape = blocks.pulse_shape(corner, folder / "pulse")
+        clock = blocks.free_run(corner, settings["band"], settings["vctrl"], shape, folder / "free")
+
+        # Each pulse moves every later crossing by its own correction, up to a sixth of a period, and pulls
+        # the next pulses towards the stable point. A coarse train first gives those moves and the creep
+        # of the ring's period, so that the pulses of the second train land where they are aimed.
+        guide = blocks.whole_curve(corner, settings["band"], settings["vctrl"], settings["strength"], shape,
+                                   folder / "guide", clock, CURVE_GUIDE_POINTS)
+        offsets = blocks.interleaved([sample * clock["period"] / 16 for sample in CURVE_SAMPLES])
+        moves = np.interp(offsets, guide["position"], guide["shift"], period=guide["period"])
+        clock = dict(clock, creep_time=guide["creep"][0], creep_period=guide["creep"][1])
+        position, shift, curve_period, _ = blocks.pulse_train(
+            corner, settings["band"], settings["vctrl"], settings["strength"], offsets, shape, folder / "curve",
+            clock, CURVE_SPACING, moves)
     finally:
         ring.guess_ghz = guess
+    curve = {"position": position, "shift": shift, "period": curve_period}
     found["realignment"] = ring.realignment(curve["position"], curve["shift"], curve["period"])
     found["function"], found["table"] = correction_table(curve["position"], curve["shift"], curve["period"])
     found["curve_period"] = curve["period"]
     found["curve"] = {"position": list(curve["position"]), "shift": list(curve["shift"]), "period": curve["period"]}
-    log(f"# ring-bench correction at {len(CURVE_SAMPLES)} positions: {cpu(cpu_seconds() - before)}")
+    log(f"# ring-bench correction at {len(CURVE_SAMPLES)} positions in one pulse train, placed by a free run and "
+        f"a guide train of {CURVE_GUIDE_POINTS} pulses: {cpu(cpu_seconds() - before)}")
     log("# correction (ps) at position (ps): " + ", ".join(
         f"{shift * 1e12:+.1f}@{np.mod(position, curve['period']) * 1e12:.0f}"
         for position, shift in sorted(zip(curve["position"], curve["shift"]),
@@ -618,10 +639,38 @@ def split_top(text, bias_loads):
     return "\n".join(kept) + "\n", nets
 
 
+def ring_input_names():
+    """Internal nets and device names of the ring's realignment input copy, in lower case."""
+    body = RING_INPUT.read_text().split(".ends")[0].lower().splitlines()
+    header = next(line for line in body if line.startswith(".subckt "))
+    ports = set(header.split()[2:]) | {"gnd", "vcc", "0"}
+    nets, devices = set(), set()
+    for line in body:
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        devices.add(words[0])
+        connections = [word for word in words[1:] if "=" not in word][:-1]
+        nets |= set(connections) - ports
+    return nets, devices
+
+
+def ring_input_state(state):
+    """.nodeset lines for the ring input copy from the ring's own nodes in the snapshot. Without them the
+    split deck's operating point failed at slow with KLU (singular at erl, then a time step too small in
+    the bias block's xq1) and at tt without KLU (NaN on every node)."""
+    nets, devices = ring_input_names()
+    lines = []
+    for name, value in re.findall(r"(?m)^\.ic v\(x_top\.x_ring\.(\S+)\) = (\S+)$", state):
+        if name in nets or name.split(".")[0] in devices:
+            lines.append(f".nodeset v(x_top.x_ring_input.{name})={value}")
+    return lines
+
+
 def split_state(state, vctrl, nets):
     """restart_state() limited to the blocks and nets that the split deck has, leaving out the nets that
-    the stand-in drives."""
-    kept = []
+    the stand-in drives, with the ring input copy started from the ring's own nodes."""
+    kept = ring_input_state(state)
     for line in restart_state(state, vctrl).splitlines():
         name = re.match(r"\.\w+ v\(([^)]+)\)", line).group(1)
         if not name.startswith("x_top."):
@@ -791,9 +840,9 @@ def next_preset(fit, error, points, presets):
 
 
 def settle(corner, settings, fit, state, folder, log):
-    """Settling runs on the stand-in, each started at the stand-in's own operating point for a detector
-    error, which moves until the pump's net charge over the last cycles of a run is within SETTLED_CHARGE
-    of zero."""
+    """Step runs of both signs on the stand-in, then settling runs, each started at the stand-in's own
+    operating point for a detector error, which moves until the pump's net charge over the last cycles of
+    a run is within SETTLED_CHARGE of zero."""
     vdd, _, _ = spice.supplies(corner)
     folder = pathlib.Path(folder)
     position, correction, vctrl = operating_point(fit, 0.0)
@@ -805,59 +854,84 @@ def settle(corner, settings, fit, state, folder, log):
         log("# the detector's null lies on the falling side of the correction curve")
     delay = 3e-9
     first_detect = delay + EDGE / 2 + fit["path"]
-    error, position = settings["step"], None
     start = SETTLED_ERRORS.get((corner, settings["ratio"]), 0.0)
-    points, presets, supply = [], [], {}
-    record = {}
-    late_slope = 1.0
-    for attempt in range(SETTLING_RUNS + 1):
-        stepped = attempt == 0
+    record = {"steps": []}
+
+    def run_at(error, vctrl, name, stepped, position=None, supply=None):
         cycles = STEP_CYCLES if stepped else SETTLING_CYCLES
         run = {"state": state, "vctrl": vctrl, "error": error, "position": position, "delay": delay,
                "first_detect": first_detect,
                "pump_on": first_detect + (1e-9 if stepped else -1e-9),
-               "stop": first_detect + (cycles - 1) * PERIOD + 2e-9, **supply}
-        name = f"settle{attempt}"
+               "stop": first_detect + (cycles - 1) * PERIOD + 2e-9, **(supply or {})}
         waves, seconds = settling_run(corner, fit, run, folder / name)
         check_pump(waves, run["pump_on"] - 100e-12, log, name)
+        return waves, seconds, run
+
+    def summary(name, waves, seconds, run):
         errors, charge, reference = comparisons(waves, vdd, delay)
-        if attempt == 0:
-            # cml2cmos sees the stand-in's fbq edge, not the flop's, so its delay is matched to the loop's
-            # own ph0 to fb_pfd delay by moving the stand-in's retiming delay
-            fit["split_c2c"] = retimed_delay(waves, vdd, fit["polarity"])
-            fit["split_delay"] = fit["delay"] + fit["c2c"] - fit["split_c2c"]
-            log(f"# {name}: fbq to fb_pfd {fit['split_c2c'] * 1e12:.1f} ps against {fit['c2c'] * 1e12:.1f} ps "
-                f"in the loop, stand-in retiming delay now {fit['split_delay'] * 1e12:.1f} ps")
-            # ref_pfd comes some ps sooner on the split deck than in the loop's open run, so the stand-in
-            # takes its pulse time and the runs their first comparison from the split deck's own path
-            sources = delay + EDGE / 2 + PERIOD * np.arange(reference.size)
-            fit["split_path"] = float(np.mean(reference - sources))
-            first_detect = delay + EDGE / 2 + fit["split_path"]
-            log(f"# {name}: ref_in to ref_pfd {fit['split_path'] * 1e12:.1f} ps against {fit['path'] * 1e12:.1f} ps "
-                f"in the loop's open run")
+
         # the stand-in's position as the pulse sees it, projected from just after the reference edge
         where = measure.cycle_samples(waves["time"], waves["position"],
                                       reference - fit.get("split_path", fit["path"]) + 50e-12)
-        end = reference[-1] - 100e-12
-        filter_end = measure.cycle_samples(waves["time"], waves["c1"], [end])[0]
+        filter_end = measure.cycle_samples(waves["time"], waves["c1"], [reference[-1] - 100e-12])[0]
         late = float(np.mean(charge[-SETTLE_TAIL:]) / PUMP_AMPS)
-        log(f"# {name}: {cpu(seconds)} for {errors.size} cycles, preset {vctrl:.5f} V, "
-            f"C1 {filter_end:.5f} V at the end, charge of the last {SETTLE_TAIL} cycles {late * 1e12:+.2f} ps")
+        log(f"# {name}: {cpu(seconds)} for {errors.size} cycles, preset {run['vctrl']:.5f} V, "
+            f"C1 {filter_end:.5f} V at the end, charge of the last {min(SETTLE_TAIL, charge.size)} cycles "
+            f"{late * 1e12:+.2f} ps")
         log(f"# {name} phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))
         log(f"# {name} stand-in position (ps): " + " ".join(f"{value / fit['centre'] * 1e3:.1f}" for value in where))
-        if stepped:
-            record["step"] = {"errors": errors, "charge": charge, "folder": name}
-            late_slope = float(np.clip(pump_gain(record["step"]), 1.0, 3.0))
-            error = start
-            vctrl = operating_point(fit, error)[2]
-            current_vcc = -measure.average(waves["time"], waves["ivcc"], first_detect, waves["time"][-1])
-            current_vdd = -measure.average(waves["time"], waves["ivdd"], first_detect, waves["time"][-1])
-            supply = {"ivcc": max(fit["ivcc"] - current_vcc, 0.0), "ivdd": max(fit["ivdd"] - current_vdd, 0.0)}
-            log(f"# stand-in supply current for the blocks replaced: {supply['ivcc'] * 1e3:.2f} mA from VCC, "
-                f"{supply['ivdd'] * 1e3:.2f} mA from VDD")
-            continue
+        return errors, charge, reference, filter_end, late
+
+    # STEP RUNS OF BOTH SIGNS
+    # Phase steps from the stand-in's operating point for a zero error, both with the fit of the loop's open
+    # run and alongside each other with two jobs. The late run then gives the split deck's own delays, which
+    # every later run uses.
+    late_error, early_error = settings["step"], start - EARLY_STEP
+    (late_waves, late_seconds, late_run), (early_waves, early_seconds, early_run) = alongside(
+        settings.get("jobs", 1),
+        lambda: run_at(late_error, vctrl, "settle0", True),
+        lambda: run_at(early_error, vctrl, "step_early", True))
+    for name, waves, seconds, run in (("settle0", late_waves, late_seconds, late_run),
+                                      ("step_early", early_waves, early_seconds, early_run)):
+        errors, charge, reference, _, _ = summary(name, waves, seconds, run)
+        record["steps"].append({"errors": errors, "charge": charge, "folder": name, "start": run["error"]})
+        if name == "settle0":
+            late_reference, late_step = reference, record["steps"][-1]
+
+    # cml2cmos sees the stand-in's fbq edge, not the flop's, so its delay is matched to the loop's own ph0
+    # to fb_pfd delay by moving the stand-in's retiming delay
+    fit["split_c2c"] = retimed_delay(late_waves, vdd, fit["polarity"])
+    fit["split_delay"] = fit["delay"] + fit["c2c"] - fit["split_c2c"]
+    log(f"# settle0: fbq to fb_pfd {fit['split_c2c'] * 1e12:.1f} ps against {fit['c2c'] * 1e12:.1f} ps "
+        f"in the loop, stand-in retiming delay now {fit['split_delay'] * 1e12:.1f} ps")
+
+    # ref_pfd comes some ps sooner on the split deck than in the loop's open run, so the stand-in takes its
+    # pulse time and the runs their first comparison from the split deck's own path
+    sources = delay + EDGE / 2 + PERIOD * np.arange(late_reference.size)
+    fit["split_path"] = float(np.mean(late_reference - sources))
+    first_detect = delay + EDGE / 2 + fit["split_path"]
+    log(f"# settle0: ref_in to ref_pfd {fit['split_path'] * 1e12:.1f} ps against {fit['path'] * 1e12:.1f} ps "
+        f"in the loop's open run")
+
+    late_slope = float(np.clip(step_ratio(late_step), 1.0, 3.0))
+    current_vcc = -measure.average(late_waves["time"], late_waves["ivcc"], late_run["first_detect"],
+                                   late_waves["time"][-1])
+    current_vdd = -measure.average(late_waves["time"], late_waves["ivdd"], late_run["first_detect"],
+                                   late_waves["time"][-1])
+    supply = {"ivcc": max(fit["ivcc"] - current_vcc, 0.0), "ivdd": max(fit["ivdd"] - current_vdd, 0.0)}
+    log(f"# stand-in supply current for the blocks replaced: {supply['ivcc'] * 1e3:.2f} mA from VCC, "
+        f"{supply['ivdd'] * 1e3:.2f} mA from VDD")
+
+    # SETTLING RUNS
+    error, position = start, None
+    vctrl = operating_point(fit, error)[2]
+    points, presets = [], []
+    for attempt in range(1, SETTLING_RUNS + 1):
+        name = f"settle{attempt}"
+        waves, seconds, run = run_at(error, vctrl, name, False, position, supply)
+        errors, charge, _, filter_end, late = summary(name, waves, seconds, run)
         record["settled"] = {"errors": errors, "charge": charge, "folder": name,
-                             "vctrl": filter_end, "error": float(errors[-1])}
+                             "vctrl": filter_end, "error": float(errors[-1]), "late": late}
         if abs(late) <= SETTLED_CHARGE:
             break
         points.append((float(np.mean(errors[-SETTLE_TAIL:])), late))
@@ -999,12 +1073,11 @@ def judge(corner, waves, run, fit):
     vdd, vcc, _ = spice.supplies(corner)
     errors, charge, reference = comparisons(waves, vdd, run["delay"])
     control = measure.cycle_samples(waves["time"], waves["vctrl"], reference)
-    feedback = edges(waves, "fb_pfd", vdd)
-    markers = feedback[feedback > reference[0] - PERIOD / 2]
-    counts = measure.counts_between(ring_edges(waves), markers)
+    counts = measure.counts_per_reference(ring_edges(waves), reference)
     found = positions(waves, run["delay"])
     right_sign = captured(found, fit)
-    locked = measure.locked(errors, control, counts, run["ratio"], window=SETTLE_WINDOW) and right_sign
+    checks = measure.lock_checks(errors, charge / PUMP_AMPS, counts, run["ratio"], control, window=SETTLE_WINDOW)
+    locked = all(passed for _, passed in checks.values()) and right_sign
 
     # The spur is read only from a settled stretch, and is otherwise left out, so the bench fails
     spur = None
@@ -1020,15 +1093,26 @@ def judge(corner, waves, run, fit):
         "locked": int(locked),
         "spur_dbc": spur,
         "power_mw": power * 1e3,
+        "offset_drift_ps": measure.net_charge_time(charge, PUMP_AMPS, SETTLE_WINDOW) * 1e12,
         "phase_error_ps": float(np.mean(errors[-SETTLE_WINDOW:]) * 1e12),
         "phase_error_span_ps": float(np.ptp(errors[-SETTLE_WINDOW:]) * 1e12),
         "vctrl_drift_mv": float((control[-1] - control[-SETTLE_WINDOW]) * 1e3),
-        "transistor_charge_ps": float(np.mean(charge[-SETTLE_WINDOW:]) / PUMP_AMPS * 1e12),
         "ring_cycles_min": int(counts.min()),
         "ring_cycles_max": int(counts.max()),
         "right_sign": int(right_sign),
         "cycles": int(counts.size),
-    }, errors, control, charge, found
+    }, checks, errors, control, charge, found
+
+
+def lock_summary(checks, right_sign):
+    """One log line with every part of the lock test and whether it passed."""
+    span, offset, charge, drift, wrong = (checks[name][0] for name in ("steady", "offset", "charge", "control", "count"))
+    parts = [f"error within {span * 1e12:.2f} ps of its mean", f"mean error {offset * 1e12:+.1f} ps",
+             f"net charge {charge * 1e12:+.2f} ps of on-time a cycle", f"VCTRL span {drift * 1e3:.3f} mV",
+             f"{wrong} reference cycles without N ring cycles"]
+    verdicts = [checks[name][1] for name in ("steady", "offset", "charge", "control", "count")]
+    text = ", ".join(f"{part} ({'pass' if passed else 'FAIL'})" for part, passed in zip(parts, verdicts))
+    return f"# lock test: {text}, corrections {'of the right sign (pass)' if right_sign else 'of the wrong sign (FAIL)'}"
 
 
 # PHASE STEP AGAINST THE MODEL
@@ -1083,7 +1167,10 @@ def model_response(corner, fit, vctrl, step, cycles, position):
     path = FITTED / f"{corner}.json"
     if not path.exists():
         raise measure.MeasurementError(f"no fitted model parameters for {corner} in {FITTED}")
-    raw = json.loads(path.read_text())
+    try:
+        raw = parameters.load_fitted(corner, FITTED, spice.cells(BLOCKS))
+    except model_loop.ModelError as error:
+        raise measure.MeasurementError(f"model: {error}") from None
     period = fit["curve_period"]
     start = float(np.mod(fit["realignment"]["stable"] - position + period / 2, period) - period / 2)
     try:
@@ -1105,13 +1192,29 @@ def response_step(fit, settled_error):
     return size if settled_error <= 0 else -size
 
 
-def pump_gain(step):
-    errors, charge = step["errors"], step["charge"]
+def pumped(step):
+    """Phase errors and filter charges of the pumped cycles 1 to PUMP_CYCLES of a step run."""
     first = slice(1, 1 + PUMP_CYCLES)
-    expected = PUMP_AMPS * np.sum(errors[first])
+    errors, charge = np.asarray(step["errors"], dtype=float)[first], np.asarray(step["charge"], dtype=float)[first]
+    if errors.size < PUMP_CYCLES or charge.size < PUMP_CYCLES:
+        raise measure.MeasurementError(f"the step run {step['folder']} has fewer than {PUMP_CYCLES} pumped cycles")
+    return errors, charge
+
+
+def step_ratio(step):
+    """Charge of one step run per nominal pump charge at its raw errors, only to guess the settling runs'
+    slope on the late side."""
+    errors, charge = pumped(step)
+    expected = PUMP_AMPS * np.sum(errors)
     if expected == 0:
         raise measure.MeasurementError("the step run has no phase error to pump")
-    return float(np.sum(charge[first]) / expected)
+    return float(np.sum(charge) / expected)
+
+
+def pump_gain(steps, null):
+    """Filter charge against the phase error less the settled error (null, s) over the pumped cycles of
+    the step runs of both signs, per nominal pump charge."""
+    return measure.pump_gain([pumped(step) for step in steps], null, PUMP_AMPS)
 
 
 def plot(errors, control, path):
@@ -1133,12 +1236,18 @@ def plot(errors, control, path):
 
 
 def alongside(jobs, first, second):
-    """Results of two calls, made one after the other or, with two jobs, at the same time."""
+    """Results of two calls, made one after the other or, with two jobs, at the same time. When either
+    fails, the other's ngspice run is stopped at once rather than left to finish."""
     if jobs < 2:
         return first(), second()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        later = pool.submit(second)
-        return first(), later.result()
+        futures = [pool.submit(first), pool.submit(second)]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            if future in done and future.exception() is not None:
+                spice.stop_all()
+                raise future.exception()
+        return futures[0].result(), futures[1].result()
 
 
 def split_run(corner, settings, folder, log):
@@ -1285,10 +1394,11 @@ def main():
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles on transistors")
     parser.add_argument("--step", type=float, default=100.0,
-                        help="phase step of the first settling run in ps (positive: feedback late)")
+                        help="start error of the late step run in ps (positive: feedback late)")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2),
                         help="ngspice runs at once: 2 runs the ring bench alongside the power-up and open runs, "
-                             "and the phase-step run alongside the transistor cycles")
+                             "the two step runs alongside each other, and the phase-step run alongside the "
+                             "transistor cycles")
     parser.add_argument("--plot")
     arguments = parser.parse_args()
 
@@ -1306,17 +1416,22 @@ def main():
     start, wall = cpu_seconds(), monotonic()
     try:
         waves, run, fit, record = split_run(arguments.corner, settings, folder, log)
-        settled = record["settled"]
-        figures = {"offset_drift_ps": float(np.mean(settled["charge"][-SETTLE_WINDOW:]) / PUMP_AMPS * 1e12),
-                   "pump_gain_ratio": pump_gain(record["step"])}
-        log(f"# offset_drift_ps: net pump charge of the last {SETTLE_WINDOW} cycles of settling run "
-            f"{settled['folder']} (transistor detector, pump and filter, stand-in ring and divider)")
-        log(f"# pump_gain_ratio: cycles 1 to {PUMP_CYCLES} after the {settings['step'] * 1e12:+.0f} ps step of "
-            f"settling run {record['step']['folder']} (transistor detector, pump and filter)")
-        log(f"# locked, spur_dbc, power_mw and phase_error_ps: transistor cycles of run "
-            f"{'transistors1' if record.get('moved') else 'transistors'}")
-        found, errors, control, charge, where = judge(arguments.corner, waves, run, fit)
+        found, checks, errors, control, charge, where = judge(arguments.corner, waves, run, fit)
+        null = float(np.mean(record["settled"]["errors"][-SETTLE_TAIL:]))
+        figures = {"pump_gain_ratio": pump_gain(record["steps"], null)}
         figures.update(found)
+        log(f"# pump_gain_ratio: cycles 1 to {PUMP_CYCLES} of step runs "
+            + " and ".join(f"{step['folder']} (from {step['start'] * 1e12:+.1f} ps)" for step in record["steps"])
+            + f", charge against the error less the settled {null * 1e12:+.1f} ps of run {record['settled']['folder']} "
+            f"(transistor detector, pump and filter, stand-in ring and divider)")
+        for step in record["steps"]:
+            step_errors, step_charge = pumped(step)
+            log(f"# {step['folder']}: pumped errors (ps) " + " ".join(f"{value * 1e12:.1f}" for value in step_errors)
+                + ", charge (fC) " + " ".join(f"{value * 1e15:.2f}" for value in step_charge)
+                + f", {np.sum(step_charge) / PUMP_AMPS / np.sum(step_errors - null):.3f} of the nominal pump on its own")
+        log(f"# offset_drift_ps, locked, spur_dbc, power_mw and phase_error_ps: transistor cycles of run "
+            f"{'transistors1' if record.get('moved') else 'transistors'}")
+        log(lock_summary(checks, found["right_sign"]))
         response = record["response"]
         figures["step_mismatch_pct"] = None
         if "failure" not in response:
@@ -1335,7 +1450,9 @@ def main():
                 f"{value * 1e12:.2f}" for value in (response["stepped"][:count] - response["steady"][:count])))
             log("# model step response (ps): " + " ".join(f"{value * 1e12:.2f}" for value in response["model"]))
     except (spice.SimulationError, measure.MeasurementError) as error:
+        spice.stop_all()
         print(f"loop bench failed: {error}", file=sys.stderr)
+        log(f"# whole bench: {cpu_seconds() - start:.0f} s of CPU, {monotonic() - wall:.0f} s of wall time, stopped")
         return 1
     log(f"# band {run['band']}, strength {run['strength']}, N {run['ratio']}")
     log("# transistor phase error (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors))

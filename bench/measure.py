@@ -75,16 +75,6 @@ def phase_errors(reference, feedback, period=None):
     return errors
 
 
-def counts_between(edges, markers):
-    """Number of edges in each interval between successive markers (half-open, [m_k, m_k+1))."""
-    edges = np.sort(np.asarray(edges, dtype=float))
-    markers = _increasing(markers, "markers")
-    if markers.size < 2:
-        raise MeasurementError("counting needs two or more markers")
-    positions = np.searchsorted(edges, markers)
-    return np.diff(positions)
-
-
 def settled(values, window, tolerance):
     """True when the last window values all stay within tolerance of their mean."""
     values = np.asarray(values, dtype=float)
@@ -94,28 +84,91 @@ def settled(values, window, tolerance):
     return bool(np.max(np.abs(tail - tail.mean())) <= tolerance)
 
 
-def locked(errors, control, counts, ratio, window=10, error_tolerance=2e-12, control_tolerance=1e-3,
-           offset_tolerance=25e-12):
-    """Lock test over the last window reference cycles.
+def counts_per_reference(ring, reference):
+    """Ring cycles in each reference cycle, counted between successive reference edges.
+
+    Every reference edge is moved by one common amount to half a ring period from the ring's mean phase
+    at the reference edges, so that a ring crossing that sits on a reference edge does not count its own
+    jitter as a slip. A ring that gains or loses a cycle on the reference still counts N + 1 or N - 1."""
+    ring = _increasing(ring, "ring edges")
+    reference = _increasing(reference, "reference edges")
+    if reference.size < 2 or ring.size < 3:
+        raise MeasurementError("counting needs two or more reference edges and three or more ring edges")
+    period = float(np.median(np.diff(ring)))
+    before = np.searchsorted(ring, reference) - 1
+    if before.min() < 0:
+        raise MeasurementError("the ring edges do not cover the reference edges")
+    angle = 2 * np.pi * (reference - ring[before]) / period
+    mean = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)
+    shift = (np.mod(0.5 - mean + 0.5, 1.0) - 0.5) * period
+    markers = reference + shift
+    if markers[0] <= ring[0] or markers[-1] >= ring[-1]:
+        raise MeasurementError("the ring edges do not cover the reference edges")
+    return np.diff(np.searchsorted(ring, markers))
+
+
+def net_charge_time(charge, pump_amps, window):
+    """Mean net charge into the filter over the last window reference cycles, as pump on-time (s)."""
+    charge = np.asarray(charge, dtype=float)
+    if charge.ndim != 1 or charge.size < window or not np.all(np.isfinite(charge[-window:])):
+        raise MeasurementError(f"net charge needs {window} finite values, has {charge.size}")
+    return float(np.mean(charge[-window:]) / pump_amps)
+
+
+def lock_checks(errors, charge_time, counts, ratio, control, window=10, error_tolerance=2e-12,
+                offset_tolerance=25e-12, charge_tolerance=2e-12, control_tolerance=1e-3):
+    """Each part of the lock test over the last window reference cycles, as (value, passed).
 
     errors: phase error at the detector for each reference cycle (s)
+    charge_time: net filter charge of each reference cycle as pump on-time (s)
+    counts: ring cycles between successive reference edges
     control: VCTRL sampled once per reference cycle (V)
-    counts: ring cycles in each reference cycle
 
     A steady error is not enough, because a loop parked far from its null or with a dead pump is steady
-    too. The mean error must lie within the static-offset budget.
-    """
-    errors = np.asarray(errors, dtype=float)
-    control = np.asarray(control, dtype=float)
+    too, and a loop still drawing charge is still moving, however slowly VCTRL follows on C1."""
+    errors, charge_time, control = (np.asarray(values, dtype=float) for values in (errors, charge_time, control))
     counts = np.asarray(counts)
-    if control.size < window or counts.size < window:
-        raise MeasurementError("lock test needs a full window of VCTRL samples and counts")
-    phase_ok = settled(errors, window, error_tolerance)
-    offset_ok = bool(abs(errors[-window:].mean()) <= offset_tolerance)
-    tail = control[-window:]
-    control_ok = bool(tail.max() - tail.min() < control_tolerance)
-    count_ok = bool(np.all(counts[-window:] == ratio))
-    return phase_ok and offset_ok and control_ok and count_ok
+    for name, values in (("errors", errors), ("charges", charge_time), ("counts", counts), ("VCTRL samples", control)):
+        if values.ndim != 1 or values.size < window:
+            raise MeasurementError(f"lock test needs {window} {name}, has {values.size}")
+        if not np.all(np.isfinite(values[-window:])):
+            raise MeasurementError(f"lock test: {name} hold a value that is not a number")
+    tail = errors[-window:]
+    span = float(np.max(np.abs(tail - tail.mean())))
+    drift = float(np.ptp(control[-window:]))
+    charge = float(np.mean(charge_time[-window:]))
+    wrong = int(np.count_nonzero(counts[-window:] != ratio))
+    return {
+        "steady": (span, span <= error_tolerance),
+        "offset": (float(tail.mean()), abs(tail.mean()) <= offset_tolerance),
+        "charge": (charge, abs(charge) <= charge_tolerance),
+        "control": (drift, drift < control_tolerance),
+        "count": (wrong, wrong == 0),
+    }
+
+
+def pump_gain(runs, null, pump_amps):
+    """Filter charge against phase error less the settled error, as a ratio to the nominal pump.
+
+    runs: (errors, charges) pairs in s and C, one pair per cycle, from runs on both sides of the null.
+    The line passes through the settled point, where the net charge is zero by definition, so a pump
+    residue does not read as gain."""
+    errors, charges = [], []
+    for error, charge in runs:
+        error, charge = np.asarray(error, dtype=float), np.asarray(charge, dtype=float)
+        if error.ndim != 1 or error.shape != charge.shape or error.size == 0:
+            raise MeasurementError("every step run needs one charge for each phase error")
+        errors.append(error)
+        charges.append(charge)
+    if not errors:
+        raise MeasurementError("pump gain needs step runs")
+    offset = np.concatenate(errors) - null
+    on_time = np.concatenate(charges) / pump_amps
+    if not (np.all(np.isfinite(offset)) and np.all(np.isfinite(on_time)) and np.isfinite(null)):
+        raise MeasurementError("a step run holds a value that is not a number")
+    if not (offset > 0).any() or not (offset < 0).any():
+        raise MeasurementError("pump gain needs phase errors on both sides of the settled error")
+    return float(np.sum(offset * on_time) / np.sum(offset * offset))
 
 
 def edge_deviation(edges):
@@ -134,7 +187,7 @@ def spur_dbc(edges, reference_hz, cycles):
     The edge-time deviation's Fourier component at the reference frequency gives a phase modulation
     of peak 2 pi f_out A, whose first sideband lies 20 log10(phase / 2) below the carrier.
     """
-    edges = np.asarray(edges, dtype=float)
+    edges = _increasing(edges, "output edges")
     if edges.size < 3:
         raise MeasurementError("spur needs edges")
     span = cycles / reference_hz

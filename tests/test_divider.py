@@ -56,3 +56,34 @@ def test_deck_has_the_loop_loads():
     for line in ("Xdff_psc tc_p tc_n pout_p pout_n", "Xw_pout_p pout_p 0 cparasitic C=15f", "Xbias VDDB"):
         assert line in text
     assert not re.search(r"(?m)^C\w+ \w+ 0 5f$", text)
+
+
+def test_a_failed_ratio_stops_the_bench(monkeypatch, tmp_path, capsys):
+    stopped = []
+    monkeypatch.setattr(divider.spice, "stop_all", lambda: stopped.append(True))
+
+    def simulate(n_div, fin, corner, folder):
+        if n_div == 25:
+            raise divider.spice.SimulationError("time step too small")
+        return {"count_a": float(n_div), "count_b": float(n_div)}
+
+    monkeypatch.setattr(divider, "simulate", simulate)
+    assert divider.main(["--n", "24,25,26", "--dir", str(tmp_path)]) == 1
+    out = capsys.readouterr()
+    assert "count_24 = 24.000" in out.out and "count_errors" not in out.out
+    assert "N = 25" in out.err and stopped
+
+
+def test_a_missing_count_fails_the_bench(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(divider.spice, "stop_all", lambda: None)
+    monkeypatch.setattr(divider, "simulate", lambda n_div, fin, corner, folder: {"count_a": float(n_div)})
+    assert divider.main(["--n", "28", "--dir", str(tmp_path)]) == 1
+    assert "no terminal-count period" in capsys.readouterr().err
+
+
+def test_a_wrong_count_is_counted(monkeypatch, tmp_path, capsys):
+    counts = {24: 24.0, 25: 26.0}
+    monkeypatch.setattr(divider, "simulate", lambda n_div, fin, corner, folder: {
+        "count_a": counts[n_div], "count_b": counts[n_div]})
+    assert divider.main(["--n", "24,25", "--dir", str(tmp_path)]) == 0
+    assert "count_errors = 1" in capsys.readouterr().out

@@ -462,6 +462,15 @@ def test_model_response_without_fitted_parameters_fails(tmp_path, monkeypatch):
         loop.model_response("slow", fit, 1.25, 10e-12, 5, 40e-12)
 
 
+def test_model_response_refuses_a_fit_of_other_netlists(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "FITTED", tmp_path)
+    (tmp_path / "tt.json").write_text('{"corner": "tt", "netlist_hash": "' + "0" * 64 + '"}')
+    fit = {"band": 13, "strength": 8, "ratio": 28, "gain": 0.6, "curve_period": 357e-12,
+           "realignment": {"stable": 30e-12, "beta": 0.2, "hold_early": 17e-12, "hold_late": 17e-12}}
+    with pytest.raises(loop.measure.MeasurementError, match="other netlists"):
+        loop.model_response("tt", fit, 1.25, 10e-12, 5, 40e-12)
+
+
 def test_response_step_stays_inside_the_hold_range_and_heads_for_zero():
     fit = {"realignment": {"hold_early": 16.4e-12, "hold_late": 17.2e-12}}
     assert loop.response_step(fit, -40e-12) == pytest.approx(8.2e-12)
@@ -640,3 +649,134 @@ def test_vctrl_correction_needs_enough_positions():
         loop.vctrl_correction([40e-12, 41e-12, 42e-12], table, period, 0.6)
     with pytest.raises(loop.measure.MeasurementError):
         loop.vctrl_correction([40e-12, np.nan, 42e-12, 43e-12, 44e-12, 45e-12], table, period, 0.6)
+
+
+# CHARGE AND PHASE ERROR FROM WAVEFORMS
+
+def pumped_waves(late=30e-12, step_volts=4e-6, cycles=6):
+    """ref_pfd and fb_pfd with fb_pfd late by a fixed amount, and C1 and VCTRL stepping up by step_volts
+    at each feedback edge."""
+    time = np.arange(0, 2e-9 + cycles * 10e-9, 1e-12)
+    reference = 2e-9 + np.arange(cycles) * 10e-9
+
+    def pulses(at):
+        return 1.2 * np.any([(time >= edge) & (time < edge + 5e-9) for edge in at], axis=0).astype(float)
+
+    steps = np.sum([time >= edge + late + 50e-12 for edge in reference], axis=0) * step_volts
+    return {"time": time, "ref_pfd": pulses(reference), "fb_pfd": pulses(reference + late),
+            "c1": 1.294 + steps, "vctrl": 1.294 + steps}
+
+
+def test_comparisons_give_the_late_sign_and_the_charge():
+    errors, charge, reference = loop.comparisons(pumped_waves(), 1.2, 1e-9)
+    assert errors == pytest.approx(np.full(6, 30e-12), abs=1.5e-12)
+    assert reference[0] == pytest.approx(2e-9, abs=5e-12)
+    # 4 uV on 60 pF and 1.5 pF a cycle
+    assert charge == pytest.approx(np.full(5, 4e-6 * 61.5e-12), rel=1e-6)
+    errors, charge, _ = loop.comparisons(pumped_waves(late=-30e-12, step_volts=-8e-6), 1.2, 1e-9)
+    assert errors == pytest.approx(np.full(6, -30e-12), abs=1.5e-12)
+    assert charge == pytest.approx(np.full(5, -8e-6 * 61.5e-12), rel=1e-6)
+
+
+def test_comparisons_of_a_garbled_run_fail():
+    waves = pumped_waves()
+    waves["c1"] = waves["c1"].copy()
+    waves["c1"][100] = np.nan
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.comparisons(waves, 1.2, 1e-9)
+    waves = pumped_waves()
+    waves["fb_pfd"] = np.zeros_like(waves["time"])
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.comparisons(waves, 1.2, 1e-9)
+
+
+# PUMP GAIN FROM THE STEP RUNS
+
+def step_record(errors_ps, gain, null_ps, folder):
+    errors = np.asarray(errors_ps, dtype=float) * 1e-12
+    charge = gain * loop.PUMP_AMPS * (errors[:-1] - null_ps * 1e-12)
+    # the first cycle is not pumped, and its charge must not count
+    charge[0] = 0.0
+    return {"errors": errors, "charge": charge, "folder": folder, "start": errors[0]}
+
+
+def test_pump_gain_of_the_two_step_runs():
+    late = step_record([100, 92, 78, 63, 50, 39, 30], 1.4, -12.7, "settle0")
+    early = step_record([-72.7, -66, -57, -48, -40, -33, -27], 1.4, -12.7, "step_early")
+    assert loop.pump_gain([late, early], -12.7e-12) == pytest.approx(1.4)
+    assert loop.pump_gain([early, late], -12.7e-12) == pytest.approx(1.4)
+    # against the raw errors the late run alone reads high, which the regression about the null removes
+    assert loop.step_ratio(late) > 1.6
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.pump_gain([late], -12.7e-12)
+
+
+def test_pump_gain_needs_five_pumped_cycles():
+    short = step_record([100, 92, 78, 63, 50], 1.4, -12.7, "settle0")
+    early = step_record([-72.7, -66, -57, -48, -40, -33, -27], 1.4, -12.7, "step_early")
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.pump_gain([short, early], -12.7e-12)
+
+
+# FAILURE OF A RUN ALONGSIDE
+
+def test_a_failure_alongside_stops_the_other_run(monkeypatch):
+    import threading
+
+    stopped = threading.Event()
+    monkeypatch.setattr(loop.spice, "stop_all", stopped.set)
+
+    def failing():
+        raise loop.spice.SimulationError("time step too small")
+
+    def waiting():
+        if not stopped.wait(10):
+            return "finished"
+        raise loop.spice.SimulationError("stopped")
+
+    for first, second in ((failing, waiting), (waiting, failing)):
+        stopped.clear()
+        with pytest.raises(loop.spice.SimulationError, match="too small"):
+            loop.alongside(2, first, second)
+        assert stopped.is_set()
+    assert loop.alongside(2, lambda: 1, lambda: 2) == (1, 2)
+
+
+# FIGURES OF A WHOLE BENCH
+
+def test_guard_figures_come_from_the_transistor_cycles_and_both_steps(monkeypatch, tmp_path, capsys):
+    late = step_record([100, 92, 78, 63, 50, 39, 30], 1.4, -11.5, "settle0")
+    early = step_record([-72.7, -66, -57, -48, -40, -33, -27], 1.4, -11.5, "step_early")
+    # the stand-in settled with no charge left, which the row must not read
+    settled = {"errors": np.full(11, -11.5e-12), "charge": np.zeros(10), "folder": "settle2", "vctrl": 1.2943}
+    record = {"steps": [late, early], "settled": settled, "moved": True,
+              "response": {"failure": "no fitted model parameters for tt", "missing": True}}
+    monkeypatch.setattr(loop, "split_run", lambda *arguments: ({}, {"band": 13, "strength": 8, "ratio": 28}, {}, record))
+    errors = np.full(11, -7.7e-12)
+    charge = np.full(10, 0.16e-15)
+    checks = loop.measure.lock_checks(errors, charge / loop.PUMP_AMPS, np.full(10, 28), 28, np.full(11, 1.2939))
+    found = {"locked": 0, "spur_dbc": -46.9, "power_mw": 39.9, "right_sign": 1,
+             "offset_drift_ps": loop.measure.net_charge_time(charge, loop.PUMP_AMPS, 10) * 1e12}
+    monkeypatch.setattr(loop, "judge", lambda *arguments: (found, checks, errors, np.full(11, 1.2939), charge,
+                                                            np.full(11, 38e-12)))
+    monkeypatch.setattr("sys.argv", ["loop", "--dir", str(tmp_path)])
+    assert loop.main() == 0
+    out = capsys.readouterr().out
+    figures = loop.spice.figures(out)
+    assert figures["offset_drift_ps"] == pytest.approx(8.0)
+    assert figures["pump_gain_ratio"] == pytest.approx(1.4)
+    assert "net charge +8.00 ps of on-time a cycle (FAIL)" in out
+
+
+def test_ring_input_copy_starts_from_the_ring_nodes():
+    snapshot = SNAPSHOT + ".ic v(x_top.x_ring.erl) = 0.849468\n.ic v(x_top.x_ring.xqia.t) = 0.0036392\n" \
+        ".ic v(x_top.x_ring.rlcb) = 1.45684\n.ic v(x_top.x_ring.net4) = 0.835991\n"
+    lines = loop.ring_input_state(snapshot)
+    assert lines == [".nodeset v(x_top.x_ring_input.erl)=0.849468", ".nodeset v(x_top.x_ring_input.xqia.t)=0.0036392",
+                     ".nodeset v(x_top.x_ring_input.net4)=0.835991"]
+    nets, devices = loop.ring_input_names()
+    assert {"erl", "rlc", "rlx", "vcas"} <= nets and "npn13g2" not in nets and "rl_p" not in nets
+    assert {"xqia", "xqib", "xqka"} <= devices
+    split = loop.split_state(snapshot, 1.25, {"vctrl", "c1"}).splitlines()
+    assert ".nodeset v(x_top.x_ring_input.erl)=0.849468" in split
+    assert not any("x_top.x_ring.erl" in line for line in split)

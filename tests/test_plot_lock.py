@@ -12,9 +12,10 @@ CASE = (ROOT / "tests" / "cases" / "loop_split_log.txt").read_text()
 
 def test_runs_in_order_with_their_signs():
     series = plot_lock.runs(CASE)
-    assert [name for name, _ in series] == ["settle0", "settle1", "transistors"]
+    assert [name for name, _ in series] == ["settle0", "step_early", "settle1", "transistors"]
     assert series[0][1] == [69.3, 47.6, 21.6]
-    assert series[2][1] == [-10.3, -11.1]
+    assert series[1][1] == [-72.7, -61.0, -50.2]
+    assert series[3][1] == [-10.3, -11.1]
 
 
 def test_missing_transistor_cycles_fail():

@@ -6,12 +6,12 @@ import pathlib
 import re
 import sys
 
-SETTLE = re.compile(r"^# (settle\d+) phase error \(ps\): (.+)$")
+SETTLE = re.compile(r"^# (settle\d+|step_early) phase error \(ps\): (.+)$")
 TRANSISTOR = re.compile(r"^# transistor phase error \(ps\): (.+)$")
 
 
 def runs(text):
-    """(name, errors in ps) for every settling run in order, then the transistor cycles."""
+    """(name, errors in ps) for every step and settling run in order, then the transistor cycles."""
     found, transistor = [], None
     for line in text.splitlines():
         match = SETTLE.match(line)

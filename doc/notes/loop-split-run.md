@@ -15,12 +15,12 @@ transistors, and then runs ten reference cycles of the whole transistor loop fro
    frequency at its settled point leans little on the ring bench's gain.
 3. The ring bench gives the gain and the correction curve at the same band, VCTRL and strength code.
    With `--jobs 2` this runs alongside steps 1 and 2, and the stand-in is then fitted from both.
-4. Runs on the split deck. A step run of eight cycles starts from the stand-in's own operating point
-   with the phase step (+100 ps by default) and gives the pump gain ratio. Settling runs of eleven
-   cycles follow, each started at the stand-in's operating point for a detector error (see below). They
-   stop when the net pump charge over the last ten cycles is within 1 ps of on-time, or after two runs.
-   The results below were made with up to five runs. Two keep the bench within CI's time, and the
-   settled_charge row allows 2 ps, which the second run at tt already met (+1.73 ps).
+4. Runs on the split deck. Two step runs of seven cycles start from the stand-in's operating point for
+   a zero error, one with the feedback late (+100 ps by default) and one early (60 ps before the
+   expected settled error), alongside each other with `--jobs 2`. Together they give the pump gain
+   ratio. Settling runs of eleven cycles follow, each started at the stand-in's operating point for a
+   detector error (see below). They stop when the net pump charge over the last ten cycles is within
+   1 ps of on-time, or after two runs.
 5. The transistor loop restarts from the snapshot with VCTRL and C1 at the settled C1 and the reference
    placed for the settled phase error, with the first comparison at least 8 ns after the restart and the
    pump enabled 1 ns before it, and runs ten reference cycles.
@@ -61,7 +61,7 @@ The stand-in is fitted at each corner as follows.
 |---|---|
 | Ring frequency at the open run's VCTRL | The loop's own open run |
 | Gain (GHz/V) | Ring bench, 10 mV either side of that VCTRL |
-| Correction against the pulse position | Ring bench at the strength code in use, pulse positions every sixteenth of a period from -1/16 to 5/16 after the crossing, and at 8/16 and 11.5/16 |
+| Correction against the pulse position | Ring bench at the strength code in use, one pulse train with pulses every half sixteenth of a period from -1/16 to 4/16 after the crossing, at 5/16 and at most two sixteenths apart elsewhere (see the note on the lock test and pump gain of the split run) |
 | ph0 crossing to retimed feedback, feedback to fb_pfd, ref_in to the pulse centre and to ref_pfd | The loop's own open run |
 | Pulse levels and area | rl_p - rl_n in the open run |
 | Rise time of fbq (20 to 80 %) | The loop's own open run |
@@ -87,8 +87,8 @@ that far from the stand-in's settled position.
 
 | Figure | Run |
 |---|---|
-| offset_drift_ps (settled_charge) | Last ten cycles of the last settling run |
-| pump_gain_ratio | Cycles 1 to 5 of the first settling run, after the step |
+| offset_drift_ps (settled_charge) | The ten transistor cycles |
+| pump_gain_ratio | Cycles 1 to 5 of both step runs, against the error less the last settling run's mean error |
 | locked, phase_error_ps, vctrl_drift_mv | The ten transistor cycles |
 | spur_dbc | Last eight transistor cycles, read only when their phase error stays within 2 ps |
 | power_mw | Last eight transistor cycles |
@@ -99,9 +99,10 @@ the spur row fails. A simulation that fails, a measurement that cannot be made o
 that fails for any reason but a missing fitted file exits 1.
 
 The lock test on the transistor cycles needs a steady phase error (within 2 ps), an error within the
-25 ps offset budget, VCTRL within 1 mV, N ring cycles in every reference cycle, and every realignment
-pulse on the rising stretch of the ring bench's correction curve around its stable point, so that each
-correction has the sign that pulls the ring back.
+25 ps offset budget, a net filter charge within 2 ps of on-time a cycle, VCTRL within 1 mV, N ring cycles
+between every two reference edges, and every realignment pulse on the rising stretch of the ring bench's
+correction curve around its stable point, so that each correction has the sign that pulls the ring back.
+The bench logs each part with its value.
 
 ## Transistor cycles
 
@@ -180,7 +181,7 @@ responses as a percentage of the step.
 | Ring frequency at the settled VCTRL | Set so that realignment at the transistors' operating point holds it |
 | Realignment: whole-period curve, stable point and beta of the code in use | Ring bench, as for the stand-in |
 | Start | The pulse position of the first five transistor cycles, as an error from the curve's stable point |
-| Detector charge against error | The corner's fitted file, model/fitted/CORNER.json |
+| Detector charge against error | The corner's fitted file, model/fitted/CORNER.json, refused when it was fitted on other netlists than the bench's |
 
 The model starts at the transistors' operating point rather than at the curve's stable point, because the
 detector's offset keeps the loop 20 to 120 ps away from it, where the curve's slope is a third of beta or
