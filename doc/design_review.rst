@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second review of the plan added five cases
 (R17 to R21). The first closed transistor loop was then reviewed from its netlists and waveforms (R22 to
-R33), and the fixes proposed there were reviewed once more (R34 to R38). Each row gives the failing case, its severity, the fix, and the run that covers it. A row
-whose cover is "none yet" has its part listed in ``signoff/pending``.
+R33), and the fixes proposed there were reviewed once more (R34 to R38). The split run and the corners
+were reviewed from the netlists, benches and pending list with a few probed runs (R39 to R54), and the
+revision that followed once more (R55 to R59). Each row gives the failing case, its severity, the fix, and
+the run that covers it on this revision. A row whose cover is "none on this revision" has its part listed
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +32,7 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - serious
      - The reference path copies the feedback path from the null on: a dummy AND and a ``ring_buf``
        loaded like the retimer clock in the ctr path.
-     - loop bench (phase error at lock); the skew bench is not built yet
+     - skew bench, nominal at every corner (``realign_skew_corners``); loop bench phase error at lock
    * - R3
      - A pump on 1.2 V leaves its cascodes in triode at the slow corner, and 1 % mismatch times a long
        on-time costs 5 to 7 ps of static offset.
@@ -44,7 +47,7 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - Separate signal and cross-coupled tails, so every stage switches on one level, and realignment
        pairs on both tails of stage 0, driven through emitter followers. The realignment later became a
        one-polarity injection with a cascode (R31).
-     - ring bench prints the least Vce at typical; the crossing run at 2.375 V and -40 C is not run yet
+     - ring bench prints the least Vce; crossing run slow_cold (2.375 V, -40 C) in the crossing runs' record
    * - R5
      - After calibration at one temperature end the band can sit a whole step off centre, so the drift
        no longer fits and loss of lock fires at the window edge.
@@ -68,7 +71,8 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - Sixteen bands 5 % apart do not span the RC spread plus the extraction slow-down.
      - serious
      - 32 bands at most 4 % apart with a span of at least 2.6 on the schematic.
-     - ring tuning curves at typical; the ring rows at every corner are not built yet
+     - ``ring_low_end``, ``ring_high_end`` and ``ring_band_overlap`` at every corner (schematic); the
+       extracted ring is not drawn yet
    * - R9
      - The power tally left out converters, replicas and the dummy path and reached 45 to 52 mW.
      - serious
@@ -92,7 +96,8 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - minor
      - The counter is clocked on the edge that opens the window, the path is at most 0.6 ns at slow,
        MC is retimed in CML if needed.
-     - divider bench at typical
+     - ``divider_count`` at every corner for N = 24 to 32; the MC path at slow is listed (763 ps for
+       N = 31 against 0.6 ns)
    * - R13
      - Register fields allowed N = 33 to 35, P = 0 and P below S.
      - minor
@@ -106,7 +111,8 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
    * - R15
      - The skew budget left no room for the standard error of a 30-sample 3 sigma.
      - minor
-     - Skew budgeted at 8 ps (1.5 ps systematic, 2.1 ps sigma).
+     - Skew budgeted as a mean within about 2.5 ps and a path sigma of about 2.5 ps. The 200-seed
+       path Monte Carlo gives 1.76 ps for buffers and flops and 9.38 ps for the converters (R39).
      - ``realign_skew`` (30 samples at tt)
    * - R16
      - The sampled skew row runs at typical only, while the systematic part moves with corner.
@@ -124,7 +130,7 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
        cycles). The preset that gives zero net charge is not searched yet. On transistors at typical the
        pump still moves 0.42 fC a cycle after 40 cycles, because the detector's null sits about 18 ps from
        realignment's stable point.
-     - ``settled_charge`` row (loop bench at typical); still open
+     - ``settled_charge`` row, which now reads the ten transistor cycles' charge (R42)
    * - R18
      - With N = 24, 28 or 32 the prescaler never divides by 5, so crossed swallow bits or a late MC pass
        every run.
@@ -212,14 +218,11 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
        settle is out of reach.
      - serious
      - The split run: settling runs on the transistor detector, pump and filter with a ring and divider
-       stand-in fitted at the corner, then ten transistor cycles from the settled state. The bench runs
-       the ring bench beside the power-up and open runs and the phase-step run beside the first
-       transistor run, and stops settling after two runs. When the last eight transistor cycles move by
-       more than 2 ps, they are made again with VCTRL moved by the ring's measured excess. In CI every
-       corner finishes within 50 minutes, power, pump response, settled charge and the spur are met, and
-       fast locks. At tt the first run misses the lock test by 0.02 ps; made again on a trigger over all
-       ten cycles it locks (-7.9 ps, span 0.89 ps, in CI), but that costs 17 minutes and pushed CI's spec
-       group to 87 minutes. Slow rests near -30 ps (static offset).
+       stand-in fitted at the corner, then ten transistor cycles from the settled state. The stand-in's
+       correction curve comes from one train of 16 pulses after an 8-pulse guide. The bench runs two
+       ngspice jobs at a time and costs 1881 to 2351 s of CPU a corner (tt and slow on this revision), over
+       the plan's 25 minutes, most of it the transistor runs and the run made again when the first ten
+       cycles still move.
      - loop bench at every corner, with the CPU time of each step in its log
    * - R30
      - The detector and pump give about 1.75 times their nominal gain, because the level shifter turns off
@@ -236,8 +239,8 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
      - serious
      - Realignment is now a fixed-sign injection into one output of stage 0. The correction curve over a
        whole ring period has exactly one stable point, so capture works from any phase.
-     - ring bench correction curve over one period (one stable point, tested); loop bench from steps of
-       +100 and -100 ps at typical
+     - ring bench correction curve over one period (one stable point, tested); loop bench step runs from
+       +100 ps and from 60 ps before the settled error
    * - R32
      - The dump follower sources only about half the pump current, and no deck runs the pump's enable from
        cold.
@@ -287,7 +290,144 @@ whose cover is "none yet" has its part listed in ``signoff/pending``.
    * - R38
      - Thirty mismatch samples over both polarities, several N and codes cost about 20 CPU hours.
      - serious
-     - Samples at N = 28, code 8, from composed single-pulse runs; sweeps over N, codes and both polarities
-       with nominal devices. A sample finds its own VCTRL on its own deck. With a secant on the null and
-       KLU restarts a sample costs 36 to 119 s of CPU and a corner 429 to 598 s in CI.
+     - Samples at one N, code and band, the full sweep's worst case at tt (N = 24, code 10, band 18),
+       from composed single-pulse runs; sweeps over N and the trimmed codes with nominal devices. A sample
+       finds its own VCTRL on its own deck and costs 38 to 67 s of CPU, a corner 222 to 305 s.
      - skew bench log (wall and CPU time); .ci/run
+   * - R39
+     - The two detector paths differ by 10.1 ps sigma under mismatch (40 seeds), nearly all of it the
+       two cml2cmos converters, so 3 sigma is about 30 ps whatever the mean.
+     - critical
+     - Not fixed on this revision. The comparison moves into CML: the PFD's flops are npn13G2 CML flops
+       clocked by the replica and retimer flops, with no converter in either timing path.
+     - ``realign_skew`` (30 samples at tt); the path-only Monte Carlo (``make detector-paths``)
+   * - R40
+     - The pump's charge at zero offset is the difference of its main switches' conduction windows
+       (0.855 fC at tt, 2.82 fC at a passive crossing).
+     - critical
+     - Not fixed on this revision. Switches at the current sources with matched drive, residue within
+       0.10 fC at every corner and crossing.
+     - none on this revision (``pfd_cp`` testbench prints the residue)
+   * - R41
+     - The lock test counted ring edges between feedback edges (N by construction), allowed 6.8 fC a
+       cycle through its VCTRL test, and began at the stand-in's preset.
+     - serious
+     - Lock counts ring cycles between reference edges and needs the ten transistor cycles' net charge
+       within 2 ps of on-time, beside the steady error and the 25 ps mean.
+     - pytest of the lock test, with a drifting run that the old count passed; ``lock_typical`` and ``lock_corners``
+   * - R42
+     - ``settled_charge`` read the stand-in's settling run, which stops only once that figure is within
+       1 ps, so it passed by construction.
+     - serious
+     - The row reads the ten transistor cycles' net charge.
+     - ``settled_charge`` (loop bench at tt)
+   * - R43
+     - ``pump_response`` divided the charge by the nominal pump times the raw error, so it gave about 1.5
+       from a late step and 0.3 from an early one.
+     - serious
+     - The charge is regressed against the error less the settled error, from steps of both signs.
+     - ``pump_response`` (loop bench at tt, step runs from +100 ps and from 60 ps before the settled error)
+   * - R44
+     - The realignment stable point sits on the pulse's leading edge from code 8 up while ctr sits near
+       the centre, so the skew is -23 ps at N = 28, code 8.
+     - critical
+     - Not fixed on this revision (ring, pulse generator and retimer pairing).
+     - skew bench at every corner, N = 24 and 32 and the ends of the trimmed codes
+   * - R45
+     - Skew samples took VCTRL from the ring bench, so a sample's ring ran up to 2.4 % off and half the
+       samples stopped at a 5 % gate; samples ran N = 28, code 8 rather than the worst case.
+     - serious
+     - Each sample finds its VCTRL on the skew deck itself, with no frequency gate (a sample fails only if
+       four warm runs leave its ring more than 0.5 % off), and runs the full sweep's worst case at tt
+       (N = 24, code 10, band 18). Every repeated run is printed.
+     - ``realign_skew`` (30 samples at tt)
+   * - R46
+     - CI took 6946 s of its 7200 s, 59 minutes of it the strength fault rerunning the whole model bench.
+     - critical
+     - The model bench prints only the jitter-transfer rows, and the jitter and ramp rows have benches of
+       their own. Each bench prints its CPU time. Full sweeps are make targets with recorded results.
+     - .ci/run wall time and each bench's CPU, recorded in the note on CI time
+   * - R47
+     - The model bench stopped at every corner on faults of its own (pulse slots counted in nominal
+       periods, a sweep centred off the stable point, a second stable point read).
+     - serious
+     - Pulse slots come from the free run's measured crossings, eight periods apart, positions are
+       unwrapped about the aimed offset and refused within T/16 of the crossing, and fine sweeps are
+       centred by a two-pulse secant search, then five pulses with two on each side. A failure cancels the
+       queued jobs.
+     - model bench at every corner
+   * - R48
+     - The model's stored fit predated the detector change, and the filter and noise deck were typed in.
+     - serious
+     - Every committed fit records a hash of the block netlists (comments dropped) and is refused when
+       they differ. R1, C1 and C2 come from an operating point of lpf at the corner, and the jitter
+       bench's noise deck takes its operating point from the ring run and vco_vi's current from the bias
+       block.
+     - model, jitter and ramp benches at every corner; pytest of the hash refusal
+   * - R49
+     - A trim law fitted at typical alone cannot hold 4 to 6 MHz at every corner.
+     - serious
+     - The reset values are fitted over the three corners' fits (``make trim``): rs = 6.375 + 0.1875 x
+       band. The model bench gives 5.50, 5.49 and 4.50 MHz worst at tt, slow and fast.
+     - ``jtf_bandwidth`` at every corner
+   * - R50
+     - The logic bench closed its loops around a plant of its own with other constants than the model's.
+     - serious
+     - The cocotb bench closes around the model's own plant on each corner's fit. The ladder, window
+       and loss-limit constants are defined once and tested against the RTL's. The loss limits are the
+       ladder's taps at 0.69 and 1.81 V.
+     - logic bench at N = 24, 28 and 32 on each corner's fit; pytest of the constants against the RTL
+   * - R51
+     - The reference monitor sampled a toggle that changes every cycle with a clock aligned to it, and
+       gave false ref_lost under 1 ps of jitter.
+     - serious
+     - The toggle changes every four reference cycles, the silent limit is 16 feedback cycles, and the
+       monitor's enable is the bias enable flop, so no decoded state crosses clocks.
+     - logic bench case with the locked feedback clock and jitter
+   * - R52
+     - The reference monitor ran only in service, so a loss during band search gave a wrong band.
+     - serious
+     - The monitor runs whenever the bias is on. A loss during search restarts the search from the
+       preset when the reference returns, and a loss in service restarts lock detection with the band held.
+     - logic bench case with a loss during search
+   * - R53
+     - The settled VCTRL moves 0.33 to 0.55 V over temperature, so lock is lost from a window edge for N
+       of 30 and more.
+     - serious
+     - Not fixed in the circuit on this revision. The ramp bench now ramps the worst N from the window
+       edge that drift pushes against, at every corner.
+     - ``ramp_lock`` and ``ramp_band`` at every corner
+   * - R54
+     - The jitter estimate is dominated by the flicker of vco_vi and the signal tails' mirror.
+     - serious
+     - Not fixed in the circuit on this revision.
+     - ``jitter`` at every corner
+   * - R55
+     - ctr on the pulse's leading edge and the retimer at ph0 + T/16 correct the same offset twice.
+     - critical
+     - Not fixed on this revision. ctr's point and the retimer's clock are to be chosen as one pair on
+       the skew bench.
+     - skew bench at every corner
+   * - R56
+     - CML levels cannot steer the pump's MOS switches without leakage at 125 C.
+     - critical
+     - Not fixed on this revision (the detector is still CMOS on VCC).
+     - none on this revision
+   * - R57
+     - With switches below the cascodes an off cascode drains its own source node, so each pulse's charge
+       spreads over about 8 ns.
+     - serious
+     - Not fixed on this revision.
+     - none on this revision
+   * - R58
+     - A drift target of 0.30 V does not fit the accepted window and the pump's headroom.
+     - serious
+     - Not fixed in the circuit on this revision. The ramp bench's tuning tables cover 0.69 to 1.81 V, the loss-limit taps, so the ramps never
+       extrapolate.
+     - ``ramp_lock`` and ``ramp_band`` at every corner
+   * - R59
+     - The CI budget did not close at 60 minutes on measured figures.
+     - serious
+     - Each bench prints its CPU seconds, the strength fault reruns only the model bench, and the timed
+       clean-clone run is recorded with each bench's CPU.
+     - .ci/run wall time and each bench's CPU, recorded in the note on CI time

@@ -28,80 +28,85 @@ divide by N = 4P + S. The HBT blocks, the pump and its filter run from VCC = 2.5
 
 Every figure comes from ngspice on the schematic netlists, with the kit's models, junction areas and
 estimated wire loads, or from the sampled loop model fitted to such simulations at that corner, as its row
-says. No figure comes from an extracted layout. Each row names the bench that made it. A bench name means
-`signoff sim signoff/apprel.toml BENCH --corner C`, or the same bench run by `python3 -m` with the corner
-named, on the netlists of this revision unless the row says otherwise.
+says. The logic's flow figures come from its routed layout, with the flow's own extraction. No figure comes
+from an extracted layout of the analog blocks, which are not drawn yet. The loop rows come from
+`signoff sim signoff/apprel.toml loop --corner C` at each corner on this revision. The others come from a
+whole `signoff run` on a clean clone of the revision before the loop bench's last change, whose netlists and
+other benches are this revision's. The timed CI run of this revision is recorded in `doc/notes/ci-time.md`.
 
 | Figure | tt | slow | fast | Limit | Run, source |
 |---|---|---|---|---|---|
-| Closed loop on transistors, ten cycles after the split run's settling, N = 28 | not locked: -9.4 to -13.5 ps, span 4.04 ps, N every cycle, right sign; locked with the ten-cycle trigger (-7.9 ps, span 0.89 ps) | not locked: -29.2 ps, span 1.45 ps, beyond 25 ps | locked: +9.6 ps | locked, mean within 25 ps, settled within 2 ps | tt not locked: `signoff sim signoff/apprel.toml loop --corner tt` on the previous revision; the rest: `loop` in CI with the ten-cycle trigger; schematic |
-| Reference spur, last 8 of 10 transistor cycles | -45.2 dBc (unlocked cycles); -46.8 dBc with the ten-cycle trigger | -36.3 dBc | -59.1 dBc | at most -33 dBc | as above, schematic |
-| Settled charge, last settling run, as on-time | +1.73 ps | | | -2 to +2 ps (tt) | as above, schematic with stand-in ring |
-| Pump response, first 5 pumped cycles after the step, per nominal | 1.55 | | | 0.5 to 2.5 (tt) | as above, step run, schematic with stand-in ring |
-| Model against transistors, 5-cycle phase step | 17.3 % | 7.0 % | 45.1 % | at most 20 % | as above, schematic and model |
-| Power, both supplies, output buffer included | 39.87 mW | | | at most 45 mW (tt) | as above, schematic |
+| Closed loop on transistors, ten cycles after the split run's settling, N = 28 | not locked: mean -7.7 ps, charge +7.56 ps of on-time a cycle | not locked: mean -29.1 ps, charge +7.61 ps a cycle | not locked: mean +7.7 ps, charge +3.33 ps a cycle | N ring cycles between reference edges, steady within 2 ps, mean within 25 ps, charge within 2 ps | `loop`, schematic |
+| Reference spur, last 8 of the 10 transistor cycles | -46.95 dBc | -36.34 dBc | -68.81 dBc | at most -33 dBc | `loop`, schematic |
+| Settled charge, the 10 transistor cycles, as on-time a cycle | +7.56 ps | +7.61 ps | +3.33 ps | -2 to +2 ps (tt) | `loop`, schematic |
+| Pump response, charge regressed on the error less the settled error, steps of both signs, per nominal | 1.133 | 0.934 | 1.392 | 0.5 to 2.5 (tt) | `loop`, step runs, schematic with the ring stand-in |
+| Model against transistors, 5-cycle phase step, of the step | 10.2 % | 4.8 % | 43.4 % | at most 20 % | `loop`, schematic and model |
+| Power, both supplies, output buffer included | 39.87 mW | 32.99 mW | 47.97 mW | at most 45 mW (tt) | `loop`, schematic |
 | Divider count, every N from 24 to 32 | exact | exact | exact | exact | `divider`, schematic |
 | Lowest frequency, slowest band, accepted window | 1.64 GHz | 1.33 GHz | 1.98 GHz | at most 2.4 GHz | `ring`, schematic |
 | Highest frequency, fastest band, accepted window | 4.53 GHz | 3.42 GHz | 5.89 GHz | at least 3.2 GHz | `ring`, schematic |
 | Least overlap of adjacent bands, accepted window | 4.8 % | 4.2 % | 5.9 % | at least 3 % | `ring`, schematic |
-| Jitter-transfer bandwidth after trim, worst N | 4.31 MHz | 5.42 MHz | 5.44 MHz | 4 to 6 MHz | `model`, model |
-| Jitter-transfer peaking | 0.09 dB | 0.05 dB | 0.10 dB | at most 1 dB | `model`, model |
-| Integrated jitter, 10 kHz to 50 MHz | 7.55 ps | 7.53 ps | 6.56 ps | at most 4 ps | `model`, model (estimate) |
-| Temperature ramp, cycles out of lock | 0 | 727255 (N = 32, 125 to -40 C) | 0 | 0 | `model`, model |
-| Temperature ramp, band changes | 0 | 1 | 0 | 0 | `model`, model |
-| Realignment skew at the detector, nominal, worst of N = 24, 32 and codes 5, 15 | -2.93 ps | +6.25 ps | +6.88 ps | -10 to +10 ps | `skew`, schematic |
-| Realignment skew, 30 mismatch samples at N = 28, code 8 | mean -2.7 ps, 3 sigma from -31.1 to +25.7 ps | | | mean and 3 sigma within -10 to +10 ps | `skew`, schematic |
-| Logic bench failures and unknowns after reset | 0 and 0 | | | 0 and 0 | `rtl`, RTL in Icarus around a cycle model |
+| Jitter-transfer bandwidth after trim, worst of N = 24, 28 and 32 | 5.50 MHz | 5.49 MHz | 4.50 MHz | 4 to 6 MHz | `model`, model |
+| Jitter-transfer peaking | 0.06 dB | 0.05 dB | 0.11 dB | at most 1 dB | `model`, model |
+| Integrated jitter, 10 kHz to 50 MHz, N = 24 | 8.27 ps | 7.09 ps | 10.26 ps | at most 4 ps | `jitter`, model (estimate) |
+| Temperature ramp from the window edge, worst N, cycles out of lock | 876884 | 1825508 | 171489 | 0 | `ramp`, model |
+| Temperature ramp, band changes | 2 | 2 | 1 | 0 | `ramp`, model |
+| Realignment skew at the detector, nominal, worst of N = 24, 32 and the ends of the trimmed codes | -3.01 ps | no value (-4.35 ps printed after a repeated run) | no value (+3.55 ps printed after a repeated run) | -10 to +10 ps | `skew`, schematic |
+| Realignment skew, 30 mismatch samples at N = 24, code 10 | mean -4.46 ps, 3 sigma from -32.8 to +23.9 ps | | | mean and 3 sigma within -10 to +10 ps | `skew`, schematic |
+| Logic bench failures and unknowns after reset | 0 and 0 | | | 0 and 0 | `rtl`, RTL in Icarus around the model |
+| Routed logic, worst slack over the slow and fast libraries with a 5 % derate | setup 0.991 ns, hold 0.106 ns | | | at least 0 | `flow`, routed layout |
+| Routed logic, route violations and power at 100 MHz | 0, 2.81 mW | | | 0 violations | `flow`, routed layout |
 
-Every figure in the table comes from the `signoff run` of CI on a clean clone, of this revision's previous
-revision or, for the loop, of the revision that made the transistor cycles again whenever the first ten
-failed the lock test (the ten-cycle trigger). The unlocked tt figures (errors and spur of the first
-transistor run) come from `signoff sim signoff/apprel.toml loop --corner tt` on the previous revision,
-outside CI, and that revision's CI gave the same verdicts (not locked at tt, the other loop rows met); its
-log on record does not print the values. With that trigger tt locked in CI, but the loop bench took
-77 minutes at tt, the model bench at fast ran past its 40 minutes beside it and the spec group took 87
-minutes. This revision therefore keeps the earlier trigger (the last eight cycles moving by more than 2 ps)
-and the loop bench's 50 minutes, with which the previous revision's CI met every row but the pending ones in
-83 minutes, and tt is listed unlocked until the loop bench is cheaper. By the bench's logic the two triggers
-make the same runs at slow and fast (the slow cycles are made again under both, and the fast ones under
-neither) and the same settling and phase-step runs at tt. The split run brings the loop to a state where the pump's net charge is near zero, with
-settling runs on the transistor detector, pump, filter and pulse generator and a ring and divider stand-in
-fitted at the corner, and ten reference cycles on transistors alone then start from that state. The
-transistor ring runs 17 to 29 ppm faster between pulses than the stand-in at the same VCTRL, so the
-transistor cycles can drift to another rest point, and the bench then makes them again with VCTRL moved.
-At slow the pump's residue at zero offset (0.48 fC) sets a rest point near -30 ps, beyond the lock test,
-and the settling runs at fast cost 700 to 970 s of CPU each. The jitter estimate is dominated by the noise
-of vco_vi's mirror chain, common to the tails, and at slow one temperature ramp needs a band change.
-The jitter estimate counts that noise on the signal tails alone, and with the cross-coupled tails counted
-it is 8.90 ps at tt (a screen on this revision's netlist). Three attempts each on the jitter, the slow ramp, the sampled skew and the static offset are recorded in
-the design notes, with their figures. These are listed in `signoff/pending` with their figures. The design notes on the split run, the
-loop model, the skew bench, the band window and the pump and detector give the data, and `doc/crossings.md`
-the crossing runs.
+What misses is listed in `signoff/pending` with its figures, and each design failure has its note in
+`doc/notes/`. The lock test counts ring cycles between reference edges and needs the ten transistor cycles'
+net pump charge within 2 ps of on-time, beside an error steady within 2 ps with its mean within 25 ps. At tt
+the transistor cycles still draw 0.16 fC a cycle at -7.7 ps, so the loop is still creeping and is not
+locked, and at slow the pump's residue holds it near -29 ps. The jitter estimate is dominated by the noise
+of vco_vi and the ring's mirror diodes, common to the four tails. Ramped from the edge of the accepted window
+that drift pushes against, the worst N loses lock at every corner, because the settled VCTRL moves 0.34 to
+0.57 V over temperature against the 0.25 V the plan allows. The sampled skew is carried by the two cml2cmos
+converters in the detector paths (9.38 ps sigma in the 200-seed path Monte Carlo, against 1.76 ps for the
+buffers and flops). Three attempts each on the jitter, the slow ramp, the sampled skew and the static offset
+are recorded in the design notes.
 
-The plots are the lock transient of the split run at tt (`doc/lock_transient.png`, the settling runs and
-the ten transistor cycles of the CI run of an earlier revision, whose bench did not yet remake drifting
-cycles, drawn by `tools/plot_lock.py` from the bench's log), the tuning curves at every corner
-(`doc/tuning_curves.png`), and the jitter transfer (`doc/jitter_transfer.png`) and phase noise by source, an
-estimate (`doc/phase_noise.png`), both from the model bench at tt on this revision's netlists with the trim
-fitted over the three corners. The datasheet is `doc/datasheet.md`.
+The plots are the lock transient of the split run at tt (`doc/lock_transient.png`, drawn by
+`tools/plot_lock.py` from the loop bench's log), the tuning curves at every corner
+(`doc/tuning_curves.png`, ring bench of an earlier revision on the same ring netlist), the jitter transfer
+(`doc/jitter_transfer.png`, model at tt with the trim's reset values), the phase noise by source, an
+estimate (`doc/phase_noise.png`, from an earlier revision's model bench, before the cross-coupled tails were
+counted), and the routed control logic (`doc/logic_layout.png`). The datasheet is `doc/datasheet.md`.
 
 ## Running
 
 Sign-off uses `signoff`, the sign-off command installed on this machine, which the project needs but does not
 contain. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because
-the rows in `signoff/pending` are still open.
+the rows in `signoff/pending` are still open. The flow bench needs OpenROAD, Yosys and the OpenROAD flow
+scripts (`$FLOW_HOME`), which the machine image carries.
 
-On a fresh machine with the kit and signoff installed, these two commands do all the set-up (`.ci/run` installs
-ngspice, xschem and iverilog from Debian's packages where they are missing, and `make setup` installs the
-Python packages, cocotb among them):
+On a fresh machine with the kit and signoff installed, `make loop` and `make test` each do all the set-up
+they need (`.ci/run` installs ngspice, xschem and iverilog from Debian's packages where they are missing, and
+`make setup` installs the Python packages, cocotb among them):
 
 | Command | What it does |
 |---|---|
-| `make loop` | netlists every block and runs the closed loop at the typical corner, with its lock transient plot |
-| `make check` | netlists every block, runs the tests of the measurement code and the whole `signoff run` |
+| `make setup` | installs the Python packages and xschem's user folder |
+| `make netlists` | netlists every block from its schematic into `build/` |
+| `make test` | runs the tests of the measurement code, the model and the logic's helpers |
+| `make loop` | the closed loop at the typical corner, with its lock transient plot in `runs/loop/tt` |
+| `make check` | `make test`, then the whole `signoff run` |
 
-`.ci/run` calls `make check` and then prints `signoff/pending`. `make crossings` runs the block testbenches at
-the crossing corners, outside CI, and writes `runs/crossings/results.md`.
+`.ci/run` calls `make check` and then prints `signoff/pending`. Longer runs stay outside CI, and their
+results are recorded in `doc/`:
+
+| Command | What it does |
+|---|---|
+| `make fits` | the model's full fits at the three corners, committed in `model/fitted/` |
+| `make trim` | the trim's reset values over the three fits, in `model/fitted/trim.json` |
+| `make jitter-sweep` | the jitter estimate at N = 24, 28 and 32 at every corner |
+| `make skew-sweep` | the skew at every N and trimmed code at tt (`doc/skew_sweep.md`) |
+| `make detector-paths` | the 200-seed Monte Carlo of the two detector paths (`doc/detector_paths_mc.md`) |
+| `make flow` | the control logic through the kit's stock OpenROAD flow, with `doc/logic_layout.png` |
+| `make crossings` | the block testbenches at the crossing corners (`doc/crossings.md`) |
 
 ## Layout of the repository
 
@@ -109,10 +114,11 @@ the crossing corners, outside CI, and writes `runs/crossings/results.md`.
 |---|---|
 | `design/` | one xschem schematic per block, and `pll_top.spice`, which connects them with estimated wire loads |
 | `bench/blocks/` | block testbenches (plain ngspice decks) |
-| `bench/` | the loop, ring, skew and divider benches, the crossing runs and the measurement code |
-| `bench/logic/` | the cocotb bench of the control logic, its cycle model of the analog top and the reset test |
+| `bench/` | the loop, ring, skew, divider and flow benches, the detector-path Monte Carlo, the crossing runs and the measurement code |
+| `bench/logic/` | the cocotb bench of the control logic around the model's plant, the monitor testbench and the reset test |
 | `rtl/` | the control logic in SystemVerilog |
-| `model/` | the sampled loop model, its bench and its fitted parameters |
+| `flow/` | settings, constraints, timing script and layout picture script of the logic's stock flow |
+| `model/` | the sampled loop model, its model, jitter and ramp benches and its fitted parameters |
 | `bench/behavioural/` | behavioural stand-ins used to debug the loop bench before the transistors |
 | `signoff/` | sign-off configuration, the specification's limits and the pending list |
 | `doc/` | design review, design notes and plots |

@@ -41,31 +41,32 @@ simulations at that corner. No figure comes from an extracted layout, which is n
 
 ## Performance
 
-A row that says "in CI" comes from the `signoff run` of CI on a clean clone of the previous revision, whose benches are those of this revision. The loop rows at slow and fast and the locked tt figures come from CI on a clean clone of the revision that made the transistor cycles again whenever the first ten failed the lock test (the ten-cycle trigger), which this revision leaves out because it made CI take too long.
+The loop rows come from `signoff sim signoff/apprel.toml loop --corner C` at each corner on this revision. The ring, model, jitter, ramp, skew and divider rows come from a whole `signoff run` on a clean clone of the revision before the loop bench's last change, whose netlists and other benches are this revision's. Rows marked "earlier revision" come from runs that were not repeated on this revision, on the same netlists of those blocks.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock of the closed loop, N = 28, split run | tt not locked in CI (-9.4 to -13.5 ps, span 4.04 ps, from `signoff sim signoff/apprel.toml loop --corner tt` on the previous revision), locked with the ten-cycle trigger (mean -7.9 ps, span 0.89 ps, VCTRL +0.15 mV, 28 ring cycles every reference cycle, right sign); slow not locked (-29.2 ps, beyond the 25 ps of the test); fast locked (+9.6 ps) | locked | `loop` bench in CI, schematic |
-| Reference spur, last 8 of 10 transistor cycles | -45.2 dBc at tt (unlocked cycles, from the same run outside CI; -46.8 dBc with the ten-cycle trigger), -36.3 dBc at slow, -59.1 dBc at fast | at most -33 dBc | `loop` bench in CI, schematic |
-| Power, VCC and VDD, output buffer included | 39.87 mW at tt | at most 45 mW | `loop` bench in CI, schematic |
+| Lock of the closed loop, N = 28, split run | not locked at any corner: at tt the ten transistor cycles sit at -7.7 ps and still draw +7.56 ps of on-time a cycle, at slow -29.1 ps (beyond 25 ps) and +7.61 ps, at fast +7.7 ps and +3.33 ps; 28 ring cycles between every pair of reference edges and the right sign at every corner | N ring cycles between reference edges, steady within 2 ps, mean within 25 ps, net charge within 2 ps of on-time | `loop` bench, schematic |
+| Reference spur, last 8 of 10 transistor cycles | -46.95 dBc at tt, -36.34 dBc at slow, -68.81 dBc at fast | at most -33 dBc | `loop` bench, schematic |
+| Power, VCC and VDD, output buffer included | 39.87 mW at tt (32.99 mW at slow, 47.97 mW at fast) | at most 45 mW at tt | `loop` bench, schematic |
+| Power of the routed control logic at 100 MHz | 2.81 mW at the typical library | | `flow` bench, routed layout |
 | Divider count, every N from 24 to 32 | exact | exact | `divider` bench, tt, slow and fast, schematic |
-| Ring frequency inside the accepted window (1.05 to 1.45 V), slowest to fastest band | 1.64 to 4.53 GHz at tt, 1.33 to 3.42 at slow, 1.99 to 5.89 at fast | at most 2.4, at least 3.2 GHz | `ring` bench, schematic |
+| Ring frequency inside the accepted window (1.05 to 1.45 V), slowest to fastest band | 1.64 to 4.53 GHz at tt, 1.33 to 3.42 at slow, 1.98 to 5.89 at fast | at most 2.4, at least 3.2 GHz | `ring` bench, schematic |
 | Least overlap of adjacent bands inside the accepted window | 4.8 % at tt, 4.2 % at slow, 5.9 % at fast | at least 3 % | `ring` bench, schematic |
-| Jitter-transfer bandwidth after trim, worst of N = 24, 28, 32 | 4.31 MHz at tt, 5.42 at slow, 5.44 at fast | 4 to 6 MHz | `model` bench in CI, model |
-| Jitter-transfer peaking | 0.09 dB at tt, 0.05 at slow, 0.10 at fast | at most 1 dB | `model` bench in CI, model |
-| Integrated jitter, 10 kHz to 50 MHz (estimate) | 7.55 ps rms at tt, 7.53 at slow, 6.56 at fast | at most 4 ps | `model` bench in CI, model (estimate) |
-| Temperature ramp at 10 C/ms, N = 24 and 32, cycles out of lock and band changes | 0 and 0 at tt and fast; at slow 727255 and 1 (N = 32, calibrated at 125 C, ramp to -40 C) | 0 and 0 | `model` bench in CI, model |
-| Realignment skew at the detector, nominal, worst over N = 24, 32 and codes 5 and 15 | -2.93 ps at tt, +6.25 ps at slow, +6.88 ps at fast | -10 to +10 ps | `skew` bench in CI, schematic |
-| Realignment skew, 30 mismatch samples at tt (N = 28, code 8) | mean -2.7 ps, 3 sigma from -31.1 to +25.7 ps | mean and 3 sigma within -10 to +10 ps | `skew` bench in CI, schematic |
-| Realignment beta at code 5, 8, 15 (N = 28) | 0.148, 0.216, 0.365 at tt, 0.183, 0.277, 0.482 at slow, 0.154, 0.239, 0.587 at fast | | `model` bench fine sweep in CI, schematic |
-| Detector and pump gain per nominal 20 uA, -100 to +100 ps | 1.10 at tt, 1.00 at slow, 1.19 at fast | | `bench/blocks/pfd_cp.sp`, schematic |
-| Pump residue at zero offset | 0.00 fC at tt, 0.48 at slow, -0.45 at fast | at most 0.35 fC (plan) | `bench/blocks/pfd_cp.sp`, schematic |
-| Detector and pump on-time at zero phase error | 317 ps at tt, 478 ps at slow, 226 ps at fast | at most 300 ps (plan) | `bench/blocks/pfd_cp.sp`, schematic |
-| Bias start from enable, worst of -40, 27 and 125 C | 0.93 us at tt, 1.15 us at slow, 0.76 us at fast | at most 2 us | `bench/blocks/bias.sp`, schematic |
-| Pump settled after enable from cold | 10 ns at tt, 478 ns at slow, settled before enable at fast | | `bench/blocks/cp.sp`, schematic |
-| Bandgap voltage | 1.053 V | | `bench/blocks/bias.sp`, tt, schematic |
+| Jitter-transfer bandwidth after trim, worst of N = 24, 28, 32 | 5.50 MHz at tt, 5.49 at slow, 4.50 at fast | 4 to 6 MHz | `model` bench, model |
+| Jitter-transfer peaking | 0.06 dB at tt, 0.05 at slow, 0.11 at fast | at most 1 dB | `model` bench, model |
+| Integrated jitter, 10 kHz to 50 MHz, N = 24 (estimate) | 8.27 ps rms at tt, 7.09 at slow, 10.26 at fast | at most 4 ps | `jitter` bench, model (estimate) |
+| Temperature ramp at 10 C/ms from the window edge, worst N, cycles out of lock and band changes | 876884 and 2 at tt, 1825508 and 2 at slow, 171489 and 1 at fast | 0 and 0 | `ramp` bench, model |
+| Realignment skew at the detector, nominal, worst over N = 24, 32 and the ends of the trimmed codes | -3.01 ps at tt; at slow and fast the bench repeats a settling run, so signoff takes no value (-4.35 and +3.55 ps printed) | -10 to +10 ps | `skew` bench, schematic |
+| Realignment skew, 30 mismatch samples at tt (N = 24, code 10) | mean -4.46 ps, 3 sigma from -32.8 to +23.9 ps | mean and 3 sigma within -10 to +10 ps | `skew` bench, schematic |
+| Realignment beta at the trimmed codes, N = 24, 28, 32 | 0.225, 0.238, 0.241 at tt (codes 10, 9, 8), 0.241, 0.203, 0.210 at slow (8, 7, 7), 0.181, 0.198, 0.238 at fast (11, 10, 9) | | `model` bench, schematic |
+| Detector and pump gain per nominal 20 uA, -100 to +100 ps | 1.10 at tt, 1.00 at slow, 1.19 at fast | | `bench/blocks/pfd_cp.sp`, schematic, earlier revision |
+| Pump residue at zero offset | 0.00 fC at tt, 0.48 at slow, -0.45 at fast | at most 0.35 fC (plan) | `bench/blocks/pfd_cp.sp`, schematic, earlier revision |
+| Detector and pump on-time at zero phase error | 317 ps at tt, 478 ps at slow, 226 ps at fast | at most 300 ps (plan) | `bench/blocks/pfd_cp.sp`, schematic, earlier revision |
+| Bias start from enable, worst of -40, 27 and 125 C | 0.93 us at tt, 1.15 us at slow, 0.76 us at fast | at most 2 us | `bench/blocks/bias.sp`, schematic, earlier revision |
+| Pump settled after enable from cold | 10 ns at tt, 478 ns at slow, settled before enable at fast | | `bench/blocks/cp.sp`, schematic, earlier revision |
+| Bandgap voltage | 1.053 V | | `bench/blocks/bias.sp`, tt, schematic, earlier revision |
 
-The plots are the lock transient of the split run at tt in the CI run of an earlier revision (`lock_transient.png`), the tuning curves at every corner with the accepted
+The plots are the lock transient of the split run at tt (`lock_transient.png`, loop bench on this revision), the tuning curves at every corner with the accepted
 window (`tuning_curves.png`), the jitter transfer at N = 24, 28 and 32 (`jitter_transfer.png`) and the phase
 noise by source, an estimate (`phase_noise.png`), each at the corners its caption names. The crossing runs are
 in `crossings.md`.
@@ -82,9 +83,9 @@ the reasons for each register value are in the design note on the logic's regist
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0 | bit 0 start |
 | 0x1 | RATIO | rw | 28 | N |
-| 0x2 | TRIM_A | rw | 52 | a, signed, 1/8 code (reset value 6.5 codes, fitted by the loop model at tt, slow and fast) |
-| 0x3 | TRIM_B | rw | 0 | b, signed, 1/32 code per band |
-| 0x4 | TRIM_C | rw | -2 | c, signed, 1/32 code per unit of N - 28 (reset value -0.0625 code) |
+| 0x2 | TRIM_A | rw | 51 | a, signed, 1/8 code (reset value 6.375 codes, fitted by the loop model at tt, slow and fast) |
+| 0x3 | TRIM_B | rw | 6 | b, signed, 1/32 code per band (reset value 0.1875 code) |
+| 0x4 | TRIM_C | rw | 0 | c, signed, 1/32 code per unit of N - 28 |
 | 0x5 | PUMP_WAIT | rw | 25 | pump settling after cp_en, in units of 8 cycles (2.0 us) |
 | 0x6 | MONITOR_WAIT | rw | 24 | cycles from a tap change to the sample of cmp |
 | 0x7 | WINDOW_LOW | rw | 10 | lowest accepted SAR code (1.05 V) |
@@ -99,7 +100,7 @@ Unused addresses read 0.
 
 - Setting start latches N and the trim coefficients and runs the whole sequence. Clearing it returns the sequencer to idle from any state, with bias, monitor, pump, preset and realignment off and lock cleared. cal_fail stays set until the next start.
 - Writes to RATIO are ignored while start is set. A value outside 24 to 32 sets cfg_error, and a start written while it stands is refused (CTRL reads back 0), so nothing starts.
-- The reset values of a, b and c come from the loop model's fit at tt, slow and fast (a = 6.5, b = 0, c = -0.0625, so codes 7 to 6 over N = 24 to 32). rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 5 to 15, because below code 5 realignment's stable point moves away from ctr.
+- The reset values of a, b and c come from the loop model's fit at tt, slow and fast (a = 6.375, b = 0.1875, c = 0, so codes 7 to 11 over the bands that the search returns at the three corners). rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 5 to 15, because below code 5 realignment's stable point moves away from ctr.
 - PUMP_WAIT resets to 2.0 us. The pump settles 110 ns after enable at tt and 317 ns at slow on the cp testbench, which has not finished at fast.
 - MONITOR_WAIT covers 18 cycles of tap settling plus the two synchroniser flops, with 4 cycles to spare. The slowest tap step settles in 112, 150 and 128 ns at tt, slow and fast (vctrl_mon testbench), and in 157 ns in the crossing runs. The bench fails calibration at 16.
 - SAR code c means VCTRL between 0.65 + 0.04c and 0.69 + 0.04c V. The window registers reset to codes 10 and 19, so a band is accepted when VCTRL settles between 1.05 and 1.45 V. The window holds the largest band step (188 mV at slow) with room for adjacent bands to overlap by more than 3 % inside it.
@@ -123,6 +124,8 @@ Unused addresses read 0.
 Realignment stays off (rs = 0) until SERVICE. After the final preset the pump acquires alone for 512 cycles (ACQUIRE), because realignment removes beta of every cycle's error and so hides a frequency error from the detector. With realignment switched on straight after the preset at beta 0.44, the logic bench's plant took about 600 cycles to pull a 1 % frequency error in, and lock asserted before it had. A search step is 64 + 512 + 127 = 703 cycles with the reset values, and the search takes five or six steps. The first four steps run the usual binary search over the band bits, keeping a bit when VCTRL reads below the centre tap (code 15, 1.25 V), which means the ring is too fast. The fifth step's band and its neighbour on the other side of the centre are then both read, and the one whose code lies nearer 1.25 V is chosen. When the fifth band is 0 or 31 with no neighbour on that side, it is taken alone. The chosen code must lie within WINDOW_LOW to WINDOW_HIGH, otherwise cal_fail is set and the pump is turned off.
 
 In SERVICE the monitor compares VCTRL with code 1 (0.69 V) and code 29 (1.81 V) in turn, the nearest taps outside 0.70 to 1.80 V. Lock is set after 256 consecutive cycles with pe_big clear. It is cleared, and detection starts again with the band held, when pe_big was set in four of the last 64 cycles, or when the last reading of either tap has been outside for 64 cycles.
+
+The reference monitor runs on the feedback clock whenever the bias is enabled. The reference domain flips a toggle every four reference cycles, and ref_lost is set, with lock cleared at once, when 16 feedback cycles pass without a change, within 20 feedback cycles of the last reference edge. ref_lost is held for four toggle changes after the reference returns (16 reference cycles). A loss during band search restarts the search from the preset when the reference returns, and a loss in service restarts lock detection with the band held.
 
 ```
 cycle        0       2048   2112     2313                                  6531    6595  7107  ~7376
