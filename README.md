@@ -29,10 +29,10 @@ divide by N = 4P + S. The HBT blocks, the pump and its filter run from VCC = 2.5
 Every figure comes from ngspice on the schematic netlists, with the kit's models, junction areas and
 estimated wire loads, or from the sampled loop model fitted to such simulations at that corner, as its row
 says. The logic's flow figures come from its routed layout, with the flow's own extraction. No figure comes
-from an extracted layout of the analog blocks, which are not drawn yet. The loop rows come from
-`signoff sim signoff/apprel.toml loop --corner C` at each corner on this revision. The others come from a
-whole `signoff run` on a clean clone of the revision before the loop bench's last change, whose netlists and
-other benches are this revision's. The timed CI run of this revision is recorded in `doc/notes/ci-time.md`.
+from an extracted layout of the analog blocks, which are not drawn yet. Every figure in the
+table comes from the timed `.ci/run` on a clean clone of revision 5655b66, whose netlists, benches, model
+and logic are this revision's (51.5 minutes, SIGNOFF OPEN, recorded in `doc/notes/ci-time.md`). The same
+figures came out of `signoff sim signoff/apprel.toml BENCH --corner C` runs before it.
 
 | Figure | tt | slow | fast | Limit | Run, source |
 |---|---|---|---|---|---|

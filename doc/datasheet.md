@@ -41,7 +41,7 @@ simulations at that corner. No figure comes from an extracted layout, which is n
 
 ## Performance
 
-The loop rows come from `signoff sim signoff/apprel.toml loop --corner C` at each corner on this revision. The ring, model, jitter, ramp, skew and divider rows come from a whole `signoff run` on a clean clone of the revision before the loop bench's last change, whose netlists and other benches are this revision's. Rows marked "earlier revision" come from runs that were not repeated on this revision, on the same netlists of those blocks.
+The loop, divider, ring, model, jitter, ramp and skew rows and the logic's power come from the timed `.ci/run` on a clean clone of revision 5655b66, whose netlists, benches, model and logic are this revision's. Rows marked "earlier revision" come from block testbench runs that were not repeated on this revision, on the same netlists of those blocks.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|

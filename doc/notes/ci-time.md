@@ -15,35 +15,35 @@ fault reruns a bench of about 9 minutes of CPU.
 
 ## Bench CPU a corner
 
-From a whole `signoff run -j 6` on a clean clone of the revision before the loop bench's last change, with
-one more loop run at fast beside it, so 8 jobs in all on 8 cores (seconds of CPU as each bench's log prints
-it, wall time from the run folders).
+From the timed `.ci/run` on a clean clone of revision 5655b66 (seconds of CPU as each bench's log prints
+it, wall time from the run folders). signoff ran eight bench runs at a time.
 
 | Bench | tt | slow | fast | Wall, each | Plan's budget |
 |---|---|---|---|---|---|
-| ring | 148 | 168 | 214 | 4 to 6 min | 300 |
-| model (two workers) | 530 | 608 | 646 | 8 to 10 min | 300 |
-| jitter (two workers) | 569 | 608 | 659 | 8 to 9 min | 600 |
-| ramp (two workers) | 517 | 495 | 580 | 8 min | 600 |
-| loop (two jobs, bench of the earlier revision) | 2111 | 2435 | 2592 | 27 to 33 min | 1500 |
-| skew, nominal | 305 | 305 | 395 | 6 to 8 min | 720 |
-| skew, one sample at tt | 1954 s for 30 (at most 95) | | | about 1.5 min | 120 |
-| divider (one job, every N) | not printed | | | 10 to 13 min | 600 |
-| rtl | 50 s wall | | | 1 min | |
-| flow | 421 | | | 5 min | |
+| ring | 131 | 155 | 201 | 3.5 to 5.7 min | 300 |
+| model (two workers) | 495 | 565 | 621 | 8 to 10.5 min | 300 |
+| jitter (two workers) | 554 | 605 | 655 | 8 to 9 min | 600 |
+| ramp (two workers) | 525 | 488 | 554 | 8 min | 600 |
+| loop (two jobs) | 2291 | 2105 | 2354 | 31 to 33 min | 1500 |
+| skew, nominal | 251 | 261 | 328 | 5 to 7 min | 720 |
+| skew, 30 samples at tt | 1878 in all, at most 93 a sample | | | about 1.5 min a sample | 120 a sample |
+| divider (two jobs, every N) | 538 | 547 | 647 | 6.5 to 7 min | 600 |
+| rtl | about 50 s | | | 1 min | |
+| flow | 373 | | | 5.3 min | |
 
-The model bench came to 371 to 465 s of CPU on a machine with two of its benches running, and 530 to 646 s
-in the run above, so it stays over the plan's 5 minutes. Its largest steps are the detector and pump deck
-and the three fine sweeps. The loop bench on this revision took 2111 to 2351 s at tt, 1881 s at slow and
-2111 s at fast in `signoff sim` runs.
+The model bench stays over the plan's 5 minutes of CPU. Its largest steps are the detector and pump deck
+(a 4 ps step, because the 8 ps step stopped at slow) and the three fine sweeps. The loop bench stays over
+its 25 minutes, most of it the two transistor runs and the run made again when the first ten cycles still
+move. The loop starts about nine minutes in, after ring, model, jitter and ramp, and sets the length of the
+spec checks.
 
 ## Whole runs
 
 | Run | Spec checks | Faults | Whole |
 |---|---|---|---|
 | Clean clone of the landed revision before this one | 38 min | 59 min | 98 min |
-| `signoff run -j 6` on a clean clone, before the loop bench's last change, with a loop run beside it | 51.5 min | FAULTS_CI1 | WHOLE_CI1 |
-| `.ci/run` on a clean clone of this revision | SPEC_CI2 | FAULTS_CI2 | WHOLE_CI2 |
+| `signoff run -j 6` on a clean clone of the revision before the loop bench's last change, with a loop run beside it (8 jobs), divider on one job | 51.5 min | 9.9 min, all three caught | 61.6 min (339 min of CPU) |
+| `.ci/run` on a clean clone of 5655b66, empty HOME, 8 jobs | 42.0 min | 9.4 min, all three caught | 51.5 min, SIGNOFF OPEN |
 
-The spec checks end with the divider, which starts last and runs nine ratios at every corner on one job,
-and the loop at slow and fast.
+In the last run the spec checks ended with the loop at tt (31 minutes from its start), and the faults
+with the strength fault's three model runs, which share about two cores.
