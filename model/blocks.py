@@ -59,18 +59,18 @@ def read_stop(band):
     return min(ring.READ_TO, ring.READ_FROM + max(1.2e-9, READ_EDGES / (1.4e9 * ring.guess_ghz(band))))
 
 
-def tuning_group(corner, points, folder, temp=None):
+def tuning_group(corner, points, folder, temp=None, steps=TUNING_STEPS):
     """Frequencies (GHz) of (band, VCTRL) points, one transient each in one ngspice run.
 
     Each point has its own operating point and is read from ring.READ_FROM over READ_EDGES edges at 0.7 of
-    its guessed frequency, at least 1.2 ns and at most to ring.READ_TO, with TUNING_STEPS time steps a
+    its guessed frequency, at least 1.2 ns and at most to ring.READ_TO, with steps time steps a
     guessed cycle. The points share a run because loading the kit costs more than a point's operating
     point. The band bits and VCTRL are changed with alter between the transients.
     """
     vdd = spice.supplies(corner)[0]
     commands, stops = [], []
     for index, (band, vctrl) in enumerate(points):
-        step = 1e-9 / ring.guess_ghz(band) / TUNING_STEPS
+        step = 1e-9 / ring.guess_ghz(band) / steps
         stops.append(read_stop(band))
         commands += [f"alter Vb{bit} dc={level * vdd:g}" for bit, level in enumerate(ring.bits(band))]
         commands += [f"alter Vctrl dc={vctrl:.6f}", f"tran {step:.4g} {stops[-1] + 0.1e-9:.4g}",
@@ -614,104 +614,3 @@ def kicks(corner, band, vctrl, code, nodes, phases, charge, folder, clock, shape
         result[node]["seconds_per_coulomb"].append(float(shift / charge))
     result["period"] = period
     return result
-
-
-# DEVICE NOISE
-TAIL_DRAIN = 1.45      # emitter level of a stage's pairs, where the tails' drains sit
-LOAD_DROP = 0.13       # mean drop across a stage's load resistor, about half the swing
-
-NOISE_DECK = """* device noise of the ring's tails, vco_vi, a load resistor and the pump
-.option method=trap
-Vcc vcc 0 {{vcc}}
-Vctrl vctrl 0 DC {vctrl} AC 1
-Ib vcc ibias 50u
-
-* VCO_VI WITH THE RING'S MIRROR DIODES
-Xvi vctrl ibias isig icc vcc 0 vco_vi
-XMRS isig isig 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 m=7
-XMRC icc icc 0 0 sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 m=7
-Vtail vtail 0 {tail}
-
-* Tail copies. The first follows isig with everything that feeds it. The other two are gated by
-* sources set to the operating point of isig and icc, so they carry only their own noise.
-XMTA ta isig 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 m=46
-VsA vtail ta 0
-HA outa 0 VsA 1
-VGS gs 0 0.8
-XMTS ts gs 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 m=46
-VsS vtail ts 0
-HS outs 0 VsS 1
-VGC gc 0 0.8
-XMTC tc gc 0 0 sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 m=48
-VsC vtail tc 0
-HC outc 0 VsC 1
-
-* LOAD RESISTOR
-XRL vcc rl 0 rppd w=1e-6 l=0.93e-6 m=1 b=0
-VRL rl 0 {{vcc-{drop}}}
-
-* PUMP WITH UP AND DN BOTH ON, AS DURING THE RESET PULSE AT LOCK
-Iref vcc iref 20u
-Vup up 0 {{vcc}}
-Vdn dn 0 {{vcc}}
-Ven en 0 {{vcc}}
-Vpreset preset 0 0
-Vpre vpre 0 {vctrl}
-Xcp up dn en preset vpre iref pump c1 vcc 0 cp
-Vc1 c1 0 {vctrl}
-VsP pump vforce 0
-Vforce vforce 0 {vctrl}
-HP outp 0 VsP 1
-
-.control
-set num_threads=1
-op
-let gate_signal = v(isig)
-let gate_cross = v(icc)
-alter @VGS[dc] = gate_signal
-alter @VGC[dc] = gate_cross
-op
-print i(VsA) i(VsS) i(VsC) i(VRL) i(VsP)
-noise v({output}) Vctrl dec 10 1e3 1e9
-setplot previous
-wrdata noise.dat onoise_spectrum inoise_spectrum
-.endc
-.end
-"""
-
-
-def noise_spectrum(corner, vctrl, output, folder):
-    """Output noise (A/Hz^0.5 through a 1 Ohm sense) of one node of NOISE_DECK, and the operating point."""
-    text = NOISE_DECK.format(vctrl=f"{vctrl:.6f}", tail=TAIL_DRAIN, drop=LOAD_DROP, output=output)
-    title, _, body = text.partition("\n")
-    log = spice.run(f"{title}\n{spice.header(corner)}\n{spice.cells(['vco_vi', 'cp'])}\n{body}", folder)
-    found = dict(re.findall(r"(?m)^i\((\w+)\)\s*=\s*([-+0-9.eE]+)", log))
-    currents = {name.lower(): abs(float(value)) for name, value in found.items()}
-    if len(currents) != 5:
-        raise spice.SimulationError(f"noise deck in {folder} printed {len(currents)} of 5 currents")
-    data = spice.waveforms(pathlib.Path(folder) / "noise.dat", ["onoise", "inoise"])
-    return {"frequency": data["time"].tolist(), "output": data["onoise"].tolist(), "input": data["inoise"].tolist(),
-            "currents": currents}
-
-
-def device_noise(corner, vctrl, folder, workers=4):
-    """Noise densities (A^2/Hz or V^2/Hz) of the ring's tails, vco_vi referred to VCTRL, and the pump."""
-    folder = pathlib.Path(folder)
-    outputs = {"coherent": "outa", "signal_tail": "outs", "cross_tail": "outc", "pump": "outp"}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        spectra = dict(zip(outputs, pool.map(lambda name: noise_spectrum(corner, vctrl, outputs[name], folder / name),
-                                             outputs)))
-    frequency = np.array(spectra["signal_tail"]["frequency"])
-    currents = spectra["signal_tail"]["currents"]
-    load_ohms = LOAD_DROP / currents["vrl"]
-    return {
-        "frequency_hz": frequency.tolist(),
-        "signal_tail_a2": (np.array(spectra["signal_tail"]["output"]) ** 2).tolist(),
-        "cross_tail_a2": (np.array(spectra["cross_tail"]["output"]) ** 2).tolist(),
-        "vctrl_v2": (np.array(spectra["coherent"]["input"]) ** 2).tolist(),
-        "coherent_tail_a2": (np.array(spectra["coherent"]["output"]) ** 2).tolist(),
-        "pump_a2": (np.array(spectra["pump"]["output"]) ** 2).tolist(),
-        "signal_tail_amps": currents["vss"],
-        "cross_tail_amps": currents["vsc"],
-        "load_ohms": load_ohms,
-    }

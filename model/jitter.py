@@ -58,32 +58,79 @@ NOISE_OUTPUTS = {"signal_copy": "outa", "cross_copy": "outx", "sum": "outsum", "
                  "signal_tail": "outs", "cross_tail": "outc", "pump": "outp"}
 
 
+NOISE_DECK = """* device noise of the ring's tails, vco_vi, a load resistor and the pump
+.option method=trap
+Vcc vcc 0 {{vcc}}
+Vctrl vctrl 0 DC {vctrl} AC 1
+Vdd vdd 0 {{vdd}}
+Xbias vdd ibias sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp vbg vcc vdd 0 bias
+XMsp sp sp 0 0 sg13_hv_nmos w=10e-6 l=1e-6 ng=1 m=14
+
+* VCO_VI WITH THE RING'S MIRROR DIODES
+Xvi vctrl ibias isig icc vcc 0 vco_vi
+XMRS isig isig 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 m=7
+XMRC icc icc 0 0 sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 m=7
+Vtail vtail 0 {tail}
+
+* Tail copies. The first follows isig with everything that feeds it. The other two are gated by
+* sources set to the operating point of isig and icc, so they carry only their own noise.
+XMTA ta isig 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 m=46
+VsA vtail ta 0
+HA outa 0 VsA 1
+VGS gs 0 0.8
+XMTS ts gs 0 0 sg13_hv_nmos w=2e-6 l=0.5e-6 ng=1 m=46
+VsS vtail ts 0
+HS outs 0 VsS 1
+VGC gc 0 0.8
+XMTC tc gc 0 0 sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 m=48
+VsC vtailc tc 0
+HC outc 0 VsC 1
+Vtailc vtailc 0 {tail_cross}
+XMTX tx icc 0 0 sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 m=48
+VsX vtailc tx 0
+HX outx 0 VsX 1
+Hsum outsum 0 poly(2) VsA VsX 0 1 1
+Hdiff outdiff 0 poly(2) VsA VsX 0 1 -1
+
+* LOAD RESISTOR
+XRL vcc rl 0 rppd w=1e-6 l=0.93e-6 m=1 b=0
+VRL rl 0 {{vcc-{drop}}}
+
+* PUMP WITH UP AND DN BOTH ON, AS DURING THE RESET PULSE AT LOCK
+Iref vcc iref 20u
+Vup up 0 {{vcc}}
+Vdn dn 0 {{vcc}}
+Ven en 0 {{vcc}}
+Vpreset preset 0 0
+Vpre vpre 0 {vctrl}
+Xcp up dn en preset vpre iref pump c1 vcc 0 cp
+Vc1 c1 0 {vctrl}
+VsP pump vforce 0
+Vforce vforce 0 {vctrl}
+HP outp 0 VsP 1
+
+.control
+set num_threads=1
+op
+let gate_signal = v(isig)
+let gate_cross = v(icc)
+alter @VGS[dc] = gate_signal
+alter @VGC[dc] = gate_cross
+op
+print i(VsA) i(VsS) i(VsC) i(VRL) i(VsP)
+noise v({output}) Vctrl dec 10 1e3 1e9
+setplot previous
+wrdata noise.dat onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+
+
 def noise_deck(vctrl, point, output):
-    """blocks.NOISE_DECK at the measured operating point, with vco_vi fed from the bias block as in the
-    loop, a tail copy on icc beside the one on isig, and outputs for the sum and difference of the two
-    copies' currents."""
-    text = blocks.NOISE_DECK.format(vctrl=f"{vctrl:.6f}", tail=f"{point['signal_drain_v']:.4f}",
-                                    drop=f"{point['load_drop_v']:.4f}", output=output)
-    edits = [
-        ("Ib vcc ibias 50u\n",
-         "Vdd vdd 0 {vdd}\n"
-         "Xbias vdd ibias" + " sp" * 17 + " vbg vcc vdd 0 bias\n"
-         "XMsp sp sp 0 0 sg13_hv_nmos w=10e-6 l=1e-6 ng=1 m=14\n"),
-        ("VsC vtail tc 0\n", "VsC vtailc tc 0\n"),
-        ("HC outc 0 VsC 1\n",
-         "HC outc 0 VsC 1\n"
-         f"Vtailc vtailc 0 {point['cross_drain_v']:.4f}\n"
-         "XMTX tx icc 0 0 sg13_hv_nmos w=1e-6 l=0.5e-6 ng=1 m=48\n"
-         "VsX vtailc tx 0\n"
-         "HX outx 0 VsX 1\n"
-         "Hsum outsum 0 poly(2) VsA VsX 0 1 1\n"
-         "Hdiff outdiff 0 poly(2) VsA VsX 0 1 -1\n"),
-    ]
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise spice.SimulationError(f"noise deck no longer holds {old.strip()!r}")
-        text = text.replace(old, new)
-    return text
+    """Noise deck at the measured operating point, with vco_vi fed from the bias block as in the loop."""
+    return NOISE_DECK.format(vctrl=f"{vctrl:.6f}", tail=f"{point['signal_drain_v']:.4f}",
+                             tail_cross=f"{point['cross_drain_v']:.4f}", drop=f"{point['load_drop_v']:.4f}",
+                             output=output)
 
 
 def spectrum(corner, vctrl, point, output, folder):

@@ -82,7 +82,7 @@ def steps_a_guess(bands, ghz):
     return int(np.ceil(STEPS_PER_CYCLE * ratio)), float(ratio)
 
 
-def tuning_tables(corner, folder, pool, temperatures=logic.TEMPERATURES):
+def tuning_tables(corner, folder, pool, steps, temperatures=logic.TEMPERATURES):
     folder = pathlib.Path(folder)
     own = int(round(spice.supplies(corner)[2]))
     temperatures = sorted({int(round(value)) for value in temperatures} | {own})
@@ -96,13 +96,13 @@ def tuning_tables(corner, folder, pool, temperatures=logic.TEMPERATURES):
     def one(group):
         temp, points = group
         return blocks.tuning_group(corner, points, folder / f"t{temp}_{points[0][0]}_{points[0][1]:.3f}",
-                                   None if temp == own else temp)
+                                   None if temp == own else temp, steps=steps)
 
     found = {}
     for (temp, points), values in zip(groups, pool.map(one, groups)):
         found.update({(temp, band, point): value for (band, point), value in zip(points, values)})
     measured = [(band, point, temp, fitted, found[(temp, band, point)]) for band, point, temp, fitted in jobs]
-    fewest = min(blocks.TUNING_STEPS * ring.guess_ghz(band) / ghz for band, _, _, _, ghz in measured)
+    fewest = min(steps * ring.guess_ghz(band) / ghz for band, _, _, _, ghz in measured)
     return fit_tables(measured, own), len(jobs), fewest
 
 
@@ -255,12 +255,12 @@ def simulated(corner, folder, coefficients, jobs):
     detector_job = jobs.submit("detector and pump", blocks.detector_table, corner, folder / "detector")
     filter_job = jobs.submit("filter operating point", blocks.filter_values, corner, folder / "filter")
 
-    # tuning_group sizes its time step from this module constant, and no other job reads it meanwhile
-    blocks.TUNING_STEPS, ratio = steps_job.result()
-    log(f"the ring runs up to {ratio:.2f} times its guessed frequency, so the tables take {blocks.TUNING_STEPS} "
+    steps, ratio = steps_job.result()
+    log(f"the ring runs up to {ratio:.2f} times its guessed frequency, so the tables take {steps} "
         "steps a guessed cycle")
-    (tables, errors), count, fewest = jobs.steps.run("tuning tables", tuning_tables, corner, folder / "tuning", jobs.pool)
-    log(f"{count} tuning points at {blocks.TUNING_STEPS} steps a guessed cycle, at least {fewest:.0f} a measured one, "
+    (tables, errors), count, fewest = jobs.steps.run("tuning tables", tuning_tables, corner, folder / "tuning", jobs.pool,
+                                                       steps)
+    log(f"{count} tuning points at {steps} steps a guessed cycle, at least {fewest:.0f} a measured one, "
         f"{RAMP_VCTRL[0]:g} to {RAMP_VCTRL[-1]:g} V; check error "
         + ", ".join(f"{error:.2f} % at {temp} C" for temp, error in errors.items()))
     tuning = logic.Tuning(list(RAMP_VCTRL), {str(temp): table.tolist() for temp, table in tables.items()})
