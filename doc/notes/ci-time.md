@@ -44,6 +44,7 @@ spec checks.
 | Clean clone of the landed revision before this one | 38 min | 59 min | 98 min |
 | `signoff run -j 6` on a clean clone of the revision before the loop bench's last change, with a loop run beside it (8 jobs), divider on one job | 51.5 min | 9.9 min, all three caught | 61.6 min (339 min of CPU) |
 | `.ci/run` on a clean clone of 5655b66, empty HOME, 8 jobs | 42.0 min | 9.4 min, all three caught | 51.5 min, SIGNOFF OPEN |
+| `.ci/run` on a clean clone of 3eaa991 (noise deck and tuning step passed as arguments), empty HOME, 8 jobs | 38.1 min | 8.5 min, all three caught | 46.8 min, SIGNOFF OPEN, every figure as in the run above |
 
 In the last run the spec checks ended with the loop at tt (31 minutes from its start), and the faults
 with the strength fault's three model runs, which share about two cores.
