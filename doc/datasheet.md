@@ -37,6 +37,7 @@ simulations at that corner. No figure comes from an extracted layout, which is n
 | mon_en | in | VDD | high enables the VCTRL monitor |
 | cmp | out | VDD | high when VCTRL is above the selected tap |
 | pe_big | out | VDD | high when the detector's phase error exceeds the lock window |
+| fb_pfd | out | VDD | retimed feedback clock, to the logic's fb_clk |
 | VCC, VDD, GND | supply | | |
 
 ## Performance

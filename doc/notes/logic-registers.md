@@ -24,9 +24,9 @@ The control logic (`apprel_ctrl`, rtl/) runs on the 100 MHz reference. It holds 
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0 | bit 0 start |
 | 0x1 | RATIO | rw | 28 | N |
-| 0x2 | TRIM_A | rw | 52 | a, signed, 1/8 code (reset value 6.5 codes) |
-| 0x3 | TRIM_B | rw | 0 | b, signed, 1/32 code per band |
-| 0x4 | TRIM_C | rw | -2 | c, signed, 1/32 code per unit of N - 28 (reset value -0.0625 codes) |
+| 0x2 | TRIM_A | rw | 51 | a, signed, 1/8 code (reset value 6.375 codes) |
+| 0x3 | TRIM_B | rw | 6 | b, signed, 1/32 code per band (reset value 0.1875 code) |
+| 0x4 | TRIM_C | rw | 0 | c, signed, 1/32 code per unit of N - 28 |
 | 0x5 | PUMP_WAIT | rw | 25 | pump settling after cp_en, in units of 8 cycles (2.0 us) |
 | 0x6 | MONITOR_WAIT | rw | 24 | cycles from a tap change to the sample of cmp |
 | 0x7 | WINDOW_LOW | rw | 10 | lowest accepted SAR code (1.05 V) |
@@ -41,7 +41,7 @@ Unused addresses read 0.
 
 - Setting start latches N and the trim coefficients and runs the whole sequence. Clearing it returns the sequencer to idle from any state, with bias, monitor, pump, preset and realignment off and lock cleared. cal_fail stays set until the next start.
 - Writes to RATIO are ignored while start is set. A value outside 24 to 32 sets cfg_error, and a start written while it stands is refused (CTRL reads back 0), so nothing starts.
-- The reset values of a, b and c are the loop model's trim, fitted over every band and N that the search returns at tt, slow and fast (model/fitted/trim.json). rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 5 to 15, which gives code 7 for N = 24 to 28 and code 6 for N = 29 to 32.
+- The reset values of a, b and c are the loop model's trim, fitted over every band and N that the search returns at tt, slow and fast (model/fitted/trim.json). rs = a + b x band + c x (N - 28), rounded to the nearest code and clamped to 5 to 15, which gives codes 7 to 11 over the bands that the search returns at tt, slow and fast.
 - PUMP_WAIT resets to 2.0 us. The pump settles 110 ns after enable at tt and 317 ns at slow on the cp testbench, which has not finished at fast.
 - MONITOR_WAIT covers 18 cycles of tap settling plus the two synchroniser flops, with 4 cycles to spare. The slowest tap step settles in 112, 150 and 128 ns at tt, slow and fast (vctrl_mon testbench), and in 157 ns in the crossing runs. The bench fails calibration at 16.
 - SAR code c means VCTRL between 0.65 + 0.04c and 0.69 + 0.04c V. The window registers reset to codes 10 and 19, so a band is accepted when VCTRL settles between 1.05 and 1.45 V. The window holds the largest band step (188 mV at slow) with room for adjacent bands to overlap by more than 3 % inside it.
