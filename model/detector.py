@@ -54,17 +54,21 @@ def tag(offset_ps):
     return "0" if offset_ps == 0 else f"{'m' if offset_ps < 0 else 'p'}{abs(offset_ps):g}"
 
 
-def clock(name, delays):
-    """PWL of a CML clock pair, one rising edge a cycle from FIRST_EDGE, each cycle delayed by its entry."""
+def clock(name, rises, high=CYCLE / 2):
+    """PWL of a CML clock pair with a rising edge at each of rises (s), high for high seconds."""
     points = {"p": ["0 {lo}"], "n": ["0 {hi}"]}
-    for index, delay in enumerate(delays):
-        rise = FIRST_EDGE + index * CYCLE + delay
-        fall = rise + CYCLE / 2
+    for rise in rises:
+        fall = rise + high
         for side, (before, after) in (("p", ("lo", "hi")), ("n", ("hi", "lo"))):
             points[side] += [f"{rise * 1e12:.3f}p {{{before}}}", f"{(rise + EDGE) * 1e12:.3f}p {{{after}}}",
                              f"{fall * 1e12:.3f}p {{{after}}}", f"{(fall + EDGE) * 1e12:.3f}p {{{before}}}"]
     return "\n".join(f"V{name}_{side} {name}_{side} 0 pwl(\n+ " + "\n+ ".join(values) + " )"
                      for side, values in points.items())
+
+
+def circuit(sources):
+    """Detector, pump, filter and their drivers, with the CML sources of refq and fbq given."""
+    return CIRCUIT.replace("__SOURCES__", sources)
 
 
 def deck(offsets_ps, max_step=MAX_STEP):
@@ -74,7 +78,8 @@ def deck(offsets_ps, max_step=MAX_STEP):
     if not offsets_ps or len(set(offsets_ps)) != len(offsets_ps):
         raise spice.SimulationError("detector deck needs distinct offsets")
     delays = [offset * 1e-12 for offset in offsets_ps for _ in range(2)]
-    sources = clock("refq", [0.0] * len(delays)) + "\n" + clock("fbq", delays)
+    rises = [FIRST_EDGE + index * CYCLE for index in range(len(delays))]
+    sources = clock("refq", rises) + "\n" + clock("fbq", [rise + delay for rise, delay in zip(rises, delays)])
     stop = FIRST_EDGE + len(delays) * CYCLE
     lines = ["set num_threads=1", "save v(up) v(dn) v(vctrl) v(VCC) v(VDD) v(pe_big) i(Vmeter)",
              f"tran {max_step * 1e12:g}p {stop * 1e9:g}n 0 {max_step * 1e12:g}p"]
@@ -96,7 +101,7 @@ def deck(offsets_ps, max_step=MAX_STEP):
                       "let on_time_ps = (up_fall - up_rise) * 1e12",
                       'echo "on_time_ps = $&on_time_ps"']
     control = "\n".join(lines)
-    return (f"{CIRCUIT.replace('__SOURCES__', sources)}\n.control\n{control}\n.endc\n.end\n")
+    return f"{circuit(sources)}\n.control\n{control}\n.endc\n.end\n"
 
 
 def run(corner, offsets_ps, folder, max_step=MAX_STEP):

@@ -114,7 +114,7 @@ results are recorded in `doc/`:
 |---|---|
 | `design/` | one xschem schematic per block, and `pll_top.spice`, which connects them with estimated wire loads |
 | `bench/blocks/` | block testbenches (plain ngspice decks) |
-| `bench/` | the loop, ring, skew, divider and flow benches, the detector-path Monte Carlo, the crossing runs and the measurement code |
+| `bench/` | the loop, ring, skew, detector, divider and flow benches, the detector-path Monte Carlo, the crossing runs and the measurement code |
 | `bench/logic/` | the cocotb bench of the control logic around the model's plant, the monitor testbench and the reset test |
 | `rtl/` | the control logic in SystemVerilog |
 | `flow/` | settings, constraints, timing script and layout picture script of the logic's stock flow |
