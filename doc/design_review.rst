@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, and a second review of the p
 (R17 to R21). The first closed transistor loop was then reviewed from its netlists and waveforms (R22 to
 R33), and the fixes proposed there were reviewed once more (R34 to R38). The split run and the corners
 were reviewed from the netlists, benches and pending list with a few probed runs (R39 to R54), and the
-revision that followed once more (R55 to R59). Each row gives the failing case, its severity, the fix, and
+revision that followed once more (R55 to R60). Each row gives the failing case, its severity, the fix, and
 the run that covers it on this revision. A row whose cover is "none on this revision" has its part listed
 in ``signoff/pending``.
 
@@ -431,3 +431,9 @@ in ``signoff/pending``.
      - Each bench prints its CPU seconds, the strength fault reruns only the model bench, and the timed
        clean-clone run is recorded with each bench's CPU.
      - .ci/run wall time and each bench's CPU, recorded in the note on CI time
+   * - R60
+     - With narrow ref or fb pulses neither flop is reset, so the detector pumps up with the feedback
+       1 % fast.
+     - serious
+     - Not fixed on this revision (design note on frequency detection).
+     - ``frequency_detect_fast`` and ``frequency_detect_slow`` at every corner

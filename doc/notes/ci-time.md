@@ -45,6 +45,17 @@ spec checks.
 | `signoff run -j 6` on a clean clone of the revision before the loop bench's last change, with a loop run beside it (8 jobs), divider on one job | 51.5 min | 9.9 min, all three caught | 61.6 min (339 min of CPU) |
 | `.ci/run` on a clean clone of 5655b66, empty HOME, 8 jobs | 42.0 min | 9.4 min, all three caught | 51.5 min, SIGNOFF OPEN |
 | `.ci/run` on a clean clone of 3eaa991 (noise deck and tuning step passed as arguments), empty HOME, 8 jobs | 38.1 min | 8.5 min, all three caught | 46.8 min, SIGNOFF OPEN, every figure as in the run above |
+| `.ci/run` on clean clones of two revisions with the detector that holds until the reset and the beat bench, empty HOME, 8 jobs | stopped by hand at 73 min each, in the divider; signoff had stopped the loop bench at its 50 minutes at every corner | not reached | not timed to its end |
 
 In the last run the spec checks ended with the loop at tt (31 minutes from its start), and the faults
 with the strength fault's three model runs, which share about two cores.
+
+In those two runs every bench took 1.6 to 2.3 times the CPU of the 5655b66 run, the benches that hold no
+detector included (seconds of CPU at tt, slow and fast: ring 260, 289, 362; model 890, 999, 1069; jitter
+991, 1060, 1146; ramp 888, 907, 1040; nominal skew 539, 543, 680; divider 1258 and 1337 at tt and slow),
+so this machine gave less per core than the one that timed 5655b66. The beat bench took 795, 835 and
+992 s, and the loop bench 3390, 3383 and 3770 s up to its transistor cycles, which then ran past its 50
+minutes; it started 15.5 minutes in. The loop's time-out is now 80 minutes, which no whole run has been
+timed against. The model, jitter and ramp benches each simulate the detector and pump deck (370 to 510 s
+of CPU a corner here) and a tuning table of their own, where a shared result would save more CPU than the
+beat bench adds.
