@@ -12,9 +12,11 @@ The beat bench (`python3 -m bench.detector --corner C --jobs 2`, schematic) driv
 | Net charge, fb 1 % slow (fC) | +47.27 | +42.50 | +53.29 |
 | up and dn high, fb 1 % fast (ns) | 3.22, 0.93 | 3.33, 1.09 | 3.12, 0.84 |
 
+`signoff sim signoff/apprel.toml detector --corner tt,slow,fast` at the bench's own 40 ps step gives +46.29, +41.49 and +52.55 fC with the feedback fast and +47.02, +42.26 and +53.39 fC with it slow.
+
 ## Cause
 
-u_y is a static NAND of u_x and ref_h, so its pMOS on ref_h pulls it high again as soon as ref_h falls, and up follows ref_h. dn follows fb_h in the same way. The reset fires only when up and dn are high together, so whenever the feedback edge falls outside ref's high phase and the ref edge outside the fb pulse, neither flop is reset: up repeats ref_pfd and dn repeats fb_pfd, and the net charge follows the difference of their widths (about 3.5 ns of up), whatever the frequency error. `signoff sim signoff/apprel.toml detector --corner tt,slow,fast` at the bench's own 40 ps step gives +46.29, +41.49 and +52.55 fC with the feedback fast and +47.02, +42.26 and +53.39 fC with it slow. The phase sweep of the pfd and cp testbench stays within 150 ps, where the two pulses overlap, so it never showed this.
+u_y is a static NAND of u_x and ref_h, so its pMOS on ref_h pulls it high again as soon as ref_h falls, and up follows ref_h. dn follows fb_h in the same way. The reset fires only when up and dn are high together, so whenever the feedback edge falls outside ref's high phase and the ref edge outside the fb pulse, neither flop is reset: up repeats ref_pfd and dn repeats fb_pfd, and the net charge follows the difference of their widths (about 3.5 ns of up), whatever the frequency error. The phase sweep of the pfd and cp testbench stays within 150 ps, where the two pulses overlap, so it never showed this.
 
 ## Fix tried, not in this revision
 
