@@ -13,8 +13,8 @@ from model import detector
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 100e6
 FREQUENCY_ERROR = 0.01
-# Input shapes of the top level: the replica flop is cleared 4.9 ns after its clock, and the retimed
-# terminal count lasts one prescaler cycle, four ring cycles at N = 28.
+# Input shapes of pll_top as measured on the top level at slow: ref_pfd high for 4.9 ns of each cycle,
+# fb_pfd a 1.4 ns pulse.
 REFERENCE_HIGH = 4.9e-9
 FEEDBACK_HIGH = 1.4e-9
 WINDOW_LEAD = 2e-9     # the window opens this long before the first edges, while both inputs are low
