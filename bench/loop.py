@@ -44,9 +44,10 @@ OPEN_START = 14e-9
 OPEN_REFERENCE = 31e-9
 OPEN_STOP = 32e-9
 OPEN_WINDOWS = 3
-# The ring still runs about 20 ppm slow in the first 10 ns after a restart, so the transistor cycles
-# take their first feedback edge after this
-TRANSISTOR_START = 8e-9
+# A restart's first feedback edge comes about 6 ns in. Its reference edge, the lead, is compared with the
+# pump still disabled, so both flops are reset and the ring realigned before the first pumped cycle; a lead
+# earlier than this leaves the restart too little time.
+LEAD_START = 2e-9
 FLAT_PPM = 20
 PUMP_TOLERANCE = 5e-3
 BIAS_LINES = ["ib_vco", "ib_rlp", "ib_ref", "ib_rb0", "ib_rb1", "ib_rb2", "ib_rb3", "ib_psc", "ib_dff0",
@@ -127,6 +128,14 @@ def top_ports():
     return ports
 
 
+# A running loop meets each comparison with both detector flops reset. The power-up run sees one reference
+# pulse and then feedback edges alone, so its snapshot holds dn set until a reference edge that never comes;
+# a restart clears it (fractions of VCC), and leaves the flops' stack nodes to the operating point.
+DETECTOR_RESET = {"x_top.x_pfd.u_y": 1, "x_top.x_pfd.d_y": 1, "x_top.up": 0, "x_top.dn": 0,
+                  "x_top.x_pfd.upr": 0, "x_top.x_pfd.dnr": 0, "x_top.x_pfd.rst_a": 1, "x_top.x_pfd.rst": 0}
+DETECTOR_STACKS = ["x_top.x_pfd.uy_x", "x_top.x_pfd.dy_x", "x_top.x_pfd.rs_a", "x_top.x_pfd.rs_b"]
+
+
 def probe(node):
     return f"v({node})" if node in OUTER else f"v(x_top.{node})"
 
@@ -135,8 +144,8 @@ def solved(name):
     return any(name == prefix or (prefix.endswith(".") and name.startswith(prefix)) for prefix in SOLVED)
 
 
-def restart_state(state, vctrl):
-    """The power-up snapshot with the loop filter moved to the preset VCTRL.
+def restart_state(state, vctrl, vcc):
+    """The power-up snapshot with the loop filter moved to the preset VCTRL and the detector reset.
 
     Held nodes become .ic lines. The pump's own nodes and the bias-fed gate lines become .nodeset lines
     only, so the operating point solves them at the preset with the pump disabled."""
@@ -147,8 +156,15 @@ def restart_state(state, vctrl):
         raise spice.SimulationError("the power-up snapshot has no loop filter nodes")
     if not any(name.startswith("x_top.x_cp.") for name in nodes):
         raise spice.SimulationError("the power-up snapshot has no pump nodes")
+    missing = [name for name in DETECTOR_RESET if name not in nodes]
+    if missing:
+        raise spice.SimulationError(f"the power-up snapshot has no detector node {', '.join(missing)}")
     for name in [name for name in nodes if name.startswith("x_top.x_lpf.")] + ["x_top.vctrl", "x_top.c1"]:
         nodes[name] = vctrl
+    for name, level in DETECTOR_RESET.items():
+        nodes[name] = level * vcc
+    for name in DETECTOR_STACKS:
+        nodes.pop(name, None)
     lines = []
     for name, value in nodes.items():
         kind = ".nodeset" if solved(name) else ".ic"
@@ -174,6 +190,12 @@ def deck(corner, settings):
     high = PERIOD / 2 - EDGE
     state = settings.get("state")
     reference = f"vref ref_src 0 PULSE(0 {vdd} {settings.get('delay', 0):.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})"
+    if settings.get("lead") is not None:
+        lead = settings["lead"]
+        reference = "\n".join([
+            f"vlead ref_src ref_main PWL(0 0 {lead:.6e} 0 {lead + EDGE:.6e} {vdd} {lead + EDGE + high:.6e} {vdd} "
+            f"{lead + 2 * EDGE + high:.6e} 0)",
+            f"vref ref_main 0 PULSE(0 {vdd} {settings['delay']:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})"])
     supplies = [f"vvcc vcc_pin 0 {vcc}", f"vvdd vdd_pin 0 {vdd}"]
     uic = ""
     if settings.get("powering"):
@@ -185,7 +207,7 @@ def deck(corner, settings):
         start = ".ic " + " ".join(f"v(x_top.{node})={settings['vctrl']:.6f}" for node in ("vctrl", "c1"))
     else:
         # A restart holds every node at the snapshot while the operating point finds the devices' own nodes
-        start = restart_state(state, settings["vctrl"])
+        start = restart_state(state, settings["vctrl"], vcc)
     if settings.get("pump_on") is None:
         pump = "vcpen cp_en 0 0"
     else:
@@ -667,11 +689,11 @@ def ring_input_state(state):
     return lines
 
 
-def split_state(state, vctrl, nets):
+def split_state(state, vctrl, vcc, nets):
     """restart_state() limited to the blocks and nets that the split deck has, leaving out the nets that
     the stand-in drives, with the ring input copy started from the ring's own nodes."""
     kept = ring_input_state(state)
-    for line in restart_state(state, vctrl).splitlines():
+    for line in restart_state(state, vctrl, vcc).splitlines():
         name = re.match(r"\.\w+ v\(([^)]+)\)", line).group(1)
         if not name.startswith("x_top."):
             if name not in ("clk_out_p", "clk_out_n"):
@@ -744,7 +766,7 @@ def split_deck(corner, fit, run):
         f"vcpen cp_en 0 PWL(0 0 {pump_on:.6e} 0 {pump_on + 50e-12:.6e} {vdd})",
         "x_top " + " ".join(static.get(port, port) for port in top_ports()) + " pll_split",
         f"cmonitor fb_pfd 0 {MONITOR_FARADS}",
-        split_state(run["state"], run["vctrl"], nets),
+        split_state(run["state"], run["vctrl"], vcc, nets),
         ".option klu",
         ".option noopiter",
         f".tran 2p {run['stop']:.6e} 0 {run.get('max_step', SPLIT_STEP):.3e}",
@@ -946,24 +968,36 @@ def settle(corner, settings, fit, state, folder, log):
 
 # SPLIT RUN: TRANSISTOR CYCLES
 
-def transistor_cycles(corner, settings, fit, open_feedback, settled, folder, log, step=0.0, cycles=None):
-    """The whole transistor loop from the settled state: VCTRL and C1 at the settling run's end and the
-    reference placed for its last phase error (plus a phase step, positive: feedback late), with the pump
-    enabled before the first comparison."""
-    cycles = cycles or settings["cycles"]
-    vctrl = settled["vctrl"]
+def lead_edge(open_feedback, fit, vctrl, error):
+    """The lead reference edge at ref_in, placed for the settled phase error on the restart's first feedback
+    edge, as the open run gives it at the settled VCTRL."""
     frequency = fit["centre"] + fit["gain"] * (vctrl - fit["vnominal"])
     feedback = np.asarray(open_feedback) * fit["centre"] / frequency
-    feedback = feedback[feedback > TRANSISTOR_START + fit["path"] + EDGE]
+    feedback = feedback[feedback > 0]
     if feedback.size == 0:
         raise measure.MeasurementError("no feedback edge in the open run to place the reference on")
-    delay = feedback[0] - settled["error"] - step - fit["path"] - EDGE / 2
+    lead = feedback[0] - error - fit["path"] - EDGE / 2
+    if lead < LEAD_START:
+        raise measure.MeasurementError(f"the first feedback edge after the restart, at {feedback[0] * 1e9:.2f} ns, "
+                                       f"leaves no reference edge before it from {LEAD_START * 1e9:.0f} ns on")
+    return lead
+
+
+def transistor_cycles(corner, settings, fit, open_feedback, settled, folder, log, step=0.0, cycles=None):
+    """The whole transistor loop from the settled state: VCTRL and C1 at the settling run's end, a lead
+    reference edge placed for its last phase error, and a reference period later the pumped cycles, with
+    a phase step (positive: feedback late) and the pump enabled before their first comparison."""
+    cycles = cycles or settings["cycles"]
+    vctrl = settled["vctrl"]
+    lead = lead_edge(open_feedback, fit, vctrl, settled["error"])
+    delay = lead + PERIOD - step
     first_detect = delay + EDGE / 2 + fit["path"]
-    run = dict(settings, vctrl=vctrl, delay=delay, pump_on=first_detect - 1e-9,
+    run = dict(settings, vctrl=vctrl, lead=lead, delay=delay, pump_on=first_detect - 1e-9,
                stop=first_detect + cycles * PERIOD + 0.5e-9)
     waves, seconds = simulate(corner, run, folder)
     log(f"# {pathlib.Path(folder).name}: {cpu(seconds)} for {cycles} reference cycles from VCTRL "
-        f"{vctrl:.5f} V and {settled['error'] * 1e12:+.1f} ps" + (f", stepped {step * 1e12:+.1f} ps" if step else ""))
+        f"{vctrl:.5f} V and {settled['error'] * 1e12:+.1f} ps" + (f", stepped {step * 1e12:+.1f} ps" if step else "")
+        + f", after a lead reference edge at {lead * 1e9:.3f} ns")
     check_pump(waves, run["pump_on"] - 100e-12, log, "before the pump is enabled")
     try:
         found, control = between_pulses(waves, delay)

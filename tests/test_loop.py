@@ -33,11 +33,21 @@ SNAPSHOT = """* Intermediate Transient Solution
 .ic v(x_top.ib_vco_extra) = 0.8
 .ic v(x_top.isig) = 0.7
 .ic v(x_top.x_bias.vbp) = 1.6
+.ic v(x_top.x_pfd.u_y) = 2.49
+.ic v(x_top.x_pfd.d_y) = 0.0001
+.ic v(x_top.up) = 0.0
+.ic v(x_top.dn) = 2.49
+.ic v(x_top.x_pfd.upr) = 0.0
+.ic v(x_top.x_pfd.dnr) = 2.49
+.ic v(x_top.x_pfd.rst_a) = 2.49
+.ic v(x_top.x_pfd.rst) = 0.0
+.ic v(x_top.x_pfd.dy_x) = 0.0001
+.ic v(x_top.x_pfd.u_x) = 2.49
 """
 
 
 def test_restart_moves_only_the_filter_to_the_preset():
-    lines = loop.restart_state(SNAPSHOT, 1.25).splitlines()
+    lines = loop.restart_state(SNAPSHOT, 1.25, 2.5).splitlines()
     assert ".ic v(x_top.vctrl)=1.25" in lines
     assert ".ic v(x_top.c1)=1.25" in lines
     assert ".ic v(x_top.x_lpf.xc1.1)=1.25" in lines
@@ -45,7 +55,7 @@ def test_restart_moves_only_the_filter_to_the_preset():
 
 
 def test_restart_lets_the_operating_point_solve_pump_and_bias():
-    lines = loop.restart_state(SNAPSHOT, 1.25).splitlines()
+    lines = loop.restart_state(SNAPSHOT, 1.25, 2.5).splitlines()
     for node, value in (("x_top.x_cp.vdump", "0.142"), ("x_top.x_vi.pbias", "1.9"), ("x_top.ib_vco", "0.9"),
                         ("x_top.isig", "0.7"), ("x_top.x_bias.vbp", "1.6")):
         assert f".nodeset v({node})={value}" in lines
@@ -55,10 +65,26 @@ def test_restart_lets_the_operating_point_solve_pump_and_bias():
 
 def test_restart_without_the_filter_or_the_pump_fails():
     with pytest.raises(loop.spice.SimulationError):
-        loop.restart_state(".ic v(x_top.ph0p) = 2.45\n", 1.25)
+        loop.restart_state(".ic v(x_top.ph0p) = 2.45\n", 1.25, 2.5)
     without_pump = "\n".join(line for line in SNAPSHOT.splitlines() if "x_cp" not in line)
     with pytest.raises(loop.spice.SimulationError):
-        loop.restart_state(without_pump, 1.25)
+        loop.restart_state(without_pump, 1.25, 2.5)
+
+
+def test_restart_clears_a_detector_left_set():
+    lines = loop.restart_state(SNAPSHOT, 1.25, 2.5).splitlines()
+    for node, value in (("x_pfd.u_y", "2.5"), ("x_pfd.d_y", "2.5"), ("up", "0"), ("dn", "0"), ("x_pfd.upr", "0"),
+                        ("x_pfd.dnr", "0"), ("x_pfd.rst_a", "2.5"), ("x_pfd.rst", "0")):
+        assert f".ic v(x_top.{node})={value}" in lines
+    assert ".ic v(x_top.x_pfd.u_x)=2.49" in lines
+    assert not any("x_pfd.dy_x" in line for line in lines)
+    assert loop.restart_state(SNAPSHOT, 1.25, 2.2).count("=2.2\n") >= 3
+
+
+def test_restart_without_the_detector_state_fails():
+    without_dn = "\n".join(line for line in SNAPSHOT.splitlines() if "x_top.dn)" not in line)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.restart_state(without_dn, 1.25, 2.5)
 
 
 def test_merge_replaces_and_adds_nodes():
@@ -129,6 +155,48 @@ def test_deck_takes_the_top_level_given_and_skips_the_first_iteration(tmp_path, 
     assert "* stand-in top level" in text
     assert ".option noopiter" in text
     assert "v(x_top.x_cp.vdump)" in text and "v(x_top.x_cp.vrep)" in text
+
+
+def test_deck_adds_one_lead_reference_pulse_before_the_periodic_reference(tmp_path, monkeypatch):
+    top = tmp_path / "top.spice"
+    top.write_text("* stand-in top level\n")
+    monkeypatch.setattr(loop, "TOP", top)
+    monkeypatch.setattr(loop.spice, "header", lambda corner: "* header\n")
+    monkeypatch.setattr(loop.spice, "cells", lambda names, folder=None: "* cells\n")
+    monkeypatch.setattr(loop.spice, "supplies", lambda corner: (1.2, 2.5, 27.0))
+    settings = {"ratio": 28, "band": 13, "strength": 8, "vctrl": 1.23, "state": SNAPSHOT, "stop": 40e-9,
+                "max_step": 7e-12, "lead": 5.6e-9, "delay": 15.6e-9}
+    lines = loop.deck("tt", settings).splitlines()
+    lead = next(line for line in lines if line.startswith("vlead "))
+    periodic = next(line for line in lines if line.startswith("vref "))
+    assert lead == "vlead ref_src ref_main PWL(0 0 5.600000e-09 0 5.700000e-09 1.2 1.060000e-08 1.2 1.070000e-08 0)"
+    assert periodic.startswith("vref ref_main 0 PULSE(0 1.2 1.560000e-08 ")
+    del settings["lead"]
+    lines = loop.deck("tt", settings).splitlines()
+    assert not any(line.startswith("vlead") for line in lines)
+    assert any(line.startswith("vref ref_src 0 PULSE(0 1.2 1.560000e-08 ") for line in lines)
+
+
+LEAD_FIT = {"centre": 2.8e9, "gain": 0.6e9, "vnominal": 1.29, "path": 0.5e-9}
+
+
+def test_lead_edge_sits_on_the_first_feedback_edge_for_the_error():
+    lead = loop.lead_edge([6.1e-9, 16.1e-9], LEAD_FIT, 1.29, -12e-12)
+    assert lead == pytest.approx(6.1e-9 + 12e-12 - 0.5e-9 - 50e-12, abs=1e-15)
+    late = loop.lead_edge([6.1e-9, 16.1e-9], LEAD_FIT, 1.29, 12e-12)
+    assert lead - late == pytest.approx(24e-12, abs=1e-15)
+
+
+def test_lead_edge_scales_the_open_run_to_the_settled_ring():
+    faster = loop.lead_edge([6.1e-9], LEAD_FIT, 1.29 + 2.8e-3, 0.0)
+    assert faster == pytest.approx(6.1e-9 / (1 + 0.6e-3) - 0.55e-9, abs=1e-15)
+
+
+def test_lead_edge_needs_room_before_the_first_feedback_edge():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.lead_edge([2.2e-9, 12.2e-9], LEAD_FIT, 1.29, 0.0)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.lead_edge([], LEAD_FIT, 1.29, 0.0)
 
 
 # STAND-IN CORRECTION TABLE
@@ -777,6 +845,6 @@ def test_ring_input_copy_starts_from_the_ring_nodes():
     nets, devices = loop.ring_input_names()
     assert {"erl", "rlc", "rlx", "vcas"} <= nets and "npn13g2" not in nets and "rl_p" not in nets
     assert {"xqia", "xqib", "xqka"} <= devices
-    split = loop.split_state(snapshot, 1.25, {"vctrl", "c1"}).splitlines()
+    split = loop.split_state(snapshot, 1.25, 2.5, {"vctrl", "c1"}).splitlines()
     assert ".nodeset v(x_top.x_ring_input.erl)=0.849468" in split
     assert not any("x_top.x_ring.erl" in line for line in split)

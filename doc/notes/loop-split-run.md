@@ -21,9 +21,10 @@ transistors, and then runs ten reference cycles of the whole transistor loop fro
    ratio. Settling runs of eleven cycles follow, each started at the stand-in's operating point for a
    detector error (see below). They stop when the net pump charge over the last ten cycles is within
    1 ps of on-time, or after two runs.
-5. The transistor loop restarts from the snapshot with VCTRL and C1 at the settled C1 and the reference
-   placed for the settled phase error, with the first comparison at least 8 ns after the restart and the
-   pump enabled 1 ns before it, and runs ten reference cycles.
+5. The transistor loop restarts from the snapshot with VCTRL and C1 at the settled C1. A lead reference
+   edge, placed for the settled phase error on the restart's first feedback edge (about 6 ns in), is
+   compared with the pump disabled. The pump is enabled 1 ns before the next comparison, and ten
+   reference cycles follow.
 6. A second transistor run of five cycles starts from the same state as the first run of step 5 with the
    reference moved by a phase step, and its errors less those of that first run, cycle by cycle, are
    compared with the model. With `--jobs 2` it runs alongside the first run of step 5. It is left out
@@ -162,8 +163,9 @@ about four cycles. The restart state comes from the open run, where the ring run
 suspect the HBTs' self-heating nodes, which settle to the pulses' share of the tail current after the
 restart, but we have not separated them from the other slow nodes.
 
-The first comparison of a transistor run now comes at least 8 ns after the restart, because the ring ran
-20 ppm slow in the first cycle when it came at 6 ns.
+The first pumped comparison of a transistor run comes about 16 ns after the restart, because the ring ran
+20 ppm slow in the first cycle when it came at 6 ns. The comparison at 6 ns is the lead, with the pump
+disabled (note "Starting the transistor loop").
 
 ## Phase step against the model
 

@@ -19,7 +19,20 @@ Every run, the power-up run of step 3 included, restarts from the snapshot as fo
 |---|---|
 | VCTRL, C1 and the filter's internal nodes | `.ic` at the preset VCTRL |
 | pump (x_cp), bias block (x_bias, vbg), bias lines (ib_*, iref_cp), vco_vi, isig, icc, vctrl_mon (x_mon) and vmid | `.nodeset` at the snapshot, solved by the operating point |
+| detector flops (u_y, d_y, up, dn and the reset gates) | `.ic` at the reset state, their stack nodes solved |
 | every other node | `.ic` at the snapshot |
+
+The power-up run sees one reference pulse and then feedback edges alone, so its snapshot holds dn set,
+as a tri-state detector must until the next reference edge. A running loop meets each comparison with both
+flops reset, so every restart starts them there. A settling run at tt that kept the snapshot's dn pumped
+down for about 1.7 ns more than its later cycles, from the pump's enable to the first reset, and the
+settling runs that followed did not settle.
+
+A restart's ring gives its first feedback edge about 6 ns in (6.12, 6.24 and 6.00 ns at tt, slow and
+fast). The whole-loop runs meet it with a lead reference edge, placed for the settled phase error while
+the pump is still disabled, so the flops are reset and the ring realigned once before the pumped cycles,
+which start one reference period later. The lead must leave ref_in at least 2 ns after the restart, or
+the bench stops with an error.
 
 The pump is disabled (cp_en low) and preset is low when the operating point is solved, so the dump
 follower and the replica loop settle vdump and vrep onto the held VCTRL. The snapshot values only guide
@@ -76,3 +89,8 @@ The bench stops with an error when either check fails.
   changed with it. A locked ring takes exactly 50 steps a cycle and does not see this. The open runs now
   take 50 steps of the ring's own period, measured over the second half of the power-up run (or of the
   target period for a second open run), with the step written to 8 digits.
+- Once the detector's flops held until the reset, the whole-loop runs, which placed their first reference
+  edge on the restart's second feedback edge, began with dn set by the first one. It held across the
+  pump's enable until that reference edge, and the ten transistor cycles drew -69.9, -58.0 and -68.7 ps
+  of on-time a cycle at tt, slow and fast, so the spur was no longer read. The lead reference edge above
+  pairs that feedback edge.
