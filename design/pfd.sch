@@ -168,34 +168,48 @@ N 240 800 240 830 {lab=GND}
 N 240 830 220 830 {lab=GND}
 C {lab_pin.sym} 180 800 0 0 {name=l54 lab=rst}
 T {rst holds the armed node low} 260 500 0 0 0.2 0.2 {}
+T {Muypb and Muypc: u_y returns high while ref is low only once up is off, so up holds from its edge until rst} 420 1100 0 0 0.2 0.2 {}
+T {Muynk: weak keeper, holds u_y low while up is set and yields to Muypa on rst} 620 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 560 0 0 {name=Muypa l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 680 0 0 {name=Muypb l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 800 0 0 {name=Muyna l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 920 0 0 {name=Muynb l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 710 540 770 {lab=u_y}
-N 540 830 540 890 {lab=uy_x}
-C {lab_pin.sym} 540 590 0 1 {name=l55 lab=u_y}
-C {lab_pin.sym} 540 530 0 1 {name=l56 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=Muypc l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 920 0 0 {name=Muyna l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1040 0 0 {name=Muynb l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 920 0 0 {name=Muynk l=0.9e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 540 710 540 770 {lab=uy_p}
+N 540 830 540 890 {lab=u_y}
+N 540 950 540 1010 {lab=uy_x}
+N 540 890 700 890 {lab=u_y}
+C {lab_pin.sym} 540 590 0 1 {name=l301 lab=u_y}
+C {lab_pin.sym} 540 530 0 1 {name=l302 lab=VCC}
 N 540 560 560 560 {lab=VCC}
 N 560 560 560 530 {lab=VCC}
 N 560 530 540 530 {lab=VCC}
-C {lab_pin.sym} 500 560 0 0 {name=l57 lab=u_x}
-C {lab_pin.sym} 540 710 0 1 {name=l58 lab=u_y}
-C {lab_pin.sym} 540 650 0 1 {name=l59 lab=VCC}
+C {lab_pin.sym} 500 560 0 0 {name=l303 lab=u_x}
+C {lab_pin.sym} 540 710 0 1 {name=l304 lab=uy_p}
+C {lab_pin.sym} 540 650 0 1 {name=l305 lab=VCC}
 N 540 680 560 680 {lab=VCC}
 N 560 680 560 650 {lab=VCC}
 N 560 650 540 650 {lab=VCC}
-C {lab_pin.sym} 500 680 0 0 {name=l60 lab=ref_h}
-C {lab_pin.sym} 540 770 0 1 {name=l61 lab=u_y}
-C {lab_pin.sym} 540 830 0 1 {name=l62 lab=uy_x}
-C {lab_pin.sym} 540 800 0 1 {name=l63 lab=GND}
-C {lab_pin.sym} 500 800 0 0 {name=l64 lab=u_x}
-C {lab_pin.sym} 540 890 0 1 {name=l65 lab=uy_x}
-C {lab_pin.sym} 540 950 0 1 {name=l66 lab=GND}
-N 540 920 560 920 {lab=GND}
-N 560 920 560 950 {lab=GND}
-N 560 950 540 950 {lab=GND}
-C {lab_pin.sym} 500 920 0 0 {name=l67 lab=ref_h}
+C {lab_pin.sym} 500 680 0 0 {name=l306 lab=ref_h}
+C {lab_pin.sym} 540 770 0 1 {name=l307 lab=uy_p}
+C {lab_pin.sym} 540 830 0 1 {name=l308 lab=u_y}
+C {lab_pin.sym} 540 800 0 1 {name=l309 lab=VCC}
+C {lab_pin.sym} 500 800 0 0 {name=l310 lab=up}
+C {lab_pin.sym} 540 950 0 1 {name=l311 lab=uy_x}
+C {lab_pin.sym} 500 920 0 0 {name=l312 lab=u_x}
+C {lab_pin.sym} 540 920 0 1 {name=l313 lab=GND}
+C {lab_pin.sym} 540 1010 0 1 {name=l314 lab=uy_x}
+C {lab_pin.sym} 540 1070 0 1 {name=l315 lab=GND}
+N 540 1040 560 1040 {lab=GND}
+N 560 1040 560 1070 {lab=GND}
+N 560 1070 540 1070 {lab=GND}
+C {lab_pin.sym} 500 1040 0 0 {name=l316 lab=ref_h}
+C {lab_pin.sym} 700 950 0 1 {name=l317 lab=GND}
+N 700 920 720 920 {lab=GND}
+N 720 920 720 950 {lab=GND}
+N 720 950 700 950 {lab=GND}
+C {lab_pin.sym} 660 920 0 0 {name=l318 lab=up}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 560 0 0 {name=Muop l=0.45e-6 w=3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 680 0 0 {name=Muon1 l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=Muon2 l=0.45e-6 w=3e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -245,32 +259,44 @@ C {lab_pin.sym} 1140 800 0 0 {name=l85 lab=rst}
 T {same as the up side} 1220 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 560 0 0 {name=Mdypa l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 680 0 0 {name=Mdypb l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 800 0 0 {name=Mdyna l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 920 0 0 {name=Mdynb l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1500 710 1500 770 {lab=d_y}
-N 1500 830 1500 890 {lab=dy_x}
-C {lab_pin.sym} 1500 590 0 1 {name=l86 lab=d_y}
-C {lab_pin.sym} 1500 530 0 1 {name=l87 lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 800 0 0 {name=Mdypc l=0.45e-6 w=0.6e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 920 0 0 {name=Mdyna l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1040 0 0 {name=Mdynb l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 920 0 0 {name=Mdynk l=0.9e-6 w=0.3e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1500 710 1500 770 {lab=dy_p}
+N 1500 830 1500 890 {lab=d_y}
+N 1500 950 1500 1010 {lab=dy_x}
+N 1500 890 1660 890 {lab=d_y}
+C {lab_pin.sym} 1500 590 0 1 {name=l319 lab=d_y}
+C {lab_pin.sym} 1500 530 0 1 {name=l320 lab=VCC}
 N 1500 560 1520 560 {lab=VCC}
 N 1520 560 1520 530 {lab=VCC}
 N 1520 530 1500 530 {lab=VCC}
-C {lab_pin.sym} 1460 560 0 0 {name=l88 lab=d_x}
-C {lab_pin.sym} 1500 710 0 1 {name=l89 lab=d_y}
-C {lab_pin.sym} 1500 650 0 1 {name=l90 lab=VCC}
+C {lab_pin.sym} 1460 560 0 0 {name=l321 lab=d_x}
+C {lab_pin.sym} 1500 710 0 1 {name=l322 lab=dy_p}
+C {lab_pin.sym} 1500 650 0 1 {name=l323 lab=VCC}
 N 1500 680 1520 680 {lab=VCC}
 N 1520 680 1520 650 {lab=VCC}
 N 1520 650 1500 650 {lab=VCC}
-C {lab_pin.sym} 1460 680 0 0 {name=l91 lab=fb_h}
-C {lab_pin.sym} 1500 770 0 1 {name=l92 lab=d_y}
-C {lab_pin.sym} 1500 830 0 1 {name=l93 lab=dy_x}
-C {lab_pin.sym} 1500 800 0 1 {name=l94 lab=GND}
-C {lab_pin.sym} 1460 800 0 0 {name=l95 lab=d_x}
-C {lab_pin.sym} 1500 890 0 1 {name=l96 lab=dy_x}
-C {lab_pin.sym} 1500 950 0 1 {name=l97 lab=GND}
-N 1500 920 1520 920 {lab=GND}
-N 1520 920 1520 950 {lab=GND}
-N 1520 950 1500 950 {lab=GND}
-C {lab_pin.sym} 1460 920 0 0 {name=l98 lab=fb_h}
+C {lab_pin.sym} 1460 680 0 0 {name=l324 lab=fb_h}
+C {lab_pin.sym} 1500 770 0 1 {name=l325 lab=dy_p}
+C {lab_pin.sym} 1500 830 0 1 {name=l326 lab=d_y}
+C {lab_pin.sym} 1500 800 0 1 {name=l327 lab=VCC}
+C {lab_pin.sym} 1460 800 0 0 {name=l328 lab=dn}
+C {lab_pin.sym} 1500 950 0 1 {name=l329 lab=dy_x}
+C {lab_pin.sym} 1460 920 0 0 {name=l330 lab=d_x}
+C {lab_pin.sym} 1500 920 0 1 {name=l331 lab=GND}
+C {lab_pin.sym} 1500 1010 0 1 {name=l332 lab=dy_x}
+C {lab_pin.sym} 1500 1070 0 1 {name=l333 lab=GND}
+N 1500 1040 1520 1040 {lab=GND}
+N 1520 1040 1520 1070 {lab=GND}
+N 1520 1070 1500 1070 {lab=GND}
+C {lab_pin.sym} 1460 1040 0 0 {name=l334 lab=fb_h}
+C {lab_pin.sym} 1660 950 0 1 {name=l335 lab=GND}
+N 1660 920 1680 920 {lab=GND}
+N 1680 920 1680 950 {lab=GND}
+N 1680 950 1660 950 {lab=GND}
+C {lab_pin.sym} 1620 920 0 0 {name=l336 lab=dn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 560 0 0 {name=Mdop l=0.45e-6 w=3e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 680 0 0 {name=Mdon1 l=0.45e-6 w=1.2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=Mdon2 l=0.45e-6 w=3e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

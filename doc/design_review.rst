@@ -179,7 +179,7 @@ in ``signoff/pending``.
        offset that realignment turns into a spur near -25 dBc at slow.
      - serious
      - Partly fixed. A fourth inverter turns the up dump switch off after the main switch is on, and the
-       switches were resized. The residue is 0.00, 0.48 and -0.45 fC at tt, slow and fast. Switches below
+       switches were resized. The residue is -0.00, 0.48 and -0.41 fC at tt, slow and fast. Switches below
        the cascodes were tried in six versions and did not shield VCTRL (note on the pump's switch charge).
        More pump current with a scaled filter is the route left.
      - ``pfd_cp`` testbench at every corner (residue and static-offset line); ``ref_spur``
@@ -230,8 +230,8 @@ in ``signoff/pending``.
      - serious
      - The detector now runs on VCC, with latch shifters on ref and fb, whose delay is the same every
        cycle and cancels, so up and dn reach the pump without a shifter and the short reset is back. The
-       gain is 1.10, 1.00 and 1.19 times nominal at tt, slow and fast, with on-times of 317, 478 and
-       226 ps. At fast the pump's own current is 22.5 uA.
+       gain is 1.11, 1.01 and 1.23 times nominal at tt, slow and fast, with on-times of 310, 467 and
+       221 ps. At fast the pump's own current is 22.5 uA.
      - ``pfd_cp`` testbench charge against offset, both signs, every corner; ``pump_response``
    * - R31
      - Realignment on both of stage 0's tails held a rising and a falling crossing alike, so from a +100 ps
@@ -432,8 +432,8 @@ in ``signoff/pending``.
        clean-clone run is recorded with each bench's CPU.
      - .ci/run wall time and each bench's CPU, recorded in the note on CI time
    * - R60
-     - With narrow ref or fb pulses neither flop is reset, so the detector pumps up with the feedback
+     - With narrow ref or fb pulses neither flop was reset, so the detector pumped up with the feedback
        1 % fast.
      - serious
-     - Not fixed on this revision (design note on frequency detection).
+     - up and dn now hold from their edges until the reset (design note on frequency detection).
      - ``frequency_detect_fast`` and ``frequency_detect_slow`` at every corner

@@ -40,18 +40,20 @@ figures came out of `signoff sim signoff/apprel.toml BENCH --corner C` runs befo
 | Reference spur, last 8 of the 10 transistor cycles | -46.95 dBc | -36.34 dBc | -68.81 dBc | at most -33 dBc | `loop`, schematic |
 | Settled charge, the 10 transistor cycles, as on-time a cycle | +7.56 ps | +7.61 ps | +3.33 ps | -2 to +2 ps (tt) | `loop`, schematic |
 | Pump response, charge regressed on the error less the settled error, steps of both signs, per nominal | 1.133 | 0.934 | 1.392 | 0.5 to 2.5 (tt) | `loop`, step runs, schematic with the ring stand-in |
+| Net pump charge a cycle over a beat, feedback 1 % fast, drawn from VCTRL | 73.18 fC | 52.74 fC | 90.54 fC | at least 0 | `detector`, schematic |
+| Net pump charge a cycle over a beat, feedback 1 % slow, into VCTRL | 75.44 fC | 55.88 fC | 90.86 fC | at least 0 | `detector`, schematic |
 | Model against transistors, 5-cycle phase step, of the step | 10.2 % | 4.8 % | 43.4 % | at most 20 % | `loop`, schematic and model |
 | Power, both supplies, output buffer included | 39.87 mW | 32.99 mW | 47.97 mW | at most 45 mW (tt) | `loop`, schematic |
 | Divider count, every N from 24 to 32 | exact | exact | exact | exact | `divider`, schematic |
 | Lowest frequency, slowest band, accepted window | 1.64 GHz | 1.33 GHz | 1.98 GHz | at most 2.4 GHz | `ring`, schematic |
 | Highest frequency, fastest band, accepted window | 4.53 GHz | 3.42 GHz | 5.89 GHz | at least 3.2 GHz | `ring`, schematic |
 | Least overlap of adjacent bands, accepted window | 4.8 % | 4.2 % | 5.9 % | at least 3 % | `ring`, schematic |
-| Jitter-transfer bandwidth after trim, worst of N = 24, 28 and 32 | 5.50 MHz | 5.49 MHz | 4.50 MHz | 4 to 6 MHz | `model`, model |
+| Jitter-transfer bandwidth after trim, worst of N = 24, 28 and 32 | 5.51 MHz | 5.50 MHz | 5.58 MHz | 4 to 6 MHz | `model`, model |
 | Jitter-transfer peaking | 0.06 dB | 0.05 dB | 0.11 dB | at most 1 dB | `model`, model |
-| Integrated jitter, 10 kHz to 50 MHz, N = 24 | 8.27 ps | 7.09 ps | 10.26 ps | at most 4 ps | `jitter`, model (estimate) |
-| Temperature ramp from the window edge, worst N, cycles out of lock | 876884 | 1825508 | 171489 | 0 | `ramp`, model |
+| Integrated jitter, 10 kHz to 50 MHz, N = 24 | 8.26 ps | 7.08 ps | 10.19 ps | at most 4 ps | `jitter`, model (estimate) |
+| Temperature ramp from the window edge, worst N, cycles out of lock | 876797 | 1825571 | 170206 | 0 | `ramp`, model |
 | Temperature ramp, band changes | 2 | 2 | 1 | 0 | `ramp`, model |
-| Realignment skew at the detector, nominal, worst of N = 24, 32 and the ends of the trimmed codes | -3.01 ps | no value (-4.35 ps printed after a repeated run) | no value (+3.55 ps printed after a repeated run) | -10 to +10 ps | `skew`, schematic |
+| Realignment skew at the detector, nominal, worst of N = 24, 32 and the ends of the trimmed codes | -3.01 ps | no value (-4.35 ps printed after a repeated run) | +3.63 ps | -10 to +10 ps | `skew`, schematic |
 | Realignment skew, 30 mismatch samples at N = 24, code 10 | mean -4.46 ps, 3 sigma from -32.8 to +23.9 ps | | | mean and 3 sigma within -10 to +10 ps | `skew`, schematic |
 | Logic bench failures and unknowns after reset | 0 and 0 | | | 0 and 0 | `rtl`, RTL in Icarus around the model |
 | Routed logic, worst slack over the slow and fast libraries with a 5 % derate | setup 0.991 ns, hold 0.106 ns | | | at least 0 | `flow`, routed layout |

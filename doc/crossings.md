@@ -20,7 +20,8 @@ out of this run.
 After the detector, the pump and rl_pulsegen were redrawn, the five testbenches that contain them were run
 again on the new netlists with `python3 -m bench.crossings --jobs 1 --decks
 pfd_cp,cml_dff,ref_buf,replica_path,rl_pulsegen`. Rows from that second run are marked (2) below. The
-other rows come from the first run and were not repeated.
+other rows come from the first run and were not repeated. After the detector's flops were made to hold
+until the reset, `pfd_cp` alone was run a third time (`--decks pfd_cp --jobs 3`); its rows are marked (3).
 
 ## Results
 
@@ -31,10 +32,10 @@ Every testbench ran to the end at every crossing, and none stopped with a simula
 |---|---|---|---|---|---|
 | Bias start from enable, -40 C (us) | 0.93 | 1.15 | 0.79 | 0.93 | 0.94 |
 | Bias ib_vco at 27 C (uA) | 50.4 | 46.1 | 55.8 | 56.6 | 45.5 |
-| Pump residue at zero offset (fC) (2) | 0.00 | 0.15 | 0.39 | 0.69 | -0.49 |
-| Detector and pump gain, per nominal (2) | 1.10 | 1.00 | 1.20 | 1.22 | 1.00 |
-| Detector on-time (ps) (2) | 317 | 322 | 388 | 478 | 226 |
-| Static offset, against 17.6 ps (ps) (2) | 13.2 | 20.9 | 33.2 | 49.2 | 36.9 |
+| Pump residue at zero offset (fC) (3) | -0.00 | 0.15 | 0.40 | 0.69 | -0.53 |
+| Detector and pump gain, per nominal (3) | 1.11 | 1.01 | 1.21 | 1.23 | 0.99 |
+| Detector on-time (ps) (3) | 310 | 315 | 379 | 467 | 221 |
+| Static offset, against 17.6 ps (ps) (3) | 13.2 | 20.8 | 33.7 | 49.1 | 38.9 |
 | Divider tc path margin (ps) | 823 | 411 | 893 | 643 | 938 |
 | Ring at band 16, 1.25 V (GHz) | 2.53 | 2.19 | 2.95 | 2.78 | 2.22 |
 | Ring swing (mV) | 262 | 256 | 249 | 241 | 289 |
@@ -52,7 +53,7 @@ Every testbench ran to the end at every crossing, and none stopped with a simula
 ## Findings
 
 - The redrawn pump's residue at zero offset is largest with slow devices and low-resistance passives
-  (0.69 fC), and the static offset there is 49.2 ps, 2.8 times the 17.6 ps budget. Only tt meets the budget,
+  (0.69 fC), and the static offset there is 49.1 ps, 2.8 times the 17.6 ps budget. Only tt meets the budget,
   as at the specification's corners, so this crossing adds no new kind of failure, but it is the case that
   more pump current with a scaled filter must be checked against. It stays in `signoff/pending` under the
   static-offset row.

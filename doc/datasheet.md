@@ -53,16 +53,17 @@ The loop, divider, ring, model, jitter, ramp and skew rows and the logic's power
 | Divider count, every N from 24 to 32 | exact | exact | `divider` bench, tt, slow and fast, schematic |
 | Ring frequency inside the accepted window (1.05 to 1.45 V), slowest to fastest band | 1.64 to 4.53 GHz at tt, 1.33 to 3.42 at slow, 1.98 to 5.89 at fast | at most 2.4, at least 3.2 GHz | `ring` bench, schematic |
 | Least overlap of adjacent bands inside the accepted window | 4.8 % at tt, 4.2 % at slow, 5.9 % at fast | at least 3 % | `ring` bench, schematic |
-| Jitter-transfer bandwidth after trim, worst of N = 24, 28, 32 | 5.50 MHz at tt, 5.49 at slow, 4.50 at fast | 4 to 6 MHz | `model` bench, model |
+| Jitter-transfer bandwidth after trim, worst of N = 24, 28, 32 | 5.51 MHz at tt, 5.50 at slow, 5.58 at fast | 4 to 6 MHz | `model` bench, model |
 | Jitter-transfer peaking | 0.06 dB at tt, 0.05 at slow, 0.11 at fast | at most 1 dB | `model` bench, model |
-| Integrated jitter, 10 kHz to 50 MHz, N = 24 (estimate) | 8.27 ps rms at tt, 7.09 at slow, 10.26 at fast | at most 4 ps | `jitter` bench, model (estimate) |
-| Temperature ramp at 10 C/ms from the window edge, worst N, cycles out of lock and band changes | 876884 and 2 at tt, 1825508 and 2 at slow, 171489 and 1 at fast | 0 and 0 | `ramp` bench, model |
-| Realignment skew at the detector, nominal, worst over N = 24, 32 and the ends of the trimmed codes | -3.01 ps at tt; at slow and fast the bench repeats a settling run, so signoff takes no value (-4.35 and +3.55 ps printed) | -10 to +10 ps | `skew` bench, schematic |
+| Integrated jitter, 10 kHz to 50 MHz, N = 24 (estimate) | 8.26 ps rms at tt, 7.08 at slow, 10.19 at fast | at most 4 ps | `jitter` bench, model (estimate) |
+| Temperature ramp at 10 C/ms from the window edge, worst N, cycles out of lock and band changes | 876797 and 2 at tt, 1825571 and 2 at slow, 170206 and 1 at fast | 0 and 0 | `ramp` bench, model |
+| Realignment skew at the detector, nominal, worst over N = 24, 32 and the ends of the trimmed codes | -3.01 ps at tt, +3.63 ps at fast; at slow the bench repeats a settling run, so signoff takes no value (-4.35 ps printed) | -10 to +10 ps | `skew` bench, schematic |
 | Realignment skew, 30 mismatch samples at tt (N = 24, code 10) | mean -4.46 ps, 3 sigma from -32.8 to +23.9 ps | mean and 3 sigma within -10 to +10 ps | `skew` bench, schematic |
 | Realignment beta at the trimmed codes, N = 24, 28, 32 | 0.225, 0.238, 0.241 at tt (codes 10, 9, 8), 0.241, 0.203, 0.210 at slow (8, 7, 7), 0.181, 0.198, 0.238 at fast (11, 10, 9) | | `model` bench, schematic |
-| Detector and pump gain per nominal 20 uA, -100 to +100 ps | 1.10 at tt, 1.00 at slow, 1.19 at fast | | `bench/blocks/pfd_cp.sp`, schematic, earlier revision |
-| Pump residue at zero offset | 0.00 fC at tt, 0.48 at slow, -0.45 at fast | at most 0.35 fC (plan) | `bench/blocks/pfd_cp.sp`, schematic, earlier revision |
-| Detector and pump on-time at zero phase error | 317 ps at tt, 478 ps at slow, 226 ps at fast | at most 300 ps (plan) | `bench/blocks/pfd_cp.sp`, schematic, earlier revision |
+| Detector and pump gain per nominal 20 uA, -100 to +100 ps | 1.11 at tt, 1.01 at slow, 1.23 at fast | | `bench/blocks/pfd_cp.sp`, schematic |
+| Pump residue at zero offset | -0.00 fC at tt, 0.48 at slow, -0.41 at fast | at most 0.35 fC (plan) | `bench/blocks/pfd_cp.sp`, schematic |
+| Detector and pump on-time at zero phase error | 310 ps at tt, 467 ps at slow, 221 ps at fast | at most 300 ps (plan) | `bench/blocks/pfd_cp.sp`, schematic |
+| Net pump charge a reference cycle over a beat, feedback 1 % fast (drawn from VCTRL) and 1 % slow (into VCTRL) | 73.18 and 75.44 fC at tt, 52.74 and 55.88 at slow, 90.54 and 90.86 at fast | at least 0 | `detector` bench, schematic |
 | Bias start from enable, worst of -40, 27 and 125 C | 0.93 us at tt, 1.15 us at slow, 0.76 us at fast | at most 2 us | `bench/blocks/bias.sp`, schematic, earlier revision |
 | Pump settled after enable from cold | 10 ns at tt, 478 ns at slow, settled before enable at fast | | `bench/blocks/cp.sp`, schematic, earlier revision |
 | Bandgap voltage | 1.053 V | | `bench/blocks/bias.sp`, tt, schematic, earlier revision |

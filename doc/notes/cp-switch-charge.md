@@ -30,9 +30,9 @@ The residue falls as the pMOS switches narrow or the nMOS switches widen, about 
 | Corner | Residue (fC) | On-time (ps) | Static offset (ps) |
 |---|---|---|---|
 | tt, before (long reset) | 0.86 | 457 | 57.4 |
-| tt | 0.00 | 317 | 13.2 |
-| slow | 0.48 | 478 | 38.9 |
-| fast | -0.45 | 226 | 34.7 |
+| tt | -0.00 | 310 | 13.2 |
+| slow | 0.48 | 467 | 38.7 |
+| fast | -0.41 | 221 | 32.8 |
 
 These figures come from the full testbench (`python3 -m bench.spice bench/blocks/pfd_cp.sp --corner C --cells bias,vctrl_mon,level_up,cml2cmos,pfd,cp,lpf`, schematic).
 

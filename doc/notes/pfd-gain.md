@@ -7,7 +7,7 @@ The charge per comparison should be 20 uA times the phase offset (2 fC at 100 ps
 | Stage | Devices |
 |---|---|
 | Clock shifters | latch of 4 um pull-downs and 0.5 um loads, then one inverter |
-| Flops | the dynamic three-gate flop of the earlier pfd, in sg13_hv |
+| Flops | the three-gate flop of the earlier pfd, in sg13_hv, with u_y and d_y held until the reset (note "pfd: frequency detection with narrow input pulses") |
 | Outputs | 3 um pMOS on u_y, 1.2 um nMOS on u_y and 3 um nMOS on rst |
 | Reset | light inverters on u_y and d_y, a NAND of two stacks in opposite order, one 3 um / 1.5 um inverter |
 
@@ -20,7 +20,7 @@ The detector draws 217 uW at typical from VCC and VDD together, against 130 uW f
 Two effects made the gain depend on the pulse width.
 
 - The current-mirror shifter on up and dn turned off later the longer the pulse had lasted, because its diode node kept falling while the pulse was high. With the short reset the gain was 1.83 times nominal at typical. Two inverters of 0.25 um length in the reset brought it to 1.14 / 1.08 / 1.25 at tt / slow / fast, but the on-time rose to 457 / 680 / 333 ps.
-- In the first VCC detector, up and dn were NORs of u_y and rst with two 3 um pMOS in series. Their rise took about 300 ps, so the later of the two outputs had only reached about 2.1 V when rst came, and it fell about 20 ps before the earlier one. up minus dn came out 118 ps at 100 ps of offset. The single 3 um pMOS of the present output stage lets both outputs reach VCC first, and up minus dn is 102 ps at 100 ps of offset at typical and fast.
+- In the first VCC detector, up and dn were NORs of u_y and rst with two 3 um pMOS in series. Their rise took about 300 ps, so the later of the two outputs had only reached about 2.1 V when rst came, and it fell about 20 ps before the earlier one. up minus dn came out 118 ps at 100 ps of offset. The single 3 um pMOS of the present output stage lets both outputs reach VCC first, and up minus dn came out 102 ps at 100 ps of offset at typical and fast.
 
 ## Charge against offset
 
@@ -28,15 +28,15 @@ The testbench (`python3 -m bench.spice bench/blocks/pfd_cp.sp --corner C --cells
 
 | Offset (ps) | tt, long reset (fC) | tt (fC) | slow (fC) | fast (fC) |
 |---|---|---|---|---|
-| -150 | -2.40 | -3.14 | -2.33 | -3.83 |
-| -100 | -1.43 | -2.22 | -1.50 | -2.78 |
-| -50 | -0.28 | -1.14 | -0.54 | -1.63 |
-| 0 | 0.86 | 0.00 | 0.48 | -0.45 |
-| 50 | 2.01 | 1.11 | 1.52 | 0.79 |
-| 100 | 3.13 | 2.18 | 2.51 | 1.99 |
-| 150 | 4.22 | 3.24 | 3.46 | 3.14 |
-| Gain against 20 uA x offset, -100 to 100 ps | 1.14 | 1.10 | 1.00 | 1.19 |
-| Gain with fb late / fb early | 1.14 / 1.14 | 1.09 / 1.11 | 1.01 / 0.99 | 1.22 / 1.16 |
-| On-time at zero offset (ps) | 457 | 317 | 478 | 226 |
+| -150 | -2.40 | -3.16 | -2.34 | -3.89 |
+| -100 | -1.43 | -2.24 | -1.51 | -2.85 |
+| -50 | -0.28 | -1.15 | -0.55 | -1.63 |
+| 0 | 0.86 | -0.00 | 0.48 | -0.41 |
+| 50 | 2.01 | 1.12 | 1.53 | 0.84 |
+| 100 | 3.13 | 2.19 | 2.53 | 2.05 |
+| 150 | 4.22 | 3.25 | 3.48 | 3.20 |
+| Gain against 20 uA x offset, -100 to 100 ps | 1.14 | 1.11 | 1.01 | 1.23 |
+| Gain with fb late / fb early | 1.14 / 1.14 | 1.10 / 1.12 | 1.02 / 1.00 | 1.23 / 1.22 |
+| On-time at zero offset (ps) | 457 | 310 | 467 | 221 |
 
-On a shortened copy of the testbench, up minus dn was 102 ps at 100 ps of offset at tt and at fast, so the detector itself is within 2 % of nominal. The pump's DC current on its own testbench is 20.2 uA at tt, 18.2 uA at slow and 22.5 uA at fast, which the bias block sets. At fast that current accounts for most of the excess (1.06 of the pump's own current). At tt the pump delivers about 8 % more charge per unit of width than its DC current, which the switches' transients add to every extra picosecond of up or dn. The zero-offset charge is the pump's, covered in the note "cp: charge per cycle at zero phase offset".
+The pump's DC current on its own testbench is 20.2 uA at tt, 18.2 uA at slow and 22.5 uA at fast, which the bias block sets. At fast that current accounts for most of the excess (1.09 against the pump's own current). At tt the pump delivers about 8 % more charge per unit of width than its DC current, which the switches' transients add to every extra picosecond of up or dn. The zero-offset charge is the pump's, covered in the note "cp: charge per cycle at zero phase offset".
