@@ -3,10 +3,9 @@ import json
 import math
 import os
 import pathlib
-import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import Future, ThreadPoolExecutor, as_completed
 
 import numpy as np
 
@@ -14,6 +13,7 @@ from bench import measure, spice
 from model import blocks, logic, loop, noise, parameters
 from model import detector as model_detector
 from model.parameters import Parameters
+from model.store import Store, StoreError, corner_inputs, cpu_seconds
 
 N_VALUES = list(range(24, 33))
 JTF_N = (24, 28, 32)
@@ -33,19 +33,17 @@ def log(text):
     print(f"# {text}", flush=True)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # BLOCK SIMULATIONS
 class Steps:
     """Wall and CPU time of each step. The CPU is this process's and that of the ngspice runs that ended
-    during the step, so it is exact with one worker and shared among overlapping steps with more."""
+    during the step, so it is exact with one worker and shared among overlapping steps with more. With a
+    store, shared steps are simulated once for all benches of a corner, and a step read from it costs
+    this bench nothing."""
 
-    def __init__(self):
+    def __init__(self, store=None):
         self.rows = []
+        self.store = store
+        self.origins = {}
 
     def run(self, name, function, *arguments, **keywords):
         began, cpu_began = time.time(), cpu_seconds()
@@ -54,6 +52,41 @@ class Steps:
         self.rows.append(row)
         log(f"step {name}: {row[1]:.0f} s wall, {row[2]:.0f} s CPU")
         return result
+
+    def shared(self, name, function, *arguments, **keywords):
+        """run through the store. Futures among the arguments are waited for first, since the key holds
+        their values."""
+        arguments = [value.result() if isinstance(value, Future) else value for value in arguments]
+        keywords = {key: value.result() if isinstance(value, Future) else value for key, value in keywords.items()}
+        if self.store is None:
+            return self.run(name, function, *arguments, **keywords)
+        began, cpu_began = time.time(), cpu_seconds()
+        result, origin = self.store.run(function, arguments, keywords,
+                                        waiting=lambda: log(f"step {name}: waiting for the bench that simulates it"))
+        row = (name, time.time() - began, cpu_seconds() - cpu_began)
+        self.rows.append(row)
+        self.origins[name] = origin
+        if origin.here:
+            log(f"step {name}: simulated here, {row[1]:.0f} s wall, {row[2]:.0f} s CPU")
+        else:
+            log(f"step {name}: read from the store after {row[1]:.0f} s wall, {row[2]:.0f} s CPU; simulated in "
+                f"{origin.folder} with {origin.cpu_s:.0f} s CPU")
+        return result
+
+    def table(self, width=32):
+        lines = []
+        for name, wall, cpu in self.rows:
+            line = f"{name:<{width}} {wall:7.0f} s wall {cpu:7.0f} s CPU"
+            origin = self.origins.get(name)
+            if origin is not None:
+                line += ", simulated here" if origin.here else f", read from the store ({origin.cpu_s:.0f} s CPU there)"
+            lines.append(line)
+        return lines
+
+
+def step_store(corner):
+    """The store of the block steps at a corner, for the netlists in hand."""
+    return Store(corner_inputs(corner, spice.cells(blocks.ALL_BLOCKS)))
 
 
 class Jobs:
@@ -67,7 +100,14 @@ class Jobs:
         self.failure = None
 
     def submit(self, name, function, *arguments, **keywords):
-        future = self.pool.submit(self.steps.run, name, function, *arguments, **keywords)
+        return self.queued(self.steps.run, name, function, *arguments, **keywords)
+
+    def share(self, name, function, *arguments, **keywords):
+        """submit a step of the store; futures among its arguments are waited for in the job."""
+        return self.queued(self.steps.shared, name, function, *arguments, **keywords)
+
+    def queued(self, runner, *arguments, **keywords):
+        future = self.pool.submit(runner, *arguments, **keywords)
         self.futures.append(future)
         future.add_done_callback(self.check)
         return future
@@ -115,19 +155,19 @@ def simulate(corner, folder, workers, coefficients, steps=None, full=False):
 def simulated(corner, folder, temperature, coefficients, jobs, full):
     text = spice.cells(blocks.ALL_BLOCKS)
     netlist = parameters.netlist_hash(text)
-    shape_job = jobs.submit("realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
-    filter_job = jobs.submit("filter operating point", blocks.filter_values, corner, folder / "filter")
+    shape_job = jobs.share("realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
+    filter_job = jobs.share("filter operating point", blocks.filter_values, corner, folder / "filter")
     if full:
-        detector_job = jobs.submit("detector and pump", blocks.detector_table, corner, folder / "detector")
+        detector_job = jobs.share("detector and pump", blocks.detector_table, corner, folder / "detector")
     else:
-        detector_job = jobs.submit("detector and pump", blocks.detector_table, corner, folder / "detector",
-                                   blocks.DETECTOR_OFFSETS_PS, blocks.DETECTOR_STEP)
+        detector_job = jobs.share("detector and pump", blocks.detector_table, corner, folder / "detector",
+                                  blocks.DETECTOR_OFFSETS_PS, blocks.DETECTOR_STEP)
 
     temperatures = logic.TEMPERATURES if full else ()
     log("tuning table of ring_vco with vco_vi and level_up at "
         + (", ".join(f"{value:g}" for value in sorted(set(temperatures) | {temperature})) + " C"))
-    table = jobs.steps.run("tuning table", blocks.tuning_table, corner, folder / "tuning", pool=jobs.pool,
-                           temperatures=temperatures)
+    table = jobs.steps.shared("tuning table", blocks.tuning_table, corner, folder / "tuning", pool=jobs.pool,
+                              temperatures=temperatures)
     tuning = logic.Tuning(table["vctrl_v"], table["band_ghz_by_temp"])
     window = (table["accepted_window_v"][1] - table["accepted_window_v"][0]) / 2
     log(f"tuning table: fit error {table['fit_error_pct']:.2f} % at {temperature:g} C; centre window "
@@ -149,13 +189,12 @@ def simulated(corner, folder, temperature, coefficients, jobs, full):
         measured += [(28, code) for code in FULL_CODES if (28, code) not in measured]
     clocks = {}
     for n in sorted({n for n, _ in measured}):
-        clocks[n] = jobs.submit(f"free ring N = {n}", lambda n=n: blocks.free_run(
-            corner, points[n]["band"], points[n]["vctrl"], shape_job.result(), folder / f"free_n{n}"))
+        clocks[n] = jobs.share(f"free ring N = {n}", blocks.free_run, corner, points[n]["band"], points[n]["vctrl"],
+                               shape_job, folder / f"free_n{n}")
     betas = {}
     for n, code in measured:
-        betas[(n, code)] = jobs.submit(f"beta N = {n} code {code}", lambda n=n, code=code: blocks.fine_beta(
-            corner, points[n]["band"], points[n]["vctrl"], code, shape_job.result(), folder / f"beta_n{n}_c{code}",
-            clocks[n].result()))
+        betas[(n, code)] = jobs.share(f"beta N = {n} code {code}", blocks.fine_beta, corner, points[n]["band"],
+                                      points[n]["vctrl"], code, shape_job, folder / f"beta_n{n}_c{code}", clocks[n])
     whole_job = None
     if full:
         code28 = points[28]["code"]
@@ -506,10 +545,10 @@ def main(argv=None):
     folder = pathlib.Path(arguments.dir or spice.ROOT / "runs" / "model" / arguments.corner)
     folder.mkdir(parents=True, exist_ok=True)
     began, cpu_began = time.time(), cpu_seconds()
-    steps = Steps()
     command = " ".join(["python3 -m model jtf"] + list(sys.argv[1:] if argv is None else argv))
 
     try:
+        steps = Steps(step_store(arguments.corner))
         coefficients = reset_trim(arguments.trim, parameters.netlist_hash(spice.cells(blocks.ALL_BLOCKS)))
         log(f"trim rs = {coefficients[0]:g} + {coefficients[1]:g} x band + {coefficients[2]:g} x (N - 28), "
             f"rounded, {logic.LOWEST_CODE} to {logic.CODES - 1}")
@@ -517,7 +556,7 @@ def main(argv=None):
         rows = jtf_rows(fitted)
         if arguments.full:
             fitted["trim_targets"] = trim_costs(fitted)
-    except (spice.SimulationError, measure.MeasurementError, loop.ModelError) as error:
+    except (spice.SimulationError, measure.MeasurementError, loop.ModelError, StoreError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -533,13 +572,17 @@ def main(argv=None):
     fitted["cpu_seconds"] = round(cpu_seconds() - cpu_began)
     fitted["wall_seconds"] = round(time.time() - began)
     fitted["steps"] = [{"step": name, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1)} for name, wall, cpu in steps.rows]
+    for row in fitted["steps"]:
+        origin = steps.origins.get(row["step"])
+        if origin is not None and not origin.here:
+            row["read_from"] = {"folder": origin.folder, "cpu_s": round(origin.cpu_s, 1)}
     text = json.dumps(fitted, indent=1)
     (folder / "fitted.json").write_text(text)
     if arguments.fitted:
         pathlib.Path(arguments.fitted).write_text(text + "\n")
 
-    for name, wall, cpu in steps.rows:
-        log(f"{name:<32} {wall:7.0f} s wall {cpu:7.0f} s CPU")
+    for line in steps.table():
+        log(line)
     log(f"whole bench {time.time() - began:.0f} s of wall time, {cpu_seconds() - cpu_began:.0f} s of CPU with "
         f"{arguments.workers} workers")
     print(f"jtf_bw_mhz = {bandwidth:.4f}")

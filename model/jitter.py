@@ -12,8 +12,9 @@ import numpy as np
 from bench import measure, ring, spice
 from model import blocks, logic, loop, noise, parameters
 from model import detector as model_detector
-from model.bench import Jobs, Steps, cpu_seconds, jitter_estimate, log, reset_trim
+from model.bench import Jobs, Steps, cpu_seconds, jitter_estimate, log, reset_trim, step_store
 from model.parameters import Parameters
+from model.store import StoreError
 
 SWEEP_N = (24, 28, 32)
 CI_N = (24,)   # the largest estimate at tt and fast in the former model bench
@@ -250,11 +251,11 @@ def simulate(corner, folder, workers, n_values, coefficients, steps):
 
 def simulated(corner, folder, n_values, coefficients, jobs):
     temperature = spice.supplies(corner)[2]
-    shape_job = jobs.submit("realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
-    detector_job = jobs.submit("detector and pump", blocks.detector_table, corner, folder / "detector")
-    filter_job = jobs.submit("filter operating point", blocks.filter_values, corner, folder / "filter")
-    table = jobs.steps.run("tuning table", blocks.tuning_table, corner, folder / "tuning", pool=jobs.pool,
-                           temperatures=())
+    shape_job = jobs.share("realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
+    detector_job = jobs.share("detector and pump", blocks.detector_table, corner, folder / "detector")
+    filter_job = jobs.share("filter operating point", blocks.filter_values, corner, folder / "filter")
+    table = jobs.steps.shared("tuning table", blocks.tuning_table, corner, folder / "tuning", pool=jobs.pool,
+                              temperatures=())
     tuning = logic.Tuning(table["vctrl_v"], table["band_ghz_by_temp"])
     window = (table["accepted_window_v"][1] - table["accepted_window_v"][0]) / 2
     log(f"tuning table at {temperature:g} C, {table['source']}: check error {table['fit_error_pct']:.2f} %")
@@ -272,15 +273,13 @@ def simulated(corner, folder, n_values, coefficients, jobs):
     phases = list((np.arange(KICK_PHASES) + 0.5) / KICK_PHASES)
     for n in n_values:
         band, vctrl, code = points[n]
-        clocks[n] = jobs.submit(f"free ring N = {n}", lambda band=band, vctrl=vctrl, n=n: blocks.free_run(
-            corner, band, vctrl, shape_job.result(), folder / f"free_n{n}"))
+        clocks[n] = jobs.share(f"free ring N = {n}", blocks.free_run, corner, band, vctrl, shape_job, folder / f"free_n{n}")
         noises[n] = jobs.submit(f"operating point and device noise N = {n}", lambda band=band, vctrl=vctrl, code=code, n=n:
                                 tail_noise(corner, band, vctrl, code, shape_job.result(), folder / f"noise_n{n}"))
     for n in n_values:
         band, vctrl, code = points[n]
-        betas[n] = jobs.submit(f"beta N = {n} code {code}", lambda band=band, vctrl=vctrl, code=code, n=n:
-                               blocks.fine_beta(corner, band, vctrl, code, shape_job.result(), folder / f"beta_n{n}",
-                                                clocks[n].result()))
+        betas[n] = jobs.share(f"beta N = {n} code {code}", blocks.fine_beta, corner, band, vctrl, code, shape_job,
+                              folder / f"beta_n{n}", clocks[n])
         kicks[n] = [jobs.submit(f"charge kicks N = {n}, {part + 1} of {KICK_RUNS}",
                                 lambda band=band, vctrl=vctrl, code=code, n=n, part=part: blocks.kicks(
                                     corner, band, vctrl, code, list(KICK_NODES), phases[part::KICK_RUNS], KICK_CHARGE,
@@ -340,7 +339,6 @@ def main(argv=None):
     folder = pathlib.Path(arguments.dir or spice.ROOT / "runs" / "jitter" / arguments.corner)
     folder.mkdir(parents=True, exist_ok=True)
     began, cpu_began = time.time(), cpu_seconds()
-    steps = Steps()
     n_values = sorted(set(arguments.n))
     if any(not 24 <= n <= 32 for n in n_values):
         print(f"jitter bench failed: N must lie from 24 to 32, not {n_values}", file=sys.stderr)
@@ -350,11 +348,12 @@ def main(argv=None):
             "bench within its CPU budget")
 
     try:
+        steps = Steps(step_store(arguments.corner))
         coefficients = reset_trim()
         found = simulate(arguments.corner, folder, arguments.workers, n_values, coefficients, steps)
         estimates = {n: estimate(fitted_for(arguments.corner, found, n), n) for n in n_values}
         worst = worst_n({n: value[1] for n, value in estimates.items()})
-    except (spice.SimulationError, measure.MeasurementError, loop.ModelError) as error:
+    except (spice.SimulationError, measure.MeasurementError, loop.ModelError, StoreError) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -382,8 +381,8 @@ def main(argv=None):
         "ps rms from 10 kHz to 50 MHz by source:")
     for name, value in estimates[worst][0].items():
         log(f"  {name:<14} {value * 1e12:7.3f}")
-    for name, wall, cpu in steps.rows:
-        log(f"{name:<40} {wall:7.0f} s wall {cpu:7.0f} s CPU")
+    for line in steps.table(40):
+        log(line)
     log(f"whole bench {time.time() - began:.0f} s of wall time, {cpu_seconds() - cpu_began:.0f} s of CPU "
         f"with {arguments.workers} workers")
     print(f"rms_ps = {estimates[worst][1] * 1e12:.4f}")

@@ -9,8 +9,9 @@ import numpy as np
 
 from bench import measure, ring, spice
 from model import blocks, logic, loop
-from model.bench import Jobs, Steps, cpu_seconds, log, pe_big_window, reset_trim
+from model.bench import Jobs, Steps, cpu_seconds, log, pe_big_window, reset_trim, step_store
 from model.parameters import Parameters
+from model.store import StoreError
 
 N_VALUES = tuple(range(24, 33))
 # the tables reach the loss limits, so no ramp extrapolates while the loop holds lock
@@ -251,9 +252,9 @@ def simulated(corner, folder, coefficients, jobs):
     temperature = spice.supplies(corner)[2]
     own = int(round(temperature))
     steps_job = jobs.submit("time step", steps_for, corner, folder / "steps")
-    shape_job = jobs.submit("realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
-    detector_job = jobs.submit("detector and pump", blocks.detector_table, corner, folder / "detector")
-    filter_job = jobs.submit("filter operating point", blocks.filter_values, corner, folder / "filter")
+    shape_job = jobs.share("realignment pulse", blocks.pulse_shape, corner, folder / "pulse")
+    detector_job = jobs.share("detector and pump", blocks.detector_table, corner, folder / "detector")
+    filter_job = jobs.share("filter operating point", blocks.filter_values, corner, folder / "filter")
 
     steps, ratio = steps_job.result()
     log(f"the ring runs up to {ratio:.2f} times its guessed frequency, so the tables take {steps} "
@@ -271,10 +272,9 @@ def simulated(corner, folder, coefficients, jobs):
     band, _, _ = logic.band_search(tuning, CURVE_N, temperature, window_v)
     vctrl = tuning.settled_vctrl(band, CURVE_N * loop.REFERENCE_HZ, temperature)
     code = logic.trim_code(coefficients, band, CURVE_N)
-    clock = jobs.submit(f"free ring N = {CURVE_N}", lambda: blocks.free_run(corner, band, vctrl, shape_job.result(),
-                                                                           folder / "free"))
-    beta = jobs.submit(f"beta N = {CURVE_N} code {code}", lambda: blocks.fine_beta(
-        corner, band, vctrl, code, shape_job.result(), folder / "beta", clock.result()))
+    clock = jobs.share(f"free ring N = {CURVE_N}", blocks.free_run, corner, band, vctrl, shape_job, folder / "free")
+    beta = jobs.share(f"beta N = {CURVE_N} code {code}", blocks.fine_beta, corner, band, vctrl, code, shape_job,
+                      folder / "beta", clock)
     jobs.wait()
     return {"tuning": tuning, "window_v": window_v, "errors": errors, "points": count,
             "realignment": {"band": band, "vctrl": vctrl, "code": code, **beta.result()},
@@ -290,9 +290,9 @@ def main(argv=None):
     folder = pathlib.Path(arguments.dir or spice.ROOT / "runs" / "ramp" / arguments.corner)
     folder.mkdir(parents=True, exist_ok=True)
     began, cpu_began = time.time(), cpu_seconds()
-    steps = Steps()
 
     try:
+        steps = Steps(step_store(arguments.corner))
         coefficients = reset_trim()
         found = simulate(arguments.corner, folder, arguments.workers, coefficients, steps)
         tuning, window_v, beta = found["tuning"], found["window_v"], found["realignment"]
@@ -332,7 +332,7 @@ def main(argv=None):
                 + f", {result['unlocked']} of {result['cycles']} cycles out of lock, "
                 f"{result['band_changes']} band changes needed")
         ramp_seconds = time.time() - began_ramps
-    except (spice.SimulationError, measure.MeasurementError, loop.ModelError) as error:
+    except (spice.SimulationError, measure.MeasurementError, loop.ModelError, StoreError) as error:
         print(f"ramp bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -345,8 +345,8 @@ def main(argv=None):
               "ramps": [{key: (None if isinstance(value, float) and not np.isfinite(value) else value)
                          for key, value in ramp.items()} for ramp in ramps]}
     (folder / "ramps.json").write_text(json.dumps(record, indent=1, default=float))
-    for name, wall, cpu in steps.rows:
-        log(f"{name:<32} {wall:7.0f} s wall {cpu:7.0f} s CPU")
+    for line in steps.table():
+        log(line)
     log(f"ramps {ramp_seconds:.0f} s; whole bench {time.time() - began:.0f} s of wall time, "
         f"{cpu_seconds() - cpu_began:.0f} s of CPU with {arguments.workers} workers")
     print(f"unlocked_cycles = {sum(ramp['unlocked'] for ramp in ramps)}")
