@@ -95,6 +95,15 @@ they need (`.ci/run` installs ngspice, xschem and iverilog from Debian's package
 | `make loop` | the closed loop at the typical corner, with its lock transient plot in `runs/loop/tt` |
 | `make check` | `make test`, then the whole `signoff run` |
 
+The model, jitter and ramp benches simulate several block steps in common: the realignment pulse, the
+filter, the detector and pump, the tuning table, the free ring and beta at a code. Each such step is kept in
+`build/steps/` under a key made of its arguments, the netlists without their comments, the corner's header,
+the kit's models, the ngspice version and the source of the code that computes it. The first bench at a
+corner to need a step simulates it while holding the key's lock, and the others wait for it and read the
+result. A bench's log says which steps it read and how much CPU they took where they were simulated, and its
+own CPU counts only what it simulated. An entry that can't be read stops the bench; remove it, or run
+`make clean`, which empties the store with the rest of `build/`.
+
 `.ci/run` calls `make check` and then prints `signoff/pending`. Longer runs stay outside CI, and their
 results are recorded in `doc/`:
 
