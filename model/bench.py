@@ -69,18 +69,22 @@ class Steps:
         if origin.here:
             log(f"step {name}: simulated here, {row[1]:.0f} s wall, {row[2]:.0f} s CPU")
         else:
-            log(f"step {name}: read from the store after {row[1]:.0f} s wall, {row[2]:.0f} s CPU; simulated in "
-                f"{origin.folder} with {origin.cpu_s:.0f} s CPU")
+            log(f"step {name}: read from the store after {row[1]:.0f} s wall; simulated in {origin.folder} with "
+                f"{origin.cpu_s:.0f} s CPU")
         return result
 
     def table(self, width=32):
+        """A line a step. A read step shows no CPU of its own, since what ended while it waited was other steps'."""
         lines = []
         for name, wall, cpu in self.rows:
-            line = f"{name:<{width}} {wall:7.0f} s wall {cpu:7.0f} s CPU"
             origin = self.origins.get(name)
-            if origin is not None:
-                line += ", simulated here" if origin.here else f", read from the store ({origin.cpu_s:.0f} s CPU there)"
-            lines.append(line)
+            if origin is None:
+                lines.append(f"{name:<{width}} {wall:7.0f} s wall {cpu:7.0f} s CPU")
+            elif origin.here:
+                lines.append(f"{name:<{width}} {wall:7.0f} s wall {cpu:7.0f} s CPU, simulated here")
+            else:
+                lines.append(f"{name:<{width}} {wall:7.0f} s wall, read from the store ({origin.cpu_s:.0f} s CPU "
+                             "where simulated)")
         return lines
 
 
@@ -575,6 +579,7 @@ def main(argv=None):
     for row in fitted["steps"]:
         origin = steps.origins.get(row["step"])
         if origin is not None and not origin.here:
+            del row["cpu_s"]
             row["read_from"] = {"folder": origin.folder, "cpu_s": round(origin.cpu_s, 1)}
     text = json.dumps(fitted, indent=1)
     (folder / "fitted.json").write_text(text)

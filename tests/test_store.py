@@ -191,4 +191,4 @@ def test_shared_steps_say_where_their_result_came_from(tmp_path, capsys):
     log = capsys.readouterr().out
     assert "step realignment pulse: simulated here" in log
     assert "step realignment pulse: read from the store after" in log and "simulated in" in log
-    assert second.table()[0].endswith("s CPU there)") and first.steps.table()[-1].endswith("simulated here")
+    assert second.table()[0].endswith("s CPU where simulated)") and first.steps.table()[-1].endswith("simulated here")
