@@ -213,7 +213,7 @@ class Store:
         """Project sources that a step's module rests on, read once, when the bench first asks."""
         if module not in self.sources:
             found = module_sources(module) | module_sources(__name__)
-            found |= {f"{path.relative_to(spice.ROOT)}": path.read_text() for path in sorted(DECKS.glob("*.sp"))}
+            found |= {str(path.relative_to(spice.ROOT)): path.read_text() for path in sorted(DECKS.glob("*.sp"))}
             self.sources[module] = found
         return self.sources[module]
 

@@ -25,6 +25,10 @@ def slow(value, tally, folder):
     return counted(value, tally, folder)
 
 
+def table(corner, folder, workers=4, pool=None):
+    return corner
+
+
 def failing(tally, folder):
     counted(1, tally, folder)
     raise RuntimeError("simulation stopped")
@@ -81,9 +85,7 @@ def test_the_run_folder_and_the_pool_stay_out_of_the_key(tmp_path):
     assert steps.key(counted, (3, "tally", tmp_path / "model" / "pulse")) == \
         steps.key(counted, (3, "tally"), {"folder": "build/signoff/apprel/spec/ramp/tt/pulse"})
     with ThreadPoolExecutor(max_workers=1) as pool:
-        def tuning(corner, folder, workers=4, pool=None):
-            return corner
-        assert steps.key(tuning, ("tt", "a"), {"pool": pool}) == steps.key(tuning, ("tt", "b", 2))
+        assert steps.key(table, ("tt", "a"), {"pool": pool}) == steps.key(table, ("tt", "b", 2))
 
 
 def test_defaults_count_as_given_and_arrays_by_value(tmp_path):
