@@ -142,13 +142,17 @@ def test_flat_limit_is_twenty_ppm():
     assert not loop.flat([2.8e9, 2.8e9 * (1 + 25e-6), 2.8e9], 20)
 
 
-def test_deck_takes_the_top_level_given_and_skips_the_first_iteration(tmp_path, monkeypatch):
+@pytest.fixture
+def stubbed_deck(tmp_path, monkeypatch):
     top = tmp_path / "top.spice"
     top.write_text("* stand-in top level\n")
     monkeypatch.setattr(loop, "TOP", top)
     monkeypatch.setattr(loop.spice, "header", lambda corner: "* header\n")
     monkeypatch.setattr(loop.spice, "cells", lambda names, folder=None: "* cells\n")
     monkeypatch.setattr(loop.spice, "supplies", lambda corner: (1.2, 2.5, 27.0))
+
+
+def test_deck_takes_the_top_level_given_and_skips_the_first_iteration(stubbed_deck):
     settings = {"ratio": 28, "band": 13, "strength": 8, "vctrl": 1.23, "state": SNAPSHOT, "stop": 10e-9,
                 "max_step": 7e-12}
     text = loop.deck("tt", settings)
@@ -157,13 +161,7 @@ def test_deck_takes_the_top_level_given_and_skips_the_first_iteration(tmp_path, 
     assert "v(x_top.x_cp.vdump)" in text and "v(x_top.x_cp.vrep)" in text
 
 
-def test_deck_adds_one_lead_reference_pulse_before_the_periodic_reference(tmp_path, monkeypatch):
-    top = tmp_path / "top.spice"
-    top.write_text("* stand-in top level\n")
-    monkeypatch.setattr(loop, "TOP", top)
-    monkeypatch.setattr(loop.spice, "header", lambda corner: "* header\n")
-    monkeypatch.setattr(loop.spice, "cells", lambda names, folder=None: "* cells\n")
-    monkeypatch.setattr(loop.spice, "supplies", lambda corner: (1.2, 2.5, 27.0))
+def test_deck_adds_one_lead_reference_pulse_before_the_periodic_reference(stubbed_deck):
     settings = {"ratio": 28, "band": 13, "strength": 8, "vctrl": 1.23, "state": SNAPSHOT, "stop": 40e-9,
                 "max_step": 7e-12, "lead": 5.6e-9, "delay": 15.6e-9}
     lines = loop.deck("tt", settings).splitlines()
