@@ -30,20 +30,20 @@ Every figure comes from ngspice on the schematic netlists, with the kit's models
 estimated wire loads, or from the sampled loop model fitted to such simulations at that corner, as its row
 says. The logic's flow figures come from its routed layout, with the flow's own extraction. No figure comes
 from an extracted layout of the analog blocks, which are not drawn yet. Every figure in the
-table comes from the timed `.ci/run` on a clean clone of revision 5655b66, whose netlists, benches, model
-and logic are this revision's (51.5 minutes, SIGNOFF OPEN, recorded in `doc/notes/ci-time.md`). The same
-figures came out of `signoff sim signoff/apprel.toml BENCH --corner C` runs before it.
+table comes from the timed `.ci/run` on a clean clone of revision c3ee1ed, whose netlists, benches, model
+and logic are this revision's (86 minutes, SIGNOFF OPEN, recorded in `doc/notes/ci-time.md`). The loop's
+figures came out of a `signoff sim signoff/apprel.toml loop --corner tt,slow,fast` run before it as well.
 
 | Figure | tt | slow | fast | Limit | Run, source |
 |---|---|---|---|---|---|
-| Closed loop on transistors, ten cycles after the split run's settling, N = 28 | not locked: mean -7.7 ps, charge +7.56 ps of on-time a cycle | not locked: mean -29.1 ps, charge +7.61 ps a cycle | not locked: mean +7.7 ps, charge +3.33 ps a cycle | N ring cycles between reference edges, steady within 2 ps, mean within 25 ps, charge within 2 ps | `loop`, schematic |
-| Reference spur, last 8 of the 10 transistor cycles | -46.95 dBc | -36.34 dBc | -68.81 dBc | at most -33 dBc | `loop`, schematic |
-| Settled charge, the 10 transistor cycles, as on-time a cycle | +7.56 ps | +7.61 ps | +3.33 ps | -2 to +2 ps (tt) | `loop`, schematic |
-| Pump response, charge regressed on the error less the settled error, steps of both signs, per nominal | 1.133 | 0.934 | 1.392 | 0.5 to 2.5 (tt) | `loop`, step runs, schematic with the ring stand-in |
+| Closed loop on transistors, ten cycles after the split run's settling, N = 28 | not locked: mean -7.6 ps, charge +8.07 ps of on-time a cycle | not locked: mean -29.3 ps, charge +7.93 ps a cycle | not locked: mean +7.6 ps, charge +3.45 ps a cycle | N ring cycles between reference edges, steady within 2 ps, mean within 25 ps, charge within 2 ps | `loop`, schematic |
+| Reference spur, last 8 of the 10 transistor cycles | -46.92 dBc | -36.29 dBc | -69.89 dBc | at most -33 dBc | `loop`, schematic |
+| Settled charge, the 10 transistor cycles, as on-time a cycle | +8.07 ps | +7.93 ps | +3.45 ps | -2 to +2 ps (tt) | `loop`, schematic |
+| Pump response, charge regressed on the error less the settled error, steps of both signs, per nominal | 1.154 | 0.955 | 1.414 | 0.5 to 2.5 (tt) | `loop`, step runs, schematic with the ring stand-in |
 | Net pump charge a cycle over a beat, feedback 1 % fast, drawn from VCTRL | 73.18 fC | 52.74 fC | 90.54 fC | at least 0 | `detector`, schematic |
 | Net pump charge a cycle over a beat, feedback 1 % slow, into VCTRL | 75.44 fC | 55.88 fC | 90.86 fC | at least 0 | `detector`, schematic |
-| Model against transistors, 5-cycle phase step, of the step | 10.2 % | 4.8 % | 43.4 % | at most 20 % | `loop`, schematic and model |
-| Power, both supplies, output buffer included | 39.87 mW | 32.99 mW | 47.97 mW | at most 45 mW (tt) | `loop`, schematic |
+| Model against transistors, 5-cycle phase step, of the step | 11.0 % | 4.9 % | 44.0 % | at most 20 % | `loop`, schematic and model |
+| Power, both supplies, output buffer included | 39.87 mW | 33.00 mW | 47.98 mW | at most 45 mW (tt) | `loop`, schematic |
 | Divider count, every N from 24 to 32 | exact | exact | exact | exact | `divider`, schematic |
 | Lowest frequency, slowest band, accepted window | 1.64 GHz | 1.33 GHz | 1.98 GHz | at most 2.4 GHz | `ring`, schematic |
 | Highest frequency, fastest band, accepted window | 4.53 GHz | 3.42 GHz | 5.89 GHz | at least 3.2 GHz | `ring`, schematic |
@@ -54,7 +54,7 @@ figures came out of `signoff sim signoff/apprel.toml BENCH --corner C` runs befo
 | Temperature ramp from the window edge, worst N, cycles out of lock | 876797 | 1825571 | 170206 | 0 | `ramp`, model |
 | Temperature ramp, band changes | 2 | 2 | 1 | 0 | `ramp`, model |
 | Realignment skew at the detector, nominal, worst of N = 24, 32 and the ends of the trimmed codes | -3.01 ps | no value (-4.35 ps printed after a repeated run) | +3.63 ps | -10 to +10 ps | `skew`, schematic |
-| Realignment skew, 30 mismatch samples at N = 24, code 10 | mean -4.46 ps, 3 sigma from -32.8 to +23.9 ps | | | mean and 3 sigma within -10 to +10 ps | `skew`, schematic |
+| Realignment skew, 30 mismatch samples at N = 24, code 10 | mean -4.46 ps, 3 sigma from -32.8 to +23.9 ps of the 30 printed values; samples 2, 20 and 26 repeat a settling run, so signoff takes no value | | | mean and 3 sigma within -10 to +10 ps | `skew`, schematic |
 | Logic bench failures and unknowns after reset | 0 and 0 | | | 0 and 0 | `rtl`, RTL in Icarus around the model |
 | Routed logic, worst slack over the slow and fast libraries with a 5 % derate | setup 0.991 ns, hold 0.106 ns | | | at least 0 | `flow`, routed layout |
 | Routed logic, route violations and power at 100 MHz | 0, 2.81 mW | | | 0 violations | `flow`, routed layout |

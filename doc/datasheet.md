@@ -42,13 +42,13 @@ simulations at that corner. No figure comes from an extracted layout, which is n
 
 ## Performance
 
-The loop, divider, ring, model, jitter, ramp and skew rows and the logic's power come from the timed `.ci/run` on a clean clone of revision 5655b66, whose netlists, benches, model and logic are this revision's. Rows marked "earlier revision" come from block testbench runs that were not repeated on this revision, on the same netlists of those blocks.
+The loop, divider, ring, model, jitter, ramp and skew rows and the logic's power come from the timed `.ci/run` on a clean clone of revision c3ee1ed, whose netlists, benches, model and logic are this revision's. Rows marked "earlier revision" come from block testbench runs that were not repeated on this revision, on the same netlists of those blocks.
 
 | Figure | Value | Limit | Run, source |
 |---|---|---|---|
-| Lock of the closed loop, N = 28, split run | not locked at any corner: at tt the ten transistor cycles sit at -7.7 ps and still draw +7.56 ps of on-time a cycle, at slow -29.1 ps (beyond 25 ps) and +7.61 ps, at fast +7.7 ps and +3.33 ps; 28 ring cycles between every pair of reference edges and the right sign at every corner | N ring cycles between reference edges, steady within 2 ps, mean within 25 ps, net charge within 2 ps of on-time | `loop` bench, schematic |
-| Reference spur, last 8 of 10 transistor cycles | -46.95 dBc at tt, -36.34 dBc at slow, -68.81 dBc at fast | at most -33 dBc | `loop` bench, schematic |
-| Power, VCC and VDD, output buffer included | 39.87 mW at tt (32.99 mW at slow, 47.97 mW at fast) | at most 45 mW at tt | `loop` bench, schematic |
+| Lock of the closed loop, N = 28, split run | not locked at any corner: at tt the ten transistor cycles sit at -7.6 ps and still draw +8.07 ps of on-time a cycle, at slow -29.3 ps (beyond 25 ps) and +7.93 ps, at fast +7.6 ps and +3.45 ps; 28 ring cycles between every pair of reference edges and the right sign at every corner | N ring cycles between reference edges, steady within 2 ps, mean within 25 ps, net charge within 2 ps of on-time | `loop` bench, schematic |
+| Reference spur, last 8 of 10 transistor cycles | -46.92 dBc at tt, -36.29 dBc at slow, -69.89 dBc at fast | at most -33 dBc | `loop` bench, schematic |
+| Power, VCC and VDD, output buffer included | 39.87 mW at tt (33.00 mW at slow, 47.98 mW at fast) | at most 45 mW at tt | `loop` bench, schematic |
 | Power of the routed control logic at 100 MHz | 2.81 mW at the typical library | | `flow` bench, routed layout |
 | Divider count, every N from 24 to 32 | exact | exact | `divider` bench, tt, slow and fast, schematic |
 | Ring frequency inside the accepted window (1.05 to 1.45 V), slowest to fastest band | 1.64 to 4.53 GHz at tt, 1.33 to 3.42 at slow, 1.98 to 5.89 at fast | at most 2.4, at least 3.2 GHz | `ring` bench, schematic |
@@ -58,7 +58,7 @@ The loop, divider, ring, model, jitter, ramp and skew rows and the logic's power
 | Integrated jitter, 10 kHz to 50 MHz, N = 24 (estimate) | 8.26 ps rms at tt, 7.08 at slow, 10.19 at fast | at most 4 ps | `jitter` bench, model (estimate) |
 | Temperature ramp at 10 C/ms from the window edge, worst N, cycles out of lock and band changes | 876797 and 2 at tt, 1825571 and 2 at slow, 170206 and 1 at fast | 0 and 0 | `ramp` bench, model |
 | Realignment skew at the detector, nominal, worst over N = 24, 32 and the ends of the trimmed codes | -3.01 ps at tt, +3.63 ps at fast; at slow the bench repeats a settling run, so signoff takes no value (-4.35 ps printed) | -10 to +10 ps | `skew` bench, schematic |
-| Realignment skew, 30 mismatch samples at tt (N = 24, code 10) | mean -4.46 ps, 3 sigma from -32.8 to +23.9 ps | mean and 3 sigma within -10 to +10 ps | `skew` bench, schematic |
+| Realignment skew, 30 mismatch samples at tt (N = 24, code 10) | mean -4.46 ps, 3 sigma from -32.8 to +23.9 ps of the 30 printed values; samples 2, 20 and 26 repeat a settling run, so signoff takes no value | mean and 3 sigma within -10 to +10 ps | `skew` bench, schematic |
 | Realignment beta at the trimmed codes, N = 24, 28, 32 | 0.225, 0.238, 0.241 at tt (codes 10, 9, 8), 0.241, 0.203, 0.210 at slow (8, 7, 7), 0.181, 0.198, 0.238 at fast (11, 10, 9) | | `model` bench, schematic |
 | Detector and pump gain per nominal 20 uA, -100 to +100 ps | 1.11 at tt, 1.01 at slow, 1.23 at fast | | `bench/blocks/pfd_cp.sp`, schematic |
 | Pump residue at zero offset | -0.00 fC at tt, 0.48 at slow, -0.41 at fast | at most 0.35 fC (plan) | `bench/blocks/pfd_cp.sp`, schematic |
@@ -68,7 +68,7 @@ The loop, divider, ring, model, jitter, ramp and skew rows and the logic's power
 | Pump settled after enable from cold | 10 ns at tt, 478 ns at slow, settled before enable at fast | | `bench/blocks/cp.sp`, schematic, earlier revision |
 | Bandgap voltage | 1.053 V | | `bench/blocks/bias.sp`, tt, schematic, earlier revision |
 
-The plots are the lock transient of the split run at tt (`lock_transient.png`, loop bench on this revision), the tuning curves at every corner with the accepted
+The plots are the lock transient of the split run at tt (`lock_transient.png`, loop bench in the timed CI run of revision c3ee1ed), the tuning curves at every corner with the accepted
 window (`tuning_curves.png`), the jitter transfer at N = 24, 28 and 32 (`jitter_transfer.png`) and the phase
 noise by source, an estimate (`phase_noise.png`), each at the corners its caption names. The crossing runs are
 in `crossings.md`.

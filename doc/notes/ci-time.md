@@ -15,27 +15,36 @@ fault reruns a bench of about 9 minutes of CPU.
 
 ## Bench CPU a corner
 
-From the timed `.ci/run` on a clean clone of revision 5655b66 (seconds of CPU as each bench's log prints
-it, wall time from the run folders). signoff ran eight bench runs at a time.
+From the timed `.ci/run` on a clean clone of revision c3ee1ed (seconds of CPU as each bench's log prints
+it, wall time from the run folders). signoff ran eight bench runs at a time, every bench but the loop at
+nice 10. The 5655b66 run of an earlier machine is given for comparison.
 
-| Bench | tt | slow | fast | Wall, each | Plan's budget |
+| Bench | tt | slow | fast | Wall, each | 5655b66, tt |
 |---|---|---|---|---|---|
-| ring | 131 | 155 | 201 | 3.5 to 5.7 min | 300 |
-| model (two workers) | 495 | 565 | 621 | 8 to 10.5 min | 300 |
-| jitter (two workers) | 554 | 605 | 655 | 8 to 9 min | 600 |
-| ramp (two workers) | 525 | 488 | 554 | 8 min | 600 |
-| loop (two jobs) | 2291 | 2105 | 2354 | 31 to 33 min | 1500 |
-| skew, nominal | 251 | 261 | 328 | 5 to 7 min | 720 |
-| skew, 30 samples at tt | 1878 in all, at most 93 a sample | | | about 1.5 min a sample | 120 a sample |
-| divider (two jobs, every N) | 538 | 547 | 647 | 6.5 to 7 min | 600 |
-| rtl | about 50 s | | | 1 min | |
-| flow | 373 | | | 5.3 min | |
+| ring | 237 | 282 | 354 | 5.5 to 8.6 min | 131 |
+| model (two workers) | 520 | 751 | 1028 | 11 to 16.5 min | 495 |
+| jitter (two workers) | 937 | 787 | 705 | 12 to 15.5 min | 554 |
+| ramp (two workers) | 568 | 541 | 739 | 14.5 to 16.5 min | 525 |
+| loop (two jobs) | 3895 | 3776 | 3580 | 37 to 46 min | 2291 |
+| skew, nominal | 499 | 514 | 662 | 12 to 16 min | 251 |
+| skew, 30 samples at tt | 3677 in all, 93 to 171 a sample | | | 2 to 4.5 min a sample | 1878 in all |
+| detector (two jobs) | 718 | 723 | 940 | 8.5 to 10.5 min | |
+| divider (two jobs, every N) | 1249 | 1280 | 1592 | 13.5 to 16.5 min | 538 |
+| rtl | not printed | | | 2 min | about 50 |
+| flow | 733 | | | 11 min | 373 |
 
-The model bench stays over the plan's 5 minutes of CPU. Its largest steps are the detector and pump deck
-(a 4 ps step, because the 8 ps step stopped at slow) and the three fine sweeps. The loop bench stays over
-its 25 minutes, most of it the two transistor runs and the run made again when the first ten cycles still
-move. The loop starts about nine minutes in, after ring, model, jitter and ramp, and sets the length of the
-spec checks.
+The model, jitter and ramp benches share the block steps that they have in common through the store in
+`build/steps` (the realignment pulse, the filter, jitter's and ramp's detector and pump deck, jtf's and
+jitter's tuning table, and the free ring and beta at N = 24). Whichever bench takes a step's lock first
+simulates it, so the split of their CPU between them changes from run to run; together they took 2025,
+2079 and 2472 s at tt, slow and fast, where each simulated all its own steps before (about 2770 s a corner
+on this machine). The jtf bench's detector deck (offsets of -50, 0 and +50 ps at a 4 ps step) and the ramp
+bench's own tuning tables differ from the others' and are not shared.
+
+The spec checks took 31,400 s of CPU in all, 93 % of eight cores over their 70 minutes, so they are bound
+by CPU and not by the loop's chain. The loop bench, the longest chain, started 12 minutes in and ended
+after 46 minutes at tt with a core for each of its jobs; the divider, last in the order, ended the spec
+checks 12 minutes after it.
 
 ## Whole runs
 
@@ -46,16 +55,11 @@ spec checks.
 | `.ci/run` on a clean clone of 5655b66, empty HOME, 8 jobs | 42.0 min | 9.4 min, all three caught | 51.5 min, SIGNOFF OPEN |
 | `.ci/run` on a clean clone of 3eaa991 (noise deck and tuning step passed as arguments), empty HOME, 8 jobs | 38.1 min | 8.5 min, all three caught | 46.8 min, SIGNOFF OPEN, every figure as in the run above |
 | `.ci/run` on clean clones of two revisions with the detector that holds until the reset and the beat bench, empty HOME, 8 jobs | stopped by hand at 73 min each, in the divider; signoff had stopped the loop bench at its 50 minutes at every corner | not reached | not timed to its end |
+| CI of 88b2887 (beat bench, earlier detector, loop time-out 80 min) | | | 101 min, SIGNOFF FAIL: signoff stopped the flow at its 10 minutes and the jitter bench at fast at its 20 |
+| `.ci/run` on a clean clone of c3ee1ed (detector that holds until the reset, lead reference edge in the loop, block-step store, nice 10 for every bench but the loop), empty HOME, 8 jobs | 70.2 min | 15.4 min, all three caught | 85.9 min, SIGNOFF OPEN |
 
-In the last run the spec checks ended with the loop at tt (31 minutes from its start), and the faults
-with the strength fault's three model runs, which share about two cores.
-
-In those two runs every bench took 1.6 to 2.3 times the CPU of the 5655b66 run, the benches that hold no
-detector included (seconds of CPU at tt, slow and fast: ring 260, 289, 362; model 890, 999, 1069; jitter
-991, 1060, 1146; ramp 888, 907, 1040; nominal skew 539, 543, 680; divider 1258 and 1337 at tt and slow),
-so this machine gave less per core than the one that timed 5655b66. The beat bench took 795, 835 and
-992 s, and the loop bench 3390, 3383 and 3770 s up to its transistor cycles, which then ran past its 50
-minutes; it started 15.5 minutes in. The loop's time-out is now 80 minutes, which no whole run has been
-timed against. The model, jitter and ramp benches each simulate the detector and pump deck (370 to 510 s
-of CPU a corner here) and a tuning table of their own, where a shared result would save more CPU than the
-beat bench adds.
+The run of c3ee1ed is 11 minutes over our 75. Its spec checks are bound by CPU, so a shorter run needs less
+CPU: the loop's second transistor run at tt and slow (about 660 s each), the 30 skew samples (3677 s),
+the divider's nine ratios at each corner (4121 s) and the jtf bench's detector deck of its own (about 500 s
+a corner) are the largest parts that a change of method could remove. The faults took 15 minutes, set by
+the strength fault's three model runs (the fault's patched netlists share no step with the spec checks).
