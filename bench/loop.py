@@ -44,10 +44,10 @@ OPEN_START = 14e-9
 OPEN_REFERENCE = 31e-9
 OPEN_STOP = 32e-9
 OPEN_WINDOWS = 3
-# A restart's first feedback edge comes about 6 ns in. Its reference edge, the lead, is compared with the
-# pump still disabled, so both flops are reset and the ring realigned before the first pumped cycle; a lead
+# A restart's first feedback edge comes about 6 ns in. Its reference edge, the pilot, is compared with the
+# pump still disabled, so both flops are reset and the ring realigned before the first pumped cycle; a pilot
 # earlier than this leaves the restart too little time.
-LEAD_START = 2e-9
+PILOT_START = 2e-9
 FLAT_PPM = 20
 PUMP_TOLERANCE = 5e-3
 BIAS_LINES = ["ib_vco", "ib_rlp", "ib_ref", "ib_rb0", "ib_rb1", "ib_rb2", "ib_rb3", "ib_psc", "ib_dff0",
@@ -190,11 +190,11 @@ def deck(corner, settings):
     high = PERIOD / 2 - EDGE
     state = settings.get("state")
     reference = f"vref ref_src 0 PULSE(0 {vdd} {settings.get('delay', 0):.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})"
-    if settings.get("lead") is not None:
-        lead = settings["lead"]
+    if settings.get("pilot") is not None:
+        pilot = settings["pilot"]
         reference = "\n".join([
-            f"vlead ref_src ref_main PWL(0 0 {lead:.6e} 0 {lead + EDGE:.6e} {vdd} {lead + EDGE + high:.6e} {vdd} "
-            f"{lead + 2 * EDGE + high:.6e} 0)",
+            f"vpilot ref_src ref_main PWL(0 0 {pilot:.6e} 0 {pilot + EDGE:.6e} {vdd} {pilot + EDGE + high:.6e} {vdd} "
+            f"{pilot + 2 * EDGE + high:.6e} 0)",
             f"vref ref_main 0 PULSE(0 {vdd} {settings['delay']:.6e} {EDGE} {EDGE} {high:.6e} {PERIOD})"])
     supplies = [f"vvcc vcc_pin 0 {vcc}", f"vvdd vdd_pin 0 {vdd}"]
     uic = ""
@@ -968,36 +968,36 @@ def settle(corner, settings, fit, state, folder, log):
 
 # SPLIT RUN: TRANSISTOR CYCLES
 
-def lead_edge(open_feedback, fit, vctrl, error):
-    """The lead reference edge at ref_in, placed for the settled phase error on the restart's first feedback
+def pilot_edge(open_feedback, fit, vctrl, error):
+    """The pilot reference edge at ref_in, placed for the settled phase error on the restart's first feedback
     edge, as the open run gives it at the settled VCTRL."""
     frequency = fit["centre"] + fit["gain"] * (vctrl - fit["vnominal"])
     feedback = np.asarray(open_feedback) * fit["centre"] / frequency
     feedback = feedback[feedback > 0]
     if feedback.size == 0:
         raise measure.MeasurementError("no feedback edge in the open run to place the reference on")
-    lead = feedback[0] - error - fit["path"] - EDGE / 2
-    if lead < LEAD_START:
+    pilot = feedback[0] - error - fit["path"] - EDGE / 2
+    if pilot < PILOT_START:
         raise measure.MeasurementError(f"the first feedback edge after the restart, at {feedback[0] * 1e9:.2f} ns, "
-                                       f"leaves no reference edge before it from {LEAD_START * 1e9:.0f} ns on")
-    return lead
+                                       f"leaves no reference edge before it from {PILOT_START * 1e9:.0f} ns on")
+    return pilot
 
 
 def transistor_cycles(corner, settings, fit, open_feedback, settled, folder, log, step=0.0, cycles=None):
-    """The whole transistor loop from the settled state: VCTRL and C1 at the settling run's end, a lead
+    """The whole transistor loop from the settled state: VCTRL and C1 at the settling run's end, a pilot
     reference edge placed for its last phase error, and a reference period later the pumped cycles, with
     a phase step (positive: feedback late) and the pump enabled before their first comparison."""
     cycles = cycles or settings["cycles"]
     vctrl = settled["vctrl"]
-    lead = lead_edge(open_feedback, fit, vctrl, settled["error"])
-    delay = lead + PERIOD - step
+    pilot = pilot_edge(open_feedback, fit, vctrl, settled["error"])
+    delay = pilot + PERIOD - step
     first_detect = delay + EDGE / 2 + fit["path"]
-    run = dict(settings, vctrl=vctrl, lead=lead, delay=delay, pump_on=first_detect - 1e-9,
+    run = dict(settings, vctrl=vctrl, pilot=pilot, delay=delay, pump_on=first_detect - 1e-9,
                stop=first_detect + cycles * PERIOD + 0.5e-9)
     waves, seconds = simulate(corner, run, folder)
     log(f"# {pathlib.Path(folder).name}: {cpu(seconds)} for {cycles} reference cycles from VCTRL "
         f"{vctrl:.5f} V and {settled['error'] * 1e12:+.1f} ps" + (f", stepped {step * 1e12:+.1f} ps" if step else "")
-        + f", after a lead reference edge at {lead * 1e9:.3f} ns")
+        + f", after a pilot reference edge at {pilot * 1e9:.3f} ns")
     check_pump(waves, run["pump_on"] - 100e-12, log, "before the pump is enabled")
     try:
         found, control = between_pulses(waves, delay)

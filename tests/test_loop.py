@@ -161,40 +161,40 @@ def test_deck_takes_the_top_level_given_and_skips_the_first_iteration(stubbed_de
     assert "v(x_top.x_cp.vdump)" in text and "v(x_top.x_cp.vrep)" in text
 
 
-def test_deck_adds_one_lead_reference_pulse_before_the_periodic_reference(stubbed_deck):
+def test_deck_adds_one_pilot_reference_pulse_before_the_periodic_reference(stubbed_deck):
     settings = {"ratio": 28, "band": 13, "strength": 8, "vctrl": 1.23, "state": SNAPSHOT, "stop": 40e-9,
-                "max_step": 7e-12, "lead": 5.6e-9, "delay": 15.6e-9}
+                "max_step": 7e-12, "pilot": 5.6e-9, "delay": 15.6e-9}
     lines = loop.deck("tt", settings).splitlines()
-    lead = next(line for line in lines if line.startswith("vlead "))
+    pilot = next(line for line in lines if line.startswith("vpilot "))
     periodic = next(line for line in lines if line.startswith("vref "))
-    assert lead == "vlead ref_src ref_main PWL(0 0 5.600000e-09 0 5.700000e-09 1.2 1.060000e-08 1.2 1.070000e-08 0)"
+    assert pilot == "vpilot ref_src ref_main PWL(0 0 5.600000e-09 0 5.700000e-09 1.2 1.060000e-08 1.2 1.070000e-08 0)"
     assert periodic.startswith("vref ref_main 0 PULSE(0 1.2 1.560000e-08 ")
-    del settings["lead"]
+    del settings["pilot"]
     lines = loop.deck("tt", settings).splitlines()
-    assert not any(line.startswith("vlead") for line in lines)
+    assert not any(line.startswith("vpilot") for line in lines)
     assert any(line.startswith("vref ref_src 0 PULSE(0 1.2 1.560000e-08 ") for line in lines)
 
 
-LEAD_FIT = {"centre": 2.8e9, "gain": 0.6e9, "vnominal": 1.29, "path": 0.5e-9}
+PILOT_FIT = {"centre": 2.8e9, "gain": 0.6e9, "vnominal": 1.29, "path": 0.5e-9}
 
 
-def test_lead_edge_sits_on_the_first_feedback_edge_for_the_error():
-    lead = loop.lead_edge([6.1e-9, 16.1e-9], LEAD_FIT, 1.29, -12e-12)
-    assert lead == pytest.approx(6.1e-9 + 12e-12 - 0.5e-9 - 50e-12, abs=1e-15)
-    late = loop.lead_edge([6.1e-9, 16.1e-9], LEAD_FIT, 1.29, 12e-12)
-    assert lead - late == pytest.approx(24e-12, abs=1e-15)
+def test_pilot_edge_sits_on_the_first_feedback_edge_for_the_error():
+    pilot = loop.pilot_edge([6.1e-9, 16.1e-9], PILOT_FIT, 1.29, -12e-12)
+    assert pilot == pytest.approx(6.1e-9 + 12e-12 - 0.5e-9 - 50e-12, abs=1e-15)
+    late = loop.pilot_edge([6.1e-9, 16.1e-9], PILOT_FIT, 1.29, 12e-12)
+    assert pilot - late == pytest.approx(24e-12, abs=1e-15)
 
 
-def test_lead_edge_scales_the_open_run_to_the_settled_ring():
-    faster = loop.lead_edge([6.1e-9], LEAD_FIT, 1.29 + 2.8e-3, 0.0)
+def test_pilot_edge_scales_the_open_run_to_the_settled_ring():
+    faster = loop.pilot_edge([6.1e-9], PILOT_FIT, 1.29 + 2.8e-3, 0.0)
     assert faster == pytest.approx(6.1e-9 / (1 + 0.6e-3) - 0.55e-9, abs=1e-15)
 
 
-def test_lead_edge_needs_room_before_the_first_feedback_edge():
+def test_pilot_edge_needs_room_before_the_first_feedback_edge():
     with pytest.raises(loop.measure.MeasurementError):
-        loop.lead_edge([2.2e-9, 12.2e-9], LEAD_FIT, 1.29, 0.0)
+        loop.pilot_edge([2.2e-9, 12.2e-9], PILOT_FIT, 1.29, 0.0)
     with pytest.raises(loop.measure.MeasurementError):
-        loop.lead_edge([], LEAD_FIT, 1.29, 0.0)
+        loop.pilot_edge([], PILOT_FIT, 1.29, 0.0)
 
 
 # STAND-IN CORRECTION TABLE

@@ -56,7 +56,7 @@ checks 12 minutes after it.
 | `.ci/run` on a clean clone of 3eaa991 (noise deck and tuning step passed as arguments), empty HOME, 8 jobs | 38.1 min | 8.5 min, all three caught | 46.8 min, SIGNOFF OPEN, every figure as in the run above |
 | `.ci/run` on clean clones of two revisions with the detector that holds until the reset and the beat bench, empty HOME, 8 jobs | stopped by hand at 73 min each, in the divider; signoff had stopped the loop bench at its 50 minutes at every corner | not reached | not timed to its end |
 | CI of 88b2887 (beat bench, earlier detector, loop time-out 80 min) | | | 101 min, SIGNOFF FAIL: signoff stopped the flow at its 10 minutes and the jitter bench at fast at its 20 |
-| `.ci/run` on a clean clone of c3ee1ed (detector that holds until the reset, lead reference edge in the loop, block-step store, nice 10 for every bench but the loop), empty HOME, 8 jobs | 70.2 min | 15.4 min, all three caught | 85.9 min, SIGNOFF OPEN |
+| `.ci/run` on a clean clone of c3ee1ed (detector that holds until the reset, pilot reference edge in the loop, block-step store, nice 10 for every bench but the loop), empty HOME, 8 jobs | 70.2 min | 15.4 min, all three caught | 85.9 min, SIGNOFF OPEN |
 
 The run of c3ee1ed is 11 minutes over our 75. Its spec checks are bound by CPU, so a shorter run needs less
 CPU: the loop's second transistor run at tt and slow (about 660 s each), the 30 skew samples (3677 s),

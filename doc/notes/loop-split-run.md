@@ -21,7 +21,7 @@ transistors, and then runs ten reference cycles of the whole transistor loop fro
    ratio. Settling runs of eleven cycles follow, each started at the stand-in's operating point for a
    detector error (see below). They stop when the net pump charge over the last ten cycles is within
    1 ps of on-time, or after two runs.
-5. The transistor loop restarts from the snapshot with VCTRL and C1 at the settled C1. A lead reference
+5. The transistor loop restarts from the snapshot with VCTRL and C1 at the settled C1. A pilot reference
    edge, placed for the settled phase error on the restart's first feedback edge (about 6 ns in), is
    compared with the pump disabled. The pump is enabled 1 ns before the next comparison, and ten
    reference cycles follow.
@@ -164,7 +164,7 @@ suspect the HBTs' self-heating nodes, which settle to the pulses' share of the t
 restart, but we have not separated them from the other slow nodes.
 
 The first pumped comparison of a transistor run comes about 16 ns after the restart, because the ring ran
-20 ppm slow in the first cycle when it came at 6 ns. The comparison at 6 ns is the lead, with the pump
+20 ppm slow in the first cycle when it came at 6 ns. The comparison at 6 ns is the pilot, with the pump
 disabled (note "Starting the transistor loop").
 
 ## Phase step against the model

@@ -29,9 +29,9 @@ down for about 1.7 ns more than its later cycles, from the pump's enable to the 
 settling runs that followed did not settle.
 
 A restart's ring gives its first feedback edge about 6 ns in (6.12, 6.24 and 6.00 ns at tt, slow and
-fast). The whole-loop runs meet it with a lead reference edge, placed for the settled phase error while
+fast). The whole-loop runs meet it with a pilot reference edge, placed for the settled phase error while
 the pump is still disabled, so the flops are reset and the ring realigned once before the pumped cycles,
-which start one reference period later. The lead must leave ref_in at least 2 ns after the restart, or
+which start one reference period later. The pilot must leave ref_in at least 2 ns after the restart, or
 the bench stops with an error.
 
 The pump is disabled (cp_en low) and preset is low when the operating point is solved, so the dump
@@ -92,5 +92,5 @@ The bench stops with an error when either check fails.
 - Once the detector's flops held until the reset, the whole-loop runs, which placed their first reference
   edge on the restart's second feedback edge, began with dn set by the first one. It held across the
   pump's enable until that reference edge, and the ten transistor cycles drew -69.9, -58.0 and -68.7 ps
-  of on-time a cycle at tt, slow and fast, so the spur was no longer read. The lead reference edge above
+  of on-time a cycle at tt, slow and fast, so the spur was no longer read. The pilot reference edge above
   pairs that feedback edge.

@@ -29,4 +29,4 @@ The ref_h pMOS of u_y now reaches u_y through a pMOS gated by up (Muypb, Muypc),
 
 An ideal tri-state detector with the same on-time would keep dn high for 5.03 ns a cycle with the feedback 1 % fast. The rest is the detector's blind zone: a waveform run of the fast case at tt shows that a fb edge that comes within about 1.4 ns after the ref edge finds d_x not yet re-armed from the reset that this ref edge started, and is lost, so the detector slips a cycle when the feedback edge comes 1.39 ns after the ref edge rather than at the ref edge itself. The bench now steps at 40 ps, which moves the charge at tt by 0.2 % and 0.6 % against the 8 ps step at a third of the CPU.
 
-On the pfd and cp testbench (schematic) the change leaves the gain at 1.11, 1.01 and 1.23 times nominal at tt, slow and fast (1.10, 1.00 and 1.19 before; at fast the fb-early side rose from 1.16 to 1.22), the on-time at 310, 467 and 221 ps (317, 478, 226), the residue at -0.00, 0.48 and -0.41 fC, and pe_big as before: set at 150 ps at tt, clear at slow, set at 100 ps at fast. The frequency-detection rows are `frequency_detect_fast` and `frequency_detect_slow` at every corner; at the 40 ps step the timed CI run of revision c3ee1ed printed 73.18 and 75.44 fC at tt, 52.74 and 55.88 fC at slow and 90.54 and 90.86 fC at fast. Since a flop now stays set with its input low, the loop bench's restarts put both flops in their reset state, and the transistor runs pair the restart's first feedback edge with a lead reference edge before the pump is enabled (note "Starting the transistor loop"). Without the lead, that edge set dn across the pump's enable and the ten transistor cycles drew -69.9, -58.0 and -68.7 ps of on-time a cycle at tt, slow and fast. With it, `signoff sim signoff/apprel.toml loop --corner tt,slow,fast` gives a spur of -46.92, -36.29 and -69.89 dBc (-46.95, -36.34 and -68.81 dBc on the earlier pfd) and a settled charge of +8.07, +7.93 and +3.45 ps a cycle (+7.56, +7.61 and +3.33 ps). The top-level run at slow in which the pump kept charging C1 while the ring ran fast was not repeated on the mended pfd.
+On the pfd and cp testbench (schematic) the change leaves the gain at 1.11, 1.01 and 1.23 times nominal at tt, slow and fast (1.10, 1.00 and 1.19 before; at fast the fb-early side rose from 1.16 to 1.22), the on-time at 310, 467 and 221 ps (317, 478, 226), the residue at -0.00, 0.48 and -0.41 fC, and pe_big as before: set at 150 ps at tt, clear at slow, set at 100 ps at fast. The frequency-detection rows are `frequency_detect_fast` and `frequency_detect_slow` at every corner; at the 40 ps step the timed CI run of revision c3ee1ed printed 73.18 and 75.44 fC at tt, 52.74 and 55.88 fC at slow and 90.54 and 90.86 fC at fast. Since a flop now stays set with its input low, the loop bench's restarts put both flops in their reset state, and the transistor runs pair the restart's first feedback edge with a pilot reference edge before the pump is enabled (note "Starting the transistor loop"). Without the pilot, that edge set dn across the pump's enable and the ten transistor cycles drew -69.9, -58.0 and -68.7 ps of on-time a cycle at tt, slow and fast. With it, `signoff sim signoff/apprel.toml loop --corner tt,slow,fast` gives a spur of -46.92, -36.29 and -69.89 dBc (-46.95, -36.34 and -68.81 dBc on the earlier pfd) and a settled charge of +8.07, +7.93 and +3.45 ps a cycle (+7.56, +7.61 and +3.33 ps). The top-level run at slow in which the pump kept charging C1 while the ring ran fast was not repeated on the mended pfd.
