@@ -30,4 +30,6 @@ The slow corner meets them on its own. In `signoff sim signoff/apprel.toml skew 
 | runs/skew/retry, nominal and seeds 1 and 2 (fault on purpose) | N = 24, code 7 | 5 ns ramp in each; seed 2 also 20 ns | no value, both rows not measured |
 | runs/skew/slow, nominal | N = 24 and 32, codes 7 and 8 | 5 ns ramp at N = 24, code 8 (twice) and N = 32, code 7 | no value at slow |
 
+In the timed CI run of revision c3ee1ed the settling runs of mismatch samples 2, 20 and 26 stopped in x_c2c_fb.xqgn on the 5 ns ramp and passed on a longer one, so realign_skew has no value for those three samples, and the nominal case at fast ran without a repeat (+3.63 ps).
+
 Note that `signoff sim` refuses `--samples 1` ("--samples 0, or 2 or more"), so the smallest trial of a sample takes two.
