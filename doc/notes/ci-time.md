@@ -59,7 +59,7 @@ checks 12 minutes after it.
 | `.ci/run` on a clean clone of c3ee1ed (detector that holds until the reset, pilot reference edge in the loop, block-step store, nice 10 for every bench but the loop), empty HOME, 8 jobs | 70.2 min | 15.4 min, all three caught | 85.9 min, SIGNOFF OPEN |
 | `time bash .ci/run` on a clean clone of 595a945 in a temporary folder (the unpumped reference edge renamed, notes), no ../shared beside it, so the lock check was not applicable, 8 jobs | 68.7 min | 13.7 min, all three caught | 82.7 min (570 min of user CPU), SIGNOFF OPEN, every figure as in the run above |
 
-The runs of c3ee1ed and 595a945 are 11 and 8 minutes over our 75. Its spec checks are bound by CPU, so a shorter run needs less
+The runs of c3ee1ed and 595a945 are 11 and 8 minutes over our 75. Their spec checks are bound by CPU, so a shorter run needs less
 CPU: the loop's second transistor run at tt and slow (about 660 s each), the 30 skew samples (3677 s),
 the divider's nine ratios at each corner (4121 s) and the jtf bench's detector deck of its own (about 500 s
 a corner) are the largest parts that a change of method could remove. The faults took 15 minutes, set by
