@@ -46,7 +46,7 @@ The replica path takes the same time at every N and code (254.0 to 254.1 ps). Th
 
 ## Trim law a = 6.5, b = 0, c = -0.0625
 
-The earlier coefficients, which the register block still resets to (trim_a 52, trim_b 0, trim_c -2), give code 7 for N = 24 to 28 and code 6 for N = 29 to 32 at every corner. That sweep ran with
+The earlier coefficients, the register block's reset values before the present fit (trim_a 52, trim_b 0, trim_c -2), give code 7 for N = 24 to 28 and code 6 for N = 29 to 32 at every corner. That sweep ran with
 
     python3 -m bench.skew --corner tt --ratios 24,25,26,27,28,29,30,31,32 --codes 7,6 --dir runs/skew/sweep_tt
 

@@ -82,4 +82,4 @@ Cycles are counted from the rise of bias_en, two cycles after the write of start
 
 ## Reference monitor
 
-The reference domain flips a toggle flop every cycle. In SERVICE the feedback domain counts feedback cycles in which the synchronised toggle has not changed, and after eight of them sets ref_lost. ref_lost clears lock at once, without waiting for a reference edge. It is held until eight toggles have been seen again after the reference returns, so that the reference domain sees it through its own synchroniser. Lock detection then starts again with the band held.
+The monitor runs on the feedback clock whenever the bias is enabled. The reference domain flips a toggle every four reference cycles, because in lock the feedback edge sits on the reference edge and the synchroniser may take a change one cycle late. The feedback domain counts feedback cycles in which the synchronised toggle has not changed, and after 16 of them sets ref_lost. The limit covers a toggle period at the fastest feedback clock of a search, that late cycle and the synchroniser. ref_lost clears lock at once, without waiting for a reference edge. It is held for four toggle changes after the reference returns (16 reference cycles), so that the reference domain sees it through its own synchroniser. A loss during band search restarts the search from the preset when the reference returns, since a read taken meanwhile sees VCTRL pumped to its floor. A loss in ACQUIRE starts its 512 cycles again, and a loss in SERVICE restarts lock detection with the band held.

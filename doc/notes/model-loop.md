@@ -95,7 +95,7 @@ All figures below come from the model fitted to the schematic netlists in build/
 | On-time (ps) | 318 | 478 | 226 |
 | pe_big window (ps, early / late) | 125 / 125 | 150 / 150 (the sweep's ends) | 75 / 75 |
 
-The trim is rs = 6.5 - 0.0625 (N - 28), rounded, which gives code 7 for N = 24 to 28 and code 6 for N = 29 to 32 at every band and corner. The register block's reset values are TRIM_A = 52, TRIM_B = 0 and TRIM_C = -2.
+That bench's trim was rs = 6.5 - 0.0625 (N - 28), rounded, which gives code 7 for N = 24 to 28 and code 6 for N = 29 to 32 at every band and corner. The register block's reset values have since been fitted again (see the note on the logic's registers).
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
