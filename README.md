@@ -62,13 +62,13 @@ figures came out of a `signoff sim signoff/apprel.toml loop --corner tt,slow,fas
 What misses is listed in `signoff/pending` with its figures, and each design failure has its note in
 `doc/notes/`. The lock test counts ring cycles between reference edges and needs the ten transistor cycles'
 net pump charge within 2 ps of on-time, beside an error steady within 2 ps with its mean within 25 ps. At tt
-the transistor cycles still draw 0.16 fC a cycle at -7.7 ps, so the loop is still creeping and is not
+the transistor cycles still draw 0.16 fC a cycle at a mean of -7.6 ps (loop bench, schematic), so the loop is still creeping and is not
 locked, and at slow the pump's residue holds it near -29 ps. The jitter estimate is dominated by the noise
 of vco_vi and the ring's mirror diodes, common to the four tails. Ramped from the edge of the accepted window
 that drift pushes against, the worst N loses lock at every corner, because the settled VCTRL moves 0.34 to
-0.57 V over temperature against the 0.25 V the plan allows. The sampled skew is carried by the two cml2cmos
-converters in the detector paths (9.38 ps sigma in the 200-seed path Monte Carlo, against 1.76 ps for the
-buffers and flops). Three attempts each on the jitter, the slow ramp, the sampled skew and the static offset
+0.57 V over temperature at tt and slow (ramp bench, model) against the 0.25 V the plan allows. The sampled skew is carried by the two cml2cmos
+converters in the detector paths (9.38 ps sigma in the 200-seed path Monte Carlo at tt, `make detector-paths` on the schematic, against
+1.76 ps for the buffers and flops). Three attempts each on the jitter, the slow ramp, the sampled skew and the static offset
 are recorded in the design notes.
 
 The plots are the lock transient of the split run at tt (`doc/lock_transient.png`, drawn by
