@@ -59,13 +59,19 @@ checks 12 minutes after it.
 | `.ci/run` on a clean clone of c3ee1ed (detector that holds until the reset, pilot reference edge in the loop, block-step store, nice 10 for every bench but the loop), empty HOME, 8 jobs | 70.2 min | 15.4 min, all three caught | 85.9 min, SIGNOFF OPEN |
 | `time bash .ci/run` on a clean clone of 595a945 in a temporary folder (the unpumped reference edge renamed, notes), no ../shared beside it, so the lock check was not applicable, 8 jobs | 68.7 min | 13.7 min, all three caught | 82.7 min (570 min of user CPU), SIGNOFF OPEN, every figure as in the run above |
 | `.ci/run` on a clean clone of 8fa17d5 (ring bench on two jobs, model bench on four, divider on five), empty HOME, 8 jobs, lock compared | 69.1 min | 11.2 min, all three caught | 80.7 min, SIGNOFF OPEN; jtf, jitter, spur, power, pump response, beat charges, settled charge and model agreement as in the runs above |
+| `time bash .ci/run` on a clean clone of 79503f2 (the divider on two jobs again, README), in a temporary folder, no ../shared beside it, so the lock check was not applicable, 8 jobs | 75.6 min | 12.3 min, all three caught | 88.3 min (636 min of user CPU), SIGNOFF OPEN, exit 0; the failures printed are the rows in signoff/pending, with the same figures |
 
-The runs of c3ee1ed, 595a945 and 8fa17d5 are 11, 8 and 6 minutes over our 75. In the run of 8fa17d5 the
-faults took 11.2 minutes: the strength fault's model bench ran tt and slow side by side in 361 and 354 s
-and fast alone in 316 s, and the band fault's ring bench ended 4.6 minutes before it. More jobs did not
-shorten the spec checks (69.1 minutes). The loop benches at slow and fast started 4 and 6 minutes later
+The runs of c3ee1ed, 595a945, 8fa17d5 and 79503f2 are 11, 8, 6 and 13 minutes over our 75. In the run of
+8fa17d5 the faults took 11.2 minutes: the strength fault's model bench ran tt and slow side by side in 361
+and 354 s and fast alone in 316 s, and the band fault's ring bench ended 4.6 minutes before it. The spec
+checks did not shorten (69.1 minutes): the loop benches at slow and fast started 4 and 6 minutes later
 than before, behind the model and jitter benches, and the detector benches at slow and fast, on two jobs
-beside the divider's fifteen, ended them at 69.1 minutes. The spec checks are bound by CPU, so a shorter
-run needs less CPU: the loop's second transistor run at tt and slow (about 660 s each), the 30 skew
-samples (3677 s), the divider's nine ratios at each corner (4121 s) and the jtf bench's detector deck of
-its own (one ngspice run of about 250 s of wall time a corner) are the largest parts that a change of method could remove.
+beside the divider's fifteen, ended them. 79503f2 put the divider back on two jobs. In its run the loop at
+tt took 50.6 minutes against 45.6, the divider started at 57.7 to 59.1 minutes, and the divider at fast,
+16.3 minutes on two jobs against 12.2 on five, ended the spec checks at 75.6 minutes. The divider runs on
+five jobs again, so the benches run as in the run of 8fa17d5.
+
+The spec checks are bound by CPU, so a shorter run needs less CPU: the loop's second transistor run at tt
+and slow (about 660 s each), the 30 skew samples (3677 s), the divider's nine ratios at each corner
+(4121 s) and the jtf bench's detector deck of its own (one ngspice run of about 250 s of wall time a
+corner) are the largest parts that a change of method could remove.
